@@ -1,0 +1,136 @@
+# Magic drawing helpers for orvet_hv row cells. Sourced by tech/build_cell.tcl inside Magic
+# (ihp-sg13g2 technology, "units microns"), after tech/row.tcl and tech/rowcheck.tcl.
+# All coordinates are in um from the cell's lower-left corner; every one lands on the 0.005 um grid.
+# Devices are painted with Magic's hv types (hvndiff, hvpdiff, hvnfet, hvpfet, hvndc, hvpdc,
+# hvpsc/hvptap, hvnsc/hvntap) so that they extract as sg13_hv_nmos and sg13_hv_pmos.
+
+namespace eval orvet::draw {
+    variable cell ""
+    variable width 0
+    variable ports 0
+    # Kit rules used while drawing, read from the kit's rule table (tech/rowcheck.tcl).
+    variable rules [orvet::rowcheck::kit_rules]
+
+    proc r {name} {
+        variable rules
+        return [orvet::rowcheck::rule $rules $name]
+    }
+    proc um {v} { return [format %.3fum $v] }
+
+    # One rectangle of a Magic layer.
+    proc rect {layer x1 y1 x2 y2} {
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        paint $layer
+    }
+
+    # Start a row cell SITES sites wide: the outline, LEF properties, rails, NWell and the
+    # full-width ThickGateOx and pSD hints that every row cell carries (DR-6).
+    proc begin {name sites {class CORE}} {
+        variable cell $name
+        variable width [expr {$sites * [orvet::row::get site_width]}]
+        variable ports 0
+        load $name
+        set H [orvet::row::get row_height]
+        set w $width
+        property FIXED_BBOX [format "0 0 %.3f %.3f" $w $H]
+        property LEFclass $class
+        property LEFsite [orvet::row::get site]
+        property LEFsymmetry "X Y"
+        lassign [orvet::row::get tgo_band] tb tt
+        lassign [orvet::row::get psd_band] sb st
+        property MASKHINTS_THKOX [format "%.3f %.3f %.3f %.3f" 0 $tb $w $tt]
+        property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" 0 $sb $w $st]
+        rect nwell 0 [orvet::row::get nwell_bottom] $w [orvet::row::nwell_top]
+        set half [expr {[orvet::row::get rail_width] / 2.0}]
+        rect metal1 0 [expr {-$half}] $w $half
+        rect metal1 0 [expr {$H - $half}] $w [expr {$H + $half}]
+    }
+
+    # Label the rails, after the signal pins, so that the port order is the schematic's: signals, VDD, VSS.
+    proc rails {} {
+        variable width
+        set H [orvet::row::get row_height]
+        set half [expr {[orvet::row::get rail_width] / 2.0}]
+        pin VDD 0 [expr {$H - $half}] $width [expr {$H + $half}] power inout
+        pin VSS 0 [expr {-$half}] $width $half ground inout
+    }
+
+    # A port: a label on Metal1 over the given rectangle, in the top cell.
+    proc pin {name x1 y1 x2 y2 {use signal} {direction input}} {
+        variable ports
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        label $name FreeSans 0.1um 0 0 0 c metal1
+        select area label
+        port make [incr ports]
+        port use $use
+        port class $direction
+        select clear
+    }
+
+    # Diffusion of a transistor row: kind n or p, from x1 to x2, bottom y, width w.
+    proc diff {kind x1 x2 y w} {
+        rect [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}] $x1 $y $x2 [expr {$y + $w}]
+    }
+
+    # A gate: poly of length l from x, across diffusion (y, w), with the end caps of Gat.c.
+    # Poly over hv diffusion becomes hvnfet or hvpfet.
+    proc gate {x l y w} {
+        set cap [r Gat.c]
+        rect poly $x [expr {$y - $cap}] [expr {$x + $l}] [expr {$y + $w + $cap}]
+    }
+
+    # A column of diffusion contacts at x (left edge of the cuts), over diffusion (y, w),
+    # with Metal1 over it and the Metal1 end caps of M1.c1. A drain (clear 1) keeps its Metal1
+    # M1.b away from both rails; a source reaches its rail with a strap of its own.
+    proc contact {kind x y w {clear 0}} {
+        set in [r Cnt.c]
+        set cap [r M1.c1]
+        set c [r Cnt.a]
+        set y1 [expr {$y + $in}]
+        set y2 [expr {$y + $w - $in}]
+        if {$clear} {
+            set half [expr {[orvet::row::get rail_width] / 2.0}]
+            set y1 [expr {max($y1, $half + [r M1.b] + $cap)}]
+            set y2 [expr {min($y2, [orvet::row::get row_height] - $half - [r M1.b] - $cap)}]
+        }
+        rect [expr {$kind eq "n" ? "hvndc" : "hvpdc"}] $x $y1 [expr {$x + $c}] $y2
+        rect metal1 $x [expr {$y1 - $cap}] [expr {$x + $c}] [expr {$y2 + $cap}]
+    }
+
+    # A poly contact centred at (x, y), with the poly pad of Cnt.d and Metal1 over it.
+    proc polycontact {x y} {
+        set h [expr {[r Cnt.a] / 2.0}]
+        set d [expr {$h + [r Cnt.d]}]
+        set m [expr {$h + [r M1.c1]}]
+        rect poly [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
+        rect pc [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect metal1 [expr {$x - $h}] [expr {$y - $m}] [expr {$x + $h}] [expr {$y + $m}]
+    }
+
+    # A tie of kind n (NWell, hvntap) or p (substrate, hvptap) from x1 to x2 over the row's tie band,
+    # with a row of contacts and Metal1 up to the rail.
+    proc tie {kind x1 x2} {
+        lassign [orvet::row::get [expr {$kind eq "n" ? "ntap_band" : "ptap_band"}]] y1 y2
+        rect [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}] $x1 $y1 $x2 $y2
+        set in [r Cnt.c]
+        set cap [r M1.c1]
+        rect [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}] [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]
+        set H [orvet::row::get row_height]
+        if {$kind eq "n"} {
+            rect metal1 [expr {$x1 + $in - $cap}] [expr {$y1 + $in - $cap}] [expr {$x2 - $in + $cap}] $H
+        } else {
+            rect metal1 [expr {$x1 + $in - $cap}] 0 [expr {$x2 - $in + $cap}] [expr {$y2 - $in + $cap}]
+        }
+    }
+
+    # Write the cell: .mag into MAG, GDS into GDS, LEF into LEF (folders).
+    proc finish {mag gds lef} {
+        variable cell
+        rails
+        select top cell
+        gds datestamp 0
+        gds write [file join $gds $cell.gds]
+        lef write [file join $lef $cell.lef] -toplayer
+        save [file join $mag $cell]
+    }
+}

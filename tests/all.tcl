@@ -1,0 +1,17 @@
+# Runs every tests/*.test file in its own tclsh and fails if any test fails or a file ends without
+# its tcltest summary. Usage: tclsh tests/all.tcl
+set here [file dirname [file normalize [info script]]]
+set failed 0
+foreach file [lsort [glob -directory $here *.test]] {
+    set status [catch {exec [info nameofexecutable] $file 2>@1} out]
+    puts $out
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out - total passed skipped fails]} {
+        puts "FAIL [file tail $file]: no tcltest summary"
+        incr failed
+    } elseif {$fails > 0 || $skipped > 0 || $total == 0} {
+        puts "FAIL [file tail $file]: $fails failed, $skipped skipped of $total"
+        incr failed
+    }
+}
+if {$failed} { puts "unit tests: $failed file(s) failed"; exit 1 }
+puts "unit tests: all passed"

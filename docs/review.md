@@ -1,0 +1,22 @@
+# Design review findings and what shows each fix
+
+One row per finding of the design review of the plan (DR-1 to DR-14). "Shown by" names the test or
+run that shows the fix holds; where the part is not built, the row of `signoff/pending` that stands
+for it. Runs named here are of 2026-12-19, on this repository.
+
+| id | fix | shown by | state |
+|---|---|---|---|
+| DR-1 | storage loops traced gate to output; clocked INV, NAND2, NOR2; asynchronous controls inactive; node counts per cell | pending `plan:part:qa`, `plan:fault:qa_reset_pullup`, `plan:fault:qa_clocked_nand2` | not built |
+| DR-2 | strikes in the opaque phase; both bracket ends simulated; cross-check per node | pending `plan:part:seu`, `plan:fault:strike_cannot_flip`, `plan:case:cvm_crosscheck` | not built |
+| DR-3 | redundancy DRC exits non-zero on markers, copy counts and missing keys; HVTMRDFF by name | pending `plan:part:drc`, `plan:fault:orv_copy_inside`, `plan:fault:orv_two_copies`, `plan:fault:orv_missing_key` | not built |
+| DR-4 | clean campaign run first; caught = new finding at the named node; errors are misses | pending `plan:fault:campaign_clean_finding`, `plan:fault:campaign_bad_patch`, `orvet:spec:campaign_*` | not built |
+| DR-5 | write sweep and spacing study as make targets over all corners; committed limits compared | pending `plan:part:write_sweep`, `plan:part:seu` | not built |
+| DR-6 | full-width `MASKHINTS_THKOX` (whole cell) and `MASKHINTS_PSD` in every row cell | `tests/row.test` (row-dr6: a ThickGateOx hint short of the cell edge fails); signoff abutment of `orvet_core` and `orvet`: every pair of HVINV_X1, HVTAP and HVFILL in every flip, rows sharing rails, no violation; `[[fault]]` `hvfill_no_thkox` (HVFILL without its hint) fails abutment; the block with a one-site HVFILL gap: pending `orvet_core:routed:run` | cells shown; block not built |
+| DR-7 | HVTMRDFF carries ties between its copies | pending `orvet:drc:HVTMRDFF` | not built |
+| DR-8 | two configurations with their own locked limits; CI runs both | `make test` runs `signoff run signoff/orvet_core.toml`, then `signoff/orvet.toml`; `.ci/run`'s log prints the `orvet_core` verdict line before the `orvet` one | shown |
+| DR-9 | `make campaign-case` in a hard-linked copy | pending `plan:fault:campaign` | not built |
+| DR-10 | fault entries build with `make campaign-case` | pending `plan:fault:campaign` | not built |
+| DR-11 | 5 x 5 and 3 x 3 tables, bisection from the neighbour, `stop when` | pending `orvet*:liberty:run`, `orvet*:arcs:run` (issue 3) | not built |
+| DR-12 | block and QA read committed views; CPU minutes per target printed | `.ci/run` prints `make cpu` (CPU minutes of each make target, from `build/cpu.tsv`); block and QA: pending | partly |
+| DR-13 | TMR survival only as the `tmr_strike` bench | pending `orvet:spec:tmr_*` | not built |
+| DR-14 | the overlay's `MAKE_TRACKS` is generated from `row.tcl` | `tech/tracks.tcl` writes `build/tech/make_tracks.tcl` (Metal1 y pitch 0.42, Metal2 x pitch 0.48 from 0.24); `[[rebuilt]]` compares it with `tech/make_tracks.tcl`; `[[fault]]` `tracks_swapped` (the kit's swapped pitches in the generator) fails rebuilt; routing with no off-track pin access warnings: pending `orvet_core:routed:run` (issue 4) | tracks shown; block not built |
