@@ -123,6 +123,27 @@ namespace eval orvet::draw {
         }
     }
 
+    # Magic writes the time of writing into the GDS library and structure headers. Give every
+    # BGNLIB and BGNSTR record the date that "gds datestamp 0" gives (1970-01-01 00:00:00),
+    # so that the same drawing gives the same file on every run.
+    proc fixed_dates {path} {
+        set f [open $path r+]
+        fconfigure $f -translation binary
+        set data [read $f]
+        set at 0
+        set size [string length $data]
+        while {$at + 4 <= $size} {
+            binary scan $data @${at}SuSu length type
+            if {$length < 4} { close $f; error "$path: a GDS record of length $length at byte $at" }
+            if {$type == 0x0102 || $type == 0x0502} {
+                seek $f [expr {$at + 4}]
+                puts -nonewline $f [binary format Su12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+            }
+            incr at $length
+        }
+        close $f
+    }
+
     # Write the cell: .mag into MAG, GDS into GDS, LEF into LEF (folders).
     proc finish {mag gds lef} {
         variable cell
@@ -130,6 +151,7 @@ namespace eval orvet::draw {
         select top cell
         gds datestamp 0
         gds write [file join $gds $cell.gds]
+        fixed_dates [file join $gds $cell.gds]
         lef write [file join $lef $cell.lef] -toplayer
         save [file join $mag $cell]
     }
