@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-TIMED = mkdir -p build && /usr/bin/time -a -o build/cpu.tsv -f "$@ %U %S"
+TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
 
 ROW_CELLS := HVINV_X1 HVTAP HVFILL
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
@@ -15,7 +15,7 @@ TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/lef/%.lef) build/lef/orvet_hv_site.lef
 
-.PHONY: all views test unit signoff-core signoff-full cpu clean
+.PHONY: all views review2 test unit signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -36,6 +36,16 @@ build/lef/orvet_hv_site.lef: tech/site_lef.tcl tech/row.tcl
 build/tech/make_tracks.tcl: tech/tracks.tcl tech/row.tcl
 	@mkdir -p $(@D)
 	$(TIMED) tclsh $< $@
+
+# Second review of the plan (issue 6): the two schematic-level test circuits, one ngspice run each,
+# one thread. Figures printed as "name = value" into build/review2/NAME.out.
+REVIEW2 := dffr_clear_pulse cvm_crosscheck
+review2: $(REVIEW2:%=build/review2/%.out)
+build/review2/%.out: tests/cases/review2/%.sp
+	@mkdir -p $(@D)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
+	cd $(@D) && $(TIMED) env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< > $*.raw 2>&1 || { tail -5 $*.raw; exit 1; }
+	grep -E '^(qmax|pulse_width|q_after|vm =|c_x =|qcrit|ratio)' $(@D)/$*.raw > $@
 
 # Unit tests of the project's own code (tcltest).
 unit:
