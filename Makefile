@@ -15,10 +15,10 @@ TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/lef/%.lef) build/lef/orvet_hv_site.lef
 
-.PHONY: all views review2 test unit signoff-core signoff-full cpu clean
+.PHONY: all views cases test unit signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views cases
 
 views: $(GDS) $(LEF) build/tech/make_tracks.tcl
 
@@ -37,15 +37,15 @@ build/tech/make_tracks.tcl: tech/tracks.tcl tech/row.tcl
 	@mkdir -p $(@D)
 	$(TIMED) tclsh $< $@
 
-# Second review of the plan (issue 6): the two schematic-level test circuits, one ngspice run each,
-# one thread. Figures printed as "name = value" into build/review2/NAME.out.
-REVIEW2 := dffr_clear_pulse cvm_crosscheck
-review2: $(REVIEW2:%=build/review2/%.out)
-build/review2/%.out: tests/cases/review2/%.sp
+# Test circuits of tests/cases/ that back a figure in docs/: one ngspice run each, one thread.
+# Figures, printed as "name = value", go to build/cases/DIR/NAME.out.
+CASES := row/hv_idsat review2/dffr_clear_pulse review2/cvm_crosscheck
+cases: $(CASES:%=build/cases/%.out)
+build/cases/%.out: tests/cases/%.sp
 	@mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
-	cd $(@D) && $(TIMED) env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< > $*.raw 2>&1 || { tail -5 $*.raw; exit 1; }
-	grep -E '^(qmax|pulse_width|q_after|vm =|c_x =|qcrit|ratio)' $(@D)/$*.raw > $@
+	cd $(@D) && $(TIMED) env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< > $(notdir $*).raw 2>&1 || { tail -5 $(notdir $*).raw; exit 1; }
+	grep -E '^[a-z][a-z0-9_]* *= ' $(@D)/$(notdir $*).raw > $@
 
 # Unit tests of the project's own code (tcltest).
 unit:

@@ -134,7 +134,10 @@ namespace eval orvet::draw {
         set size [string length $data]
         while {$at + 4 <= $size} {
             binary scan $data @${at}SuSu length type
-            if {$length < 4} { close $f; error "$path: a GDS record of length $length at byte $at" }
+            if {$length < 4 || $at + $length > $size} {
+                close $f
+                error "$path: a GDS record of length $length at byte $at, in a file of $size bytes"
+            }
             if {$type == 0x0102 || $type == 0x0502} {
                 seek $f [expr {$at + 4}]
                 puts -nonewline $f [binary format Su12 {70 1 1 0 0 0 70 1 1 0 0 0}]

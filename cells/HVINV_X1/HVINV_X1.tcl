@@ -1,6 +1,7 @@
 # HVINV_X1: inverter, Y = !A. sg13_hv_nmos W 0.84 um L 0.45 um, sg13_hv_pmos W 1.68 um L 0.40 um.
 # Three sites (1.44 um). A on a gap track's poly contact, covering Metal2 tracks x = 0.24 and 0.72;
-# Y on a drain strap over Metal2 track x = 1.20, with a stub over x = 0.72.
+# Y on the drain strap over Metal2 track x = 1.20, with a stub over x = 0.72.
+# Along x: source contacts, gate, drain contacts, each spaced by Cnt.f from the gate.
 namespace eval orvet::draw {
     begin HVINV_X1 3
     set wn 0.84
@@ -10,28 +11,43 @@ namespace eval orvet::draw {
     set ln [r Gat.a3]
     set lp [r Gat.a4]
     set ya [lindex [orvet::row::get gap_tracks] 1]
+    set xs 0.225
+    set xg [expr {$xs + [r Cnt.a] + [r Cnt.f]}]
+    set xd [expr {$xg + $ln + [r Cnt.f]}]
+    set x1 [expr {$xs - [r Cnt.c]}]
+    set x2 [expr {$xd + [r Cnt.a] + [r Cnt.c]}]
+    set xgp [expr {$xg + ($ln - $lp) / 2.0}]
     # NMOS: source contact, gate, drain contact.
-    diff n 0.155 1.285 $yn $wn
-    gate 0.495 $ln $yn $wn
-    contact n 0.225 $yn $wn
-    contact n 1.055 $yn $wn 1
+    diff n $x1 $x2 $yn $wn
+    gate $xg $ln $yn $wn
+    contact n $xs $yn $wn
+    contact n $xd $yn $wn 1
     # PMOS, gate centred on the NMOS gate.
-    diff p 0.155 1.285 $yp $wp
-    gate 0.52 $lp $yp $wp
-    contact p 0.225 $yp $wp
-    contact p 1.055 $yp $wp 1
+    diff p $x1 $x2 $yp $wp
+    gate $xgp $lp $yp $wp
+    contact p $xs $yp $wp
+    contact p $xd $yp $wp 1
     # The two gates joined in the gap, and the input contact on the middle gap track.
-    rect poly 0.52 [expr {$yn + $wn}] 0.92 $yp
-    polycontact 0.72 $ya
+    rect poly $xgp [expr {$yn + $wn}] [expr {$xgp + $lp}] $yp
+    set xa [expr {$xg + $ln / 2.0}]
+    polycontact $xa $ya
     # Sources to the rails.
-    rect metal1 0.225 0 0.385 [expr {$yn + $wn}]
-    rect metal1 0.225 $yp 0.385 [orvet::row::get row_height]
-    # A: a bar over x = 0.24 and 0.72.
-    rect metal1 0.135 [expr {$ya - 0.145}] 0.825 [expr {$ya + 0.145}]
-    pin A 0.135 [expr {$ya - 0.145}] 0.825 [expr {$ya + 0.145}] signal input
+    set xs2 [expr {$xs + [r Cnt.a]}]
+    rect metal1 $xs 0 $xs2 [expr {$yn + $wn}]
+    rect metal1 $xs $yp $xs2 [orvet::row::get row_height]
+    # A: a bar over Metal2 tracks x = 0.24 and 0.72, with Via1 room (V1.c, V1.c1) at both.
+    set via [expr {[r V1.a] / 2.0}]
+    set m2 [orvet::row::get m2_offset]
+    set abar [list [expr {$m2 - $via - [r V1.c]}] [expr {$ya - $via - [r V1.c1]}] \
+                   [expr {$xa + $via + [r V1.c]}] [expr {$ya + $via + [r V1.c1]}]]
+    rect metal1 {*}$abar
+    pin A {*}$abar signal input
     # Y: both drains, widened for a Via1 on x = 1.20, and a stub over x = 0.72.
     set y0 [expr {[orvet::row::get rail_width] / 2.0 + [r M1.b]}]
-    rect metal1 1.055 $y0 1.305 [expr {$yp + $wp - 0.02}]
-    rect metal1 0.615 1.115 1.305 1.405
-    pin Y 1.055 $y0 1.305 [expr {$yp + $wp - 0.02}] signal output
+    set xy [expr {$m2 + 2 * [orvet::row::get m2_pitch]}]
+    set ybar [list $xd $y0 [expr {$xy + $via + [r V1.c]}] [expr {$yp + $wp - [r Cnt.c] + [r M1.c1]}]]
+    rect metal1 {*}$ybar
+    set yt [lindex [orvet::row::inner_tracks] 2]
+    rect metal1 [expr {$xa - $via - [r V1.c]}] [expr {$yt - $via - [r V1.c1]}] [lindex $ybar 2] [expr {$yt + $via + [r V1.c1]}]
+    pin Y {*}$ybar signal output
 }

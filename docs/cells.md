@@ -29,7 +29,7 @@ so that the transparent master also holds the cleared value; both feedbacks keep
 NAND2 with RESET_B. Its bench: clock running, RESET_B = 0, D = 1; Q stays at VSS.
 
 Shown on the schematic level by `tests/cases/review2/dffr_clear_pulse.sp` (typical corner, 3.3 V,
-25 C, hv devices of HVINV_X1's sizes, 50 MHz clock, 5 fF on Q; ngspice 45, run of 2026-12-19):
+25 C, hv devices of HVINV_X1's sizes, 50 MHz clock, 5 fF on Q; ngspice 45 by `make cases`, run of 2026-12-19):
 the planned circuit gives `qmax_planned = 2.96 V` with a pulse 0.16 ns wide at VDD/2 after the
 first rising edge; the circuit with the input NAND2 gives `qmax_fixed = 0.009 V`, and with
 RESET_B = 1 it still stores D = 1 (`q_after_edge_fixed = 3.30 V`). HVDFFR is not drawn, so the case

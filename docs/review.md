@@ -11,7 +11,7 @@ for it. Runs named here are of 2026-12-19, on this repository.
 | DR-3 | redundancy DRC exits non-zero on markers, copy counts and missing keys; HVTMRDFF by name | pending `plan:part:drc`, `plan:fault:orv_copy_inside`, `plan:fault:orv_two_copies`, `plan:fault:orv_missing_key` | not built |
 | DR-4 | clean campaign run first; caught = new finding at the named node; errors are misses | pending `plan:fault:campaign_clean_finding`, `plan:fault:campaign_bad_patch`, `orvet:spec:campaign_*` | not built |
 | DR-5 | write sweep and spacing study as make targets over all corners; committed limits compared | pending `plan:part:write_sweep`, `plan:part:seu` | not built |
-| DR-6 | full-width `MASKHINTS_THKOX` (whole cell) and `MASKHINTS_PSD` in every row cell | `tests/row.test` (row-dr6: a ThickGateOx hint short of the cell edge fails); signoff abutment of `orvet_core` and `orvet`: every pair of HVINV_X1, HVTAP and HVFILL in every flip, rows sharing rails, no violation; `[[fault]]` `hvfill_no_thkox` (HVFILL without its hint) fails abutment; the block with a one-site HVFILL gap: pending `orvet_core:routed:run` | cells shown; block not built |
+| DR-6 | full-width `MASKHINTS_THKOX` (whole cell) and `MASKHINTS_PSD` in every row cell | `tests/row.test` (row-dr6: a ThickGateOx hint short of the cell edge fails); signoff abutment of `orvet_core` and `orvet`: every pair of HVINV_X1, HVTAP and HVFILL in every flip, rows sharing rails, no violation; `[[fault]]` `hvfill_no_thkox` (HVFILL without its hint): its run fails abutment with TGO.e and TGO.f markers, but signoff's faults check counts a new failure only where the clean run has no error item, and the cells not drawn yet give error items, so it stands as pending `orvet*:faults:hvfill_no_thkox`; the block with a one-site HVFILL gap: pending `orvet_core:routed:run` | cells shown; block not built |
 | DR-7 | HVTMRDFF carries ties between its copies | pending `orvet:drc:HVTMRDFF` | not built |
 | DR-8 | two configurations with their own locked limits; CI runs both | `make test` runs `signoff run signoff/orvet_core.toml`, then `signoff/orvet.toml`; `.ci/run`'s log prints the `orvet_core` verdict line before the `orvet` one | shown |
 | DR-9 | `make campaign-case` in a hard-linked copy | pending `plan:fault:campaign` | not built |

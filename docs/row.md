@@ -76,10 +76,11 @@ them and eight Metal1 tracks for CLK, CLK_B, RESET_B and the latch nodes.
 
 A 13-track row (5.46 um) under the same rules gives NWell top 5.77, NWell tie top 5.15, pSD top
 4.72, PMOS band 2.32 to 4.32, NWell 1.70 and NMOS band 0.30 to 1.08: W_n at most 0.78, two gap
-tracks (1.68, 2.10) and six tracks over the bands. HVINV_X1's NMOS (0.84 um) would not fit, the
+tracks (1.68, 2.10) and seven other tracks (0.84, 2.52 to 4.20, 4.62). HVINV_X1's NMOS (0.84 um) would not fit, the
 three-gate stack would share two poly-contact tracks with every crossing wire, and the hv PMOS,
-which carries 0.47 times the hv NMOS current per um (ngspice, `mos_tt`, 3.3 V, W 1 um, L 0.40 and
-0.45 um: 251 and 533 uA), could not be made twice as wide as an NMOS of 1 um. The row is therefore
+which carries 0.47 times the hv NMOS current per um (`tests/cases/row/hv_idsat.sp` by `make cases`,
+ngspice 45, `mos_tt`, 25 C, |VGS| = |VDS| = 3.3 V, W 1 um, L 0.40 and 0.45 um: 252 and 534 uA,
+run of 2026-12-19), could not be made twice as wide as an NMOS of 1 um. The row is therefore
 15 tracks, 6.30 um.
 
 ## What checks the row

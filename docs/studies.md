@@ -16,7 +16,7 @@ symmetric latch that takes the full swing, not VM (second review, case 4).
 
 Shown by `tests/cases/review2/cvm_crosscheck.sp` (two cross-coupled inverters of HVINV_X1's
 devices, schematic level, typical corner, 3.3 V, 25 C, tau1 1 ps, tau2 5 ps, 20-step bisection
-between 1 fC and 200 fC after both ends were simulated; ngspice 45, run of 2026-12-19):
+between 1 fC and 200 fC after both ends were simulated; ngspice 45 by `make cases`, run of 2026-12-19):
 `vm = 1.545 V`, `c_x = 11.2 fF` (peak step of a 0.5 fC strike), `qcrit = 31.1 fC`, which is
 1.81 times C * VM and 0.85 times C * VDD. A bench held to C * VM within 25% would fail this correct
 result. Case kept as `plan:case:cvm_crosscheck` until `seu/` is built with the flip-voltage check.
