@@ -19,7 +19,7 @@ Built so far: HVINV_X1 (inverter, 3 sites), HVTAP (well and substrate ties, 4 si
 ## Set-up
 
 The machine needs Magic, KLayout, ngspice, Tcl with tcllib, GNU Make and GNU time, the IHP SG13G2
-kit under `PDK_ROOT` (default `/opt/pdk`), OpenROAD-flow-scripts under `FLOW_HOME` (its kit
+kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (its kit
 platform's technology LEF is read), and the sign-off tool `signoff`, which the project needs and
 does not ship. `.ci/run` installs the Debian packages (`make`, `time`, `tcl8.6`, `tcllib`).
 
