@@ -6,6 +6,7 @@
 
 namespace eval orvet::draw {
     variable cell ""
+    variable hints {}
     variable width 0
     variable ports 0
     # Kit rules used while drawing, read from the kit's rule table (tech/rowcheck.tcl).
@@ -38,8 +39,10 @@ namespace eval orvet::draw {
         property LEFsymmetry "X Y"
         lassign [orvet::row::get tgo_band] tb tt
         lassign [orvet::row::get psd_band] sb st
-        property MASKHINTS_THKOX [format "%.3f %.3f %.3f %.3f" 0 $tb $w $tt]
-        property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" 0 $sb $w $st]
+        variable hints [dict create THKOX [list 0 $tb $w $tt] PSD [list 0 $sb $w $st]]
+        dict for {layer box} $hints {
+            property MASKHINTS_$layer [format "%.3f %.3f %.3f %.3f" {*}$box]
+        }
         rect nwell 0 [orvet::row::get nwell_bottom] $w [orvet::row::nwell_top]
         set half [expr {[orvet::row::get rail_width] / 2.0}]
         rect metal1 0 [expr {-$half}] $w $half
@@ -147,6 +150,26 @@ namespace eval orvet::draw {
         close $f
     }
 
+    # Magic 8.3 writes a MASKHINTS property set in um into the .mag with no value, so that the cell
+    # read back from its .mag would lose its hints. Write each one's rectangle there, in the file's
+    # units (magscale), as Magic reads it. Returns the new text of the .mag.
+    proc with_hints {text hints} {
+        set unit 0.01
+        if {[regexp -line {^magscale (\d+) (\d+)$} $text - num den]} {
+            set unit [expr {0.01 * $num / $den}]
+        }
+        foreach layer [dict keys $hints] {
+            set values {}
+            foreach v [dict get $hints $layer] { lappend values [expr {round($v / $unit)}] }
+            set line "string MASKHINTS_$layer [join $values]"
+            set n [regsub -line "^string MASKHINTS_$layer\\s*\$" $text $line text]
+            if {$n != 1 && ![string match "*\n$line\n*" $text]} {
+                error "the .mag has no MASKHINTS_$layer line to fill"
+            }
+        }
+        return $text
+    }
+
     # Write the cell: .mag into MAG, GDS into GDS, LEF into LEF (folders).
     proc finish {mag gds lef} {
         variable cell
@@ -157,5 +180,13 @@ namespace eval orvet::draw {
         fixed_dates [file join $gds $cell.gds]
         lef write [file join $lef $cell.lef] -toplayer
         save [file join $mag $cell]
+        variable hints
+        set path [file join $mag $cell.mag]
+        set f [open $path]
+        set text [read $f]
+        close $f
+        set f [open $path w]
+        puts -nonewline $f [with_hints $text $hints]
+        close $f
     }
 }

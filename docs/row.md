@@ -31,7 +31,10 @@ cell's bottom edge, which is the centre line of the VSS rail. Units are um.
 Both hints are Magic cell properties; Magic ORs them into its ThickGateOx and pSD output, so the
 layers no longer depend on the 0.27 um bloat of hv diffusion (DR-6). Magic still bloats each hv
 diffusion by 0.27 um; where an Activ lies closer than that to a side edge, the bloat lies inside
-the neighbour's full-width ThickGateOx, and every row ends in an HVTAP.
+the neighbour's full-width ThickGateOx, and every row ends in an HVTAP. Magic 8.3.629 saves these
+two properties into the .mag without their values; `tech/draw.tcl` writes the values in
+(`tests/mag_hints.test`), and on 2026-12-19 the three cells read back from `build/mag/` and written
+out again gave the same shapes on every GDS layer as `build/gds/` (a one-off comparison in KLayout).
 
 Generated from `row.tcl`, committed with their generators and compared by `[[rebuilt]]`:
 `lef/orvet_hv_site.lef` (`tech/site_lef.tcl`) and `tech/make_tracks.tcl` (`tech/tracks.tcl`), the
