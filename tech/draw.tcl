@@ -2,7 +2,8 @@
 # (ihp-sg13g2 technology, "units microns"), after tech/row.tcl and tech/rowcheck.tcl.
 # All coordinates are in um from the cell's lower-left corner; every one lands on the 0.005 um grid.
 # Devices are painted with Magic's hv types (hvndiff, hvpdiff, hvnfet, hvpfet, hvndc, hvpdc,
-# hvpsc/hvptap, hvnsc/hvntap) so that they extract as sg13_hv_nmos and sg13_hv_pmos.
+# and, for ties, hvpsd with hvpsc and hvnsd with hvnsc) so that they extract as sg13_hv_nmos and
+# sg13_hv_pmos.
 
 namespace eval orvet::draw {
     variable cell ""
