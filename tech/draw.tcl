@@ -127,9 +127,9 @@ namespace eval orvet::draw {
         }
     }
 
-    # Magic writes the time of writing into the GDS library and structure headers. Give every
-    # BGNLIB and BGNSTR record the date that "gds datestamp 0" gives (1970-01-01 00:00:00),
-    # so that the same drawing gives the same file on every run.
+    # Magic writes the time of writing into the GDS library and structure headers ("gds datestamp"
+    # fixes only one of the library's two dates). Give every BGNLIB and BGNSTR record the date
+    # 1970-01-01 00:00:00, so that the same drawing gives the same file on every run.
     proc fixed_dates {path} {
         set f [open $path r+]
         fconfigure $f -translation binary
@@ -176,7 +176,6 @@ namespace eval orvet::draw {
         variable cell
         rails
         select top cell
-        gds datestamp 0
         gds write [file join $gds $cell.gds]
         fixed_dates [file join $gds $cell.gds]
         lef write [file join $lef $cell.lef] -toplayer
