@@ -1,0 +1,108 @@
+# HVTIE: tie cell, L_HI = 1 and L_LO = 0, each through a device whose gate a diode-connected device
+# holds at a rail. Four devices of the least contacted width, W 0.30 um (Cnt.a + 2 Cnt.c);
+# sg13_hv_nmos L 0.45 um, sg13_hv_pmos L 0.40 um. Five sites (2.40 um): the fewest that hold the
+# diffusion with activ_side on both sides.
+# Along x, two columns that share their source contact: drain, gate nlo, source, gate nhi, drain.
+# Column 1: XN0 (drain nlo) below, XP1 (drain L_HI) above; column 2: XN1 (drain L_LO) below,
+# XP0 (drain nhi) above. Sources: VSS below, VDD above. nlo goes to column 1's gate on the lowest
+# gap track (y = 2.10), nhi to column 2's gate on the highest (y = 2.94).
+# L_HI on Metal1 track y = 3.36 over Metal2 tracks x = 0.24 and 0.72; L_LO on y = 0.84 over
+# x = 1.68 and 2.16. Each diffusion is centred on its pin's Metal1 track.
+namespace eval orvet::draw {
+    set w [expr {[r Cnt.a] + 2 * [r Cnt.c]}]
+    set ln [r Gat.a3]
+    set lp [r Gat.a4]
+    # Pitches along x: contact to gate, gate to next contact.
+    set cg [expr {[r Cnt.a] + [r Cnt.f]}]
+    set gc [expr {$ln + [r Cnt.f]}]
+    # Diffusion length: three contacts with their Activ ends, two gates.
+    set length [expr {2 * ($cg + $gc) + [r Cnt.a] + 2 * [r Cnt.c]}]
+    set side [orvet::row::get activ_side]
+    set eps 1e-9
+    set sites [expr {int(ceil(($length + 2 * $side) / [orvet::row::get site_width] - $eps))}]
+    begin HVTIE $sites
+    set W [expr {$sites * [orvet::row::get site_width]}]
+    set H [orvet::row::get row_height]
+    set rail [expr {[orvet::row::get rail_width] / 2.0}]
+    set via [expr {[r V1.a] / 2.0}]
+    set m2 [orvet::row::get m2_offset]
+    set pitch2 [orvet::row::get m2_pitch]
+
+    # The lowest Metal1 track inside the cell at or above y.
+    proc track_from {y eps} {
+        foreach t [orvet::row::inner_tracks] {
+            if {$t >= $y - $eps} { return $t }
+        }
+        error "no Metal1 track at or above $y"
+    }
+    # Each diffusion centred on a Metal1 track, so that its drain contact lies inside its pin's bar:
+    # NMOS on the lowest track whose Via1 bar keeps M1.b from the VSS rail, PMOS on the lowest track
+    # that holds it inside the PMOS band.
+    set clear [expr {$rail + [r M1.b] + $via + [r V1.c1]}]
+    set tn [track_from [expr {max($clear, [lindex [orvet::row::get n_band] 0] + $w / 2.0)}] $eps]
+    set tp [track_from [expr {[lindex [orvet::row::get p_band] 0] + $w / 2.0}] $eps]
+    set yn [expr {$tn - $w / 2.0}]
+    set yp [expr {$tp - $w / 2.0}]
+
+    # The source contact in the middle of the cell, the rest from it.
+    set xm [expr {($W - [r Cnt.a]) / 2.0}]
+    set xg1 [expr {$xm - $gc}]
+    set xs [expr {$xg1 - $cg}]
+    set xg2 [expr {$xm + $cg}]
+    set xd [expr {$xg2 + $gc}]
+    set x1 [expr {$xs - [r Cnt.c]}]
+    set x2 [expr {$xd + [r Cnt.a] + [r Cnt.c]}]
+    set dp [expr {($ln - $lp) / 2.0}]
+
+    # NMOS: XN0 drain nlo, shared source, XN1 drain L_LO.
+    diff n $x1 $x2 $yn $w
+    gate $xg1 $ln $yn $w
+    gate $xg2 $ln $yn $w
+    contact n $xs $yn $w 1
+    contact n $xm $yn $w
+    contact n $xd $yn $w 1
+    # PMOS, gates centred on the NMOS gates: XP1 drain L_HI, shared source, XP0 drain nhi.
+    diff p $x1 $x2 $yp $w
+    gate [expr {$xg1 + $dp}] $lp $yp $w
+    gate [expr {$xg2 + $dp}] $lp $yp $w
+    contact p $xs $yp $w 1
+    contact p $xm $yp $w
+    contact p $xd $yp $w 1
+    # Each column's gates joined in the gap.
+    foreach xg [list $xg1 $xg2] {
+        rect poly [expr {$xg + $dp}] [expr {$yn + $w}] [expr {$xg + $dp + $lp}] $yp
+    }
+    # Shared sources to the rails.
+    set xm2 [expr {$xm + [r Cnt.a]}]
+    rect metal1 $xm 0 $xm2 [expr {$yn + $w}]
+    rect metal1 $xm $yp $xm2 $H
+
+    # nlo: XN0's drain up to a poly contact on column 1's gate, on the lowest gap track.
+    set h [expr {[r Cnt.a] / 2.0}]
+    set m [expr {$h + [r M1.c1]}]
+    set gap [orvet::row::get gap_tracks]
+    set ylo [lindex $gap 0]
+    set xa1 [expr {$xg1 + $ln / 2.0}]
+    polycontact $xa1 $ylo
+    set xs2 [expr {$xs + [r Cnt.a]}]
+    rect metal1 $xs [expr {$tn - $m}] $xs2 [expr {$ylo + $m}]
+    rect metal1 $xs [expr {$ylo - $m}] [expr {$xa1 + $h}] [expr {$ylo + $m}]
+    # nhi: XP0's drain down to a poly contact on column 2's gate, on the highest gap track.
+    set yhi [lindex $gap end]
+    set xa2 [expr {$xg2 + $ln / 2.0}]
+    polycontact $xa2 $yhi
+    set xd2 [expr {$xd + [r Cnt.a]}]
+    rect metal1 $xd [expr {$yhi - $m}] $xd2 [expr {$tp + $m}]
+    rect metal1 [expr {$xa2 - $h}] [expr {$yhi - $m}] $xd2 [expr {$yhi + $m}]
+
+    # Pins: a bar on the drain's Metal1 track over two Metal2 tracks, with Via1 room (V1.c, V1.c1).
+    set bx [expr {$via + [r V1.c]}]
+    set by [expr {$via + [r V1.c1]}]
+    set hibar [list [expr {$m2 - $bx}] [expr {$tp - $by}] [expr {$m2 + $pitch2 + $bx}] [expr {$tp + $by}]]
+    rect metal1 {*}$hibar
+    pin L_HI {*}$hibar signal output
+    set last [expr {$m2 + ($sites - 1) * $pitch2}]
+    set lobar [list [expr {$last - $pitch2 - $bx}] [expr {$tn - $by}] [expr {$last + $bx}] [expr {$tn + $by}]]
+    rect metal1 {*}$lobar
+    pin L_LO {*}$lobar signal output
+}
