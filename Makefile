@@ -11,16 +11,22 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
 
-ROW_CELLS := HVINV_X1 HVTAP HVFILL
+ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+JOBS ?= $(shell nproc)
+PYTHON := build/venv/bin/python
 
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/lef/%.lef) build/lef/orvet_hv_site.lef
+EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
+VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views cases test unit signoff-core signoff-full cpu clean
+.PHONY: all views venv extracted lib verilog report cases test unit signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
-all: views cases
+all: views lib verilog report cases
 
 views: $(GDS) $(LEF) build/tech/make_tracks.tcl
 
@@ -39,6 +45,42 @@ build/tech/make_tracks.tcl: tech/tracks.tcl tech/row.tcl
 	@mkdir -p $(@D)
 	$(TIMED) tclsh $< $@
 
+# Python packages of char/, pinned in char/requirements.txt, in a venv under build/.
+venv: build/venv/done
+build/venv/done: char/requirements.txt
+	rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r $<
+	touch $@
+
+# build/gds/CELL.gds ─ signoff extract ─▶ build/extracted/CELL.spice (the netlist signoff simulates)
+extracted: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/orvet_core.toml
+	@mkdir -p build/log
+	$(TIMED) signoff extract signoff/orvet_core.toml $* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
+
+# build/extracted ─ char/characterise.py (ngspice) ─▶ build/lib/orvet_hv_CORNER.lib, every corner in one job pool
+lib: $(LIBS)
+$(LIBS) &: char/characterise.py char/spice.py char/liberty_file.py char/cells.toml char/templates/arc.sp \
+           char/templates/leakage.sp signoff/orvet_core.limits.toml $(EXTRACTED) $(ROW_CELLS:%=lef/%.lef) build/venv/done
+	@mkdir -p build/log
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml $(CORNERS:%=--corner %) \
+		--netlists build/extracted --lef lef --work build/char --out build/lib --jobs $(JOBS) > build/log/characterise.log 2>&1 \
+		|| { tail -30 build/log/characterise.log; exit 1; }
+	@cat build/log/characterise.log
+
+# lib/ (committed) ─ char/specify.py ─▶ build/verilog/CELL.v, the model of cells/CELL/CELL.v with its specify block
+verilog: $(VERILOG)
+build/verilog/%.v: cells/$$*/$$*.v lib/orvet_hv_typ_3p30V_25C.lib char/specify.py char/cells.toml build/venv/done
+	@mkdir -p $(@D)
+	$(TIMED) $(PYTHON) char/specify.py --lib lib/orvet_hv_typ_3p30V_25C.lib --cell $* $< > $@
+
+# lib/ (committed) ─ char/kit_compare.py ─▶ build/reports/kit-compare.md, committed as reports/kit-compare.md
+report: build/reports/kit-compare.md
+build/reports/kit-compare.md: char/kit_compare.py lib/orvet_hv_typ_3p30V_25C.lib lib/orvet_hv_slow_3p00V_125C.lib build/venv/done
+	@mkdir -p $(@D)
+	$(TIMED) $(PYTHON) char/kit_compare.py lib/orvet_hv_typ_3p30V_25C.lib lib/orvet_hv_slow_3p00V_125C.lib > $@
+
 # Test circuits of tests/cases/ that back a figure in docs/: one ngspice run each, one thread.
 # Figures, printed as "name = value", go to build/cases/DIR/NAME.out.
 CASES := row/hv_idsat review2/dffr_clear_pulse review2/cvm_crosscheck
@@ -49,15 +91,17 @@ build/cases/%.out: tests/cases/%.sp
 	cd $(@D) && $(TIMED) env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< > $(notdir $*).raw 2>&1 || { tail -5 $(notdir $*).raw; exit 1; }
 	grep -E '^[a-z][a-z0-9_]* *= ' $(@D)/$(notdir $*).raw > $@
 
-# Unit tests of the project's own code (tcltest).
-unit:
+# Unit tests of the project's own code: tcltest, then pytest of char/ (its ngspice cross-checks
+# read build/extracted and lib/).
+unit: build/venv/done $(EXTRACTED)
 	$(TIMED) tclsh tests/all.tcl
+	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
 
 # Both sign-off configurations run whole; make test fails if either fails.
-signoff-core: views
+signoff-core: views lib verilog report
 	$(TIMED) signoff run signoff/orvet_core.toml
 
-signoff-full: views
+signoff-full: views lib verilog report
 	$(TIMED) signoff run signoff/orvet.toml
 
 test: unit

@@ -1,5 +1,5 @@
 // HVFILL: one site of row; no logic, no signal port.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module HVFILL ();
 endmodule

@@ -1,5 +1,5 @@
 // HVTAP: well and substrate ties; no logic, no signal port.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module HVTAP ();
 endmodule

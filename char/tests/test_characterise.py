@@ -1,0 +1,156 @@
+import pytest
+from liberty.parser import parse_liberty
+
+import characterise
+import liberty_file
+from characterise import Cell, Corner, RunError
+
+TYP = ["--limits", "signoff/orvet_core.limits.toml", "--corner", "typ_3p30V_25C"]
+MAJORITY = "A&B | B&C | C&A"
+
+
+def args(root, cases, tmp_path, netlists, cells_file="small.toml"):
+    return TYP + ["--cells-file", str(cases / cells_file), "--netlists", str(netlists),
+                  "--lef", str(root / "lef"), "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"),
+                  "--jobs", "2"]
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+# ARCS AND STATES
+
+def test_inverter_arc_is_negative():
+    cell = Cell("HVINV_X1", ["A"], {"Y": "!A"})
+    assert characterise.arcs(cell) == [("Y", "A", "negative_unate", [{}])]
+
+
+def test_majority_arc_has_two_side_states():
+    cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
+    pin, related, sense, sides = characterise.arcs(cell)[0]
+    assert (pin, related, sense) == ("Y", "A", "positive_unate")
+    assert sides == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+
+
+def test_xor_arc_is_non_unate():
+    cell = Cell("X", ["A", "B"], {"Y": "A^B"})
+    assert characterise.arcs(cell)[0][2] == "non_unate"
+
+
+def test_tie_has_no_arc():
+    assert characterise.arcs(Cell("HVTIE", [], {"L_HI": "1", "L_LO": "0"})) == []
+
+
+def test_function_with_unknown_pin_fails():
+    with pytest.raises(RunError, match="not decided"):
+        characterise.evaluate("A&D", {"A": 1})
+
+
+# WORST CASES
+
+GRID = {"slew_ns": [0.1], "load_pf": [0.01], "capacitance_point": [0, 0]}
+CORNER = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+
+
+def majority_results(first, second):
+    """Arc runs of HVMAJ3 A->Y, side B0_C1 with delays `first`, side B1_C0 with `second` (s)."""
+    results = {}
+    for side, delay in (("B0_C1", first), ("B1_C0", second)):
+        results[("arc", CORNER.name, "HVMAJ3", "Y", "A", side, 0, 0)] = {
+            "delay_a": delay, "slew_a": delay * 2, "charge_a": -1e-14, "input_charge_a": -5e-15,
+            "settled_a": 3.3,
+            "delay_b": delay / 2, "slew_b": delay, "charge_b": 1e-15, "input_charge_b": 5e-15,
+            "settled_b": 0.0}
+    return results
+
+
+def majority_tables(first, second):
+    cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
+    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    results = majority_results(first, second)
+    # the B and C arcs are not under test: give them A's runs
+    for key, value in list(results.items()):
+        for other, sides in (("B", ("A0_C1", "A1_C0")), ("C", ("A0_B1", "A1_B0"))):
+            side = sides[0] if key[5] == "B0_C1" else sides[1]
+            results[key[:4] + (other, side) + key[6:]] = value
+    arcs, _ = characterise.tables_of(cell, CORNER, GRID, results, leakage)
+    return arcs[0]["tables"]
+
+
+@pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
+def test_delay_is_the_slowest_side_state(first, second):
+    tables = majority_tables(first, second)
+    assert tables["rise"]["delay"][0][0] == pytest.approx(0.3)
+    assert tables["rise"]["slew"][0][0] == pytest.approx(0.6)
+    assert tables["fall"]["delay"][0][0] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("values, worst", [((0.3e-12, 0.8e-12), 0.8), ((0.8e-12, 0.3e-12), 0.8)])
+def test_cell_leakage_is_the_worst_state(values, worst):
+    leakage = {"A0": ("!A", values[0]), "A1": ("A", values[1])}
+    assert liberty_file.worst_leakage(leakage) * 1e12 == pytest.approx(worst)
+
+
+def test_output_not_settled_fails():
+    results = majority_results(1e-10, 1e-10)
+    results[("arc", CORNER.name, "HVMAJ3", "Y", "A", "B0_C1", 0, 0)]["settled_a"] = 3.0
+    cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
+    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    with pytest.raises(RunError, match="not settled"):
+        characterise.tables_of(cell, CORNER, GRID, results, leakage)
+
+
+def test_lef_without_size_fails(tmp_path):
+    lef = tmp_path / "HVINV_X1.lef"
+    lef.write_text("MACRO HVINV_X1\n  CLASS CORE ;\nEND HVINV_X1\n")
+    with pytest.raises(RunError, match="no SIZE"):
+        characterise.area_from_lef(lef)
+
+
+# WHOLE RUNS
+
+def test_characterise_writes_a_liberty_that_reads_back(root, cases, tmp_path):
+    assert characterise.main(args(root, cases, tmp_path, root / "build" / "extracted")) == 0
+    text = (tmp_path / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    library = parse_liberty(text)
+    cell = library.get_group("cell", "HVINV_X1")
+    timing = cell.get_group("pin", "Y").get_group("timing")
+    delays = timing.get_group("cell_fall").get_array("values")
+    assert delays.shape == (2, 2)
+    assert (delays[:, 1] > delays[:, 0]).all()
+    assert float(cell["area"]) == pytest.approx(1.44 * 6.30)
+
+    # the same inputs give the same file
+    again = tmp_path / "again"
+    assert characterise.main(args(root, cases, again, root / "build" / "extracted")) == 0
+    assert (again / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text() == text
+
+
+def test_missing_netlist_writes_no_liberty(root, cases, tmp_path):
+    assert characterise.main(args(root, cases, tmp_path, tmp_path / "nowhere")) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failed_measure_writes_no_liberty(root, cases, tmp_path, capsys):
+    assert characterise.main(args(root, cases, tmp_path, cases / "stuck")) == 1
+    assert "delay_a" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_ports_unlike_the_description_fail(root, cases, tmp_path, capsys):
+    assert characterise.main(args(root, cases, tmp_path, cases / "swapped")) == 1
+    assert "ports" in capsys.readouterr().err
+
+
+def test_function_unlike_the_netlist_fails(root, cases, tmp_path, capsys):
+    assert characterise.main(args(root, cases, tmp_path, root / "build" / "extracted", "buffer_claim.toml")) == 1
+    assert "runs failed" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_unknown_corner_fails(root, cases, tmp_path):
+    argv = args(root, cases, tmp_path, root / "build" / "extracted")
+    argv[argv.index("typ_3p30V_25C")] = "nokit_corner"
+    assert characterise.main(argv) == 1

@@ -16,7 +16,7 @@ for it. Runs named here are of 2026-12-19, on this repository.
 | DR-8 | two configurations with their own locked limits; CI runs both | `make test` runs `signoff run signoff/orvet_core.toml`, then `signoff/orvet.toml`; `.ci/run`'s log prints the `orvet_core` verdict line before the `orvet` one | shown |
 | DR-9 | `make campaign-case` in a hard-linked copy | pending `plan:fault:campaign` | not built |
 | DR-10 | fault entries build with `make campaign-case` | pending `plan:fault:campaign` | not built |
-| DR-11 | 5 x 5 and 3 x 3 tables, bisection from the neighbour, `stop when` | pending `orvet*:liberty:run`, `orvet*:arcs:run` (issue 3) | not built |
+| DR-11 | 5 x 5 and 3 x 3 tables, bisection from the neighbour, `stop when` | 5 x 5 delay, slew and energy tables at both corners by `char/characterise.py` (`make lib`), all runs of a landing in one pool, one thread a run; signoff liberty passes for HVINV_X1, HVTIE, HVTAP and HVFILL and arcs for HVINV_X1 (the others have no arc) at both corners in `make test` of 2026-12-19; `.ci/run` prints the characterisation CPU minutes against the ceiling of 60; the constraint searches (3 x 3, bisection from the neighbour, `stop when`) come with HVDLAT: pending `orvet*:liberty:HVDLAT/*`, `orvet*:arcs:HVDLAT/*` | tables shown; searches not built |
 | DR-12 | block and QA read committed views; CPU minutes per target printed | `.ci/run` prints `make cpu` (CPU minutes of each make target, from `build/cpu.tsv`); block and QA: pending | partly |
 | DR-13 | TMR survival only as the `tmr_strike` bench | pending `orvet:spec:tmr_*` | not built |
 | DR-14 | the overlay's `MAKE_TRACKS` is generated from `row.tcl` | `tech/tracks.tcl` writes `build/tech/make_tracks.tcl` (Metal1 y pitch 0.42, Metal2 x pitch 0.48 from 0.24); `[[rebuilt]]` compares it with `tech/make_tracks.tcl`; `[[fault]]` `tracks_swapped` (the kit's swapped pitches in the generator) fails rebuilt; routing with no off-track pin access warnings: pending `orvet_core:routed:run` (issue 4) | tracks shown; block not built |

@@ -90,6 +90,6 @@ run of 2026-12-19), could not be made twice as wide as an NMOS of 1 um. The row 
 
 - `make unit` (`tests/row.test`): the numbers against the kit's rules, each rule just at and one
   step past its limit.
-- `signoff run signoff/orvet_core.toml`, checks drc and abutment: HVINV_X1, HVTAP and HVFILL each
-  between taps, and every pair of them in every flip, in rows that share rails, clean in the kit's
+- `signoff run signoff/orvet_core.toml`, checks drc and abutment: HVINV_X1, HVTIE, HVTAP and HVFILL
+  each between taps, and every pair of them in every flip, in rows that share rails, clean in the kit's
   KLayout deck with its extra rules (NW.e1, LU.a, ...).

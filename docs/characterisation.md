@@ -1,0 +1,89 @@
+# Characterisation
+
+Every Liberty figure of orvet_hv comes from our own ngspice runs on the netlist that signoff
+simulates: `build/extracted/CELL.spice`, written by `signoff extract` from the cell's GDS. The
+devices are the kit's `cornerMOShv.lib` sections; the corners are those of the locked limits file.
+
+| corner | models | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| typ_3p30V_25C | `mos_tt` | 3.3 V | 25 C | `lib/orvet_hv_typ_3p30V_25C.lib` |
+| slow_3p00V_125C | `mos_ss` | 3.0 V | 125 C | `lib/orvet_hv_slow_3p00V_125C.lib` |
+
+`make lib` runs `char/characterise.py` for every corner in one pool of `nproc` workers. Each run is
+one `ngspice -b` with one thread, in its own folder under `build/char/CORNER/CELL/`. A deck is a
+template of `char/templates/` filled for a cell, corner and table point. `char/cells.toml` says what
+each cell is simulated for: its inputs, its output functions in Liberty syntax, and the grid.
+
+## Tables
+
+| index | values |
+|---|---|
+| input slew, 10-90% (`input_net_transition`) | 0.04, 0.15, 0.5, 1.5, 4.0 ns |
+| load (`total_output_net_capacitance`) | 0.002, 0.008, 0.03, 0.08, 0.2 pF |
+
+Thresholds are 50% for delay and 10% to 90% for slew. The input is a straight ramp from rail to
+rail, lasting the slew divided by 0.8, as signoff's arcs check drives it. Each arc run ramps the
+related input up, waits, and ramps it down, so one run gives both output edges. The wait is the ramp
+plus 2 ns plus 150 ns per pF of load. At the end of each wait the output must lie within 1% of its
+rail, or the run fails.
+
+Arcs and their side states follow from the functions: an input has an arc to an output for every
+state of the other inputs in which the output depends on it. Where several side states sensitise one
+arc, each is simulated and the table takes the slowest (delay and slew) and the mean (energy).
+
+## Energy, capacitance, leakage
+
+- Internal energy of an edge: the energy from VDD over the edge's window, less the leakage of the
+  state after the edge over that window, less C_load x VDD^2 when the output rises. When the input
+  rises, the charge it put on the PMOS gate flows back into VDD, so `fall_power` of HVINV_X1 is
+  negative at short slews. Only `rise_power + fall_power` is the energy of a cycle.
+- Pin capacitance: the charge the input source delivers over each edge, divided by VDD, at slew
+  0.15 ns and load 2 fF (`capacitance_point`). `capacitance` is the mean of rise and fall.
+- Leakage: each input state is held for 20 ns and the supply current averaged from 10 to 20 ns.
+  Each output must sit within 10% of the rail its function gives. `cell_leakage_power` is the worst
+  state, not the mean that the kit's Liberty gives, so a block's leakage sum is an upper bound.
+- HVTAP and HVFILL have no signal pin and no device. Their entries give area, power pins,
+  `dont_use` and `dont_touch`, and no leakage.
+- HVTIE has outputs and no input, so it has no arc and one leakage state. Every one of its devices
+  sits with VDS = 0, so its leakage is only what the junctions give (2.7e-5 pW at slow_3p00V_125C).
+
+## Failures
+
+A run that ngspice ends with an error, a measure that is missing, failed or not a number, an output
+that does not settle, and an output at the wrong level all fail the whole characterisation, and no
+Liberty file is written for any corner. The same netlists give the same Liberty, byte for byte.
+
+The constraint searches of the latches and flip-flops (setup, hold, recovery, removal, pulse width)
+will be tasks of the same pool that run several decks in sequence, each step from the last.
+
+## Verilog timing
+
+`char/specify.py` writes the `specify` block of each cell's model in `cells/CELL/CELL.v` from
+`lib/orvet_hv_typ_3p30V_25C.lib`: the `cell_rise` and `cell_fall` entry at 0.15 ns and 8 fF
+(`specify_point`), stated in the block. A cell without arcs gets no block.
+
+## Cross-checks
+
+signoff's arcs check simulates delays, slews, pin capacitance, leakage and the sum of rise and fall
+energy again, at one point of each table. Energy and leakage to our own definition are checked by
+`char/tests/test_crosscheck.py` at the typical corner (pytest in `make unit`, run of 2026-12-19):
+
+| figure of HVINV_X1 | Liberty | check | bound |
+|---|---|---|---|
+| `rise_power + fall_power`, 0.04 ns, 2 fF | 27.53 fJ | whole input cycle in one hand-written deck (`tests/cases/char/inv_cycle_energy.sp`): 27.54 fJ | 5% |
+| same | 27.53 fJ | hand calculation: 34.4 fJ | 0.67 to 1.5 times |
+| leakage, `!A` | 0.3305 pW | DC operating point (`tests/cases/char/inv_leakage_op.sp`): 0.3305 pW | 20% |
+| leakage, `A` | 0.7637 pW | DC operating point: 0.7637 pW | 20% |
+
+The hand calculation counts what VDD charges over a cycle when Y rises with A low: wiring from Y to
+VSS and to A (0.51 fF, from the extracted netlist), the NMOS drain junction at zero bias (0.30 fF),
+the drain overlaps of both devices (0.42 fF), and half the channel charge of each device,
+W L Cox (VDD - Vt) / 2 with Vt taken as 0.8 V (6.37 fC in all). Oxide, overlap and junction values are those of
+`sg13g2_moshv_parm.lib`, `mos_tt`. Capacitance from Y to VDD draws no charge from VDD. The two
+leakage states differ by 2.3 times, so a swapped state fails the check.
+
+## CPU time
+
+Characterisation of HVINV_X1 and HVTIE at both corners, `make lib` of 2026-12-19 on 8 cores: 27 runs
+per corner for HVINV_X1 (about 6 CPU seconds each corner) and one for HVTIE, about 0.4 CPU minutes in
+all with the Python driver.
