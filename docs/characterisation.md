@@ -84,6 +84,15 @@ leakage states differ by 2.3 times, so a swapped state fails the check.
 
 ## CPU time
 
-Characterisation of HVINV_X1 and HVTIE at both corners, `make lib` of 2026-12-19 on 8 cores: 27 runs
-per corner for HVINV_X1 (about 6 CPU seconds each corner) and one for HVTIE, about 0.4 CPU minutes in
-all with the Python driver.
+`.ci/run` on a clean clone of 2026-12-19, 8 cores (ngspice CPU seconds as `char/characterise.py`
+prints them):
+
+| corner | cell | runs | CPU s |
+|---|---|---|---|
+| typ_3p30V_25C | HVINV_X1 | 27 | 5.1 |
+| typ_3p30V_25C | HVTIE | 1 | 0.1 |
+| slow_3p00V_125C | HVINV_X1 | 27 | 5.3 |
+| slow_3p00V_125C | HVTIE | 1 | 0.1 |
+
+With the Python driver, `make lib` took 0.20 CPU minutes, against the ceiling of 60 for the
+whole library in architecture section 9.
