@@ -32,8 +32,8 @@ The machine needs Magic, KLayout, ngspice, Tcl with tcllib, GNU Make and GNU tim
 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (its kit
 platform's technology LEF is read), and the sign-off tool `signoff`, which the project needs and
 does not ship. `.ci/run` installs the Debian packages (`make`, `time`, `tcl8.6`, `tcllib`), and
-`make venv` installs the characteriser's Python packages (`char/requirements.txt`: liberty-parser,
-pytest) from PyPI into `build/venv`.
+`make venv` installs the characteriser's Python packages (`char/requirements.txt`: liberty-parser
+with numpy, sympy and lark, and pytest) from PyPI into `build/venv`.
 
     make          # every view (GDS, LEF, site LEF, ORFS tracks file, Liberty, Verilog, kit comparison)
                   # and the test circuits behind docs/ figures
