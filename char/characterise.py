@@ -22,11 +22,13 @@ from liberty.boolean_functions import parse_boolean_function
 
 import liberty_file
 import spice
+from liberty_file import number
 from spice import RunError
 
 HERE = Path(__file__).resolve().parent
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SLEW_LOW, SLEW_HIGH = 0.1, 0.9   # slew thresholds, as a share of the swing
+LEAKAGE_FROM, LEAKAGE_TO = 10, 20  # ns: inputs held, supply current averaged over this span
 
 
 @dataclass
@@ -61,10 +63,6 @@ class Run:
 
     def run(self):
         return spice.run(spice.fill(self.template, self.values), self.folder, self.names)
-
-
-def number(value):
-    return f"{value:.6g}"
 
 
 def corners_from(limits, wanted):
@@ -210,10 +208,11 @@ def leakage_runs(cell, corner, netlist, work):
         values = {
             "cell": cell.name, "state": when(state) or "no input", "corner": corner.name,
             "section": corner.section, "netlist": Path(netlist).resolve(), "temp": number(corner.temp),
-            "vdd": number(corner.vdd), "ports": ports, "tstep": "0.1", "t_from": "10", "t_stop": "20.1", "t_at": "20",
+            "vdd": number(corner.vdd), "ports": ports, "tstep": "0.1",
+            "t_from": number(LEAKAGE_FROM), "t_at": number(LEAKAGE_TO), "t_stop": number(LEAKAGE_TO + 0.1),
             "sources": "\n".join(f"Vin_{pin} {node(pin)} 0 {number(corner.vdd * level)}"
                                  for pin, level in state.items()),
-            "output_measures": "\n".join(f".meas tran level_{pin.lower()} find v({node(pin)}) at=20n"
+            "output_measures": "\n".join(f".meas tran level_{pin.lower()} find v({node(pin)}) at={number(LEAKAGE_TO)}n"
                                          for pin in cell.outputs),
         }
         names = ["supply_current"] + [f"level_{pin.lower()}" for pin in cell.outputs]

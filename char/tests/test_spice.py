@@ -3,6 +3,13 @@ import pytest
 import spice
 from spice import RunError
 
+CONTROL = """.control
+set num_threads=1
+run
+quit
+.endc
+.end
+"""
 GOOD = """
   Measurements for Transient Analysis
 
@@ -61,38 +68,26 @@ def test_ports_with_continuation(tmp_path):
 
 
 def test_deck_whose_measure_fails(tmp_path):
-    deck = """* a divider whose output never reaches the measured level
+    deck = f"""* a divider whose output never reaches the measured level
 V1 in 0 pwl(0 0 1n 1)
 R1 in out 1k
 R2 out 0 1k
 .tran 10p 2n
 .meas tran t_out trig v(in) val=0.5 rise=1 targ v(out) val=0.8 rise=1
 .meas tran v_end find v(out) at=1.5n
-.control
-set num_threads=1
-run
-quit
-.endc
-.end
-"""
+{CONTROL}"""
     with pytest.raises(RunError, match="t_out"):
         spice.run(deck, tmp_path / "run", ["t_out", "v_end"])
 
 
 def test_deck_that_measures(tmp_path):
-    deck = """* a divider at half its input
+    deck = f"""* a divider at half its input
 V1 in 0 1
 R1 in out 1k
 R2 out 0 1k
 .tran 10p 1n
 .meas tran v_end find v(out) at=0.5n
-.control
-set num_threads=1
-run
-quit
-.endc
-.end
-"""
+{CONTROL}"""
     values, seconds = spice.run(deck, tmp_path / "run", ["v_end"])
     assert values["v_end"] == pytest.approx(0.5, rel=1e-6)
     assert seconds >= 0
