@@ -1,14 +1,10 @@
-# orvet_hv: row cells of IHP SG13G2 thick-oxide devices, and the Orvet checks.
-# One target per arrow of the data flow (architecture section 1). `make` builds every view;
-# `make test` runs the unit tests and both sign-off configurations, each whole.
-# Each recipe runs under $(TIMED), which adds "target user_s system_s" to build/cpu.tsv.
-
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# each recipe adds "target user_s system_s" to build/cpu.tsv
 TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
 
 ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE
@@ -121,13 +117,13 @@ build/block/%/6_final.odb build/block/%/6_final.gds: block/%/config.mk $(BLOCK_S
 	echo "$* $$(( $$(date +%s) - start )) $(ORFS_CORES)" > build/block/$*/wall.txt
 	cp build/block/$*/work/results/orvet_hv/$*/base/6_final.odb build/block/$*/work/results/orvet_hv/$*/base/6_final.gds build/block/$*/
 
-# build/block/core/6_final.gds ─ block/render_png.py (KLayout) ─▶ build/png/core.png, committed as docs/block_core.png
+# build/block/core/6_final.gds ─ block/render_png.py (KLayout) ─▶ build/png/core.png, committed as doc/block_core.png
 png: build/png/core.png
 build/png/%.png: build/block/%/6_final.gds block/render_png.py $(PLATFORM)/done
 	@mkdir -p $(@D)
 	$(TIMED) klayout -zz -rd gds=$< -rd lyp=$(PLATFORM)/sg13g2.lyp -rd png=$@ -rd width=1200 -r block/render_png.py
 
-# Test circuits of tests/cases/ that back a figure in docs/: one ngspice run each, one thread.
+# Test circuits of tests/cases/ that back a figure in doc/: one ngspice run each, one thread.
 # Figures, printed as "name = value", go to build/cases/DIR/NAME.out.
 CASES := row/hv_idsat review2/dffr_clear_pulse review2/cvm_crosscheck
 cases: $(CASES:%=build/cases/%.out)

@@ -1,112 +1,193 @@
-Second review of the plan: cases that held
-==========================================
+Review table
+============
 
-Cases of issue 6, checked against the plan. Each is kept in ``signoff/pending`` until the part it
-concerns is built and shows it; the rule each brings is in the project's description of that part.
+One row per case that held. DR-1 to DR-14 are the design review of the plan and DR-15 to DR-18
+its second review, numbered as in the plan's review. RB-1 to RB-13 come from one reviewer of the
+routed block, who was given the requirements of that issue and sections 3, 8 and 9 of the plan,
+worked in a copy of the repository with small ORFS designs of its own (RB-3 and RB-4 used the kit's
+1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
-1. **HVDFFR's clear lets Q pulse at each rising edge.** With the clear only in the clocked NAND2
-   feedbacks, the transparent master follows D, and the slave opens onto it before the clear has
-   come through. Held: ``tests/cases/review2/dffr_clear_pulse.sp`` gives a pulse of 2.96 V, 0.16 ns
-   wide, on Q with RESET_B held at 0. The master's input stage becomes a NAND2 of D and RESET_B
-   (0.009 V). Rule in ``docs/cells.md``; pending ``plan:case:dffr_clear_pulse``.
-
-2. **QA.STATIC exempted floating nodes that lie on a loop.** A feedback clocked in the wrong phase
-   leaves the storage node floating in the opaque phase while it still lies on a loop found from gate
-   connections. Held, by reading the rule: nothing in the loop definition looks at the phase.
-   QA.STATIC now flags every dynamic net. Rule in ``docs/rules.md``; pending
-   ``plan:case:qa_static_phase``.
-
-3. **ORV.a measured from the channel.** The spacing limit is derived between drains, so measuring
-   from Activ under a gate lets drains come closer than the limit by their extension past the last
-   gate. Held, by reading the rule against the spacing study. ORV.a now measures source/drain Activ
-   to source/drain Activ, ties left out. Rule in ``docs/rules.md``; pending ``plan:case:orv_a_drain``.
-
-4. **C * VM is the wrong cross-check for a short strike.** Held:
-   ``tests/cases/review2/cvm_crosscheck.sp`` finds a critical charge of 31.1 fC for a node of
-   11.2 fF with VM 1.545 V, 1.81 times C * VM and 0.85 times C * VDD. The check now uses each node's
-   flip voltage, found by bisection. Rule in ``docs/studies.md``; pending ``plan:case:cvm_crosscheck``.
-
-Review of the routed block
-==========================
-
-One reviewer, given the requirements of the routed-block issue and sections 3, 8 and 9 of the
-plan, tried to break the ORFS overlay and the blocks on 2026-12-19, in a copy of the repository
-and with small ORFS designs of its own. Its cases 3 and 4 used the kit's 1.2 V cells as a stand-in
-for registers that orvet_hv does not have yet. It ran no ``signoff``.
+Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
+row, named in the last column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 6 32 8 27 27
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
-   * - ``make -j2 block`` stops at once: ORFS's sub-make joins the job server, and ORFS's own
-       Makefile is not safe in parallel (no rule for ``2_1_floorplan.sdc``).
+   * - DR-1
+     - Storage nodes found as "every path to a rail is clock-gated" miss a node with a reset
+       pull-up, the X_b net of every loop and a clocked-NAND2 feedback.
      - high
-     - ORFS runs with ``-j1`` inside the block recipe; the two blocks still build side by side.
-     - ``make -j2 block`` of 2026-12-19 built both blocks in 32 s; ``.ci/run`` runs
-       ``make -j$(nproc) test``.
-   * - ``no_buffer.tcl`` went on at RSZ-0022 or RSZ-0110 whatever the libraries held, so a buffer
-       made dont_use or a wrong buffer function would give an unbuffered block in silence.
+     - Loops traced gate to output; every net on a loop is a storage node; asynchronous controls
+       inactive; clocked INV, NAND2 and NOR2 recognised; node counts per cell.
+     - Pending ``plan:part:qa``, ``plan:fault:qa_reset_pullup``, ``plan:fault:qa_clocked_nand2``.
+   * - DR-2
+     - A node struck while its latch is transparent never flips, and the bisection reports its
+       upper bound as Qcrit.
+     - high
+     - Strikes only in the opaque phase; both bracket ends simulated first; no bracket fails.
+     - Pending ``plan:part:seu``, ``plan:fault:strike_cannot_flip``.
+   * - DR-3
+     - The redundancy DRC exits 0 with markers, and Yosys merges a triplicated register written in
+       RTL into one flop, which reads as clean.
+     - high
+     - Non-zero exit on any marker, missing GDS or key, or a copy count other than 3; HVTMRDFF
+       instantiated by name.
+     - Pending ``plan:part:drc``, ``plan:fault:orv_copy_inside``, ``plan:fault:orv_two_copies``,
+       ``plan:fault:orv_missing_key``.
+   * - DR-4
+     - A campaign case counts as caught when the clean cell already has the finding.
+     - high
+     - Clean run first, 0 findings; caught means a new finding of the named rule at the named node;
+       build errors are misses.
+     - Pending ``plan:fault:campaign_clean_finding``, ``plan:fault:campaign_bad_patch``,
+       ``orvet:spec:campaign_*``.
+   * - DR-5
+     - The write sweep's last corner wins, and QA has already run on the committed limit.
+     - high
+     - Studies are make targets over all corners before QA and DRC; least ratio and greatest
+       spacing; limits files compared by ``[[rebuilt]]``.
+     - Pending ``plan:part:write_sweep``, ``plan:part:seu``.
+   * - DR-6
+     - A one-site HVFILL between two hv cells leaves a ThickGateOx gap under TGO.e.
+     - high
+     - ``MASKHINTS_THKOX`` and ``MASKHINTS_PSD`` across the full width of every row cell.
+     - ``tests/row.test`` (row-dr6); signoff abutment; ``block/core`` and ``block/full`` with the
+       one-site gap (``tests/gap.test``), routed DRC clean; ``[[fault]]`` ``hvfill_no_thkox_block``
+       caught. ``[[fault]]`` ``hvfill_no_thkox`` stands in pending ``orvet*:faults:hvfill_no_thkox``.
+   * - DR-7
+     - HVTMRDFF's middle copy lies over 20 um from a tie (LU.a, LU.b).
+     - high
+     - Ties between the copies.
+     - Pending ``orvet:drc:HVTMRDFF``.
+   * - DR-8
+     - With every cell listed, a real DRC error in the first-set block reads SIGNOFF OPEN.
+     - high
+     - Two configurations with their own locked limits; CI runs both.
+     - ``make test`` runs ``orvet_core`` before ``orvet``; ``.ci/run`` prints both verdicts.
+   * - DR-9
+     - The campaign runs ``make`` in each patched copy: 40 to 100 CPU hours.
      - medium
-     - It goes on only when the error is exactly the code and no library read holds a buffer.
-     - ``tests/no_buffer.test`` (nb-one-buffer, nb-message, nb-query-kit).
-   * - A clock with many sinks gets no tree and no hold repair, and a fixed input slew in the SDC
-       hid the load of a clock port (200 kit flops: slew violated, hold slack -2.55 ns, flow ran on).
+     - ``make campaign-case`` in a hard-linked copy.
+     - Pending ``plan:fault:campaign``.
+   * - DR-10
+     - A ``[[fault]]`` whose build is ``make`` repeats the whole build.
+     - medium
+     - Fault entries build only what their patch touches.
+     - Pending ``plan:fault:campaign``.
+   * - DR-11
+     - Kit-like grids and 13-step searches from scratch: near 8 CPU hours a landing.
+     - medium
+     - 5 x 5 delay and 3 x 3 constraint tables, bisection from the neighbouring point, one thread a
+       run.
+     - ``make lib``; ``.ci/run`` prints characterisation CPU minutes against 60. Constraint
+       searches: pending ``orvet*:liberty:HVDLAT/*``, ``orvet*:arcs:HVDLAT/*``.
+   * - DR-12
+     - One chain of every stage: about 90 minutes on 8 cores.
+     - medium
+     - Block and QA read committed views; one job pool; CPU minutes per target printed.
+     - ``.ci/run`` prints ``make cpu`` and each block's wall time; QA: pending ``plan:part:qa``.
+   * - DR-13
+     - HVTMRDFF strikes from scratch, and the survival test run twice.
+     - medium
+     - Survival only as the ``tmr_strike`` bench; searches start from HVDFFR's.
+     - Pending ``orvet:spec:tmr_*``.
+   * - DR-14
+     - The kit platform's ``make_tracks.tcl`` swaps the Metal1 and Metal2 pitches of the pin grid.
+     - high
+     - ``MAKE_TRACKS`` of the overlay is generated from ``tech/row.tcl``.
+     - ``[[rebuilt]]`` of ``tech/make_tracks.tcl``; ``[[fault]]`` ``tracks_swapped``; ``.ci/run``
+       on a clean clone of 509c31f: both blocks routed, no off-track or pin-access warning.
+   * - DR-15
+     - HVDFFR with RESET_B = 0, D = 1 and the clock running: Q pulses to 2.96 V for 0.16 ns.
+     - high
+     - The master's input stage is a NAND2 of D and RESET_B (0.009 V on Q).
+     - ``tests/cases/review2/dffr_clear_pulse.sp`` (``make cases``); pending
+       ``plan:case:dffr_clear_pulse``.
+   * - DR-16
+     - HVDLAT with its feedback phases swapped: x floats while GATE = 0, yet lies on a loop, so
+       QA.STATIC exempts it.
+     - high
+     - QA.STATIC flags every net that is dynamic in any phase, loop or not (``doc/rules.md``).
+     - Pending ``plan:case:qa_static_phase``.
+   * - DR-17
+     - ORV.a measured from the channel passes drains 0.60 um inside the limit.
+     - medium
+     - ORV.a measures source/drain Activ to source/drain Activ (``doc/rules.md``).
+     - Pending ``plan:case:orv_a_drain``.
+   * - DR-18
+     - The short-strike cross-check against C * VM is off by about 2 (31.1 fC is 1.81 C * VM).
+     - medium
+     - The cross-check uses each node's flip voltage (``doc/studies.md``).
+     - ``tests/cases/review2/cvm_crosscheck.sp``; pending ``plan:case:cvm_crosscheck``.
+   * - RB-1
+     - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
+     - high
+     - ORFS runs with ``-j1`` inside the block recipe.
+     - ``make -j2 block`` built both blocks in 32 s; ``.ci/run`` runs ``make -j$(nproc) test``.
+   * - RB-2
+     - ``no_buffer.tcl`` went on whatever the libraries held.
+     - medium
+     - Only when the error is exactly the code and no library holds a buffer.
+     - ``tests/no_buffer.test``.
+   * - RB-3
+     - A clock with many sinks gets no tree, and a fixed input slew in the SDC hid its load.
      - medium; high once HVDFFR joins
-     - Inputs are driven by HVINV_X1 in ``block/block.sdc``; ``block/check_timing.tcl`` stops the
-       flow on negative setup or hold slack and on slew, capacitance, fanout or antenna violations.
-       No clock tree can be built until the library has a buffer.
-     - ``tests/timing.test``; the block runs of 2026-12-19; pending ``plan:part:block_buffering``.
-   * - ``REMOVE_ABC_BUFFERS`` would delete a buffer placed by hand in the netlist (HVBUF_X2 in
-       ``block/full``).
-     - medium, later
-     - Dropped. The floorplan step runs ``repair_timing`` under ``no_buffer.tcl`` instead.
-     - Block logs of 2026-12-19 (``repair_timing not run`` in the floorplan); signoff routed
-       fails a block that lacks a listed cell.
-   * - The README's example for users, with RTL in ``VERILOG_FILES``, stops in synthesis on a
-       missing ``ABC_DRIVER_CELL``, with no word of the cause.
+     - Inputs driven by HVINV_X1; ``block/check_timing.tcl`` stops the flow on negative slack or
+       any slew, capacitance, fanout or antenna violation. No tree until there is a buffer.
+     - ``tests/timing.test``; block runs; pending ``plan:part:block_buffering``.
+   * - RB-4
+     - ``REMOVE_ABC_BUFFERS`` would delete a buffer placed by hand.
      - medium
-     - The examples give ``SYNTH_NETLIST_FILES``, and the overlay stops with a clear error when it
-       is empty.
+     - Dropped; the floorplan runs ``repair_timing`` under ``no_buffer.tcl``.
+     - Block logs; signoff routed fails a block that lacks a listed cell.
+   * - RB-5
+     - The README's example with RTL stops in synthesis with no word of the cause.
+     - medium
+     - The example gives ``SYNTH_NETLIST_FILES``; the overlay stops when it is empty.
      - ``tests/overlay.test`` (overlay-no-netlist).
-   * - The overlay replaced a design's ``DONT_USE_CELLS``, fill and tie cells and ``LIB_FILES``.
-     - low to medium
+   * - RB-6
+     - The overlay replaced a design's ``DONT_USE_CELLS``, fill, tie and ``LIB_FILES``.
+     - low
      - ``DONT_USE_CELLS`` adds to the design's; the others are defaults.
      - ``tests/overlay.test`` (overlay-user-dont-use, overlay-user-tie).
-   * - In a user's design ORFS's tie repair split each HVTIE into one per output and renamed them.
+   * - RB-7
+     - Tie repair split each HVTIE into one per output.
      - low
-     - ``SKIP_REPAIR_TIE_FANOUT`` defaults to 1 in the overlay.
+     - ``SKIP_REPAIR_TIE_FANOUT`` defaults to 1.
      - ``tests/overlay.test`` (overlay-defaults).
-   * - The gap pair placed on a tap (another row or floorplan) failed only at detailed placement.
+   * - RB-8
+     - The gap pair placed on a tap failed only at detailed placement.
      - low
      - ``orvet::gap::place`` stops at once and names the tap.
-     - ``tests/gap.test`` (gap-overlap-*); a run with ``ORVET_GAP_ROW=0`` stopped with
-       ``u_core/u_gap_r at site 34 of row 0 overlaps TAP_TAPCELL_ROW_0_6``.
-   * - The post-placement repair hook never ran (ORFS's ``do-place`` has no step 3_6), and the
-       notes said it did.
+     - ``tests/gap.test`` (gap-overlap-*).
+   * - RB-9
+     - The post-placement repair hook never ran (ORFS has no step 3_6).
      - low
-     - Hook dropped; ``docs/block.md`` names floorplan, resize and CTS.
-     - Reading of ORFS's Makefile; block logs.
-   * - A failed rebuild left the last run's database and wall time in ``build/block/NAME``.
+     - Hook dropped; ``doc/block.md`` names floorplan, resize and CTS.
+     - Block logs.
+   * - RB-10
+     - A failed rebuild left the last run's database in ``build/block/NAME``.
      - low
-     - The recipe removes the outputs and ``wall.txt`` first.
+     - The recipe removes the outputs first.
      - None beyond the recipe.
-   * - The overlay's KLayout technology names its layer map by full path, so a moved copy reads
-       another tree's map.
+   * - RB-11
+     - The overlay's KLayout technology named its layer map by full path.
      - low
-     - The map file goes to the GDS merge as ``GDS_LAYER_MAP`` under ``PLATFORM_DIR``, and the
-       KLayout technology is the kit's, unchanged. A first fix, which stopped ORFS in a moved
-       copy, failed signoff's fault copies of the project and was replaced.
-     - ``tests/overlay.test`` (overlay-moved: a copy reads its own map, LEF and folder).
-   * - The block GDS differs between runs in its record dates.
+     - The map goes to the GDS merge as ``GDS_LAYER_MAP`` under ``PLATFORM_DIR``.
+     - ``tests/overlay.test`` (overlay-moved).
+   * - RB-12
+     - The block GDS differs between runs in its record dates.
      - low
-     - None: the block GDS is never committed or compared; DEF and database were the same.
+     - None: the block GDS is never committed or compared.
      - None.
-   * - Antennas were checked by nothing that could fail (no diode, repair off, signoff does not
-       check them).
+   * - RB-13
+     - Antennas were checked by nothing that could fail.
      - low
-     - ``check_antennas`` is part of ``block/check_timing.tcl``.
+     - ``check_antennas`` in ``block/check_timing.tcl``.
      - ``tests/timing.test`` (timing-antennas).

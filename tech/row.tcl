@@ -1,10 +1,5 @@
-# orvet_hv row: every number of the row, in um, in one dict.
-# Read by the drawing helpers (tech/draw.tcl), the site LEF and ORFS tracks generators
-# (tech/site_lef.tcl, tech/tracks.tcl), the row check (tech/rowcheck.tcl) and docs/row.md.
-# The rule behind each number is named beside it; docs/row.md gives the reasons.
-# Heights are measured from the cell's bottom edge, the centre of the VSS rail.
-
 namespace eval orvet::row {
+    # um; heights from the cell's bottom edge, the centre line of the VSS rail
     variable row [dict create \
         site              HvSite \
         site_width        0.48 \

@@ -1,6 +1,6 @@
 * Row sketch: saturation current of sg13_hv_nmos (W 1 um, L 0.45 um) and sg13_hv_pmos
 * (W 1 um, L 0.40 um) at |VGS| = |VDS| = 3.3 V, typical corner, 25 C. Prints idsat_n, idsat_p (A)
-* and p_over_n, the ratio that sets the PMOS band's width in docs/row.md.
+* and p_over_n, the ratio that sets the PMOS band's width in doc/row.md.
 .lib cornerMOShv.lib mos_tt
 .temp 25
 Vd dn 0 3.3

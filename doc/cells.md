@@ -1,7 +1,7 @@
 # orvet_hv cells
 
 All cells run at VDD = 3.3 V with thick-oxide devices only (`sg13_hv_nmos`, L 0.45 um;
-`sg13_hv_pmos`, L 0.40 um) on the 6.30 um row of `docs/row.md`. Pins follow the kit's names.
+`sg13_hv_pmos`, L 0.40 um) on the 6.30 um row of `doc/row.md`. Pins follow the kit's names.
 
 | cell | sites | circuit | state |
 |---|---|---|---|
@@ -61,7 +61,7 @@ RESET_B = 0 must hold Q at 0 whatever the clock does. A clear that acts only thr
 NAND2 in each latch's feedback does not: while the master is transparent its feedback is off, the
 master follows D, and at each rising edge the slave's transmission gate opens onto the master's 1
 before the clear has come through the master's NAND2, its output inverter and the slave's input
-stage (second review of the plan, case 1).
+stage (DR-15).
 
 Rule for HVDFFR (and the copy in HVTMRDFF): the master's input stage is a NAND2 of D and RESET_B,
 so that the transparent master also holds the cleared value; both feedbacks keep their clocked

@@ -12,7 +12,7 @@ replaces C * VM (node at 0) and C * (VDD - VM) (node at 1).
 
 Why: a short strike moves the struck node before the other node of the loop can move, and from
 there the loop returns to its stored state unless the struck node passes the other one; in a
-symmetric latch that takes the full swing, not VM (second review, case 4).
+symmetric latch that takes the full swing, not VM (DR-18).
 
 Shown by `tests/cases/review2/cvm_crosscheck.sp` (two cross-coupled inverters of HVINV_X1's
 devices, schematic level, typical corner, 3.3 V, 25 C, tau1 1 ps, tau2 5 ps, 20-step bisection
