@@ -11,6 +11,7 @@ whole characterisation, and no Liberty file is written for any corner.
 import argparse
 import itertools
 import os
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +30,11 @@ HERE = Path(__file__).resolve().parent
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SLEW_LOW, SLEW_HIGH = 0.1, 0.9   # slew thresholds, as a share of the swing
 LEAKAGE_FROM, LEAKAGE_TO = 10, 20  # ns: inputs held, supply current averaged over this span
+# a latch's stack nodes in its clocked feedback charge through off devices for microseconds, and at 20 ns
+# still draw 1000 times the leakage, so a latch state is averaged from 0.4 to 0.8 ms
+LATCH_LEAKAGE_FROM, LATCH_LEAKAGE_TO = 400000, 800000
+LEAD = 0.5                         # ns before the first edge of a constraint run
+BAND = 0.1                         # a level is held while within this share of VDD of it
 
 
 @dataclass
@@ -49,6 +55,25 @@ class Cell:
     inputs: list = field(default_factory=list)
     outputs: dict = field(default_factory=dict)   # pin: Liberty function
     physical: str = ""                            # "tap" or "fill": no signal pin, nothing simulated
+    latch: dict = field(default_factory=dict)     # enable and data_in of a latch, whose state is IQ
+
+
+@dataclass
+class Constraint:
+    """The [constraint] table: grid and search of setup, hold and pulse width."""
+    slew_ns: list
+    load_pf: float
+    start_ns: float
+    half_width_ns: float
+    steps: int
+    widenings: int
+    settle_ns: float
+    specify_point: list
+
+    @property
+    def step_ns(self):
+        """Final bracket of a search that did not widen."""
+        return 2 * self.half_width_ns / 2 ** self.steps
 
 
 @dataclass
@@ -60,6 +85,7 @@ class Run:
     values: dict
     names: list
     folder: Path
+    simulations = 1
 
     def run(self):
         return spice.run(spice.fill(self.template, self.values), self.folder, self.names)
@@ -87,11 +113,14 @@ def cells_from(path, names=None):
     for name, entry in table["cell"].items():
         if names and name not in names:
             continue
-        unknown = set(entry) - {"inputs", "outputs", "physical"}
+        unknown = set(entry) - {"inputs", "outputs", "physical", "latch"}
         if unknown:
             raise RunError(f"{path}: cell {name} has unknown keys {sorted(unknown)}")
-        cells.append(Cell(name, list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
-                          entry.get("physical", "")))
+        cell = Cell(name, list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
+                    entry.get("physical", ""), dict(entry.get("latch", {})))
+        if cell.latch:
+            check_latch(path, cell)
+        cells.append(cell)
     if names:
         missing = set(names) - {cell.name for cell in cells}
         if missing:
@@ -99,8 +128,31 @@ def cells_from(path, names=None):
     return grid, cells
 
 
+def check_latch(path, cell):
+    if set(cell.latch) != {"enable", "data_in"}:
+        raise RunError(f"{path}: latch of {cell.name} must give exactly enable and data_in")
+    if sorted(cell.inputs) != sorted(cell.latch.values()):
+        raise RunError(f"{path}: inputs of latch {cell.name} must be its enable and data_in")
+    if list(cell.outputs.values()) != ["IQ"]:
+        raise RunError(f"{path}: latch {cell.name} must have one output, of function IQ")
+
+
+def constraint_from(path):
+    table = tomllib.loads(Path(path).read_text())
+    if "constraint" not in table:
+        raise RunError(f"{path} has no [constraint] table, which a latch needs")
+    entry = table["constraint"]
+    try:
+        settings = Constraint(**entry)
+    except TypeError as problem:
+        raise RunError(f"{path}: [constraint]: {problem}") from None
+    if settings.steps < 1 or settings.widenings < 0 or settings.half_width_ns <= 0:
+        raise RunError(f"{path}: [constraint] needs steps >= 1, widenings >= 0 and half_width_ns > 0")
+    return settings
+
+
 def evaluate(function, state):
-    """Value (0 or 1) of a Liberty function for a state {pin: 0 or 1}."""
+    """Value (0 or 1) of a Liberty function for a state {pin: 0 or 1}; a latch's state is IQ, IQN."""
     expression = parse_boolean_function(function)
     value = expression.subs({sympy.Symbol(pin): bool(level) for pin, level in state.items()})
     if value not in (sympy.true, sympy.false):
@@ -122,17 +174,63 @@ def label(state):
     return "_".join(f"{pin}{level}" for pin, level in state.items()) or "none"
 
 
+def state_pin(cell):
+    """The output that shows a latch's stored value."""
+    return next(iter(cell.outputs))
+
+
+def transparent(cell, state):
+    """A state of the inputs with the stored value a latch takes from them while enabled."""
+    if not cell.latch:
+        return state
+    if not state[cell.latch["enable"]]:
+        raise RunError(f"{cell.name}: {when(state)} does not decide the stored value")
+    level = state[cell.latch["data_in"]]
+    return {**state, "IQ": level, "IQN": 1 - level}
+
+
+def leakage_states(cell):
+    """States of a leakage run: the inputs, and for a latch also the stored value (named by its output),
+    which equals data_in while enabled."""
+    if not cell.latch:
+        return states(cell.inputs)
+    pin = state_pin(cell)
+    return [state for state in states(cell.inputs + [pin])
+            if not state[cell.latch["enable"]] or state[pin] == state[cell.latch["data_in"]]]
+
+
+def stored(cell, state):
+    """The variables of the output functions in a leakage state."""
+    if not cell.latch:
+        return state
+    level = state[state_pin(cell)]
+    return {**{pin: state[pin] for pin in cell.inputs}, "IQ": level, "IQN": 1 - level}
+
+
+def after(cell, inputs):
+    """Label of the leakage state that a run's inputs leave."""
+    if not cell.latch:
+        return label({name: inputs[name] for name in cell.inputs})
+    return label({**{name: inputs[name] for name in cell.inputs},
+                  state_pin(cell): transparent(cell, inputs)["IQ"]})
+
+
 def arcs(cell):
-    """(pin, related, sense, side states) for every output pin and every input it depends on."""
+    """(pin, related, sense, side states) for every output pin and every input it depends on.
+    A latch has these only from data_in, while enabled; its enable arc is enable_runs'."""
     out = []
     for pin, function in cell.outputs.items():
         for related in cell.inputs:
+            if cell.latch and related == cell.latch["enable"]:
+                continue
             others = [name for name in cell.inputs if name != related]
             sides = []
             senses = set()
             for side in states(others):
-                low = evaluate(function, {**side, related: 0})
-                high = evaluate(function, {**side, related: 1})
+                if cell.latch and not side[cell.latch["enable"]]:
+                    continue
+                low = evaluate(function, transparent(cell, {**side, related: 0}))
+                high = evaluate(function, transparent(cell, {**side, related: 1}))
                 if low != high:
                     sides.append(side)
                     senses.add("positive_unate" if high else "negative_unate")
@@ -144,7 +242,7 @@ def arcs(cell):
 
 def output_edges(cell, pin, related, side):
     """The output's edges (first, second) in an arc run, where the input rises, then falls."""
-    first = "rise" if evaluate(cell.outputs[pin], {**side, related: 1}) else "fall"
+    first = "rise" if evaluate(cell.outputs[pin], transparent(cell, {**side, related: 1})) else "fall"
     return first, "fall" if first == "rise" else "rise"
 
 
@@ -206,18 +304,31 @@ def arc_runs(cell, corner, grid, netlist, work):
     return runs
 
 
+def leakage_sources(cell, state, vdd):
+    """Input sources of a leakage run. A latch first stores the state's value while enabled, then
+    takes the state's inputs at 1 and 2 ns."""
+    if not cell.latch:
+        return "\n".join(f"Vin_{pin} {node(pin)} 0 {number(vdd * level)}" for pin, level in state.items())
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    value = state[state_pin(cell)]
+    return "\n".join([
+        f"Vin_{enable} {node(enable)} 0 pwl({wave([(0, vdd), (1, vdd), (1.05, vdd * state[enable])])})",
+        f"Vin_{data} {node(data)} 0 pwl({wave([(0, vdd * value), (2, vdd * value), (2.05, vdd * state[data])])})",
+    ])
+
+
 def leakage_runs(cell, corner, netlist, work):
     ports = ports_line(cell, netlist)
     runs = []
-    for state in states(cell.inputs):
+    start, end, tstep = (LATCH_LEAKAGE_FROM, LATCH_LEAKAGE_TO, 1000) if cell.latch else (LEAKAGE_FROM, LEAKAGE_TO, 0.1)
+    for state in leakage_states(cell):
         values = {
             "cell": cell.name, "state": when(state) or "no input", "corner": corner.name,
             "section": corner.section, "netlist": Path(netlist).resolve(), "temp": number(corner.temp),
-            "vdd": number(corner.vdd), "ports": ports, "tstep": "0.1",
-            "t_from": number(LEAKAGE_FROM), "t_at": number(LEAKAGE_TO), "t_stop": number(LEAKAGE_TO + 0.1),
-            "sources": "\n".join(f"Vin_{pin} {node(pin)} 0 {number(corner.vdd * level)}"
-                                 for pin, level in state.items()),
-            "output_measures": "\n".join(f".meas tran level_{pin.lower()} find v({node(pin)}) at={number(LEAKAGE_TO)}n"
+            "vdd": number(corner.vdd), "ports": ports, "tstep": number(tstep),
+            "t_from": number(start), "t_at": number(end), "t_stop": number(end + tstep),
+            "sources": leakage_sources(cell, state, corner.vdd),
+            "output_measures": "\n".join(f".meas tran level_{pin.lower()} find v({node(pin)}) at={number(end)}n"
                                          for pin in cell.outputs),
         }
         names = ["supply_current"] + [f"level_{pin.lower()}" for pin in cell.outputs]
@@ -252,11 +363,11 @@ def execute(runs, jobs):
 def leakage_of(cell, corner, results):
     """{state label: (when, leakage in W)}; each output must sit at its function's level."""
     out = {}
-    for state in states(cell.inputs):
+    for state in leakage_states(cell):
         measures = results[("leakage", corner.name, cell.name, label(state))]
         for pin, function in cell.outputs.items():
             level = measures[f"level_{pin.lower()}"]
-            expected = evaluate(function, state) * corner.vdd
+            expected = evaluate(function, stored(cell, state)) * corner.vdd
             if abs(level - expected) > 0.1 * corner.vdd:
                 raise RunError(f"{cell.name} {corner.name} {when(state) or 'no input'}: {pin} at {level:.3g} V, "
                                f"function {function} gives {expected:.3g} V")
@@ -270,6 +381,19 @@ def worst(values):
 
 def mean(values):
     return sum(values) / len(values)
+
+
+def edge_figures(where, pin, measures, edge, direction, load, window, leak, vdd):
+    """(delay, slew, internal energy) of one output edge of an arc run, whose output must have settled."""
+    settled = measures[f"settled_{edge}"]
+    target = vdd if direction == "rise" else 0.0
+    if abs(settled - target) > 0.01 * vdd:
+        raise RunError(f"{where}: {pin} at {settled:.4g} V at the end of edge {edge}, not settled")
+    leak_energy = leak * window * 1e-9
+    energy = -vdd * measures[f"charge_{edge}"] - leak_energy
+    if direction == "rise":
+        energy -= load * 1e-12 * vdd * vdd
+    return measures[f"delay_{edge}"], measures[f"slew_{edge}"], energy
 
 
 def tables_of(cell, corner, grid, results, leakage):
@@ -290,32 +414,347 @@ def tables_of(cell, corner, grid, results, leakage):
                     out_a, out_b = output_edges(cell, pin, related, side)
                     times = timing(slew, load)
                     for edge, direction, level in (("a", out_a, 1), ("b", out_b, 0)):
-                        settled = measures[f"settled_{edge}"]
-                        target = vdd if direction == "rise" else 0.0
-                        if abs(settled - target) > 0.01 * vdd:
-                            raise RunError(f"{cell.name} {corner.name} {related}->{pin} {label(side)} point {i},{j}: "
-                                           f"{pin} at {settled:.4g} V at the end of edge {edge}, not settled")
-                        full = {**side, related: level}
-                        after = label({name: full[name] for name in cell.inputs})
-                        leak_energy = leakage[after][1] * times["window"] * 1e-9
-                        energy = -vdd * measures[f"charge_{edge}"] - leak_energy
-                        if direction == "rise":
-                            energy -= load * 1e-12 * vdd * vdd
-                        found[direction].append((measures[f"delay_{edge}"], measures[f"slew_{edge}"], energy))
+                        where = f"{cell.name} {corner.name} {related}->{pin} {label(side)} point {i},{j}"
+                        leak = leakage[after(cell, {**side, related: level})][1]
+                        found[direction].append(edge_figures(where, pin, measures, edge, direction, load,
+                                                             times["window"], leak, vdd))
                         if (i, j) == (cap_i, cap_j):
                             input_direction = "rise" if edge == "a" else "fall"
                             capacitance[related][input_direction].append(abs(measures[f"input_charge_{edge}"]) / vdd)
                 for direction, entries in found.items():
-                    table[direction]["delay"][i][j] = worst(e[0] for e in entries) * 1e9
-                    table[direction]["slew"][i][j] = worst(e[1] for e in entries) * 1e9
+                    # delay and slew both of the slowest side state, as a reader of a when-less arc takes them
+                    slowest = max(entries, key=lambda entry: entry[0])
+                    table[direction]["delay"][i][j] = slowest[0] * 1e9
+                    table[direction]["slew"][i][j] = slowest[1] * 1e9
                     table[direction]["energy"][i][j] = mean([e[2] for e in entries]) * 1e12
         arcs_out.append({"pin": pin, "related": related, "sense": sense, "tables": table})
+    if cell.latch:
+        arcs_out.append(enable_tables(cell, corner, grid, results, leakage, capacitance))
     pins = {}
     for pin, found in capacitance.items():
         if not found["rise"] or not found["fall"]:
             raise RunError(f"{cell.name}: input {pin} has no arc, so no run gives its capacitance")
         pins[pin] = {"rise": worst(found["rise"]) * 1e12, "fall": worst(found["fall"]) * 1e12}
     return arcs_out, pins
+
+
+# LATCH ENABLE ARC
+
+def edge_time(value):
+    """Edge times of enable-arc and constraint decks, in ns, to 1 fs."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def wave(points):
+    """A pwl argument from (ns, V) points, whose times must not fall."""
+    for (first, _), (second, _) in zip(points, points[1:]):
+        if second < first:
+            raise RunError(f"waveform times fall: {points}")
+    words = []
+    for time, level in points:
+        word = f"{edge_time(time)}n {number(level)}"
+        if not words or word != words[-1]:
+            words.append(word)
+    return " ".join(words)
+
+
+def enable_timing(slew, load, data_slew):
+    """Edge times in ns of an enable-arc run: the enable falls at 0.1 ns, data moves, the enable rises at t_a
+    (output rises), falls at t_fall, data moves back, and the enable rises at t_b (output falls)."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    data_ramp = data_slew / (SLEW_HIGH - SLEW_LOW)
+    window = ramp + 2.0 + 150.0 * load
+    t_data_a = 0.1 + ramp + 1.0
+    t_a = t_data_a + data_ramp + 1.0
+    t_fall = t_a + window
+    t_data_b = t_fall + ramp + 1.0
+    t_b = t_data_b + data_ramp + 1.0
+    return {"ramp": ramp, "data_ramp": data_ramp, "window": window, "t_data_a": t_data_a, "t_a": t_a,
+            "t_a_end": t_a + window, "t_fall": t_fall, "t_data_b": t_data_b, "t_b": t_b, "t_c": t_b + window,
+            "t_stop": t_b + window + 0.1, "tstep": min(max(ramp / 20.0, 0.001), 0.02)}
+
+
+ENABLE_MEASURES = ["stored_a", "delay_a", "slew_a", "charge_a", "input_charge_a", "settled_a", "input_charge_fall",
+                   "stored_b", "delay_b", "slew_b", "charge_b", "input_charge_b", "settled_b"]
+
+
+def enable_runs(cell, corner, grid, netlist, work):
+    """Runs of a latch's enable arc: each output edge follows an enable rise with data already at the
+    level opposite to the stored one."""
+    ports = ports_line(cell, netlist)
+    pin, enable, data = state_pin(cell), cell.latch["enable"], cell.latch["data_in"]
+    vdd = corner.vdd
+    runs = []
+    for i, slew in enumerate(grid["slew_ns"]):
+        for j, load in enumerate(grid["load_pf"]):
+            times = enable_timing(slew, load, grid["slew_ns"][0])
+            ramp, data_ramp = times["ramp"], times["data_ramp"]
+            enable_wave = wave([(0, vdd), (0.1, vdd), (0.1 + ramp, 0), (times["t_a"], 0), (times["t_a"] + ramp, vdd),
+                                (times["t_fall"], vdd), (times["t_fall"] + ramp, 0), (times["t_b"], 0),
+                                (times["t_b"] + ramp, vdd)])
+            data_wave = wave([(0, 0), (times["t_data_a"], 0), (times["t_data_a"] + data_ramp, vdd),
+                              (times["t_data_b"], vdd), (times["t_data_b"] + data_ramp, 0)])
+            values = {
+                "cell": cell.name, "related": enable, "data": data, "pin": pin, "slew": number(slew),
+                "load": number(load), "corner": corner.name, "section": corner.section,
+                "netlist": Path(netlist).resolve(), "temp": number(corner.temp), "vdd": number(vdd),
+                "related_node": node(enable), "data_node": node(data), "pin_node": node(pin), "ports": ports,
+                "enable_wave": enable_wave, "data_wave": data_wave, "v_mid": number(vdd / 2),
+                "v_low": number(SLEW_LOW * vdd), "v_high": number(SLEW_HIGH * vdd),
+            }
+            values.update({key: edge_time(value) for key, value in times.items()})
+            key = ("enable", corner.name, cell.name, pin, enable, i, j)
+            folder = work / corner.name / cell.name / f"arc_{pin}_{enable}_{i}_{j}"
+            runs.append(Run(key, "enable_arc.sp", values, ENABLE_MEASURES, folder))
+    return runs
+
+
+def enable_tables(cell, corner, grid, results, leakage, capacitance):
+    """The enable arc's tables (output rise at edge a, fall at edge b); adds the enable's capacitance."""
+    vdd = corner.vdd
+    pin, enable, data = state_pin(cell), cell.latch["enable"], cell.latch["data_in"]
+    slews, loads = grid["slew_ns"], grid["load_pf"]
+    table = {direction: {kind: [[None] * len(loads) for _ in slews] for kind in ("delay", "slew", "energy")}
+             for direction in ("rise", "fall")}
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            measures = results[("enable", corner.name, cell.name, pin, enable, i, j)]
+            where = f"{cell.name} {corner.name} {enable}->{pin} point {i},{j}"
+            window = enable_timing(slew, load, slews[0])["window"]
+            for edge, direction, level in (("a", "rise", 1), ("b", "fall", 0)):
+                before = measures[f"stored_{edge}"]
+                if abs(before - (1 - level) * vdd) > BAND * vdd:
+                    raise RunError(f"{where}: {pin} at {before:.4g} V before edge {edge}, "
+                                   f"not the stored {1 - level}")
+                leak = leakage[after(cell, {data: level, enable: 1})][1]
+                delay, slew_out, energy = edge_figures(where, pin, measures, edge, direction, load, window, leak, vdd)
+                table[direction]["delay"][i][j] = delay * 1e9
+                table[direction]["slew"][i][j] = slew_out * 1e9
+                table[direction]["energy"][i][j] = energy * 1e12
+            if (i, j) == tuple(grid["capacitance_point"]):
+                capacitance[enable]["rise"].append(abs(measures["input_charge_a"]) / vdd)
+                capacitance[enable]["fall"].append(abs(measures["input_charge_fall"]) / vdd)
+    return {"pin": pin, "related": enable, "sense": "non_unate", "kind": "rising_edge", "tables": table}
+
+
+# CONSTRAINT SEARCH
+
+def search(passes, start, half_width, steps, widenings):
+    """Least value at which passes(value) holds, for passes that fails below some value and holds above.
+    Both ends of [start - half_width, start + half_width] are tried first. A bracket that does not hold the
+    answer is moved past its end and doubled, at most widenings times; then steps bisections.
+    Returns (passing end, failing end) of the final bracket."""
+    low, high = start - half_width, start + half_width
+    low_passes, high_passes = passes(low), passes(high)
+    for _ in range(widenings):
+        if low_passes != high_passes:
+            break
+        width = high - low
+        if low_passes:
+            high, low = low, low - 2 * width
+            low_passes = passes(low)
+        else:
+            low, high = high, high + 2 * width
+            high_passes = passes(high)
+    if low_passes and not high_passes:
+        raise RunError(f"passes at {low:.6g} ns and fails at {high:.6g} ns: the outcome is not monotonic")
+    if low_passes or not high_passes:
+        outcome = "passes" if low_passes else "fails"
+        raise RunError(f"{outcome} from {low:.6g} to {high:.6g} ns after {widenings} widenings: no answer bracketed")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high, low
+
+
+def snake(rows, columns):
+    """Grid points in an order where each point neighbours the one before."""
+    out = []
+    for i in range(rows):
+        order = range(columns) if i % 2 == 0 else reversed(range(columns))
+        out += [(i, j) for j in order]
+    return out
+
+
+@dataclass
+class Trial:
+    """One constraint deck: what the cell must store, and when."""
+    check: str          # setup, hold or width
+    old: int            # stored level before the run
+    level: int          # level that Q must hold from t_from to the end: new (setup, width) or old (hold)
+    values: dict
+    t_before: float
+    t_from: float
+    t_stop: float
+
+
+def trial(cell, corner, netlist, settings, check, new, related_slew, constrained_slew, value):
+    """The deck of one step of a search. setup and hold: the stored value is 1 - new and data moves to new
+    around the enable's fall, value ns before it (setup) or after it (hold), 50% to 50%. width: data moves
+    to new while the enable is low, and the enable then rises for value ns, 50% to 50%."""
+    vdd = corner.vdd
+    enable, data, pin = cell.latch["enable"], cell.latch["data_in"], state_pin(cell)
+    old = 1 - new
+    related_ramp = related_slew / (SLEW_HIGH - SLEW_LOW)
+    data_ramp = constrained_slew / (SLEW_HIGH - SLEW_LOW)
+    if check in ("setup", "hold"):
+        shift = -value if check == "setup" else value
+        enable_mid = LEAD + max(related_ramp / 2, data_ramp / 2 - shift)
+        data_mid = enable_mid + shift
+        enable_points = [(0, vdd), (enable_mid - related_ramp / 2, vdd), (enable_mid + related_ramp / 2, 0)]
+        data_points = [(0, old * vdd), (data_mid - data_ramp / 2, old * vdd), (data_mid + data_ramp / 2, new * vdd)]
+        last = max(enable_mid + related_ramp / 2, data_mid + data_ramp / 2)
+        t_before = LEAD
+        side = "before" if check == "setup" else "after"
+        detail = f"data {'rises' if new else 'falls'} {number(value)} ns {side} the enable falls"
+    elif check == "width":
+        data_at = LEAD + related_ramp + 1.0
+        rise_mid = data_at + data_ramp + 1.0 + related_ramp / 2
+        fall_mid = rise_mid + value
+        start, end = rise_mid - related_ramp / 2, fall_mid + related_ramp / 2
+        # a pulse shorter than its ramp is a triangle that stops short of VDD; one of no width, none at all
+        if value >= related_ramp:
+            pulse = [(start, 0), (rise_mid + related_ramp / 2, vdd), (fall_mid - related_ramp / 2, vdd), (end, 0)]
+        elif value > -related_ramp:
+            peak = (0.5 + value / (2 * related_ramp)) * vdd
+            pulse = [(start, 0), ((rise_mid + fall_mid) / 2, peak), (end, 0)]
+        else:
+            pulse = []
+            end = start
+        enable_points = [(0, vdd), (LEAD, vdd), (LEAD + related_ramp, 0)] + pulse
+        data_points = [(0, old * vdd), (data_at, old * vdd), (data_at + data_ramp, new * vdd)]
+        last = end
+        t_before = start
+        detail = f"data {'rises' if new else 'falls'}, then the enable is high for {number(value)} ns"
+    else:
+        raise RunError(f"no constraint check {check}")
+    level = old if check == "hold" else new
+    t_from = t_before if check == "hold" else last + settings.settle_ns
+    t_stop = last + 2 * settings.settle_ns
+    values = {
+        "cell": cell.name, "check": check, "detail": detail, "corner": corner.name, "section": corner.section,
+        "netlist": Path(netlist).resolve(), "temp": number(corner.temp), "vdd": number(vdd),
+        "ports": ports_line(cell, netlist), "enable": enable, "data": data, "related_slew": number(related_slew),
+        "constrained_slew": number(constrained_slew), "enable_node": node(enable), "data_node": node(data),
+        "pin_node": node(pin), "load": number(settings.load_pf), "enable_wave": wave(enable_points),
+        "data_wave": wave(data_points), "band_low": number((level - BAND) * vdd),
+        "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
+        "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(related_ramp, data_ramp) / 20.0, 0.001), 0.01)),
+        "tmax": "0.01",
+    }
+    return Trial(check, old, level, values, t_before, t_from, t_stop)
+
+
+CONSTRAINT_MEASURES = ["q_before", "q_low", "q_high", "t_last"]
+
+
+def judge(step, measures, vdd):
+    """True when Q stays within BAND of its level from t_from to the end of the run. A run that stopped
+    early must have left the band; one whose stored value was not there before the edges fails."""
+    before = measures["q_before"]
+    if abs(before - step.old * vdd) > BAND * vdd:
+        raise RunError(f"Q at {before:.4g} V before the edges, not the stored {step.old}")
+    inside = (step.level - BAND) * vdd <= measures["q_low"] and measures["q_high"] <= (step.level + BAND) * vdd
+    ended = measures["t_last"] >= (step.t_stop - 1e-3) * 1e-9
+    if inside and not ended:
+        raise RunError(f"the run ended at {measures['t_last'] * 1e9:.4g} ns, before {step.t_stop:.4g} ns, "
+                       f"with Q still within its band")
+    return inside and ended
+
+
+def search_table(passes_at, points, settings):
+    """search() at each point in turn, its first bracket centred on the result of the point before (the
+    first point's on start_ns); passes_at(point, value). Each value is tried as Liberty will print it.
+    Returns {point: (passing end, failing end)}."""
+    found = {}
+    centre = settings.start_ns
+    for point in points:
+        try:
+            passing, failing = search(lambda value: passes_at(point, float(number(value))), centre,
+                                      settings.half_width_ns, settings.steps, settings.widenings)
+        except RunError as problem:
+            raise RunError(f"point {point[0]},{point[1]}: {problem}") from None
+        found[point] = (float(number(passing)), float(number(failing)))
+        centre = found[point][0]
+    return found
+
+
+@dataclass
+class Search:
+    """One constraint table, a task of the pool, whose points are searched in sequence."""
+    key: tuple
+    cell: Cell
+    corner: Corner
+    netlist: Path
+    settings: Constraint
+    check: str
+    new: int
+    points: list        # (i, j): related and constrained slew index
+    folder: Path
+    simulations: int = field(default=0, init=False)
+
+    def run(self):
+        seconds = 0.0
+        steps = {point: itertools.count() for point in self.points}
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+
+        def passes_at(point, value):
+            nonlocal seconds
+            i, j = point
+            related = self.settings.slew_ns[i]
+            constrained = self.settings.slew_ns[j] if self.check != "width" else self.settings.slew_ns[0]
+            step = trial(self.cell, self.corner, self.netlist, self.settings, self.check, self.new,
+                         related, constrained, value)
+            folder = self.folder / f"{i}_{j}" / f"step_{next(steps[point]):02d}"
+            measures, spent = spice.run(spice.fill("constraint.sp", step.values), folder, CONSTRAINT_MEASURES)
+            seconds += spent
+            self.simulations += 1
+            try:
+                return judge(step, measures, self.corner.vdd)
+            except RunError as problem:
+                raise RunError(f"{folder}: {problem}") from None
+
+        try:
+            found = search_table(passes_at, self.points, self.settings)
+        except RunError as problem:
+            raise RunError(f"{self.folder} {problem}") from None
+        return found, seconds
+
+
+def constraint_searches(cell, corner, settings, netlist, work):
+    count = len(settings.slew_ns)
+    out = []
+    for check in ("setup", "hold", "width"):
+        for new, direction in ((1, "rise"), (0, "fall")):
+            points = snake(count, count) if check != "width" else [(i, 0) for i in range(count)]
+            key = (check, corner.name, cell.name, direction)
+            folder = work / corner.name / cell.name / f"{check}_{direction}"
+            out.append(Search(key, cell, corner, Path(netlist), settings, check, new, points, folder))
+    return out
+
+
+def constraints_of(cell, corner, settings, results):
+    """Setup and hold tables (related slew x constrained slew) for data rising and falling, and the least
+    high pulse of the enable for each of its slews: the greater of storing 1 and storing 0."""
+    count = len(settings.slew_ns)
+    out = {}
+    for check in ("setup", "hold"):
+        out[check] = {}
+        for direction in ("rise", "fall"):
+            found = results[(check, corner.name, cell.name, direction)]
+            out[check][direction] = [[found[(i, j)][0] for j in range(count)] for i in range(count)]
+    rise, fall = (results[("width", corner.name, cell.name, direction)] for direction in ("rise", "fall"))
+    out["width"] = [greatest([rise[(i, 0)][0], fall[(i, 0)][0]]) for i in range(count)]
+    return out
+
+
+def greatest(values):
+    return max(values)
 
 
 def area_from_lef(path):
@@ -329,8 +768,9 @@ def area_from_lef(path):
 def characterise(args):
     grid, cells = cells_from(args.cells_file, args.cell)
     corners = corners_from(args.limits, args.corner)
+    settings = constraint_from(args.cells_file) if any(cell.latch for cell in cells) else None
     work = Path(args.work)
-    runs = []
+    searches, runs = [], []
     for corner in corners:
         for cell in cells:
             if cell.physical:
@@ -338,7 +778,11 @@ def characterise(args):
             netlist = Path(args.netlists) / f"{cell.name}.spice"
             runs += leakage_runs(cell, corner, netlist, work)
             runs += arc_runs(cell, corner, grid, netlist, work)
-    results, seconds = execute(runs, args.jobs)
+            if cell.latch:
+                runs += enable_runs(cell, corner, grid, netlist, work)
+                searches += constraint_searches(cell, corner, settings, netlist, work)
+    # the searches are the longest tasks, so they start first
+    results, seconds = execute(searches + runs, args.jobs)
 
     libraries = {}
     for corner in corners:
@@ -349,8 +793,11 @@ def characterise(args):
             if not cell.physical:
                 entry["leakage"] = leakage_of(cell, corner, results)
                 entry["arcs"], entry["capacitance"] = tables_of(cell, corner, grid, results, entry["leakage"])
+            if cell.latch:
+                entry["latch"] = cell.latch
+                entry["constraints"] = constraints_of(cell, corner, settings, results)
             entries.append(entry)
-        libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries)
+        libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries, settings)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -360,9 +807,15 @@ def characterise(args):
     print("characterisation: ngspice runs and their CPU seconds")
     for corner in corners:
         for cell in cells:
-            spent = [value for key, value in seconds.items() if key[1:3] == (corner.name, cell.name)]
-            if spent:
-                print(f"  {corner.name:18} {cell.name:10} {len(spent):4d} runs {sum(spent):8.1f} s")
+            tasks = [task for task in searches + runs if task.key[1:3] == (corner.name, cell.name)]
+            if tasks:
+                count = sum(task.simulations for task in tasks)
+                spent = sum(seconds[task.key] for task in tasks)
+                print(f"  {corner.name:18} {cell.name:10} {count:4d} runs {spent:8.1f} s")
+    for search in searches:
+        found = results[search.key]
+        print(f"  {' '.join(search.key[:4])}: " + ", ".join(
+            f"{i},{j} {number(passing)} (fails {number(failing)})" for (i, j), (passing, failing) in found.items()))
 
 
 def main(argv=None):

@@ -18,6 +18,10 @@ from liberty_file import LibertyError, cell_of, text_of
 
 # our cell, the kit's nearest cell, input pin, output pin
 PAIRS = [("HVINV_X1", "sg13g2_inv_1", "A", "Y")]
+# cells with no kit counterpart: the slowest of their inputs to the output
+ALONE = [("HVMAJ3", ["A", "B", "C"], "Y")]
+# our latch, the kit's nearest latch
+LATCHES = [("HVDLAT", "sg13g2_dlhq_1")]
 # our corner: the kit's corner at the same process and temperature
 KIT_CORNERS = {"typ_3p30V_25C": "typ_1p20V_25C", "slow_3p00V_125C": "slow_1p08V_125C"}
 SLEW_NS = 0.15       # input ramp, 10-90%
@@ -40,41 +44,92 @@ def ramp_share(library):
     return threshold(library, "slew_upper_threshold_pct_rise") - threshold(library, "slew_lower_threshold_pct_rise")
 
 
-def interpolate(group, slew, load):
-    """Bilinear interpolation in a table; a point outside its indices is an error."""
+def interpolate(group, first, second):
+    """Bilinear interpolation in a table at index_1 = first, index_2 = second; a point outside its
+    indices is an error."""
     slews = group.get_array("index_1")[0]
     loads = group.get_array("index_2")[0]
     values = group.get_array("values")
-    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise CompareError(f"{group.group_name}: {slew} ns, {load} pF lies outside the table")
-    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
-    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    if not (slews[0] <= first <= slews[-1] and loads[0] <= second <= loads[-1]):
+        raise CompareError(f"{group.group_name}: {first}, {second} lies outside the table")
+    i = min(max(np.searchsorted(slews, first) - 1, 0), len(slews) - 2)
+    j = min(max(np.searchsorted(loads, second) - 1, 0), len(loads) - 2)
+    u = (first - slews[i]) / (slews[i + 1] - slews[i])
+    v = (second - loads[j]) / (loads[j + 1] - loads[j])
     return float((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] +
                  (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
-def figures(library, name, related, pin, ramp_ns):
-    """Area, delays, energy and leakage of one cell at a full-swing input ramp of ramp_ns."""
-    cell = cell_of(library, name)
-    slew = ramp_ns * ramp_share(library)
+def constraint_value(library, table, related_slew, constrained_slew):
+    """A constraint table at the given transitions, in the index order that its template names."""
+    name = text_of(table.args[0])
+    templates = [group for group in library.get_groups("lu_table_template") if text_of(group.args[0]) == name]
+    if len(templates) != 1:
+        raise CompareError(f"{len(templates)} lu_table_template {name}")
+    at = {"related_pin_transition": related_slew, "constrained_pin_transition": constrained_slew}
+    order = [text_of(templates[0].get(key)) for key in ("variable_1", "variable_2")]
+    if sorted(order) != sorted(at):
+        raise CompareError(f"template {name} has variables {order}")
+    return interpolate(table, at[order[0]], at[order[1]])
+
+
+def only(groups, what):
+    if len(groups) != 1:
+        raise CompareError(f"{len(groups)} {what}")
+    return groups[0]
+
+
+def arc(cell, name, related, pin, slew):
+    """Delay rise, fall and internal energy (mean of rise and fall power) of related to pin, in ns and pJ."""
     output = cell.get_group("pin", pin)
-    timings = [t for t in output.get_groups("timing") if text_of(t["related_pin"]) == related]
-    powers = [p for p in output.get_groups("internal_power") if text_of(p["related_pin"]) == related]
-    if len(timings) != 1 or len(powers) != 1:
-        raise CompareError(f"{name}: {len(timings)} timing and {len(powers)} internal_power groups from {related}")
-    vdd = float(library["nom_voltage"])
+    timing = only([t for t in output.get_groups("timing") if text_of(t["related_pin"]) == related],
+                  f"timing groups of {name} from {related} to {pin}")
+    power = only([p for p in output.get_groups("internal_power") if text_of(p["related_pin"]) == related],
+                 f"internal_power groups of {name} from {related} to {pin}")
+    return (interpolate(timing.get_group("cell_rise"), slew, LOAD_PF),
+            interpolate(timing.get_group("cell_fall"), slew, LOAD_PF),
+            (interpolate(power.get_group("rise_power"), slew, LOAD_PF) +
+             interpolate(power.get_group("fall_power"), slew, LOAD_PF)) / 2)
+
+
+def leakage(cell, name):
     states = [float(group["value"]) for group in cell.get_groups("leakage_power")]
     if not states:
         raise CompareError(f"{name} has no leakage_power by state")
-    rise = interpolate(timings[0].get_group("cell_rise"), slew, LOAD_PF)
-    fall = interpolate(timings[0].get_group("cell_fall"), slew, LOAD_PF)
-    internal = (interpolate(powers[0].get_group("rise_power"), slew, LOAD_PF) +
-                interpolate(powers[0].get_group("fall_power"), slew, LOAD_PF)) / 2
-    return {"vdd": vdd, "slew": slew, "area": float(cell["area"]), "rise": rise * 1e3, "fall": fall * 1e3,
+    return sum(states) / len(states), max(states)
+
+
+def figures(library, name, inputs, pin, ramp_ns):
+    """Area, delays, energy and leakage of one cell at a full-swing input ramp of ramp_ns. With more
+    than one input, each figure is the greatest over the inputs."""
+    cell = cell_of(library, name)
+    slew = ramp_ns * ramp_share(library)
+    arcs = [arc(cell, name, related, pin, slew) for related in inputs]
+    vdd = float(library["nom_voltage"])
+    internal = max(entry[2] for entry in arcs)
+    mean, worst = leakage(cell, name)
+    return {"vdd": vdd, "area": float(cell["area"]),
+            "rise": max(entry[0] for entry in arcs) * 1e3, "fall": max(entry[1] for entry in arcs) * 1e3,
             "internal": internal * 1e3, "switched": internal * 1e3 + LOAD_PF * vdd ** 2 / 2 * 1e3,
-            "leak_mean": sum(states) / len(states), "leak_worst": max(states)}
+            "leak_mean": mean, "leak_worst": worst}
+
+
+def latch_figures(library, name, ramp_ns):
+    """figures() of D to Q and GATE to Q, with setup and hold of D against GATE falling (rise and fall
+    constraint), D and GATE both at the ramp."""
+    cell = cell_of(library, name)
+    slew = ramp_ns * ramp_share(library)
+    out = figures(library, name, ["D"], "Q", ramp_ns)
+    gate_rise, gate_fall, gate_internal = arc(cell, name, "GATE", "Q", slew)
+    out.update({"gate_rise": gate_rise * 1e3, "gate_fall": gate_fall * 1e3, "gate_internal": gate_internal * 1e3})
+    data = cell.get_group("pin", "D")
+    for kind in ("setup_falling", "hold_falling"):
+        timing = only([t for t in data.get_groups("timing") if text_of(t["related_pin"]) == "GATE"
+                       and text_of(t.get("timing_type")) == kind], f"{kind} groups of {name}")
+        for edge in ("rise", "fall"):
+            table = timing.get_group(f"{edge}_constraint")
+            out[f"{kind.split('_')[0]}_{edge}"] = constraint_value(library, table, slew, slew) * 1e3
+    return out
 
 
 def report(ours, kit_dir):
@@ -90,7 +145,10 @@ def report(ours, kit_dir):
         f"{ramp * 0.6:g} ns 20-80%, the kit's) into {LOAD_PF * 1000:g} fF. "
         "Delays are 50% to 50%, interpolated in the tables. Energy per transition is the mean of "
         "rise_power and fall_power (internal, less the load); with the load it adds C V^2 / 2. "
-        "Leakage is given as the mean and the worst of the states that each Liberty lists.",
+        "Leakage is given as the mean and the worst of the states that each Liberty lists. "
+        "The kit has no majority cell, so HVMAJ3 is given alone, each figure the greatest over A, B and C. "
+        "Setup and hold are those of D against GATE falling, with D and GATE on the same ramp; "
+        "rise and fall are D's edge.",
         "",
     ]
     for corner, text in ours.items():
@@ -104,11 +162,26 @@ def report(ours, kit_dir):
                   "| cell | VDD (V) | area (um2) | delay rise / fall (ps) | energy per transition, "
                   "internal / with load (fJ) | leakage mean / worst state (pW) |",
                   "|---|---|---|---|---|---|"]
+        rows = []
         for name, kit_name, related, pin in PAIRS:
-            for cell_name, source in ((name, library), (kit_name, kit)):
-                f = figures(source, cell_name, related, pin, ramp)
+            rows += [(name, library, [related], pin), (kit_name, kit, [related], pin)]
+        rows += [(name, library, inputs, pin) for name, inputs, pin in ALONE]
+        for cell_name, source, inputs, pin in rows:
+            f = figures(source, cell_name, inputs, pin, ramp)
+            lines.append(f"| {cell_name} | {f['vdd']:g} | {f['area']:.2f} | {f['rise']:.1f} / {f['fall']:.1f} | "
+                         f"{f['internal']:.2f} / {f['switched']:.2f} | {f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
+        lines += ["", "| latch | VDD (V) | area (um2) | D to Q rise / fall (ps) | GATE to Q rise / fall (ps) | "
+                  "setup rise / fall (ps) | hold rise / fall (ps) | energy per transition from D, from GATE, "
+                  "internal (fJ) | leakage mean / worst state (pW) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for pair in LATCHES:
+            for cell_name, source in ((pair[0], library), (pair[1], kit)):
+                f = latch_figures(source, cell_name, ramp)
                 lines.append(f"| {cell_name} | {f['vdd']:g} | {f['area']:.2f} | {f['rise']:.1f} / {f['fall']:.1f} | "
-                             f"{f['internal']:.2f} / {f['switched']:.2f} | {f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
+                             f"{f['gate_rise']:.1f} / {f['gate_fall']:.1f} | "
+                             f"{f['setup_rise']:.1f} / {f['setup_fall']:.1f} | {f['hold_rise']:.1f} / {f['hold_fall']:.1f} | "
+                             f"{f['internal']:.2f}, {f['gate_internal']:.2f} | "
+                             f"{f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
         lines.append("")
     return "\n".join(lines)
 

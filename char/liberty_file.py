@@ -2,6 +2,8 @@ from liberty.types import Attribute, EscapedString, Group
 
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+WIDTH_TEMPLATE = "width_3"
 
 
 class LibertyError(Exception):
@@ -43,6 +45,72 @@ def table(name, template, grid, values):
     return group(name, [template], [*indices(grid), ("values", [row(line) for line in values])])
 
 
+def constraint_indices(settings):
+    return [("index_1", [row(settings.slew_ns)]), ("index_2", [row(settings.slew_ns)])]
+
+
+def constraint_templates(settings):
+    return [
+        group("lu_table_template", [CONSTRAINT_TEMPLATE], [
+            ("variable_1", "related_pin_transition"),
+            ("variable_2", "constrained_pin_transition"),
+            *constraint_indices(settings),
+        ]),
+        group("lu_table_template", [WIDTH_TEMPLATE], [
+            ("variable_1", "constrained_pin_transition"),
+            ("index_1", [row(settings.slew_ns)]),
+        ]),
+    ]
+
+
+def constraint_groups(entry, settings):
+    """Setup and hold of data_in against the enable's fall, on the data_in pin."""
+    constraints = entry["constraints"]
+    out = []
+    for check in ("setup", "hold"):
+        out.append(group("timing", [], [
+            ("related_pin", EscapedString(entry["latch"]["enable"])),
+            ("timing_type", f"{check}_falling"),
+        ], [
+            group(f"{direction}_constraint", [CONSTRAINT_TEMPLATE],
+                  [*constraint_indices(settings), ("values", [row(line) for line in constraints[check][direction]])])
+            for direction in ("rise", "fall")
+        ]))
+    return out
+
+
+def width_group(entry, settings):
+    """The least high pulse of the enable, on the enable pin."""
+    return group("timing", [], [
+        ("related_pin", EscapedString(entry["latch"]["enable"])),
+        ("timing_type", "min_pulse_width"),
+    ], [
+        group("rise_constraint", [WIDTH_TEMPLATE],
+              [("index_1", [row(settings.slew_ns)]), ("values", [row(entry["constraints"]["width"])])]),
+    ])
+
+
+def edge_groups(arc, grid):
+    """Timing and internal power of a latch's enable arc, whose output edges follow the enable's rise."""
+    tables = arc["tables"]
+    return [
+        group("timing", [], [
+            ("related_pin", EscapedString(arc["related"])),
+            ("timing_sense", arc["sense"]),
+            ("timing_type", arc["kind"]),
+        ], [
+            table("cell_rise", DELAY_TEMPLATE, grid, tables["rise"]["delay"]),
+            table("rise_transition", DELAY_TEMPLATE, grid, tables["rise"]["slew"]),
+            table("cell_fall", DELAY_TEMPLATE, grid, tables["fall"]["delay"]),
+            table("fall_transition", DELAY_TEMPLATE, grid, tables["fall"]["slew"]),
+        ]),
+        group("internal_power", [], [("related_pin", EscapedString(arc["related"]))], [
+            table("rise_power", ENERGY_TEMPLATE, grid, tables["rise"]["energy"]),
+            table("fall_power", ENERGY_TEMPLATE, grid, tables["fall"]["energy"]),
+        ]),
+    ]
+
+
 def worst_leakage(leakage):
     """The greatest leakage of any state: cell_leakage_power is the worst state, not the mean."""
     return max(value for _, value in leakage.values())
@@ -57,7 +125,7 @@ def supplies():
     return [("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
 
 
-def cell_group(entry, grid):
+def cell_group(entry, grid, settings=None):
     attributes = [("area", number(entry["area"]))]
     groups = []
     if entry["physical"]:
@@ -71,23 +139,37 @@ def cell_group(entry, grid):
             groups.append(group("leakage_power", [], [("value", number(value * 1e12)),
                                                       ("when", EscapedString(condition))]))
     groups += pg_pins()
+    latch = entry.get("latch")
+    if latch:
+        groups.append(group("latch", [EscapedString("IQ"), EscapedString("IQN")], [
+            ("enable", EscapedString(latch["enable"])), ("data_in", EscapedString(latch["data_in"]))]))
 
     for pin in entry["inputs"]:
         capacitance = entry["capacitance"][pin]
+        clock = [("clock", "true")] if latch and pin == latch["enable"] else []
+        checks = []
+        if latch and pin == latch["data_in"]:
+            checks = constraint_groups(entry, settings)
+        elif latch and pin == latch["enable"]:
+            checks = [width_group(entry, settings)]
         groups.append(group("pin", [pin], [
             ("direction", "input"),
+            *clock,
             *supplies(),
             ("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2)),
             ("rise_capacitance", number(capacitance["rise"])),
             ("fall_capacitance", number(capacitance["fall"])),
             ("max_transition", number(grid["slew_ns"][-1])),
-        ]))
+        ], checks))
 
     for pin, function in entry["outputs"].items():
         attributes_pin = [("direction", "output"), *supplies(), ("function", EscapedString(function))]
         groups_pin = []
         for arc in entry["arcs"]:
             if arc["pin"] != pin:
+                continue
+            if "kind" in arc:
+                groups_pin += edge_groups(arc, grid)
                 continue
             tables = arc["tables"]
             groups_pin.append(group("timing", [], [
@@ -110,8 +192,9 @@ def cell_group(entry, grid):
     return group("cell", [entry["name"]], attributes, groups)
 
 
-def library(name, corner, grid, entries):
-    """Text of the Liberty library NAME of corner (name, vdd, temp, process) holding entries."""
+def library(name, corner, grid, entries, settings=None):
+    """Text of the Liberty library NAME of corner (name, vdd, temp, process) holding entries; settings
+    (the constraint grid) only where an entry has constraints."""
     head = [
         ("comment", EscapedString(
             "Generated by char/characterise.py: ngspice on the netlists of signoff extract, "
@@ -154,5 +237,7 @@ def library(name, corner, grid, entries):
             *indices(grid),
         ]),
     ]
-    groups += [cell_group(entry, grid) for entry in entries]
+    if any("constraints" in entry for entry in entries):
+        groups += constraint_templates(settings)
+    groups += [cell_group(entry, grid, settings) for entry in entries]
     return str(group("library", [name], head, groups)) + "\n"

@@ -10,7 +10,7 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 # ".meas" result lines as ngspice -b prints them: "name = value" and, for trig/targ, more fields
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
-FAILURE = re.compile(r"failed|^error|\berror:", re.IGNORECASE)
+FAILURE = re.compile(r"failed|^error|\berror:|timestep too small|aborted", re.IGNORECASE)
 
 
 class RunError(Exception):

@@ -87,6 +87,24 @@ def test_delay_is_the_slowest_side_state(first, second):
     assert tables["fall"]["delay"][0][0] == pytest.approx(0.15)
 
 
+@pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
+def test_slew_is_that_of_the_slowest_side_state(first, second):
+    """The faster side state has the slower output edge here: the table still takes the slowest
+    delay's slew."""
+    cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
+    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    results = majority_results(first, second)
+    for key, measures in results.items():
+        measures["slew_a"] = 5e-10 - measures["delay_a"]
+    for key, value in list(results.items()):
+        for other, sides in (("B", ("A0_C1", "A1_C0")), ("C", ("A0_B1", "A1_B0"))):
+            side = sides[0] if key[5] == "B0_C1" else sides[1]
+            results[key[:4] + (other, side) + key[6:]] = value
+    tables = characterise.tables_of(cell, CORNER, GRID, results, leakage)[0][0]["tables"]
+    assert tables["rise"]["delay"][0][0] == pytest.approx(0.3)
+    assert tables["rise"]["slew"][0][0] == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("values, worst", [((0.3e-12, 0.8e-12), 0.8), ((0.8e-12, 0.3e-12), 0.8)])
 def test_cell_leakage_is_the_worst_state(values, worst):
     leakage = {"A0": ("!A", values[0]), "A1": ("A", values[1])}

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -43,3 +46,104 @@ def test_unpaired_corner_fails(root):
     text = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
     with pytest.raises(CompareError, match="no kit corner"):
         kit_compare.report({"nokit_corner": text}, "")
+
+
+# CONSTRAINTS
+
+def constraint_library(variables):
+    return parse_liberty(f"""library (small) {{
+  lu_table_template (c2x2) {{
+    variable_1 : {variables[0]};
+    variable_2 : {variables[1]};
+    index_1 ("0.1, 0.3");
+    index_2 ("0.1, 0.3");
+  }}
+  cell (L) {{
+    pin (D) {{
+      timing () {{
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (c2x2) {{
+          index_1 ("0.1, 0.3");
+          index_2 ("0.1, 0.3");
+          values ("1.0, 2.0", "3.0, 4.0");
+        }}
+      }}
+    }}
+  }}
+}}
+""")
+
+
+def setup_table(library):
+    return library.get_group("cell", "L").get_group("pin", "D").get_group("timing").get_group("rise_constraint")
+
+
+@pytest.mark.parametrize("variables, value", [
+    (("related_pin_transition", "constrained_pin_transition"), 2.0),
+    (("constrained_pin_transition", "related_pin_transition"), 3.0)])
+def test_constraint_follows_the_template_order(variables, value):
+    library = constraint_library(variables)
+    assert kit_compare.constraint_value(library, setup_table(library), 0.1, 0.3) == pytest.approx(value)
+
+
+def test_constraint_template_of_other_variables_fails():
+    library = constraint_library(("input_net_transition", "total_output_net_capacitance"))
+    with pytest.raises(CompareError, match="variables"):
+        kit_compare.constraint_value(library, setup_table(library), 0.1, 0.3)
+
+
+def kit_typ():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def test_kit_latch_figures_read():
+    f = kit_compare.latch_figures(parse_liberty(kit_typ().read_text()), "sg13g2_dlhq_1", 0.1875)
+    assert f["setup_rise"] > 0 > f["hold_rise"]
+
+
+def test_latch_without_hold_fails():
+    text = kit_typ().read_text()
+    start = text.index("cell (sg13g2_dlhq_1)")
+    end = text.index("cell (", start + 1)
+    cell = text[start:end].replace("timing_type : hold_falling", "timing_type : hold_rising")
+    with pytest.raises(CompareError, match="0 hold_falling"):
+        kit_compare.latch_figures(parse_liberty(text[:start] + cell + text[end:]), "sg13g2_dlhq_1", 0.1875)
+
+
+# SLOWEST INPUT
+
+def two_input_library(a_delay, b_delay):
+    def timing(pin, delay):
+        return f"""      timing () {{
+        related_pin : "{pin}";
+        cell_rise (t) {{ index_1 ("0.1, 0.3"); index_2 ("0.001, 0.01"); values ("{delay}, {delay}", "{delay}, {delay}"); }}
+        cell_fall (t) {{ index_1 ("0.1, 0.3"); index_2 ("0.001, 0.01"); values ("{delay / 2}, {delay / 2}", "{delay / 2}, {delay / 2}"); }}
+      }}
+      internal_power () {{
+        related_pin : "{pin}";
+        rise_power (t) {{ index_1 ("0.1, 0.3"); index_2 ("0.001, 0.01"); values ("0.01, 0.01", "0.01, 0.01"); }}
+        fall_power (t) {{ index_1 ("0.1, 0.3"); index_2 ("0.001, 0.01"); values ("0.01, 0.01", "0.01, 0.01"); }}
+      }}
+"""
+    return parse_liberty(f"""library (small) {{
+  nom_voltage : 3.3;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  cell (M) {{
+    area : 10;
+    leakage_power () {{ value : 1; when : "A"; }}
+    leakage_power () {{ value : 3; when : "!A"; }}
+    pin (Y) {{
+{timing("A", a_delay)}{timing("B", b_delay)}    }}
+  }}
+}}
+""")
+
+
+@pytest.mark.parametrize("a_delay, b_delay", [(0.1, 0.3), (0.3, 0.1)])
+def test_figures_take_the_slowest_input(a_delay, b_delay):
+    f = kit_compare.figures(two_input_library(a_delay, b_delay), "M", ["A", "B"], "Y", 0.2)
+    assert f["rise"] == pytest.approx(300)
+    assert f["fall"] == pytest.approx(150)
+    assert (f["leak_mean"], f["leak_worst"]) == (2, 3)

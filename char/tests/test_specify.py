@@ -1,9 +1,11 @@
 import pytest
 from liberty.parser import parse_liberty
 
+import liberty_file
 import specify
+from characterise import Constraint, Corner
+from liberty_file import LibertyError, text_of
 from specify import SpecifyError
-from liberty_file import LibertyError
 
 LIBRARY = """library (test) {
   cell (INV) {
@@ -85,3 +87,62 @@ def test_garbled_liberty_fails(tmp_path, root):
     model = tmp_path / "INV.v"
     model.write_text(MODEL)
     assert specify.main(["--lib", str(lib), "--cell", "INV", str(model)]) == 1
+
+
+# LATCH
+
+def latch_library():
+    """A latch library written by liberty_file: delays 1 + i + j / 10, setup i - j, hold j - i / 2."""
+    grid = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02]}
+    settings = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=0.1, half_width_ns=0.2048, steps=12,
+                          widenings=6, settle_ns=2.0, specify_point=[1, 2])
+    delays = [[1 + i + j / 10 for j in range(2)] for i in range(2)]
+    tables = {direction: {"delay": delays, "slew": delays, "energy": delays} for direction in ("rise", "fall")}
+    setup = [[0.1 * (i - j) for j in range(3)] for i in range(3)]
+    hold = [[0.1 * (j - i / 2) for j in range(3)] for i in range(3)]
+    entry = {
+        "name": "LAT", "area": 10.0, "physical": "", "inputs": ["D", "GATE"], "outputs": {"Q": "IQ"},
+        "leakage": {"D0": ("!D&!GATE&!Q", 1e-12)},
+        "capacitance": {"D": {"rise": 0.002, "fall": 0.002}, "GATE": {"rise": 0.003, "fall": 0.003}},
+        "arcs": [{"pin": "Q", "related": "D", "sense": "positive_unate", "tables": tables},
+                 {"pin": "Q", "related": "GATE", "sense": "non_unate", "kind": "rising_edge", "tables": tables}],
+        "latch": {"enable": "GATE", "data_in": "D"},
+        "constraints": {"setup": {"rise": setup, "fall": [[value + 0.05 for value in line] for line in setup]},
+                        "hold": {"rise": hold, "fall": [[value - 0.05 for value in line] for line in hold]},
+                        "width": [0.11, 0.22, 0.33]},
+    }
+    corner = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+    return parse_liberty(liberty_file.library("test", corner, grid, [entry], settings))
+
+
+def test_latch_liberty_reads_back():
+    cell = latch_library().get_group("cell", "LAT")
+    latch = cell.get_groups("latch")[0]
+    assert [text_of(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert text_of(latch["enable"]) == "GATE" and text_of(latch["data_in"]) == "D"
+    kinds = [text_of(timing["timing_type"]) for timing in cell.get_group("pin", "D").get_groups("timing")]
+    assert kinds == ["setup_falling", "hold_falling"]
+    width = cell.get_group("pin", "GATE").get_group("timing")
+    assert text_of(width["timing_type"]) == "min_pulse_width"
+    assert list(width.get_group("rise_constraint").get_array("values")[0]) == [0.11, 0.22, 0.33]
+
+
+def test_latch_block_names_its_entries():
+    block = specify.block(latch_library(), "LAT", "test.lib", 1, 0, constraint_point=[1, 2])
+    lines = [line.strip() for line in block.splitlines()]
+    assert lines[2] == ("// setup, hold = rise_constraint (posedge), fall_constraint (negedge) at "
+                        "related_pin_transition 0.5 ns, constrained_pin_transition 4 ns")
+    assert lines[3] == "// width = rise_constraint at constrained_pin_transition 0.5 ns"
+    assert lines[5:] == [
+        "(D => Q) = (2.000, 2.000);",
+        "(posedge GATE => (Q +: D)) = (2.000, 2.000);",
+        "$setuphold(negedge GATE, posedge D, -0.1, 0.15, notifier);",
+        "$setuphold(negedge GATE, negedge D, -0.05, 0.1, notifier);",
+        "$width(posedge GATE, 0.22);",
+        "endspecify",
+    ]
+
+
+def test_latch_block_without_constraint_point_fails():
+    with pytest.raises(SpecifyError, match="specify_point of \\[constraint\\]"):
+        specify.block(latch_library(), "LAT", "test.lib", 1, 0)

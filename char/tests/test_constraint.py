@@ -1,0 +1,192 @@
+import pytest
+
+import characterise
+import spice
+from characterise import Cell, Constraint, Corner, RunError, Search, Trial
+
+START, HALF_WIDTH, STEPS, WIDENINGS = 0.1, 0.2048, 12, 6
+STEP = 2 * HALF_WIDTH / 2 ** STEPS
+SETTINGS = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=START, half_width_ns=HALF_WIDTH,
+                      steps=STEPS, widenings=WIDENINGS, settle_ns=2.0, specify_point=[1, 1])
+CORNER = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
+
+
+def stand_in(answer, calls):
+    """Pass/fail of a cell whose least passing value is answer."""
+    def passes(value):
+        calls.append(value)
+        return value >= answer
+    return passes
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+# SEARCH
+
+@pytest.mark.parametrize("answer", [0.0731, -0.0207, 0.0, 0.3, -0.1])
+def test_answer_within_one_step(answer):
+    calls = []
+    passing, failing = characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    assert failing < answer <= passing
+    assert passing - failing == pytest.approx(STEP)
+    assert calls[:2] == [START - HALF_WIDTH, START + HALF_WIDTH]
+
+
+@pytest.mark.parametrize("answer, widened", [(1.0, 1), (-1.5, 2), (0.0731, 0)])
+def test_step_count_fixed(answer, widened):
+    calls = []
+    passing, failing = characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    assert len(calls) == 2 + widened + STEPS
+    assert failing < answer <= passing
+    assert passing - failing == pytest.approx(STEP * 2 ** widened)
+
+
+@pytest.mark.parametrize("answer, outcome", [(100.0, "fails"), (-100.0, "passes")])
+def test_bracket_without_answer_fails(answer, outcome):
+    calls = []
+    with pytest.raises(RunError, match=f"{outcome} from .* no answer bracketed"):
+        characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    assert len(calls) == 2 + WIDENINGS
+
+
+def test_outcome_against_the_value_fails():
+    with pytest.raises(RunError, match="not monotonic"):
+        characterise.search(lambda value: value < 0.05, START, HALF_WIDTH, STEPS, WIDENINGS)
+
+
+def test_each_point_starts_from_its_neighbour():
+    points = characterise.snake(2, 2)
+    answers = {(0, 0): 0.0731, (0, 1): 0.25, (1, 1): -0.0319, (1, 0): 0.12}
+    calls = []
+
+    def passes_at(point, value):
+        calls.append((point, value))
+        return value >= answers[point]
+
+    found = characterise.search_table(passes_at, points, SETTINGS)
+    centres = [START] + [found[point][0] for point in points[:-1]]
+    for point, centre in zip(points, centres):
+        tried = [value for at, value in calls if at == point]
+        assert tried[:2] == [pytest.approx(centre - HALF_WIDTH), pytest.approx(centre + HALF_WIDTH)]
+        assert found[point][1] < answers[point] <= found[point][0]
+
+
+def test_snake_walks_to_neighbours():
+    points = characterise.snake(3, 3)
+    assert sorted(points) == [(i, j) for i in range(3) for j in range(3)]
+    assert all(abs(a - c) + abs(b - d) == 1 for (a, b), (c, d) in zip(points, points[1:]))
+
+
+# JUDGEMENT OF A RUN
+
+def setup_step(level=1):
+    return Trial("setup", 1 - level, level, {}, 0.5, 3.0, 5.0)
+
+
+def measures(q_low=3.3, q_high=3.3, t_last=5e-9, q_before=0.0):
+    return {"q_before": q_before, "q_low": q_low, "q_high": q_high, "t_last": t_last}
+
+
+@pytest.mark.parametrize("q_low, passes", [(2.97, True), (2.9699, False)])
+def test_band_edge(q_low, passes):
+    assert characterise.judge(setup_step(), measures(q_low=q_low), 3.3) is passes
+
+
+def test_stopped_outside_the_band_fails():
+    assert characterise.judge(setup_step(), measures(q_low=1.2, t_last=3.2e-9), 3.3) is False
+
+
+def test_run_ended_inside_the_band_is_an_error():
+    with pytest.raises(RunError, match="ended at 4.5 ns"):
+        characterise.judge(setup_step(), measures(t_last=4.5e-9), 3.3)
+
+
+def test_stored_value_missing_is_an_error():
+    with pytest.raises(RunError, match="not the stored 0"):
+        characterise.judge(setup_step(), measures(q_before=0.4), 3.3)
+
+
+STOPPED_LOG = """1 : condition met: stop  when v(p_q) < 2.97 when time > 4.7n
+doAnalyses: pause requested
+run simulation interrupted
+q_before            =  7.521220e-10
+q_low               =  -7.268740e-02 at=  1.025000e-09
+q_high              =  5.887358e-01 at=  1.100000e-09
+"""
+
+
+def test_stopped_run_without_its_end_time_fails():
+    with pytest.raises(RunError, match="no value for measure t_last"):
+        spice.read_measures(STOPPED_LOG, characterise.CONSTRAINT_MEASURES)
+    values = spice.read_measures(STOPPED_LOG + "t_last = 4.8e-09 at= 4.8e-09\n", characterise.CONSTRAINT_MEASURES)
+    assert values["t_last"] == 4.8e-9
+
+
+def test_aborted_run_fails():
+    with pytest.raises(RunError, match="aborted"):
+        spice.read_measures(STOPPED_LOG + "run simulation(s) aborted\n", ["q_before"])
+
+
+# DECKS
+
+def test_short_pulse_is_a_triangle(root):
+    netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
+    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, 2.5)
+    levels = [float(word) for word in step.values["enable_wave"].split()[1::2]]
+    assert levels[-2] == pytest.approx(3.3 * (0.5 + 2.5 / 10))
+    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, -6.0)
+    assert step.values["enable_wave"].split()[1::2] == ["3.3", "3.3", "0"]
+
+
+@pytest.mark.parametrize("check, value, first", [("setup", 0.3, "data"), ("hold", 0.3, "enable")])
+def test_setup_and_hold_order_the_edges(root, check, value, first):
+    netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
+    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, check, 1, 0.04, 0.04, value)
+    starts = {name: float(step.values[f"{name}_wave"].split()[2].rstrip("n")) for name in ("enable", "data")}
+    assert min(starts, key=starts.get) == first
+    assert abs(starts["enable"] - starts["data"]) == pytest.approx(value)
+
+
+# WORST CASES
+
+@pytest.mark.parametrize("rise, fall", [(0.11, 0.14), (0.14, 0.11)])
+def test_width_is_the_greater_of_storing_1_and_0(rise, fall):
+    settings = Constraint(**{**SETTINGS.__dict__, "slew_ns": [0.04]})
+    results = {(check, CORNER.name, "HVDLAT", direction): {(0, 0): (0.05, 0.0499)}
+               for check in ("setup", "hold") for direction in ("rise", "fall")}
+    results[("width", CORNER.name, "HVDLAT", "rise")] = {(0, 0): (rise, rise - STEP)}
+    results[("width", CORNER.name, "HVDLAT", "fall")] = {(0, 0): (fall, fall - STEP)}
+    assert characterise.constraints_of(LATCH, CORNER, settings, results)["width"] == [0.14]
+
+
+# FAILURES IN NGSPICE
+
+def one_point_search(root, tmp_path, folder, check, widenings=1):
+    settings = Constraint(**{**SETTINGS.__dict__, "slew_ns": [0.04], "widenings": widenings})
+    netlist = root / "tests" / "cases" / "char" / folder / "HVDLAT.spice"
+    return Search(("setup",), LATCH, CORNER, netlist, settings, check, 1, [(0, 0)], tmp_path / "search")
+
+
+def test_latch_that_never_stores_fails(root, tmp_path):
+    search = one_point_search(root, tmp_path, "stuck_latch", "setup")
+    with pytest.raises(RunError, match="point 0,0: fails from .* no answer bracketed"):
+        search.run()
+    assert search.simulations == 3
+
+
+def test_output_that_never_decides_fails(root, tmp_path):
+    with pytest.raises(RunError, match="Q at 1.65 V before the edges"):
+        one_point_search(root, tmp_path, "undecided_latch", "hold").run()
+
+
+def test_unbracketed_search_writes_no_liberty(root, cases, tmp_path, capsys):
+    argv = ["--limits", "signoff/orvet_core.limits.toml", "--corner", "typ_3p30V_25C",
+            "--cells-file", str(cases / "latch_unbracketed.toml"), "--netlists", str(root / "cells" / "HVDLAT"),
+            "--lef", str(tmp_path), "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--jobs", "4"]
+    assert characterise.main(argv) == 1
+    assert "passes from 4.9 to 5.1 ns after 0 widenings" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()

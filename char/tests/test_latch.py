@@ -1,0 +1,107 @@
+import os
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+import characterise
+import spice
+from characterise import Cell, RunError
+from liberty_file import text_of
+
+LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
+POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+# STATES AND ARCS
+
+def test_latch_arc_is_from_data_while_enabled():
+    assert characterise.arcs(LATCH) == [("Q", "D", "positive_unate", [{"GATE": 1}])]
+
+
+def test_six_leakage_states_with_the_stored_value():
+    found = [characterise.when(state) for state in characterise.leakage_states(LATCH)]
+    assert found == ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE&Q"]
+
+
+def test_stored_value_while_disabled_is_undecided():
+    with pytest.raises(RunError, match="does not decide"):
+        characterise.transparent(LATCH, {"D": 1, "GATE": 0})
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('latch = { enable = "GATE" }', "exactly enable and data_in"),
+    ('latch = { enable = "CLK", data_in = "D" }', "must be its enable and data_in"),
+])
+def test_latch_description_checked(tmp_path, entry, message):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'[grid]\n[cell.HVDLAT]\ninputs = ["D", "GATE"]\noutputs = {{ Q = "IQ" }}\n{entry}\n')
+    with pytest.raises(RunError, match=message):
+        characterise.cells_from(cells)
+
+
+# NGSPICE AT ONE GRID POINT
+
+@pytest.fixture(scope="module")
+def committed(root):
+    """HVDLAT of the Liberty and netlist under test: the committed typical library and the extracted
+    netlist, or others named by CHAR_LATCH_LIB and CHAR_LATCH_NETLISTS."""
+    lib = Path(os.environ.get("CHAR_LATCH_LIB", root / "lib" / "orvet_hv_typ_3p30V_25C.lib"))
+    netlist = Path(os.environ.get("CHAR_LATCH_NETLISTS", root / "build" / "extracted")) / "HVDLAT.spice"
+    for path in (lib, netlist):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing")
+    cells = [group for group in parse_liberty(lib.read_text()).get_groups("cell") if text_of(group.args[0]) == "HVDLAT"]
+    if len(cells) != 1:
+        pytest.fail(f"{lib} has no cell HVDLAT")
+    try:
+        spice.subckt_ports(netlist, "HVDLAT")
+    except RunError as problem:
+        pytest.fail(str(problem))
+    return cells[0], netlist
+
+
+def liberty_value(cell, pin, kind, table):
+    timing = [group for group in cell.get_group("pin", pin).get_groups("timing")
+              if text_of(group["timing_type"]) == kind]
+    assert len(timing) == 1, f"{pin} has {len(timing)} {kind} groups"
+    values = timing[0].get_group(table).get_array("values")
+    return float(values[POINT] if values.shape[0] > 1 else values[0][POINT[0]])
+
+
+def passes(root, tmp_path, netlist, check, new, value):
+    corner = characterise.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
+    settings = characterise.constraint_from(root / "char" / "cells.toml")
+    related = settings.slew_ns[POINT[0]]
+    constrained = settings.slew_ns[POINT[1]] if check != "width" else settings.slew_ns[0]
+    step = characterise.trial(LATCH, corner, netlist, settings, check, new, related, constrained, value)
+    folder = tmp_path / f"{check}_{new}_{value}"
+    measures, _ = spice.run(spice.fill("constraint.sp", step.values), folder, characterise.CONSTRAINT_MEASURES)
+    return characterise.judge(step, measures, corner.vdd)
+
+
+@pytest.mark.parametrize("check, kind, new", [
+    ("setup", "setup_falling", 1), ("setup", "setup_falling", 0),
+    ("hold", "hold_falling", 1), ("hold", "hold_falling", 0),
+])
+def test_setup_and_hold_at_one_point(root, tmp_path, committed, check, kind, new):
+    cell, netlist = committed
+    step = characterise.constraint_from(root / "char" / "cells.toml").step_ns
+    value = liberty_value(cell, "D", kind, "rise_constraint" if new else "fall_constraint")
+    assert passes(root, tmp_path, netlist, check, new, value)
+    assert not passes(root, tmp_path, netlist, check, new, round(value - step, 9))
+
+
+def test_pulse_width_at_one_point(root, tmp_path, committed):
+    cell, netlist = committed
+    step = characterise.constraint_from(root / "char" / "cells.toml").step_ns
+    value = liberty_value(cell, "GATE", "min_pulse_width", "rise_constraint")
+    assert passes(root, tmp_path, netlist, "width", 1, value)
+    assert passes(root, tmp_path, netlist, "width", 0, value)
+    shorter = round(value - step, 9)
+    assert not (passes(root, tmp_path, netlist, "width", 1, shorter) and passes(root, tmp_path, netlist, "width", 0, shorter))
