@@ -7,10 +7,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # each recipe adds "target user_s system_s" to build/cpu.tsv
 TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
 
-ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE
+ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 CORNERS := typ_3p30V_25C slow_3p00V_125C
-JOBS ?= $(shell nproc)
+# nproc honours OMP_NUM_THREADS, which signoff sets to 1 in its fault runs
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON := build/venv/bin/python
 
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
@@ -57,8 +58,8 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/orvet_core.
 
 # build/extracted ─ char/characterise.py (ngspice) ─▶ build/lib/orvet_hv_CORNER.lib, every corner in one job pool
 lib: $(LIBS)
-$(LIBS) &: char/characterise.py char/spice.py char/liberty_file.py char/cells.toml char/templates/arc.sp \
-           char/templates/leakage.sp signoff/orvet_core.limits.toml $(EXTRACTED) $(ROW_CELLS:%=lef/%.lef) build/venv/done
+$(LIBS) &: char/characterise.py char/spice.py char/liberty_file.py char/cells.toml $(wildcard char/templates/*.sp) \
+           signoff/orvet_core.limits.toml $(EXTRACTED) $(ROW_CELLS:%=lef/%.lef) build/venv/done
 	@mkdir -p build/log
 	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml $(CORNERS:%=--corner %) \
 		--netlists build/extracted --lef lef --work build/char --out build/lib --jobs $(JOBS) > build/log/characterise.log 2>&1 \
