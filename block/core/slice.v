@@ -7,7 +7,11 @@ module orvet_core_slice (
     output wire [7:0] status_n,  // active-low copy of the status word
     output wire       alarm_n,
     output wire       alarm_q,   // alarm through two inverters
-    output wire [3:0] id         // slice identifier, 4'b1010
+    output wire [3:0] id,        // slice identifier, 4'b1010
+    input  wire       capture,   // latch bank transparent while high
+    output wire [1:0] status_held,
+    input  wire [2:0] alarm_vote,
+    output wire       alarm_voted  // majority of the three alarm inputs
 );
     HVINV_X1 u_status_0 (.A(status[0]), .Y(status_n[0]));
     HVINV_X1 u_status_1 (.A(status[1]), .Y(status_n[1]));
@@ -21,6 +25,11 @@ module orvet_core_slice (
     // placed one site apart by block/place_gap.tcl, so that one HVFILL stands between them
     HVINV_X1 u_gap_l (.A(alarm), .Y(alarm_n));
     HVINV_X1 u_gap_r (.A(alarm_n), .Y(alarm_q));
+
+    HVDLAT u_hold_0 (.D(status[0]), .GATE(capture), .Q(status_held[0]));
+    HVDLAT u_hold_1 (.D(status[1]), .GATE(capture), .Q(status_held[1]));
+
+    HVMAJ3 u_vote (.A(alarm_vote[0]), .B(alarm_vote[1]), .C(alarm_vote[2]), .Y(alarm_voted));
 
     HVTIE u_id_hi (.L_HI(id[3]), .L_LO(id[2]));
     HVTIE u_id_lo (.L_HI(id[1]), .L_LO(id[0]));

@@ -7,10 +7,15 @@ module orvet_core_block (
     output wire [7:0] status_n,
     output wire       alarm_n,
     output wire       alarm_q,
-    output wire [3:0] id
+    output wire [3:0] id,
+    input  wire       capture,
+    output wire [1:0] status_held,
+    input  wire [2:0] alarm_vote,
+    output wire       alarm_voted
 );
     orvet_core_slice u_core (
         .status(status), .alarm(alarm), .status_n(status_n),
-        .alarm_n(alarm_n), .alarm_q(alarm_q), .id(id)
+        .alarm_n(alarm_n), .alarm_q(alarm_q), .id(id), .capture(capture),
+        .status_held(status_held), .alarm_vote(alarm_vote), .alarm_voted(alarm_voted)
     );
 endmodule

@@ -73,17 +73,17 @@ section of the overlay goes when HVBUF_X2 joins the row.
 ## The blocks
 
 The netlist is `block/core/slice.v`, a housekeeping slice: an inverted copy of an 8-bit status
-word, an alarm through one and two inverters, and a 4-bit identifier from two HVTIE cells. The
-registers with clear, the latch bank and the voters join it as HVDFFR, HVDLAT and HVMAJ3 are drawn.
-`block/full` routes the same netlist under its own name until cells of `orvet` beyond the first set
-are drawn, which join it with a top of its own. ORFS's synthesis step only copies the netlists
-(`SYNTH_NETLIST_FILES`).
+word, an alarm through one and two inverters, a 4-bit identifier from two HVTIE cells, a bank of
+two HVDLAT that hold status bits 0 and 1 while `capture` is low, and an HVMAJ3 that votes three
+alarm inputs. The registers with clear join it as HVDFFR is drawn. `block/full` routes the same
+netlist under its own name until cells of `orvet` beyond the first set are drawn, which join it
+with a top of its own. ORFS's synthesis step only copies the netlists (`SYNTH_NETLIST_FILES`).
 
 | setting | value |
 |---|---|
 | die | 50.40 x 31.50 um |
 | core | 40.80 x 18.90 um from (4.80, 6.30): three rows of 85 sites |
-| timing | virtual clock of 50 ns, 10 ns input and output delay, inputs driven by HVINV_X1, 10 fF loads (`block/block.sdc`) |
+| timing | virtual clock of 50 ns, 10 ns input and output delay, inputs driven by HVINV_X1, 10 fF loads; `capture` a clock of the same period, high from 20 to 45 ns (`block/block.sdc`) |
 | taps | HVTAP at both ends of every row and at most 36.00 um apart within it |
 | power | Metal1 rails 0.48 um; one VDD and one VSS TopMetal1 stripe, 2.20 um wide, every 37.80 um |
 | routing | Metal2 to Metal5 on the tracks of `tech/row.tcl` |
@@ -111,7 +111,10 @@ it. In `block/core` the middle row has endcaps at x = 4.80 and 43.68 um and one 
 After the final report `block/check_timing.tcl` stops the flow unless the routed block, with the
 parasitics of OpenRCX, meets its SDC at `typ_3p30V_25C`: setup and hold slack at least 0, and no
 max slew, capacitance or fanout violation and no antenna violation (`block/timing.tcl`, tested by
-`tests/timing.test`). A block with no constrained path fails too. The flow repairs nothing, so
+`tests/timing.test`). A block with no constrained path fails too. The latches are timed as OpenSTA times
+level-sensitive latches: the inputs settle at 10 ns, before `capture` opens the latches at 20 ns,
+so no time is borrowed, and Q is checked at the outputs against the virtual clock. `capture`
+reaches both GATE pins as a plain net, with no clock tree. The flow repairs nothing, so
 this is the only place where the block's timing is judged: signoff's `routed` check reads DRC and
 LVS alone.
 
@@ -120,26 +123,28 @@ under `make -j`. The two blocks may still build side by side.
 
 ## Results
 
-From ORFS's final report (`6_report.json`) of `make -j2 block`, run of 2026-12-19, and signoff's
-`routed` check in `make test` of the same day. Both blocks are the same netlist today and gave the
-same figures.
+From ORFS's final report (`6_report.json`) of `make -j8 block`, run of 2026-12-19, and signoff's
+`routed` check in `signoff run signoff/orvet_core.toml` of the same day. Both blocks are the same
+netlist today; the table gives `block/core`.
 
 | figure | block/core |
 |---|---|
 | core area | 771.12 um2 |
-| cells | 23: 10 HVINV_X1, 2 HVTIE, 11 HVTAP (6 endcaps, 5 taps); and 171 HVFILL |
-| utilisation | 32.9% (cell area 254.02 um2 over the core, fill excluded) |
-| logic cell area | 120.96 um2, 15.7% of the core |
-| wire | 226 um (211 um Metal2, 14 um Metal3), 26 vias |
-| detailed routing | 0 violations after the first iteration |
-| pin access | every one of 24 cell pins reached by a via access point, none planar, none without access |
-| slack at typ | setup 29.78 ns of the 50 ns virtual clock, hold 20.09 ns; no slew, capacitance, fanout or antenna violation |
-| signoff routed | DRC: no violation; LVS: 28 devices match |
-| ORFS wall time | 32 s for each block, the two side by side, 2 cores each |
+| cells | 26: 10 HVINV_X1, 2 HVDLAT, 1 HVMAJ3, 2 HVTIE, 11 HVTAP; and 125 HVFILL |
+| utilisation | 51.0% (cell area 393.12 um2 over the core, fill excluded) |
+| logic cell area | 260.06 um2, 33.7% of the core |
+| wire | 450 um (358 um Metal2, 92 um Metal3), 65 vias |
+| detailed routing | 1 violation after the first iteration, 0 after the second |
+| pin access | every one of 34 cell pins reached by a via access point (95 in all), none planar, none without access |
+| slack at typ | setup 9.99 ns (`status[1]` to `u_hold_1`, 10 ns before `capture` opens, no time borrowed), hold 14.98 ns; no slew, capacitance, fanout or antenna violation |
+| signoff routed | DRC: no violation; LVS: 72 devices match |
+| ORFS wall time | 33 s (core) and 31 s (full), side by side, 2 cores each |
 
 The router gave no warning about pin access or off-track pins. Its only warnings are DRT-0349 (the
-kit's technology LEF has `LEF58_ENCLOSURE` without a cut class, 10 of them in each of the two
-router steps) and GRT-0246 (no antenna diode cell).
+kit's technology LEF has `LEF58_ENCLOSURE` without a cut class) and GRT-0246 (no antenna diode
+cell). Elsewhere in the flow, STA-0450 says that the virtual clock cannot be propagated, and
+FLW-0010 that ORFS leaves the SDC's clock periods as written because there are two clocks; both are
+expected of this SDC.
 
 The block GDS differs from run to run only in the dates of its library and structure records; the
 DEF and the database are the same.
