@@ -85,8 +85,9 @@ row, named in the last column.
      - medium
      - 5 x 5 delay and 3 x 3 constraint tables, bisection from the neighbouring point, one thread a
        run.
-     - ``make lib``; ``.ci/run`` prints characterisation CPU minutes against 60. Constraint
-       searches: pending ``orvet*:liberty:HVDLAT/*``, ``orvet*:arcs:HVDLAT/*``.
+     - ``make lib``; ``.ci/run`` prints characterisation CPU minutes against 60. HVDLAT's
+       setup, hold and pulse width: ``char/tests/test_constraint.py``, ``char/tests/test_latch.py``;
+       signoff liberty and arcs pass for HVDLAT at both corners.
    * - DR-12
      - One chain of every stage: about 90 minutes on 8 cores.
      - medium

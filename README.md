@@ -10,21 +10,28 @@ Orvet (Open Redundancy Verification Tests) is two things:
 
 Row: 6.30 um high (15 Metal1 tracks of 0.42 um), site `HvSite` 0.48 um, Metal1 rails 0.48 um,
 tap pitch at most 36.00 um; checked by `make test` of 2026-12-19: `tests/row.test` against the kit's
-rules, and the drc and abutment checks of `signoff run signoff/orvet_core.toml` (HVINV_X1, HVTIE,
-HVTAP and HVFILL between taps, and every pair of them in every flip). The reasons are in `doc/row.md`.
+rules, and the drc and abutment checks of `signoff run signoff/orvet_core.toml` (every drawn row
+cell between taps, and every pair of them in every flip). The reasons are in `doc/row.md`.
 
 Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 
-| cell | sites | function | typ: A to Y delay rise / fall, 0.15 ns slew, 8 fF |
-|---|---|---|---|
-| HVINV_X1 | 3 | `Y = !A` | 85.6 / 73.7 ps |
-| HVTIE | 5 | `L_HI = 1`, `L_LO = 0` | |
-| HVTAP | 4 | NWell and substrate ties | |
-| HVFILL | 1 | row slice, no device | |
+| cell | sites | area (um2) | function | typ delay rise / fall, 0.15 ns slew, 8 fF |
+|---|---|---|---|---|
+| HVINV_X1 | 3 | 9.07 | `Y = !A` | A to Y: 85.6 / 73.7 ps |
+| HVDLAT | 17 | 51.41 | latch, `Q = D` while `GATE = 1` | GATE to Q: 322.3 / 267.3 ps; D to Q: 196.4 / 200.5 ps |
+| HVMAJ3 | 12 | 36.29 | `Y = AB + BC + CA` | slowest input to Y: 188.0 / 209.9 ps |
+| HVTIE | 5 | 15.12 | `L_HI = 1`, `L_LO = 0` | |
+| HVTAP | 4 | 12.10 | NWell and substrate ties | |
+| HVFILL | 1 | 3.02 | row slice, no device | |
 
-Delays are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-19); the comparison
-with the kit's `sg13g2_inv_1` is in `reports/kit-compare.md`. Every other cell, check, study and
-fault of the plan stands in `signoff/pending`.
+HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -22.9 ps (D rising) and
+77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.23 ns at 0.5 ns GATE
+transition. Definitions are in `doc/cells.md`.
+
+Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-19), interpolated by
+`char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1` and `sg13g2_dlhq_1` is in
+`reports/kit-compare.md`. Every other cell, check, study and fault of the plan stands in
+`signoff/pending`.
 
 ## The routed block
 

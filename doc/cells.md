@@ -10,9 +10,9 @@ All cells run at VDD = 3.3 V with thick-oxide devices only (`sg13_hv_nmos`, L 0.
 | HVFILL | 1 (0.48 um) | rails, NWell, ThickGateOx and pSD hints | drawn |
 | HVTIE | 5 (2.40 um) | `L_HI`, `L_LO` through gate-tied devices: two NMOS and two PMOS, each W 0.30 um | drawn |
 | HVINV_X4, HVBUF_X2 | | 4x inverter; two inverters | planned |
-| HVDLAT | | positive latch: input inverter, transmission gate, storage node, output inverter, clocked-inverter feedback (clock devices next to the storage node) | planned |
+| HVDLAT | 17 (8.16 um) | positive latch: input inverter, transmission gate, storage node, output inverter, clocked-inverter feedback (clock devices next to the storage node), GATE buffered inside | drawn |
 | HVDFFR | | master-slave of two such latches; asynchronous active-low clear, see below | planned |
-| HVMAJ3 | | Y = AB + BC + CA: inverting majority stage and output inverter | planned |
+| HVMAJ3 | 12 (5.76 um) | Y = AB + BC + CA: inverting mirror majority stage and output inverter, NMOS W 0.84 um, PMOS W 1.68 um | drawn |
 | HVTMRDFF | | three copies of HVDFFR's circuit, ties between them, one majority stage on Q | planned |
 | HVSETF | | delay element and guard gate | planned |
 
@@ -54,6 +54,143 @@ Checked by `signoff run signoff/orvet_core.toml --only drc,abutment,lvs,pex,lef,
 on 2026-12-19: HVTIE passes drc, lvs, pex, lef and original, and logic at both corners; abutment
 passes on its 36 side-by-side junctions, every pair of HVINV_X1, HVTAP, HVFILL and HVTIE in every
 flip.
+
+## HVDLAT
+
+A positive latch: Q follows D while GATE = 1 and holds while GATE = 0. The circuit is the
+transmission-gate latch with a clocked-inverter feedback of CMOS Latch and flipflop Design (slides
+00:16 and 17:55), with both clock phases made inside the cell (`cells/HVDLAT/HVDLAT.spice`):
+
+| part | devices | NMOS / PMOS W (um) | nets |
+|---|---|---|---|
+| GATE buffers | XNGN, XPGN; XNGP, XPGP | 0.42 / 0.84 | `gn` = !GATE, `gp` = GATE |
+| input inverter | XND, XPD | 0.84 / 1.68 | D to `dn` |
+| transmission gate | XNT (gate `gp`), XPT (gate `gn`) | 0.84 / 1.68 | `dn` to `x`, on while GATE = 1 |
+| feedback inverter | XNF, XPF | 0.42 / 0.84 | `x` to `xb` |
+| clocked feedback | XNC (`gn`) over XNH (`xb`); XPC (`gp`) over XPH (`xb`) | 0.42 / 0.84 | `xb` to `x`, on while GATE = 0 |
+| output inverter | XNQ, XPQ | 0.84 / 1.68 | `x` to Q |
+
+All NMOS are L 0.45 um and all PMOS L 0.40 um. The storage nodes are `x` and `xb`:
+
+- `x` is driven in both phases of GATE, by the transmission gate while GATE = 1 and by the clocked
+  feedback while GATE = 0. `xb` is driven by its inverter all the time, so no node of the loop is
+  left floating in either phase.
+- In the clocked feedback the clock devices (XNC, XPC) sit next to `x` and the data devices (XNH,
+  XPH) on the rails. When D moves while the latch is opaque, only the internal stack nodes `nf` and
+  `pf` follow it, and `x` shares no charge with them (slide 17:55; slide 20:44 shows the other order).
+- Q is driven from `x` through the output inverter and lies on no loop, so a load or a glitch on Q
+  cannot reach the stored value. The layout runs no wire of Q along `x`.
+- GATE drives only the first buffer, so the clock pin is one small gate load (3.2 fF at typ, against
+  4.7 fF for HVINV_X1's input). The block's latch enables are unbuffered nets until the library has a
+  buffer, which is why the clock load is kept small.
+
+### Sizing
+
+The sizes come from a sketch of drive strengths, with the hv PMOS carrying 0.47 times the NMOS
+current per um (`doc/row.md`), so that a PMOS twice as wide as its NMOS gives equal rise and fall:
+
+- Output inverter at HVINV_X1's sizes (0.84 / 1.68 um). Q then drives a load as HVINV_X1 does, and
+  its tables compare directly with the inverter's and with `sg13g2_dlhq_1`'s.
+- Input inverter and transmission gate at the same sizes. The write path is two devices in series
+  to a rail (inverter device, then the gate's device of the same type), with the gate's other device
+  in parallel, so it drives `x` with about half the strength of HVINV_X1's output.
+- Feedback inverter and clocked feedback at half those widths (0.42 / 0.84 um). The feedback only
+  has to hold `x` against leakage, and it fights the write path only while both phases overlap at a
+  GATE edge. In that overlap, a write of 0 meets the feedback's PMOS pair (two 0.84 um in series,
+  about 0.42 um of PMOS, or 0.2 um of NMOS equivalent) against the write path's NMOS pair (about
+  0.42 um of NMOS), a ratio of about 2. A write of 1 meets the feedback's NMOS pair (about 0.21 um)
+  against the PMOS pair of the write path (about 0.84 um of PMOS, or 0.4 um of NMOS equivalent),
+  again about 2. The feedback inverter drives only the two data gates of the clocked feedback.
+- GATE buffers at half width. `gn` drives the second buffer, XPT and XNC (3.4 um of gate width, a
+  fan-out of about 2.7), `gp` drives XNT and XPC (1.7 um, a fan-out of about 1.3). The GATE edge
+  reaches the transmission gate after one or two small inverter delays, which is part of GATE to Q.
+
+The weak-feedback ratio that QA.RATIO will check, and the write sweep that sets its limit, are not
+built yet (`plan:part:qa`, `plan:part:write_sweep` in `signoff/pending`).
+
+### Layout
+
+Three diffusion strips side by side, each with its NMOS at the foot of the NMOS band and its PMOS
+at the top of the PMOS band, so that Metal1 runs between them:
+
+| strip | NMOS columns, left to right |
+|---|---|
+| buffers | `gn` [GATE] VSS [`gn`] `gp` |
+| core | VSS [D] `dn` [`gp`] `x` [`gn`] `nf` [`xb`] VSS [`x`] `xb` |
+| output | VSS [`x`] Q |
+
+The PMOS strips are the same with VDD and `pf`, and with the two middle columns of the core
+swapped (`gn` under `gp`): those columns are split in the gap. `gn` runs in poly on the middle gap
+track into both split gates, and `gp` in Metal1. `x` runs over the NMOS of the core to the feedback
+inverter's gate and on in poly to the output inverter's gate. The three strips take
+1.96 + 4.32 + 1.13 um, with Act.b (0.21 um) between them and `activ_side` (0.12 um) at both ends:
+8.07 um, so 17 sites. No order of two strips that was tried could reach both gates of `x` and keep
+the buffers next to the gates they drive.
+
+| pin | Metal1 track y (um) | Metal2 tracks x (um) |
+|---|---|---|
+| GATE | 2.10 | 0.72, 1.20 |
+| D | 2.10 | 2.16, 2.64 |
+| Q | 2.10 | 7.44, 7.92 |
+
+Extracted wiring capacitance (`signoff extract`): 11.1 fF in all, 3.0 fF of it on `x` and 1.7 fF on
+`xb`.
+
+### Setup, hold and pulse width
+
+Our definitions, which `char/characterise.py` searches for and `char/tests/test_latch.py` checks
+at one grid point with ngspice:
+
+- **setup_falling** of D against GATE: the least time from D's 50% crossing to GATE's falling 50%
+  crossing at which the latch, holding the opposite value, stores the new D. Stored means that Q
+  lies within 10% of VDD of the new level from 2 ns to 4 ns after the end of the later of the two
+  edges.
+- **hold_falling**: the least time from GATE's falling 50% crossing to D's 50% crossing (negative
+  when D may move first) at which the old value is kept: Q never leaves 10% of VDD of the old level,
+  from the first edge until 4 ns after the last.
+- **Pulse width** (`min_pulse_width` on GATE): the least high time of GATE, 50% to 50%, that stores a
+  D set 1 ns before GATE rises, judged as for setup; the greater of storing 1 and storing 0.
+
+The 10% band also holds above VDD and below VSS, because Q overshoots a rail by up to 0.14 V when GATE
+falls. The settle window starts at the end of the later edge, not at GATE's 50% point, because with
+a negative setup D's edge may end after GATE's, and a 4 ns GATE ramp ends 2.5 ns after its 50%
+point. A GATE pulse shorter than its ramp is a triangle that may not reach the rail (at 4 ns slew
+the least pulse, about 0.26 ns, peaks near 53% of VDD); the definition counts it by its 50% width.
+
+Each table is 3 x 3 over GATE's and D's transitions (0.04, 0.5 and 4.0 ns); the pulse width is 1 x 3
+over GATE's. The searches, their step and their failure cases are in `doc/characterisation.md`.
+
+## HVMAJ3
+
+The voter of HVTMRDFF and of the block's alarm inputs. An inverting majority stage gives
+yb = !(A B + C (A + B)) and an output inverter gives Y. The stage is the mirror form: its pull-up
+and pull-down have the same series-parallel shape, and no path to a rail has more than two devices
+in series (`cells/HVMAJ3/HVMAJ3.spice`):
+
+| devices | pull-down (to VSS) | pull-up (to VDD) |
+|---|---|---|
+| XNA1, XNB1 / XPA1, XPB1 | A or B to `n1` / `p1` | the same |
+| XNC1 / XPC1 | C from `n1` / `p1` to `yb` | the same |
+| XNA2, XNB2 / XPA2, XPB2 | A then B in series to `yb` | the same |
+| XNY / XPY | output inverter, `yb` to Y | |
+
+Sizing: every NMOS is W 0.84 um and every PMOS W 1.68 um, HVINV_X1's sizes. A stack of two then
+drives like half an HVINV_X1, which is enough for the one gate load of the output inverter, and the
+output inverter drives Y as HVINV_X1 drives its output, so the voter does not need a buffer after it
+in a block. The hv PMOS carries 0.47 times the NMOS current per um (`doc/row.md`), so twice the
+width balances rise and fall.
+
+Layout: one NMOS and one PMOS diffusion with the gate columns A B C B A of the stage and the output
+inverter's column last. The shared regions between series gates (`n2`, `p2`) have no contact. A and
+B join their two gates on gap tracks of their own (2.10 and 2.94), C sits on the middle one (2.52).
+Twelve sites are the fewest that hold the diffusion with `activ_side` at both ends.
+
+| pin | Metal1 track y (um) | Metal2 tracks x (um) |
+|---|---|---|
+| A | 2.10 | 0.72, 1.20 |
+| C | 2.52 | 2.16, 2.64 |
+| B | 2.94 | 3.12, 3.60 |
+| Y | 2.52 | 5.04, 5.52 |
 
 ## HVDFFR's clear
 

@@ -29,7 +29,52 @@ rail, or the run fails.
 
 Arcs and their side states follow from the functions: an input has an arc to an output for every
 state of the other inputs in which the output depends on it. Where several side states sensitise one
-arc, each is simulated and the table takes the slowest (delay and slew) and the mean (energy).
+arc, each is simulated, and at each table point the table takes the delay and the slew of the side
+state with the slowest delay, and the mean energy. The slew is that state's own, not the slowest slew
+of any state: signoff's arcs check simulates the slowest state and compares both figures with it
+(HVMAJ3's B to Y rise slew at 0.5 ns and 2 fF was 8% off when the slews were taken apart).
+
+## Latches
+
+A cell of `char/cells.toml` with a `latch` entry (`enable`, `data_in`) gets a `latch ("IQ", "IQN")`
+group, and its output the function `IQ`:
+
+- The arc from `data_in` is the combinational arc above, with the enable held at 1.
+- The arc from the enable (`rising_edge`, `non_unate`) has its own deck, `char/templates/enable_arc.sp`:
+  the latch first stores the opposite value, the data input moves while the enable is low, and the
+  enable then rises. A run whose output does not sit at the stored value before the edge fails.
+  The enable's pin capacitance comes from these runs.
+- Leakage is by state over the inputs and the stored value (`!D&!GATE&Q`, ...): six states, as an
+  enabled latch stores D. Each run stores its value first. The stack nodes of the clocked feedback
+  charge through off devices for microseconds, and 20 ns after a change they still draw about 1000
+  times the leakage, so latch states are averaged from 0.4 to 0.8 ms.
+- `setup_falling` and `hold_falling` of the data input against the enable, with rise and fall
+  constraints, on 3 x 3 tables over the enable's and the data input's transition (0.04, 0.5 and
+  4.0 ns; `[constraint]` in `char/cells.toml`), and a `min_pulse_width` of the enable's high time
+  over its transition. The definitions are in `doc/cells.md` (HVDLAT).
+
+## Constraint searches
+
+Each point is found by bisection on one deck, `char/templates/constraint.sp`, which passes or fails
+by the definition:
+
+- The first bracket is centred on the result of the neighbouring point (the first point of a table
+  on 0.1 ns) with a half-width of 0.2048 ns, and the points of a table are taken in an order where
+  each neighbours the one before.
+- Both ends are simulated first. If they do not bracket the answer, the bracket is moved past its
+  end and doubled, at most 6 times. A search that still has no passing and failing end, or that
+  passes below and fails above, stops the whole characterisation, and no Liberty is written.
+- Then 12 bisections. Without widening, the final bracket is 0.1 ps wide, well under the 30% margin
+  at which signoff's arcs check expects the cell to be disturbed. The passing end is written, as
+  Liberty prints it, and is the value that was simulated.
+- A deck stops (`stop when`) once Q leaves its band after the judging time, because that outcome is
+  final. A deck that ends early with Q still in its band is an error.
+
+`char/tests/test_constraint.py` tests the search on a stand-in function (answer within one step, a
+fixed number of steps, no bracket, a non-monotonic outcome) and on decks that never store or stick
+at half VDD. `char/tests/test_latch.py` runs ngspice at one grid point on the extracted netlist: at
+the committed setup, hold and pulse width the cell passes by the definition, and one search step
+shorter it fails.
 
 ## Energy, capacitance, leakage
 
@@ -53,8 +98,8 @@ A run that ngspice ends with an error, a measure that is missing, failed or not 
 that does not settle, and an output at the wrong level all fail the whole characterisation, and no
 Liberty file is written for any corner. The same netlists give the same Liberty, byte for byte.
 
-The constraint searches of the latches and flip-flops (setup, hold, recovery, removal, pulse width)
-will be tasks of the same pool that run several decks in sequence, each step from the last.
+Each constraint table is one task of the same pool, which runs its decks in sequence, each step from
+the last.
 
 ## Verilog timing
 
