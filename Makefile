@@ -20,7 +20,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases test unit signoff-core signoff-full cpu clean
+.PHONY: all views venv extracted lib verilog report platform block png cases test unit check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
 all: views lib verilog report block png cases
@@ -139,6 +139,15 @@ build/cases/%.out: tests/cases/%.sp
 unit: build/venv/done $(EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
 	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
+
+# HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
+# point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end.
+check-constraints: $(EXTRACTED) build/venv/done
+	rm -rf build/check && mkdir -p build/log
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
+		--netlists build/extracted --lef lef --work build/check/work --out build/check/lib --jobs $(JOBS) \
+		> build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
+	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider char/tests/test_latch.py
 
 # Both sign-off configurations run whole; make test fails if either fails.
 signoff-core: views lib verilog report block

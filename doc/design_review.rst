@@ -7,6 +7,8 @@ routed block, who was given the requirements of that issue and sections 3, 8 and
 worked in a copy of the repository with small ORFS designs of its own (RB-3 and RB-4 used the kit's
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
+C-1 to C-3 were found while HVDLAT and HVMAJ3 were built and signed off.
+
 Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
 row, named in the last column.
 
@@ -192,3 +194,28 @@ row, named in the last column.
      - low
      - ``check_antennas`` in ``block/check_timing.tcl``.
      - ``tests/timing.test`` (timing-antennas).
+   * - C-1
+     - HVMAJ3's tables took the slowest delay and the slowest slew of its side states apart, so a
+       slew came from another state than its delay: B to Y rise slew 8% off signoff's run of the
+       slowest state.
+     - medium
+     - Delay and slew both from the side state with the slowest delay.
+     - ``char/tests/test_characterise.py`` (test_slew_is_that_of_the_slowest_side_state); signoff
+       arcs passes HVMAJ3 at both corners.
+   * - C-2
+     - In signoff's fault copies ``nproc`` gave 1, as it honours the ``OMP_NUM_THREADS=1`` that
+       signoff sets, so the characterisation of ``char_rise_fall_swapped`` ran one deck at a time:
+       588 s of faults in ``orvet_core``.
+     - low
+     - The job count of ``make lib`` is ``nproc`` without the OpenMP variables; each ngspice run
+       keeps one thread.
+     - ``signoff run signoff/orvet.toml``: faults 131 s.
+   * - C-3
+     - Several of HVDLAT's constraints lie within a few ps of zero (setup, D falling, at GATE 0.5 ns
+       and D 0.04 ns: 3.0 ps at typ), where signoff's run 30% short of the value moves it by 1 ps or
+       less and may not disturb the cell.
+     - low
+     - None: the search resolves 0.1 ps, and our own test holds each value and one step short at
+       one grid point; signoff chose other points in its runs.
+     - ``char/tests/test_latch.py`` at grid point (0, 0); the near-zero points are not judged by
+       a run of their own.

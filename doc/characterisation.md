@@ -74,7 +74,10 @@ by the definition:
 fixed number of steps, no bracket, a non-monotonic outcome) and on decks that never store or stick
 at half VDD. `char/tests/test_latch.py` runs ngspice at one grid point on the extracted netlist: at
 the committed setup, hold and pulse width the cell passes by the definition, and one search step
-shorter it fails.
+shorter it fails. `make check-constraints` runs the searches of HVDLAT at typ afresh into
+`build/check/` and the same test on what they give. The `[[fault]]` `char_search_failing_end`
+plants a search that answers with the failing end of its bracket, one step short, and must be caught
+by that target.
 
 ## Energy, capacitance, leakage
 
