@@ -1,11 +1,6 @@
-# Magic drawing helpers for orvet_hv row cells. Sourced by tech/build_cell.tcl inside Magic
-# (ihp-sg13g2 technology, "units microns"), after tech/row.tcl and tech/rowcheck.tcl.
-# All coordinates are in um from the cell's lower-left corner; every one lands on the 0.005 um grid.
-# Devices are painted with Magic's hv types (hvndiff, hvpdiff, hvnfet, hvpfet, hvndc, hvpdc,
-# and, for ties, hvpsd with hvpsc and hvnsd with hvnsc) so that they extract as sg13_hv_nmos and
-# sg13_hv_pmos.
-
 namespace eval orvet::draw {
+    # um from the cell's lower-left corner, on the 0.005 um grid. hv types (hvndiff, hvnfet, hvndc, ...)
+    # extract as sg13_hv_nmos and sg13_hv_pmos.
     variable cell ""
     variable hints {}
     variable width 0
@@ -18,6 +13,12 @@ namespace eval orvet::draw {
         return [orvet::rowcheck::rule $rules $name]
     }
     proc um {v} { return [format %.3fum $v] }
+
+    # The fewest sites that hold LENGTH um of diffusion (or other drawing) with activ_side at both ends.
+    proc sites_for {length} {
+        set span [expr {$length + 2 * [orvet::row::get activ_side]}]
+        return [expr {int(ceil($span / [orvet::row::get site_width] - 1e-9))}]
+    }
 
     # One rectangle of a Magic layer.
     proc rect {layer x1 y1 x2 y2} {

@@ -46,7 +46,7 @@ namespace eval orvet::draw {
     set e3 [expr {$c9 + $cut + $cover}]
 
     set pitch2 [orvet::row::get m2_pitch]
-    set sites [expr {int(ceil(($e3 + $side) / [orvet::row::get site_width] - $eps))}]
+    set sites [sites_for [expr {$e3 - $side}]]
     begin HVDLAT $sites
 
     # NMOS on the bottom of its band, PMOS on the top of its own, so that Metal1 runs between them.

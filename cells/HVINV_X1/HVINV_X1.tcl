@@ -1,7 +1,3 @@
-# HVINV_X1: inverter, Y = !A. sg13_hv_nmos W 0.84 um L 0.45 um, sg13_hv_pmos W 1.68 um L 0.40 um.
-# Three sites (1.44 um). A on a gap track's poly contact, covering Metal2 tracks x = 0.24 and 0.72;
-# Y on the drain strap over Metal2 track x = 1.20, with a stub over x = 0.72.
-# Along x: source contacts, gate, drain contacts, each spaced by Cnt.f from the gate.
 namespace eval orvet::draw {
     begin HVINV_X1 3
     set wn 0.84
@@ -17,21 +13,23 @@ namespace eval orvet::draw {
     set x1 [expr {$xs - [r Cnt.c]}]
     set x2 [expr {$xd + [r Cnt.a] + [r Cnt.c]}]
     set xgp [expr {$xg + ($ln - $lp) / 2.0}]
-    # NMOS: source contact, gate, drain contact.
+
+    # DEVICES
+    # NMOS
     diff n $x1 $x2 $yn $wn
     gate $xg $ln $yn $wn
     contact n $xs $yn $wn
     contact n $xd $yn $wn 1
-    # PMOS, gate centred on the NMOS gate.
+    # PMOS, gate centred on the NMOS gate
     diff p $x1 $x2 $yp $wp
     gate $xgp $lp $yp $wp
     contact p $xs $yp $wp
     contact p $xd $yp $wp 1
-    # The two gates joined in the gap, and the input contact on the middle gap track.
+    # gates joined in the gap, input contact on the middle gap track
     rect poly $xgp [expr {$yn + $wn}] [expr {$xgp + $lp}] $yp
     set xa [expr {$xg + $ln / 2.0}]
     polycontact $xa $ya
-    # Sources to the rails.
+    # sources to the rails
     set xs2 [expr {$xs + [r Cnt.a]}]
     rect metal1 $xs 0 $xs2 [expr {$yn + $wn}]
     rect metal1 $xs $yp $xs2 [orvet::row::get row_height]

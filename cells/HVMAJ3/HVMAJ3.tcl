@@ -16,9 +16,7 @@ namespace eval orvet::draw {
     set pnets {p1 VDD p1 yb {} VDD Y}
 
     set length [expr {[llength $gates] * $pitch + $cnt + 2 * [r Cnt.c]}]
-    set side [orvet::row::get activ_side]
-    set eps 1e-9
-    set sites [expr {int(ceil(($length + 2 * $side) / [orvet::row::get site_width] - $eps))}]
+    set sites [sites_for $length]
     begin HVMAJ3 $sites
     set W [expr {$sites * [orvet::row::get site_width]}]
     set H [orvet::row::get row_height]

@@ -1,14 +1,5 @@
-# HVTIE: tie cell, L_HI = 1 and L_LO = 0, each through a device whose gate a diode-connected device
-# holds at a rail. Four devices of the least contacted width, W 0.30 um (Cnt.a + 2 Cnt.c);
-# sg13_hv_nmos L 0.45 um, sg13_hv_pmos L 0.40 um. Five sites (2.40 um): the fewest that hold the
-# diffusion with activ_side on both sides.
-# Along x, two columns that share their source contact: drain, gate nlo, source, gate nhi, drain.
-# Column 1: XN0 (drain nlo) below, XP1 (drain L_HI) above; column 2: XN1 (drain L_LO) below,
-# XP0 (drain nhi) above. Sources: VSS below, VDD above. nlo goes to column 1's gate on the lowest
-# gap track (y = 2.10), nhi to column 2's gate on the highest (y = 2.94).
-# L_HI on Metal1 track y = 3.36 over Metal2 tracks x = 0.24 and 0.72; L_LO on y = 0.84 over
-# x = 1.68 and 2.16. Each diffusion is centred on its pin's Metal1 track.
 namespace eval orvet::draw {
+    # least contacted width
     set w [expr {[r Cnt.a] + 2 * [r Cnt.c]}]
     set ln [r Gat.a3]
     set lp [r Gat.a4]
@@ -17,9 +8,8 @@ namespace eval orvet::draw {
     set gc [expr {$ln + [r Cnt.f]}]
     # Diffusion length: three contacts with their Activ ends, two gates.
     set length [expr {2 * ($cg + $gc) + [r Cnt.a] + 2 * [r Cnt.c]}]
-    set side [orvet::row::get activ_side]
     set eps 1e-9
-    set sites [expr {int(ceil(($length + 2 * $side) / [orvet::row::get site_width] - $eps))}]
+    set sites [sites_for $length]
     begin HVTIE $sites
     set W [expr {$sites * [orvet::row::get site_width]}]
     set H [orvet::row::get row_height]
