@@ -7,7 +7,7 @@ routed block, who was given the requirements of that issue and sections 3, 8 and
 worked in a copy of the repository with small ORFS designs of its own (RB-3 and RB-4 used the kit's
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
-C-1 to C-3 were found while HVDLAT and HVMAJ3 were built and signed off.
+C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off.
 
 Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
 row, named in the last column.
@@ -219,3 +219,11 @@ row, named in the last column.
        one grid point; signoff chose other points in its runs.
      - ``char/tests/test_latch.py`` at grid point (0, 0); the near-zero points are not judged by
        a run of their own.
+   * - C-4
+     - HVDLAT's Liberty gives internal power only with the arcs that switch Q. A GATE edge that leaves
+       Q unchanged (GATE falling, or rising onto the stored value) draws the energy of the GATE
+       buffers, which no table holds, so a block's clock power is under-counted. The kit's
+       ``sg13g2_dlhq_1`` has such power on its GATE and D pins.
+     - medium
+     - None yet: pin internal power by state comes with the next characterisation issue.
+     - Pending ``plan:part:latch_pin_power``.
