@@ -76,8 +76,9 @@ All NMOS are L 0.45 um and all PMOS L 0.40 um. The storage nodes are `x` and `xb
   feedback while GATE = 0. `xb` is driven by its inverter all the time, so no node of the loop is
   left floating in either phase.
 - In the clocked feedback the clock devices (XNC, XPC) sit next to `x` and the data devices (XNH,
-  XPH) on the rails. When D moves while the latch is opaque, only the internal stack nodes `nf` and
-  `pf` follow it, and `x` shares no charge with them (slide 17:55; slide 20:44 shows the other order).
+  XPH) on the rails. While the latch is transparent the feedback is off and its data input `xb`
+  changes with every write; only the internal stack nodes `nf` and `pf` follow it, and `x` shares no
+  charge with them through an off data device (slide 17:55; slide 20:44 shows the other order).
 - Q is driven from `x` through the output inverter and lies on no loop, so a load or a glitch on Q
   cannot reach the stored value. The layout runs no wire of Q along `x`.
 - GATE drives only the first buffer, so the clock pin is one small gate load (3.2 fF at typ, against
