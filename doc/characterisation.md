@@ -74,7 +74,12 @@ by the definition:
 fixed number of steps, no bracket, a non-monotonic outcome) and on decks that never store or stick
 at half VDD. `char/tests/test_latch.py` runs ngspice at one grid point on the extracted netlist: at
 the committed setup, hold and pulse width the cell passes by the definition, and one search step
-shorter it fails. `make check-constraints` runs the searches of HVDLAT at typ afresh into
+shorter it fails. That test builds its decks with the characteriser's own code, so
+`char/tests/test_latch_deck.py` checks the same first entry (GATE and D at 0.04 ns, typ) with a deck
+written apart from it, `tests/cases/char/hvdlat_setup_hold.sp`: D's move 2 ps longer than each setup
+and hold keeps the latch's value as the definition says, and 2 ps shorter does not (pytest in
+`make unit`, run of 2026-12-19). At that entry setup is -13.5 ps (D rising) and 69.6 ps (D falling),
+hold 32.2 and 13.3 ps, so a swapped edge or a factor of 2 fails it. `make check-constraints` runs the searches of HVDLAT at typ afresh into
 `build/check/` and the same test on what they give. The `[[fault]]` `char_search_failing_end`
 plants a search that answers with the failing end of its bracket, one step short, and must be caught
 by that target.
