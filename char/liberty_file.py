@@ -90,14 +90,14 @@ def width_group(entry, settings):
     ])
 
 
-def edge_groups(arc, grid):
-    """Timing and internal power of a latch's enable arc, whose output edges follow the enable's rise."""
+def arc_groups(arc, grid):
+    """Timing and internal power of one arc; a latch's enable arc has its own kind (rising_edge)."""
     tables = arc["tables"]
     return [
         group("timing", [], [
             ("related_pin", EscapedString(arc["related"])),
             ("timing_sense", arc["sense"]),
-            ("timing_type", arc["kind"]),
+            ("timing_type", arc.get("kind", "combinational")),
         ], [
             table("cell_rise", DELAY_TEMPLATE, grid, tables["rise"]["delay"]),
             table("rise_transition", DELAY_TEMPLATE, grid, tables["rise"]["slew"]),
@@ -166,26 +166,8 @@ def cell_group(entry, grid, settings=None):
         attributes_pin = [("direction", "output"), *supplies(), ("function", EscapedString(function))]
         groups_pin = []
         for arc in entry["arcs"]:
-            if arc["pin"] != pin:
-                continue
-            if "kind" in arc:
-                groups_pin += edge_groups(arc, grid)
-                continue
-            tables = arc["tables"]
-            groups_pin.append(group("timing", [], [
-                ("related_pin", EscapedString(arc["related"])),
-                ("timing_sense", arc["sense"]),
-                ("timing_type", "combinational"),
-            ], [
-                table("cell_rise", DELAY_TEMPLATE, grid, tables["rise"]["delay"]),
-                table("rise_transition", DELAY_TEMPLATE, grid, tables["rise"]["slew"]),
-                table("cell_fall", DELAY_TEMPLATE, grid, tables["fall"]["delay"]),
-                table("fall_transition", DELAY_TEMPLATE, grid, tables["fall"]["slew"]),
-            ]))
-            groups_pin.append(group("internal_power", [], [("related_pin", EscapedString(arc["related"]))], [
-                table("rise_power", ENERGY_TEMPLATE, grid, tables["rise"]["energy"]),
-                table("fall_power", ENERGY_TEMPLATE, grid, tables["fall"]["energy"]),
-            ]))
+            if arc["pin"] == pin:
+                groups_pin += arc_groups(arc, grid)
         if groups_pin:
             attributes_pin.append(("max_capacitance", number(grid["load_pf"][-1])))
         groups.append(group("pin", [pin], attributes_pin, groups_pin))
