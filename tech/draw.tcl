@@ -72,6 +72,21 @@ namespace eval orvet::draw {
         select clear
     }
 
+    # A signal pin: a Metal1 bar on track y over the Metal2 tracks x and x + m2_pitch, with Via1 room
+    # (V1.c, V1.c1) at both, stretched to reach from and to where they are given. Returns the bar.
+    proc pin_bar {name x y direction {from ""} {to ""}} {
+        set bx [expr {[r V1.a] / 2.0 + [r V1.c]}]
+        set by [expr {[r V1.a] / 2.0 + [r V1.c1]}]
+        set x1 [expr {$x - $bx}]
+        set x2 [expr {$x + [orvet::row::get m2_pitch] + $bx}]
+        if {$from ne ""} { set x1 [expr {min($x1, $from)}] }
+        if {$to ne ""} { set x2 [expr {max($x2, $to)}] }
+        set bar [list $x1 [expr {$y - $by}] $x2 [expr {$y + $by}]]
+        rect metal1 {*}$bar
+        pin $name {*}$bar signal $direction
+        return $bar
+    }
+
     # Diffusion of a transistor row: kind n or p, from x1 to x2, bottom y, width w.
     proc diff {kind x1 x2 y w} {
         rect [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}] $x1 $y $x2 [expr {$y + $w}]

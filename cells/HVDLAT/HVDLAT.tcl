@@ -184,10 +184,8 @@ namespace eval orvet::draw {
     # steps left around it.
     set k [expr {int(floor(($g3m + $h - $pitch2 - $bx - $m2) / $pitch2 + $eps))}]
     set xd [expr {$m2 + $k * $pitch2}]
-    set dbar [list [expr {$xd - $bx}] [expr {$t1 - $by}] [expr {$g3m + $h}] [expr {$t1 + $by}]]
-    rect metal1 {*}$dbar
     rect metal1 [expr {$g3m - $h}] [expr {$t1 - $pm}] [expr {$g3m + $h}] [expr {$t3 + $pm}]
-    pin D {*}$dbar signal input
+    pin_bar D $xd $t1 input "" [expr {$g3m + $h}]
     contact n $c2 $yn $nnarrow 1
     contact p $c2 $ypnarrow $pnarrow 1
     set over [expr {[r M1.c1] - [r Cnt.c]}]
@@ -203,15 +201,9 @@ namespace eval orvet::draw {
     polycontact $g1m $t1
     set k [expr {int(ceil(($c0 + $cut + [r M1.b] + $bx - $m2) / $pitch2 - $eps))}]
     set xg [expr {$m2 + $k * $pitch2}]
-    set gbar [list [expr {min($xg - $bx, $g1m - $h)}] [expr {$t1 - $by}] \
-                   [expr {$xg + $pitch2 + $bx}] [expr {$t1 + $by}]]
-    rect metal1 {*}$gbar
-    pin GATE {*}$gbar signal input
+    pin_bar GATE $xg $t1 input [expr {$g1m - $h}]
     # Q: a bar on the lowest gap track from the output drain over the two Metal2 tracks nearest it.
     set k [expr {round(($c9 + $h - $m2) / $pitch2)}]
     set xq [expr {$m2 + $k * $pitch2}]
-    set qbar [list [expr {$xq - $pitch2 - $bx}] [expr {$t1 - $by}] \
-                   [expr {max($xq + $bx, $c9 + $cut)}] [expr {$t1 + $by}]]
-    rect metal1 {*}$qbar
-    pin Q {*}$qbar signal output
+    pin_bar Q [expr {$xq - $pitch2}] $t1 output "" [expr {$c9 + $cut}]
 }

@@ -33,13 +33,10 @@ namespace eval orvet::draw {
     set xs2 [expr {$xs + [r Cnt.a]}]
     rect metal1 $xs 0 $xs2 [expr {$yn + $wn}]
     rect metal1 $xs $yp $xs2 [orvet::row::get row_height]
-    # A: a bar over Metal2 tracks x = 0.24 and 0.72, with Via1 room (V1.c, V1.c1) at both.
+    # A: over Metal2 tracks x = 0.24 and 0.72
     set via [expr {[r V1.a] / 2.0}]
     set m2 [orvet::row::get m2_offset]
-    set abar [list [expr {$m2 - $via - [r V1.c]}] [expr {$ya - $via - [r V1.c1]}] \
-                   [expr {$xa + $via + [r V1.c]}] [expr {$ya + $via + [r V1.c1]}]]
-    rect metal1 {*}$abar
-    pin A {*}$abar signal input
+    pin_bar A $m2 $ya input
     # Y: both drains, widened for a Via1 on x = 1.20, and a stub over x = 0.72.
     set y0 [expr {[orvet::row::get rail_width] / 2.0 + [r M1.b]}]
     set xy [expr {$m2 + 2 * [orvet::row::get m2_pitch]}]

@@ -109,11 +109,8 @@ namespace eval orvet::draw {
     }
 
     # PINS
-    # A bar on the pin's track over the two Metal2 tracks either side of one of its columns, with
-    # Via1 room (V1.c, V1.c1): A at its first gate, B at its second, C at its gate, Y at its drains.
-    set via [expr {[r V1.a] / 2.0}]
-    set bx [expr {$via + [r V1.c]}]
-    set by [expr {$via + [r V1.c1]}]
+    # on the pin's track over the two Metal2 tracks either side of one of its columns: A at its first
+    # gate, B at its second, C at its gate, Y at its drains
     set m2 [orvet::row::get m2_offset]
     set pitch2 [orvet::row::get m2_pitch]
     set at [dict create \
@@ -124,9 +121,6 @@ namespace eval orvet::draw {
     foreach {name direction} {A input B input C input Y output} {
         set x [dict get $at $name]
         set y [dict get $tracks $name]
-        set t [expr {$m2 + floor(($x - $m2) / $pitch2) * $pitch2}]
-        set box [list [expr {$t - $bx}] [expr {$y - $by}] [expr {$t + $pitch2 + $bx}] [expr {$y + $by}]]
-        rect metal1 {*}$box
-        pin $name {*}$box signal $direction
+        pin_bar $name [expr {$m2 + floor(($x - $m2) / $pitch2) * $pitch2}] $y $direction
     }
 }

@@ -85,14 +85,7 @@ namespace eval orvet::draw {
     rect metal1 $xd [expr {$yhi - $m}] $xd2 [expr {$tp + $m}]
     rect metal1 [expr {$xa2 - $h}] [expr {$yhi - $m}] $xd2 [expr {$yhi + $m}]
 
-    # Pins: a bar on the drain's Metal1 track over two Metal2 tracks, with Via1 room (V1.c, V1.c1).
-    set bx [expr {$via + [r V1.c]}]
-    set by [expr {$via + [r V1.c1]}]
-    set hibar [list [expr {$m2 - $bx}] [expr {$tp - $by}] [expr {$m2 + $pitch2 + $bx}] [expr {$tp + $by}]]
-    rect metal1 {*}$hibar
-    pin L_HI {*}$hibar signal output
-    set last [expr {$m2 + ($sites - 1) * $pitch2}]
-    set lobar [list [expr {$last - $pitch2 - $bx}] [expr {$tn - $by}] [expr {$last + $bx}] [expr {$tn + $by}]]
-    rect metal1 {*}$lobar
-    pin L_LO {*}$lobar signal output
+    # PINS, each on its drain's Metal1 track
+    pin_bar L_HI $m2 $tp output
+    pin_bar L_LO [expr {$m2 + ($sites - 2) * $pitch2}] $tn output
 }
