@@ -749,12 +749,8 @@ def constraints_of(cell, corner, settings, results):
             found = results[(check, corner.name, cell.name, direction)]
             out[check][direction] = [[found[(i, j)][0] for j in range(count)] for i in range(count)]
     rise, fall = (results[("width", corner.name, cell.name, direction)] for direction in ("rise", "fall"))
-    out["width"] = [greatest([rise[(i, 0)][0], fall[(i, 0)][0]]) for i in range(count)]
+    out["width"] = [worst([rise[(i, 0)][0], fall[(i, 0)][0]]) for i in range(count)]
     return out
-
-
-def greatest(values):
-    return max(values)
 
 
 def area_from_lef(path):

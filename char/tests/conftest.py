@@ -13,5 +13,16 @@ def root():
 
 
 @pytest.fixture(scope="session")
+def extracted():
+    """extracted(CELL): CELL's netlist from signoff extract; the test fails when it is missing."""
+    def netlist(cell):
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make extracted")
+        return path
+    return netlist
+
+
+@pytest.fixture(scope="session")
 def cases():
     return ROOT / "tests" / "cases" / "char"

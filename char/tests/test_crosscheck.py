@@ -22,11 +22,8 @@ def library(root):
 
 
 @pytest.fixture(scope="module")
-def netlist(root):
-    path = root / "build" / "extracted" / "HVINV_X1.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make extracted")
-    return path
+def netlist(extracted):
+    return extracted("HVINV_X1")
 
 
 def table_entry(group, slew, load):

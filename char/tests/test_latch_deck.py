@@ -26,11 +26,8 @@ def constraints(root):
 
 
 @pytest.fixture(scope="module")
-def netlist(root):
-    path = root / "build" / "extracted" / "HVDLAT.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make extracted")
-    return path
+def netlist(extracted):
+    return extracted("HVDLAT")
 
 
 def kept(cases, tmp_path, netlist, check, new, value):
