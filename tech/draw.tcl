@@ -117,6 +117,17 @@ namespace eval orvet::draw {
         rect metal1 $x [expr {$y1 - $cap}] [expr {$x + $c}] [expr {$y2 + $cap}]
     }
 
+    # A gate column: the NMOS gate at x over (yn, wn), the PMOS gate centred on it over (yp, wp), and
+    # one poly between them.
+    proc column {x yn wn yp wp} {
+        set ln [r Gat.a3]
+        set lp [r Gat.a4]
+        set xp [expr {$x + ($ln - $lp) / 2.0}]
+        gate $x $ln $yn $wn
+        gate $xp $lp $yp $wp
+        rect poly $xp [expr {$yn + $wn}] [expr {$xp + $lp}] $yp
+    }
+
     # A poly contact centred at (x, y), with the poly pad of Cnt.d and Metal1 over it.
     proc polycontact {x y} {
         set h [expr {[r Cnt.a] / 2.0}]

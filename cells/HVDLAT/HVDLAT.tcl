@@ -68,15 +68,6 @@ namespace eval orvet::draw {
     set by [expr {$via + [r V1.c1]}]
     set m2 [orvet::row::get m2_offset]
 
-    # A gate column whose NMOS and PMOS gates are one poly.
-    proc column {x yn wn yp wp} {
-        set ln [r Gat.a3]
-        set lp [r Gat.a4]
-        set xp [expr {$x + ($ln - $lp) / 2.0}]
-        gate $x $ln $yn $wn
-        gate $xp $lp $yp $wp
-        rect poly $xp [expr {$yn + $wn}] [expr {$xp + $lp}] $yp
-    }
     # A drain: NMOS and PMOS contacts at x and the Metal1 between them.
     proc drain {x yn wn yp wp} {
         contact n $x $yn $wn 1

@@ -5,28 +5,24 @@ namespace eval orvet::draw {
     set yn [lindex [orvet::row::get n_band] 0]
     set yp [lindex [orvet::row::get p_band] 0]
     set ln [r Gat.a3]
-    set lp [r Gat.a4]
     set ya [lindex [orvet::row::get gap_tracks] 1]
     set xs 0.225
     set xg [expr {$xs + [r Cnt.a] + [r Cnt.f]}]
     set xd [expr {$xg + $ln + [r Cnt.f]}]
     set x1 [expr {$xs - [r Cnt.c]}]
     set x2 [expr {$xd + [r Cnt.a] + [r Cnt.c]}]
-    set xgp [expr {$xg + ($ln - $lp) / 2.0}]
 
     # DEVICES
     # NMOS
     diff n $x1 $x2 $yn $wn
-    gate $xg $ln $yn $wn
     contact n $xs $yn $wn
     contact n $xd $yn $wn 1
-    # PMOS, gate centred on the NMOS gate
+    # PMOS
     diff p $x1 $x2 $yp $wp
-    gate $xgp $lp $yp $wp
     contact p $xs $yp $wp
     contact p $xd $yp $wp 1
-    # gates joined in the gap, input contact on the middle gap track
-    rect poly $xgp [expr {$yn + $wn}] [expr {$xgp + $lp}] $yp
+    # one gate column, input contact on the middle gap track
+    column $xg $yn $wn $yp $wp
     set xa [expr {$xg + $ln / 2.0}]
     polycontact $xa $ya
     # sources to the rails

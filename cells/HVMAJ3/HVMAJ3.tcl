@@ -2,7 +2,6 @@ namespace eval orvet::draw {
     set wn 0.84
     set wp 1.68
     set ln [r Gat.a3]
-    set lp [r Gat.a4]
     set cnt [r Cnt.a]
     set cap [r M1.c1]
     set wire [r M1.a]
@@ -33,7 +32,6 @@ namespace eval orvet::draw {
     set yp [expr {[lindex [orvet::row::get p_band] 1] - $wp}]
     set x1 [expr {$xs - [r Cnt.c]}]
     set x2 [expr {[lindex $columns end] + $cnt + [r Cnt.c]}]
-    set dp [expr {($ln - $lp) / 2.0}]
 
     # NMOS straps run above the diffusion, M1.b clear of the source contacts. PMOS straps run over
     # the foot of the diffusion, so the PMOS source contacts start M1.b above them; a strap below
@@ -47,10 +45,7 @@ namespace eval orvet::draw {
     diff n $x1 $x2 $yn $wn
     diff p $x1 $x2 $yp $wp
     foreach xc [lrange $centres 0 end-1] {
-        set xg [expr {$xc - $ln / 2.0}]
-        gate $xg $ln $yn $wn
-        gate [expr {$xg + $dp}] $lp $yp $wp
-        rect poly [expr {$xg + $dp}] [expr {$yn + $wn}] [expr {$xg + $dp + $lp}] $yp
+        column [expr {$xc - $ln / 2.0}] $yn $wn $yp $wp
     }
     foreach net $nnets x $columns {
         if {$net eq "VSS"} {

@@ -2,7 +2,6 @@ namespace eval orvet::draw {
     # least contacted width
     set w [expr {[r Cnt.a] + 2 * [r Cnt.c]}]
     set ln [r Gat.a3]
-    set lp [r Gat.a4]
     # Pitches along x: contact to gate, gate to next contact.
     set cg [expr {[r Cnt.a] + [r Cnt.f]}]
     set gc [expr {$ln + [r Cnt.f]}]
@@ -42,26 +41,20 @@ namespace eval orvet::draw {
     set xd [expr {$xg2 + $gc}]
     set x1 [expr {$xs - [r Cnt.c]}]
     set x2 [expr {$xd + [r Cnt.a] + [r Cnt.c]}]
-    set dp [expr {($ln - $lp) / 2.0}]
 
     # NMOS: XN0 drain nlo, shared source, XN1 drain L_LO.
     diff n $x1 $x2 $yn $w
-    gate $xg1 $ln $yn $w
-    gate $xg2 $ln $yn $w
     contact n $xs $yn $w 1
     contact n $xm $yn $w
     contact n $xd $yn $w 1
-    # PMOS, gates centred on the NMOS gates: XP1 drain L_HI, shared source, XP0 drain nhi.
+    # PMOS: XP1 drain L_HI, shared source, XP0 drain nhi.
     diff p $x1 $x2 $yp $w
-    gate [expr {$xg1 + $dp}] $lp $yp $w
-    gate [expr {$xg2 + $dp}] $lp $yp $w
     contact p $xs $yp $w 1
     contact p $xm $yp $w
     contact p $xd $yp $w 1
-    # Each column's gates joined in the gap.
-    foreach xg [list $xg1 $xg2] {
-        rect poly [expr {$xg + $dp}] [expr {$yn + $w}] [expr {$xg + $dp + $lp}] $yp
-    }
+    # two gate columns
+    column $xg1 $yn $w $yp $w
+    column $xg2 $yn $w $yp $w
     # Shared sources to the rails.
     set xm2 [expr {$xm + [r Cnt.a]}]
     rect metal1 $xm 0 $xm2 [expr {$yn + $w}]
