@@ -77,6 +77,18 @@ Cnt.a 0.16) or closer where the diffusion between them is not contacted, so thei
 (0.30 um pads, Cnt.d) take one gap track each. With 15 tracks the column keeps three gap tracks for
 them and eight Metal1 tracks for CLK, CLK_B, RESET_B and the latch nodes.
 
+HVDFFR as drawn (`cells/HVDFFR/HVDFFR.tcl`, `doc/cells.md`) differs from this sketch, and the
+row was enough for it. A horizontal Metal1 wire cannot cross the drain columns of the latch nodes,
+so RESET_B runs in a poly lane below the NMOS band and both clock phases in two poly lanes above the
+PMOS band, not on Metal1 tracks. With the NMOS at the top of its band and the PMOS at the foot of
+its own, the column of the master's clocked NAND2 clock gate holds, from the bottom: the VSS rail,
+the RESET_B poly lane, NMOS from 1.14 to 1.56, `m` in Metal1 on 2.10, the clock phase in poly on
+2.52, the other phase's poly contact on 2.94, the PMOS from 3.16 to 4.00 beside a Metal1 strap, the
+clock poly lane at 5.20 to 5.35 and the VDD rail. Two points of the sketch do not hold as drawn: a
+wire on k = 10 (4.20) would lie 0.14 um from the Metal1 over a 0.84 um PMOS contact at the foot of
+the band, under M1.b (0.18); and a poly contact on 2.94 (Metal1 top 3.07) is 0.11 um from a PMOS
+contact's Metal1 that starts at the band foot, so HVDFFR starts every PMOS contact at 3.315.
+
 A 13-track row (5.46 um) under the same rules gives NWell top 5.77, NWell tie top 5.15, pSD top
 4.72, PMOS band 2.32 to 4.32, NWell 1.70 and NMOS band 0.30 to 1.08: W_n at most 0.78, two gap
 tracks (1.68, 2.10) and seven other tracks (0.84, 2.52 to 4.20, 4.62). HVINV_X1's NMOS (0.84 um) would not fit, the
