@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # each recipe adds "target user_s system_s" to build/cpu.tsv
 TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
 
-ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3
+ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3 HVDFFR
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 # nproc honours OMP_NUM_THREADS, which signoff sets to 1 in its fault runs
@@ -107,6 +107,8 @@ ORFS_CORES ?= 2
 BLOCK_SRC := block/block.mk block/block.sdc block/gap.tcl block/place_gap.tcl block/check_gap.tcl \
              block/timing.tcl block/check_timing.tcl block/core/slice.v block/core/top.v
 block: $(BLOCKS:%=build/block/%/6_final.odb)
+# the GDS is also an input of png; make must not remove it as an intermediate
+.PRECIOUS: build/block/%/6_final.odb build/block/%/6_final.gds
 build/block/%/6_final.odb build/block/%/6_final.gds: block/%/config.mk $(BLOCK_SRC) $(PLATFORM)/done
 	rm -rf build/block/$*/work build/block/$*/6_final.* build/block/$*/wall.txt
 	mkdir -p build/block/$*/work build/log
@@ -126,7 +128,7 @@ build/png/%.png: build/block/%/6_final.gds block/render_png.py $(PLATFORM)/done
 
 # Test circuits of tests/cases/ that back a figure in doc/: one ngspice run each, one thread.
 # Figures, printed as "name = value", go to build/cases/DIR/NAME.out.
-CASES := row/hv_idsat review2/dffr_clear_pulse review2/cvm_crosscheck
+CASES := row/hv_idsat review2/dffr_clear_pulse review2/cvm_crosscheck char/hvdffr_pushout
 cases: $(CASES:%=build/cases/%.out)
 build/cases/%.out: tests/cases/%.sp
 	@mkdir -p $(@D)
@@ -140,14 +142,15 @@ unit: build/venv/done $(EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
 	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
 
-# HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
-# point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end.
+# The constraint searches of HVDLAT and HVDFFR at typ, made afresh into build/check and checked by ngspice
+# at one grid point (char/tests/test_latch.py, test_flop.py); the test of [[fault]] char_search_failing_end.
 check-constraints: $(EXTRACTED) build/venv/done
 	rm -rf build/check && mkdir -p build/log
-	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
-		--netlists build/extracted --lef lef --work build/check/work --out build/check/lib --jobs $(JOBS) \
-		> build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
-	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider char/tests/test_latch.py
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C \
+		--cell HVDLAT --cell HVDFFR --netlists build/extracted --lef lef --work build/check/work --out build/check/lib \
+		--jobs $(JOBS) > build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
+	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider \
+		char/tests/test_latch.py char/tests/test_flop.py
 
 # Both sign-off configurations run whole; make test fails if either fails.
 signoff-core: views lib verilog report block

@@ -30,8 +30,8 @@ HERE = Path(__file__).resolve().parent
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SLEW_LOW, SLEW_HIGH = 0.1, 0.9   # slew thresholds, as a share of the swing
 LEAKAGE_FROM, LEAKAGE_TO = 10, 20  # ns: inputs held, supply current averaged over this span
-# a latch's stack nodes in its clocked feedback charge through off devices for microseconds, and at 20 ns
-# still draw 1000 times the leakage, so a latch state is averaged from 0.4 to 0.8 ms
+# the stack nodes in the clocked feedback of a latch or flip-flop charge through off devices for microseconds,
+# and at 20 ns still draw 1000 times the leakage, so their states are averaged from 0.4 to 0.8 ms
 LATCH_LEAKAGE_FROM, LATCH_LEAKAGE_TO = 400000, 800000
 LEAD = 0.5                         # ns before the first edge of a constraint run
 BAND = 0.1                         # a level is held while within this share of VDD of it
@@ -56,6 +56,7 @@ class Cell:
     outputs: dict = field(default_factory=dict)   # pin: Liberty function
     physical: str = ""                            # "tap" or "fill": no signal pin, nothing simulated
     latch: dict = field(default_factory=dict)     # enable and data_in of a latch, whose state is IQ
+    flop: dict = field(default_factory=dict)      # clocked_on, next_state and clear of a flip-flop
 
 
 @dataclass
@@ -113,13 +114,15 @@ def cells_from(path, names=None):
     for name, entry in table["cell"].items():
         if names and name not in names:
             continue
-        unknown = set(entry) - {"inputs", "outputs", "physical", "latch"}
+        unknown = set(entry) - {"inputs", "outputs", "physical", "latch", "flop"}
         if unknown:
             raise RunError(f"{path}: cell {name} has unknown keys {sorted(unknown)}")
         cell = Cell(name, list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
-                    entry.get("physical", ""), dict(entry.get("latch", {})))
+                    entry.get("physical", ""), dict(entry.get("latch", {})), dict(entry.get("flop", {})))
         if cell.latch:
             check_latch(path, cell)
+        if cell.flop:
+            check_flop(path, cell)
         cells.append(cell)
     if names:
         missing = set(names) - {cell.name for cell in cells}
@@ -137,10 +140,21 @@ def check_latch(path, cell):
         raise RunError(f"{path}: latch {cell.name} must have one output, of function IQ")
 
 
+def check_flop(path, cell):
+    if set(cell.flop) != {"clocked_on", "next_state", "clear"}:
+        raise RunError(f"{path}: flop of {cell.name} must give exactly clocked_on, next_state and clear")
+    if not cell.flop["clear"].startswith("!"):
+        raise RunError(f"{path}: clear of flop {cell.name} must be an active-low pin, !PIN")
+    if sorted(cell.inputs) != sorted(roles(cell)):
+        raise RunError(f"{path}: inputs of flop {cell.name} must be its clocked_on, next_state and clear pins")
+    if sorted(cell.outputs.values()) not in (["IQ"], ["IQ", "IQN"]):
+        raise RunError(f"{path}: outputs of flop {cell.name} must have the functions IQ and IQN")
+
+
 def constraint_from(path):
     table = tomllib.loads(Path(path).read_text())
     if "constraint" not in table:
-        raise RunError(f"{path} has no [constraint] table, which a latch needs")
+        raise RunError(f"{path} has no [constraint] table, which a latch or flip-flop needs")
     entry = table["constraint"]
     try:
         settings = Constraint(**entry)
@@ -175,7 +189,9 @@ def label(state):
 
 
 def state_pin(cell):
-    """The output that shows a latch's stored value."""
+    """The output that shows a latch's or flip-flop's stored value."""
+    if cell.flop:
+        return next(pin for pin, function in cell.outputs.items() if function == "IQ")
     return next(iter(cell.outputs))
 
 
@@ -192,6 +208,8 @@ def transparent(cell, state):
 def leakage_states(cell):
     """States of a leakage run: the inputs, and for a latch also the stored value (named by its output),
     which equals data_in while enabled."""
+    if cell.flop:
+        return flop_states(cell)
     if not cell.latch:
         return states(cell.inputs)
     pin = state_pin(cell)
@@ -201,7 +219,7 @@ def leakage_states(cell):
 
 def stored(cell, state):
     """The variables of the output functions in a leakage state."""
-    if not cell.latch:
+    if not cell.latch and not cell.flop:
         return state
     level = state[state_pin(cell)]
     return {**{pin: state[pin] for pin in cell.inputs}, "IQ": level, "IQN": 1 - level}
@@ -217,8 +235,11 @@ def after(cell, inputs):
 
 def arcs(cell):
     """(pin, related, sense, side states) for every output pin and every input it depends on.
-    A latch has these only from data_in, while enabled; its enable arc is enable_runs'."""
+    A latch has these only from data_in, while enabled; its enable arc is enable_runs'. A flip-flop has
+    none: its arcs are flop_arcs()."""
     out = []
+    if cell.flop:
+        return out
     for pin, function in cell.outputs.items():
         for related in cell.inputs:
             if cell.latch and related == cell.latch["enable"]:
@@ -307,6 +328,8 @@ def arc_runs(cell, corner, grid, netlist, work):
 def leakage_sources(cell, state, vdd):
     """Input sources of a leakage run. A latch first stores the state's value while enabled, then
     takes the state's inputs at 1 and 2 ns."""
+    if cell.flop:
+        return flop_leakage_sources(cell, state, vdd)
     if not cell.latch:
         return "\n".join(f"Vin_{pin} {node(pin)} 0 {number(vdd * level)}" for pin, level in state.items())
     enable, data = cell.latch["enable"], cell.latch["data_in"]
@@ -320,7 +343,8 @@ def leakage_sources(cell, state, vdd):
 def leakage_runs(cell, corner, netlist, work):
     ports = ports_line(cell, netlist)
     runs = []
-    start, end, tstep = (LATCH_LEAKAGE_FROM, LATCH_LEAKAGE_TO, 1000) if cell.latch else (LEAKAGE_FROM, LEAKAGE_TO, 0.1)
+    slow = cell.latch or cell.flop
+    start, end, tstep = (LATCH_LEAKAGE_FROM, LATCH_LEAKAGE_TO, 1000) if slow else (LEAKAGE_FROM, LEAKAGE_TO, 0.1)
     for state in leakage_states(cell):
         values = {
             "cell": cell.name, "state": when(state) or "no input", "corner": corner.name,
@@ -430,6 +454,8 @@ def tables_of(cell, corner, grid, results, leakage):
         arcs_out.append({"pin": pin, "related": related, "sense": sense, "tables": table})
     if cell.latch:
         arcs_out.append(enable_tables(cell, corner, grid, results, leakage, capacitance))
+    if cell.flop:
+        arcs_out += flop_tables(cell, corner, grid, results, leakage, capacitance)
     pins = {}
     for pin, found in capacitance.items():
         if not found["rise"] or not found["fall"]:
@@ -583,7 +609,7 @@ def snake(rows, columns):
 @dataclass
 class Trial:
     """One constraint deck: what the cell must store, and when."""
-    check: str          # setup, hold or width
+    check: str          # setup, hold or width; a flip-flop's, those of FLOP_CHECKS
     old: int            # stored level before the run
     level: int          # level that Q must hold from t_from to the end: new (setup, width) or old (hold)
     values: dict
@@ -692,7 +718,7 @@ class Search:
     netlist: Path
     settings: Constraint
     check: str
-    new: int
+    new: int            # the new level; a flip-flop's clear_low: the clock's level
     points: list        # (i, j): related and constrained slew index
     folder: Path
     simulations: int = field(default=0, init=False)
@@ -708,10 +734,11 @@ class Search:
             i, j = point
             related = self.settings.slew_ns[i]
             constrained = self.settings.slew_ns[j] if self.check != "width" else self.settings.slew_ns[0]
-            step = trial(self.cell, self.corner, self.netlist, self.settings, self.check, self.new,
-                         related, constrained, value)
+            make, template = (flop_trial, "flop_constraint.sp") if self.cell.flop else (trial, "constraint.sp")
+            step = make(self.cell, self.corner, self.netlist, self.settings, self.check, self.new,
+                        related, constrained, value)
             folder = self.folder / f"{i}_{j}" / f"step_{next(steps[point]):02d}"
-            measures, spent = spice.run(spice.fill("constraint.sp", step.values), folder, CONSTRAINT_MEASURES)
+            measures, spent = spice.run(spice.fill(template, step.values), folder, CONSTRAINT_MEASURES)
             seconds += spent
             self.simulations += 1
             try:
@@ -753,6 +780,493 @@ def constraints_of(cell, corner, settings, results):
     return out
 
 
+# FLIP-FLOP
+
+STORE = 0.1                        # ns: the clock pulse that stores a flip-flop's first value rises here
+# the constraint checks of a flip-flop: the directions (cases) each is searched for
+FLOP_CHECKS = {"setup": ("rise", "fall"), "hold": ("rise", "fall"), "recovery": ("rise",), "removal": ("rise",),
+               "clock_high": ("rise", "fall"), "clock_low": ("rise", "fall"), "clear_low": ("clock0", "clock1")}
+FLOP_WIDTHS = ("clock_high", "clock_low", "clear_low")
+CASES = {"rise": 1, "fall": 0, "clock0": 0, "clock1": 1}
+# the constraint runs of a flip-flop cap their time step at 50 ps: at the first point of each search this moved the
+# answer by at most 0.3 ps against a cap of 10 ps, in half the time
+CONSTRAINT_TMAX = 0.05
+
+
+def arc_tmax(load):
+    """Time-step cap in ns of a flip-flop's arc run: a tenth of an output edge at the load, taken as 40 ps
+    plus 7.5 ns per pF (HVDFFR's output inverter), from 5 to 50 ps. Against a cap of 1 ps this moved delays
+    by under 0.1 ps and slews by under 1%; at 0.2 pF and 0.04 ns the cap of tstep made the run 17 times
+    longer for a change under 0.1%."""
+    return min(max((0.04 + 7.5 * load) / 10, 0.005), 0.05)
+
+
+def roles(cell):
+    """(clock, data, clear pin) of a flip-flop."""
+    return cell.flop["clocked_on"], cell.flop["next_state"], cell.flop["clear"].removeprefix("!")
+
+
+def flop_states(cell):
+    """Leakage states of a flip-flop: the inputs and the stored value (named by its output), less those that
+    store 1 with the clear asserted."""
+    clear, pin = roles(cell)[2], state_pin(cell)
+    return [state for state in states(cell.inputs + [pin]) if state[clear] or not state[pin]]
+
+
+def flop_label(cell, levels):
+    """Label of the leakage state of levels {input or stored-value pin: level}."""
+    pin = state_pin(cell)
+    return label({**{name: levels[name] for name in cell.inputs}, pin: levels[pin]})
+
+
+def flop_leakage_sources(cell, state, vdd):
+    """Input sources of a flip-flop's leakage run: data takes the state's stored value and the clock rises at
+    1 ns, so it is stored; the clock takes the state's level at 2 ns, data at 3 ns and the clear at 4 ns."""
+    clock, data, clear = roles(cell)
+    value = state[state_pin(cell)]
+    waves = {clock: [(0, 0), (1, 0), (1.05, vdd), (2, vdd), (2.05, vdd * state[clock])],
+             data: [(0, vdd * value), (3, vdd * value), (3.05, vdd * state[data])],
+             clear: [(0, vdd), (4, vdd), (4.05, vdd * state[clear])]}
+    return "\n".join(f"Vin_{pin} {node(pin)} 0 pwl({wave(points)})" for pin, points in waves.items())
+
+
+def flop_arcs(cell):
+    """(pin, related, kind, sense, side states) of a flip-flop's arcs: the clock's rise to each output with
+    the clear released, then the clear's fall to each output with the clock low and high and data at 1."""
+    clock, data, clear = roles(cell)
+    out = [(pin, clock, "rising_edge", "non_unate", [{clear: 1}]) for pin in cell.outputs]
+    for pin, function in cell.outputs.items():
+        cleared = evaluate(function, {"IQ": 0, "IQN": 1})
+        kind, sense = ("preset", "negative_unate") if cleared else ("clear", "positive_unate")
+        out.append((pin, clear, kind, sense, [{clock: 0, data: 1}, {clock: 1, data: 1}]))
+    return out
+
+
+def flop_edges(cell, pin, kind):
+    """The output's edges (first, second) in a run of a flip-flop's arc. A rising_edge run stores 1, then 0;
+    in a clear or preset run the clear falls, then rises, which leaves the output as it is (None)."""
+    function = cell.outputs[pin]
+    if kind == "rising_edge":
+        first = "rise" if evaluate(function, {"IQ": 1, "IQN": 0}) else "fall"
+        return first, "fall" if first == "rise" else "rise"
+    if kind in ("clear", "preset"):
+        return "rise" if evaluate(function, {"IQ": 0, "IQN": 1}) else "fall", None
+    raise RunError(f"{cell.name}: no flip-flop arc of kind {kind}")
+
+
+def clock_timing(slew, load, quick_slew):
+    """Edge times in ns of a clock-arc run: the clock rises at STORE and falls at t_open on quick_slew, so 0 is
+    stored; data rises on quick_slew; the clock rises at t_a (output edge a), falls at t_fall, data falls,
+    and the clock rises at t_b (output edge b)."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    quick = quick_slew / (SLEW_HIGH - SLEW_LOW)
+    data_ramp = quick
+    window = ramp + 2.0 + 150.0 * load
+    t_open = STORE + quick + 1.0
+    t_data_a = t_open + quick + 1.0 + 150.0 * load
+    t_a = t_data_a + data_ramp + 1.0
+    t_fall = t_a + window
+    t_data_b = t_fall + ramp + 1.0
+    t_b = t_data_b + data_ramp + 1.0
+    return {"ramp": ramp, "quick": quick, "data_ramp": data_ramp, "window": window, "t_open": t_open,
+            "t_data_a": t_data_a, "t_a": t_a, "t_a_end": t_a + window, "t_fall": t_fall, "t_data_b": t_data_b,
+            "t_b": t_b, "t_c": t_b + window, "t_stop": t_b + window + 0.1, "tstep": min(max(ramp / 20.0, 0.001), 0.02)}
+
+
+def side_timing(slew, load, quick_slew):
+    """Edge times in ns of a run from a side state: the clock rises at STORE, so data is stored, and falls at
+    t_open where the side state has it low; the input under test moves at t_a and back at t_b. The edge at
+    t_b moves no output, so its window (quiet) has no time for the load."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    quick = quick_slew / (SLEW_HIGH - SLEW_LOW)
+    window = ramp + 2.0 + 150.0 * load
+    quiet = ramp + 2.0
+    t_open = STORE + quick + 1.0
+    t_a = t_open + quick + 1.0 + 150.0 * load
+    t_c = t_a + window + quiet
+    return {"ramp": ramp, "quick": quick, "window": window, "quiet": quiet, "t_open": t_open, "t_a": t_a,
+            "t_b": t_a + window, "t_c": t_c, "t_stop": t_c + 0.1, "tstep": min(max(ramp / 20.0, 0.001), 0.02)}
+
+
+def stored_by_clock(times, level, vdd):
+    """Clock points of a side-state run: a rise at STORE, and a fall at t_open unless level is 1."""
+    points = [(0, 0), (STORE, 0), (STORE + times["quick"], vdd)]
+    if not level:
+        points += [(times["t_open"], vdd), (times["t_open"] + times["quick"], 0)]
+    return points
+
+
+CLOCK_MEASURES = ENABLE_MEASURES
+CLEAR_MEASURES = ["stored_a", "delay_a", "slew_a", "charge_a", "input_charge_a", "settled_a",
+                  "charge_b", "input_charge_b", "settled_b"]
+DATA_MEASURES = ["stored_a", "charge_a", "input_charge_a", "settled_a", "charge_b", "input_charge_b", "settled_b"]
+
+
+def idle_states(cell):
+    """States in which the clock rises and falls and moves no output: data equal to the stored value with
+    the clear released, and either data level with the clear asserted (the stored value then 0)."""
+    clock, data, clear = roles(cell)
+    pin = state_pin(cell)
+    return [{data: 1, clear: 1, pin: 1}, {data: 0, clear: 1, pin: 0}, {data: 0, clear: 0, pin: 0},
+            {data: 1, clear: 0, pin: 0}]
+
+
+def idle_when(cell, state):
+    """Liberty condition of an idle state: the stored value is named only where the clear leaves it free."""
+    clear = roles(cell)[2]
+    return when(state if state[clear] else {name: level for name, level in state.items() if name != state_pin(cell)})
+
+
+def data_sides(cell):
+    """Side states of the data runs, which move data with the clear released and the clock low, then high."""
+    clock, _, clear = roles(cell)
+    return [{clock: 0, clear: 1}, {clock: 1, clear: 1}]
+
+
+def flop_runs(cell, corner, grid, netlist, work):
+    """Runs of a flip-flop's clock and clear arcs, and of data's edges, which move no output."""
+    ports = ports_line(cell, netlist)
+    clock, data, clear = roles(cell)
+    vdd = corner.vdd
+    quick = grid["slew_ns"][0]
+    common = {"cell": cell.name, "corner": corner.name, "section": corner.section,
+              "netlist": Path(netlist).resolve(), "temp": number(corner.temp), "vdd": number(vdd), "ports": ports,
+              "clock": clock, "data": data, "clear": clear, "clock_node": node(clock), "data_node": node(data),
+              "clear_node": node(clear), "v_mid": number(vdd / 2), "v_low": number(SLEW_LOW * vdd),
+              "v_high": number(SLEW_HIGH * vdd)}
+    runs = []
+    for pin, related, kind, sense, sides in flop_arcs(cell):
+        out_a, out_b = flop_edges(cell, pin, kind)
+        for side in sides:
+            for i, slew in enumerate(grid["slew_ns"]):
+                for j, load in enumerate(grid["load_pf"]):
+                    values = {**common, "related": related, "pin": pin, "kind": kind, "side": when(side),
+                              "slew": number(slew), "load": number(load), "pin_node": node(pin),
+                              "related_node": node(related), "out_a": out_a, "tmax": edge_time(arc_tmax(load))}
+                    if kind == "rising_edge":
+                        times = clock_timing(slew, load, quick)
+                        ramp, quick_ramp, data_ramp = times["ramp"], times["quick"], times["data_ramp"]
+                        values["clock_wave"] = wave([
+                            (0, 0), (STORE, 0), (STORE + quick_ramp, vdd), (times["t_open"], vdd),
+                            (times["t_open"] + quick_ramp, 0), (times["t_a"], 0), (times["t_a"] + ramp, vdd),
+                            (times["t_fall"], vdd), (times["t_fall"] + ramp, 0), (times["t_b"], 0),
+                            (times["t_b"] + ramp, vdd)])
+                        values["data_wave"] = wave([
+                            (0, 0), (times["t_data_a"], 0), (times["t_data_a"] + data_ramp, vdd),
+                            (times["t_data_b"], vdd), (times["t_data_b"] + data_ramp, 0)])
+                        template, names = "clock_arc.sp", CLOCK_MEASURES
+                    else:
+                        times = side_timing(slew, load, quick)
+                        ramp = times["ramp"]
+                        values["clock_wave"] = wave(stored_by_clock(times, side[clock], vdd))
+                        values["data_level"] = number(vdd * side[data])
+                        values["clear_wave"] = wave([(0, vdd), (times["t_a"], vdd), (times["t_a"] + ramp, 0),
+                                                     (times["t_b"], 0), (times["t_b"] + ramp, vdd)])
+                        template, names = "clear_arc.sp", CLEAR_MEASURES
+                    start, stop = {"rise": (SLEW_LOW, SLEW_HIGH), "fall": (SLEW_HIGH, SLEW_LOW)}[out_a]
+                    values.update({"slew_start_a": number(start * vdd), "slew_stop_a": number(stop * vdd)})
+                    if out_b:
+                        start, stop = {"rise": (SLEW_LOW, SLEW_HIGH), "fall": (SLEW_HIGH, SLEW_LOW)}[out_b]
+                        values.update({"out_b": out_b, "slew_start_b": number(start * vdd),
+                                       "slew_stop_b": number(stop * vdd)})
+                    values.update({key: edge_time(value) for key, value in times.items()})
+                    key = ("flop", corner.name, cell.name, pin, related, label(side), i, j)
+                    folder = work / corner.name / cell.name / f"arc_{pin}_{related}_{label(side)}_{i}_{j}"
+                    runs.append(Run(key, template, values, names, folder))
+
+    pin = state_pin(cell)
+    load = grid["load_pf"][grid["capacitance_point"][1]]
+    for side in data_sides(cell):
+        for i, slew in enumerate(grid["slew_ns"]):
+            times = side_timing(slew, load, quick)
+            ramp = times["ramp"]
+            values = {**common, "related": data, "related_node": node(data), "pin": pin, "pin_node": node(pin),
+                      "side": when(side), "slew": number(slew), "load": number(load),
+                      "tmax": edge_time(arc_tmax(load)),
+                      "clock_wave": wave(stored_by_clock(times, side[clock], vdd)),
+                      "data_wave": wave([(0, 0), (times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd),
+                                         (times["t_b"] + ramp, 0)])}
+            values.update({key: edge_time(value) for key, value in times.items()})
+            key = ("data", corner.name, cell.name, data, label(side), i)
+            folder = work / corner.name / cell.name / f"data_{label(side)}_{i}"
+            runs.append(Run(key, "data_edges.sp", values, DATA_MEASURES, folder))
+
+    for state in idle_states(cell):
+        for i, slew in enumerate(grid["slew_ns"]):
+            times = side_timing(slew, load, quick)
+            ramp = times["ramp"]
+            stored = stored_by_clock(times, 0, vdd)
+            values = {**common, "related": clock, "related_node": node(clock), "pin": pin, "pin_node": node(pin),
+                      "side": when(state), "slew": number(slew), "load": number(load),
+                      "tmax": edge_time(arc_tmax(load)), "data_level": number(vdd * state[data]),
+                      "clear_level": number(vdd * state[clear]),
+                      "clock_wave": wave(stored + [(times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd),
+                                                   (times["t_b"] + ramp, 0)])}
+            values.update({key: edge_time(value) for key, value in times.items()})
+            key = ("idle", corner.name, cell.name, clock, label(state), i)
+            folder = work / corner.name / cell.name / f"idle_{label(state)}_{i}"
+            runs.append(Run(key, "clock_idle.sp", values, DATA_MEASURES, folder))
+    return runs
+
+
+def check_level(where, pin, measures, name, level, vdd, share):
+    if abs(measures[name] - level * vdd) > share * vdd:
+        raise RunError(f"{where}: {pin} at {measures[name]:.4g} V ({name}), not {level}")
+
+
+def flop_tables(cell, corner, grid, results, leakage, capacitance):
+    """Tables of a flip-flop's arcs, from the clock and clear runs; adds the capacitance of every input. Each
+    run's internal energy is shared among the outputs, which switch together."""
+    vdd = corner.vdd
+    clock, data, clear = roles(cell)
+    slews, loads = grid["slew_ns"], grid["load_pf"]
+    cap_i, cap_j = grid["capacitance_point"]
+    share = len(cell.outputs)
+    out = []
+    for pin, related, kind, sense, sides in flop_arcs(cell):
+        edges = [edge for edge in flop_edges(cell, pin, kind) if edge]
+        table = {direction: {name: [[None] * len(loads) for _ in slews] for name in ("delay", "slew", "energy")}
+                 for direction in edges}
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                found = {direction: [] for direction in edges}
+                for side in sides:
+                    measures = results[("flop", corner.name, cell.name, pin, related, label(side), i, j)]
+                    where = f"{cell.name} {corner.name} {related}->{pin} {label(side)} point {i},{j}"
+                    if kind == "rising_edge":
+                        window = clock_timing(slew, load, slews[0])["window"]
+                        for edge, direction, value in (("a", edges[0], 1), ("b", edges[1], 0)):
+                            check_level(where, pin, measures, f"stored_{edge}", int(direction == "fall"), vdd, BAND)
+                            after_edge = {clock: 1, data: value, clear: 1, state_pin(cell): value}
+                            leak = leakage[flop_label(cell, after_edge)][1]
+                            found[direction].append(edge_figures(where, pin, measures, edge, direction, load, window,
+                                                                 leak, vdd))
+                        if (i, j) == (cap_i, cap_j):
+                            capacitance[clock]["rise"].append(abs(measures["input_charge_a"]) / vdd)
+                            capacitance[clock]["fall"].append(abs(measures["input_charge_fall"]) / vdd)
+                    else:
+                        window = side_timing(slew, load, slews[0])["window"]
+                        direction = edges[0]
+                        check_level(where, pin, measures, "stored_a", int(direction == "fall"), vdd, BAND)
+                        check_level(where, pin, measures, "settled_b", int(direction == "rise"), vdd, 0.01)
+                        leak = leakage[flop_label(cell, {**side, clear: 0, state_pin(cell): 0})][1]
+                        found[direction].append(edge_figures(where, pin, measures, "a", direction, load, window,
+                                                             leak, vdd))
+                        if (i, j) == (cap_i, cap_j):
+                            capacitance[clear]["fall"].append(abs(measures["input_charge_a"]) / vdd)
+                            capacitance[clear]["rise"].append(abs(measures["input_charge_b"]) / vdd)
+                for direction, entries in found.items():
+                    slowest = max(entries, key=lambda entry: entry[0])
+                    table[direction]["delay"][i][j] = slowest[0] * 1e9
+                    table[direction]["slew"][i][j] = slowest[1] * 1e9
+                    table[direction]["energy"][i][j] = mean([entry[2] for entry in entries]) / share * 1e12
+        out.append({"pin": pin, "related": related, "sense": sense, "kind": kind, "tables": table})
+
+    for side in data_sides(cell):
+        measures = results[("data", corner.name, cell.name, data, label(side), cap_i)]
+        capacitance[data]["rise"].append(abs(measures["input_charge_a"]) / vdd)
+        capacitance[data]["fall"].append(abs(measures["input_charge_b"]) / vdd)
+    return out
+
+
+def pin_power_of(cell, corner, grid, results, leakage):
+    """Internal energy (pJ) of input edges that move no output, over the input's slew: data's rise and fall
+    (mean of the clock low and high) and the clear's release (mean of the clear runs at the load of
+    capacitance_point)."""
+    vdd = corner.vdd
+    clock, data, clear = roles(cell)
+    pin = state_pin(cell)
+    slews = grid["slew_ns"]
+    load_index = grid["capacitance_point"][1]
+    load = grid["load_pf"][load_index]
+    power = {data: {"rise": [], "fall": []}, clear: {"rise": []}}
+    for i, slew in enumerate(slews):
+        found = {"rise": [], "fall": []}
+        times = side_timing(slew, load, slews[0])
+        for side in data_sides(cell):
+            measures = results[("data", corner.name, cell.name, data, label(side), i)]
+            where = f"{cell.name} {corner.name} {data} {label(side)} slew {i}"
+            for name in ("stored_a", "settled_a", "settled_b"):
+                check_level(where, pin, measures, name, 0, vdd, 0.01)
+            edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
+            for edge, direction, level, window in edges:
+                leak = leakage[flop_label(cell, {**side, data: level, pin: 0})][1]
+                found[direction].append(-vdd * measures[f"charge_{edge}"] - leak * window * 1e-9)
+        for direction, energies in found.items():
+            power[data][direction].append(mean(energies) * 1e12)
+
+        released = []
+        for output, related, kind, sense, sides in flop_arcs(cell):
+            if related != clear:
+                continue
+            for side in sides:
+                measures = results[("flop", corner.name, cell.name, output, clear, label(side), i, load_index)]
+                leak = leakage[flop_label(cell, {**side, clear: 1, pin: 0})][1]
+                released.append(-vdd * measures["charge_b"] - leak * times["quiet"] * 1e-9)
+        power[clear]["rise"].append(mean(released) * 1e12)
+    return power
+
+
+def clock_power_of(cell, corner, grid, results, leakage):
+    """{when: {rise, fall}}: internal energy (pJ) of the clock's edges that move no output, over its slew, in
+    each idle state."""
+    vdd = corner.vdd
+    clock = roles(cell)[0]
+    pin = state_pin(cell)
+    slews = grid["slew_ns"]
+    load = grid["load_pf"][grid["capacitance_point"][1]]
+    power = {}
+    for state in idle_states(cell):
+        energies = {"rise": [], "fall": []}
+        for i, slew in enumerate(slews):
+            times = side_timing(slew, load, slews[0])
+            measures = results[("idle", corner.name, cell.name, clock, label(state), i)]
+            where = f"{cell.name} {corner.name} {clock} {label(state)} slew {i}"
+            for name in ("stored_a", "settled_a", "settled_b"):
+                check_level(where, pin, measures, name, state[pin], vdd, 0.01)
+            edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
+            for edge, direction, level, window in edges:
+                leak = leakage[flop_label(cell, {**state, clock: level})][1]
+                energies[direction].append((-vdd * measures[f"charge_{edge}"] - leak * window * 1e-9) * 1e12)
+        power[idle_when(cell, state)] = energies
+    return power
+
+
+def pulse_points(middle, value, ramp, base, top):
+    """(points, end) of a pulse from base to top and back, value ns wide between its 50% points, whose first
+    edge is centred on middle. A pulse shorter than its ramp is a triangle that stops short of top; one of no
+    width, none at all."""
+    second = middle + value
+    start, end = middle - ramp / 2, second + ramp / 2
+    if value >= ramp:
+        return [(start, base), (middle + ramp / 2, top), (second - ramp / 2, top), (end, base)], end
+    if value > -ramp:
+        peak = base + (0.5 + value / (2 * ramp)) * (top - base)
+        return [(start, base), ((middle + second) / 2, peak), (end, base)], end
+    return [], start
+
+
+def flop_trial(cell, corner, netlist, settings, check, case, related_slew, constrained_slew, value):
+    """The deck of one step of a flip-flop's search; times are 50% to 50%. The flip-flop first stores its
+    value through a clock pulse on the first slew of [constraint] (recovery and removal: through the clear).
+    setup: Q holds 1 - case, and data moves to case value ns before the clock rises; Q must end at case.
+    hold: Q holds case, data is 1 - case, and moves to case value ns after the clock rises; Q must end at
+    1 - case.
+    recovery: the clear holds Q at 0, data is 1, and the clear rises value ns before the clock; Q must end
+    at 1. removal: the same, the clear rising value ns after the clock; Q must stay at 0 throughout.
+    clock_high: Q holds 1 - case, data moves to case while the clock is low, and the clock is high for
+    value ns; Q must end at case. clock_low: Q holds 1 - case with the clock high, data moves to case
+    while the master is opaque, and the clock is low for value ns, then high; Q must end at case.
+    clear_low: Q holds 1, data is 1, the clock is at case, and the clear is low for value ns; Q must end
+    at 0."""
+    vdd = corner.vdd
+    clock, data, clear = roles(cell)
+    pin = state_pin(cell)
+    ramp = related_slew / (SLEW_HIGH - SLEW_LOW)
+    other_ramp = constrained_slew / (SLEW_HIGH - SLEW_LOW)
+    quick = settings.slew_ns[0] / (SLEW_HIGH - SLEW_LOW)
+    opened = STORE + quick + 1.0
+    store_high = [(0, 0), (STORE, 0), (STORE + quick, vdd)]
+    store = store_high + [(opened, vdd), (opened + quick, 0)]
+    ready = opened + quick + 1.0
+    clear_points = [(0, vdd)]
+    related, constrained = clock, data
+    moves = "rises" if case else "falls"
+
+    if check in ("setup", "hold"):
+        stored = 1 - case if check == "setup" else case
+        data_points = [(0, stored * vdd)]
+        lead = ready
+        if check == "hold":
+            data_points += [(ready, case * vdd), (ready + other_ramp, (1 - case) * vdd)]
+            lead = ready + other_ramp + 1.0
+        shift = -value if check == "setup" else value
+        clock_mid = lead + max(ramp / 2, other_ramp / 2 - shift)
+        data_mid = clock_mid + shift
+        clock_points = store + [(clock_mid - ramp / 2, 0), (clock_mid + ramp / 2, vdd)]
+        data_points += [(data_mid - other_ramp / 2, (1 - case) * vdd), (data_mid + other_ramp / 2, case * vdd)]
+        last = max(clock_mid + ramp / 2, data_mid + other_ramp / 2)
+        t_before, level = lead, case if check == "setup" else 1 - case
+        detail = f"{data} {moves} {number(value)} ns {'before' if check == 'setup' else 'after'} {clock} rises"
+    elif check in ("recovery", "removal"):
+        stored, constrained = 0, clear
+        shift = -value if check == "recovery" else value
+        clock_mid = LEAD + max(ramp / 2, other_ramp / 2 - shift)
+        clear_mid = clock_mid + shift
+        clock_points = [(0, 0), (clock_mid - ramp / 2, 0), (clock_mid + ramp / 2, vdd)]
+        data_points = [(0, vdd)]
+        clear_points = [(0, 0), (clear_mid - other_ramp / 2, 0), (clear_mid + other_ramp / 2, vdd)]
+        last = max(clock_mid + ramp / 2, clear_mid + other_ramp / 2)
+        t_before, level = LEAD, 1 if check == "recovery" else 0
+        detail = f"{clear} rises {number(value)} ns {'before' if check == 'recovery' else 'after'} {clock} rises"
+    elif check in ("clock_high", "clock_low"):
+        stored = 1 - case
+        moved = ready if check == "clock_high" else opened
+        data_points = [(0, stored * vdd), (moved, stored * vdd), (moved + other_ramp, case * vdd)]
+        middle = moved + other_ramp + 1.0 + ramp / 2
+        if check == "clock_high":
+            pulse, last = pulse_points(middle, value, ramp, 0, vdd)
+            clock_points = store + pulse
+        else:
+            pulse, last = pulse_points(middle, value, ramp, vdd, 0)
+            clock_points = store_high + pulse
+        t_before, level = middle - ramp / 2, case
+        detail = (f"{data} {moves}, then {clock} is high for {number(value)} ns" if check == "clock_high" else
+                  f"{data} {moves} with {clock} high, then {clock} is low for {number(value)} ns")
+    elif check == "clear_low":
+        stored, related, constrained = 1, clear, data
+        clock_points = store if case == 0 else store_high
+        data_points = [(0, vdd)]
+        pulse, last = pulse_points(ready + ramp / 2, value, ramp, vdd, 0)
+        clear_points = [(0, vdd)] + pulse
+        t_before, level = ready, 0
+        detail = f"{clear} is low for {number(value)} ns with {clock} at {case}"
+    else:
+        raise RunError(f"no flip-flop constraint check {check}")
+    t_from = t_before if check == "removal" else last + settings.settle_ns
+    t_stop = last + 2 * settings.settle_ns
+    values = {
+        "cell": cell.name, "check": check, "detail": detail, "corner": corner.name, "section": corner.section,
+        "netlist": Path(netlist).resolve(), "temp": number(corner.temp), "vdd": number(vdd),
+        "ports": ports_line(cell, netlist), "related": related, "constrained": constrained,
+        "related_slew": number(related_slew), "constrained_slew": number(constrained_slew),
+        "clock_node": node(clock), "data_node": node(data), "clear_node": node(clear), "pin_node": node(pin),
+        "load": number(settings.load_pf), "clock_wave": wave(clock_points), "data_wave": wave(data_points),
+        "clear_wave": wave(clear_points), "band_low": number((level - BAND) * vdd),
+        "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
+        "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(ramp, other_ramp) / 20.0, 0.001), 0.01)),
+        "tmax": number(CONSTRAINT_TMAX),
+    }
+    return Trial(check, stored, level, values, t_before, t_from, t_stop)
+
+
+def flop_searches(cell, corner, settings, netlist, work):
+    count = len(settings.slew_ns)
+    out = []
+    for check, directions in FLOP_CHECKS.items():
+        points = [(i, 0) for i in range(count)] if check in FLOP_WIDTHS else snake(count, count)
+        for direction in directions:
+            key = (check, corner.name, cell.name, direction)
+            folder = work / corner.name / cell.name / f"{check}_{direction}"
+            out.append(Search(key, cell, corner, Path(netlist), settings, check, CASES[direction], points, folder))
+    return out
+
+
+def flop_constraints_of(cell, corner, settings, results):
+    """Setup and hold (data rising and falling), recovery and removal tables (related slew x constrained
+    slew), and the least pulses for each slew of the pulsed pin: the greater of its two cases."""
+    count = len(settings.slew_ns)
+    out = {}
+    for check, directions in FLOP_CHECKS.items():
+        found = {direction: results[(check, corner.name, cell.name, direction)] for direction in directions}
+        if check in FLOP_WIDTHS:
+            out[check] = [worst([found[direction][(i, 0)][0] for direction in directions]) for i in range(count)]
+        else:
+            out[check] = {direction: [[found[direction][(i, j)][0] for j in range(count)] for i in range(count)]
+                          for direction in directions}
+    return out
+
+
 def area_from_lef(path):
     for line in Path(path).read_text().splitlines():
         words = line.replace(";", " ").split()
@@ -764,7 +1278,7 @@ def area_from_lef(path):
 def characterise(args):
     grid, cells = cells_from(args.cells_file, args.cell)
     corners = corners_from(args.limits, args.corner)
-    settings = constraint_from(args.cells_file) if any(cell.latch for cell in cells) else None
+    settings = constraint_from(args.cells_file) if any(cell.latch or cell.flop for cell in cells) else None
     work = Path(args.work)
     searches, runs = [], []
     for corner in corners:
@@ -777,6 +1291,9 @@ def characterise(args):
             if cell.latch:
                 runs += enable_runs(cell, corner, grid, netlist, work)
                 searches += constraint_searches(cell, corner, settings, netlist, work)
+            if cell.flop:
+                runs += flop_runs(cell, corner, grid, netlist, work)
+                searches += flop_searches(cell, corner, settings, netlist, work)
     # the searches are the longest tasks, so they start first
     results, seconds = execute(searches + runs, args.jobs)
 
@@ -792,6 +1309,11 @@ def characterise(args):
             if cell.latch:
                 entry["latch"] = cell.latch
                 entry["constraints"] = constraints_of(cell, corner, settings, results)
+            if cell.flop:
+                entry["flop"] = cell.flop
+                entry["constraints"] = flop_constraints_of(cell, corner, settings, results)
+                entry["pin_power"] = pin_power_of(cell, corner, grid, results, entry["leakage"])
+                entry["clock_power"] = clock_power_of(cell, corner, grid, results, entry["leakage"])
             entries.append(entry)
         libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries, settings)
 

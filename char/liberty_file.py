@@ -4,6 +4,7 @@ DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 WIDTH_TEMPLATE = "width_3"
+PIN_ENERGY_TEMPLATE = "energy_5"
 
 
 class LibertyError(Exception):
@@ -90,6 +91,69 @@ def width_group(entry, settings):
     ])
 
 
+def checks_group(related, kind, tables, settings):
+    """A timing group of constraints (setup, hold, recovery, removal) on a constraint_3x3 table each:
+    tables {"rise": values, "fall": values}, either or both."""
+    return group("timing", [], [("related_pin", EscapedString(related)), ("timing_type", kind)], [
+        group(f"{direction}_constraint", [CONSTRAINT_TEMPLATE],
+              [*constraint_indices(settings), ("values", [row(line) for line in tables[direction]])])
+        for direction in ("rise", "fall") if direction in tables
+    ])
+
+
+def widths_group(related, widths, settings):
+    """The least pulses of a pin: widths {"rise": high pulse, "fall": low pulse}, either or both."""
+    return group("timing", [], [("related_pin", EscapedString(related)), ("timing_type", "min_pulse_width")], [
+        group(f"{direction}_constraint", [WIDTH_TEMPLATE],
+              [("index_1", [row(settings.slew_ns)]), ("values", [row(widths[direction])])])
+        for direction in ("rise", "fall") if direction in widths
+    ])
+
+
+def flop_checks(entry, pin, settings):
+    """Constraint groups of a flip-flop's input pin: setup and hold of next_state, recovery, removal and
+    the least low pulse of the clear, the least high and low pulses of the clock."""
+    flop, constraints = entry["flop"], entry["constraints"]
+    clock, clear = flop["clocked_on"], flop["clear"].removeprefix("!")
+    if pin == flop["next_state"]:
+        return [checks_group(clock, f"{check}_rising", constraints[check], settings) for check in ("setup", "hold")]
+    if pin == clear:
+        recovery = [checks_group(clock, f"{check}_rising", constraints[check], settings)
+                    for check in ("recovery", "removal")]
+        return recovery + [widths_group(clear, {"fall": constraints["clear_low"]}, settings)]
+    if pin == clock:
+        return [widths_group(clock, {"rise": constraints["clock_high"], "fall": constraints["clock_low"]}, settings)]
+    return []
+
+
+def pin_power_group(power, grid, condition=""):
+    """Internal energy of a pin's own edges, which move no output, over its transition; in the state condition
+    when one is given."""
+    return group("internal_power", [], [("when", EscapedString(condition))] if condition else [], [
+        group(f"{direction}_power", [PIN_ENERGY_TEMPLATE],
+              [("index_1", [row(grid["slew_ns"])]), ("values", [row(power[direction])])])
+        for direction in ("rise", "fall") if direction in power
+    ])
+
+
+def one_edge_groups(arc, grid):
+    """Timing and internal power of an arc that makes one output edge (clear, preset)."""
+    (direction, tables), = arc["tables"].items()
+    return [
+        group("timing", [], [
+            ("related_pin", EscapedString(arc["related"])),
+            ("timing_sense", arc["sense"]),
+            ("timing_type", arc["kind"]),
+        ], [
+            table(f"cell_{direction}", DELAY_TEMPLATE, grid, tables["delay"]),
+            table(f"{direction}_transition", DELAY_TEMPLATE, grid, tables["slew"]),
+        ]),
+        group("internal_power", [], [("related_pin", EscapedString(arc["related"]))], [
+            table(f"{direction}_power", ENERGY_TEMPLATE, grid, tables["energy"]),
+        ]),
+    ]
+
+
 def arc_groups(arc, grid):
     """Timing and internal power of one arc; a latch's enable arc has its own kind (rising_edge)."""
     tables = arc["tables"]
@@ -143,15 +207,25 @@ def cell_group(entry, grid, settings=None):
     if latch:
         groups.append(group("latch", [EscapedString("IQ"), EscapedString("IQN")], [
             ("enable", EscapedString(latch["enable"])), ("data_in", EscapedString(latch["data_in"]))]))
+    flop = entry.get("flop")
+    if flop:
+        groups.append(group("ff", ["IQ", "IQN"], [(key, EscapedString(flop[key]))
+                                                   for key in ("next_state", "clocked_on", "clear")]))
 
     for pin in entry["inputs"]:
         capacitance = entry["capacitance"][pin]
-        clock = [("clock", "true")] if latch and pin == latch["enable"] else []
+        clock = [("clock", "true")] if latch and pin == latch["enable"] or flop and pin == flop["clocked_on"] else []
         checks = []
         if latch and pin == latch["data_in"]:
             checks = constraint_groups(entry, settings)
         elif latch and pin == latch["enable"]:
             checks = [width_group(entry, settings)]
+        elif flop:
+            checks = flop_checks(entry, pin, settings)
+        if pin in entry.get("pin_power", {}):
+            checks.append(pin_power_group(entry["pin_power"][pin], grid))
+        if flop and pin == flop["clocked_on"]:
+            checks += [pin_power_group(power, grid, condition) for condition, power in entry.get("clock_power", {}).items()]
         groups.append(group("pin", [pin], [
             ("direction", "input"),
             *clock,
@@ -167,7 +241,7 @@ def cell_group(entry, grid, settings=None):
         groups_pin = []
         for arc in entry["arcs"]:
             if arc["pin"] == pin:
-                groups_pin += arc_groups(arc, grid)
+                groups_pin += arc_groups(arc, grid) if len(arc["tables"]) == 2 else one_edge_groups(arc, grid)
         if groups_pin:
             attributes_pin.append(("max_capacitance", number(grid["load_pf"][-1])))
         groups.append(group("pin", [pin], attributes_pin, groups_pin))
@@ -221,5 +295,10 @@ def library(name, corner, grid, entries, settings=None):
     ]
     if any("constraints" in entry for entry in entries):
         groups += constraint_templates(settings)
+    if any("pin_power" in entry for entry in entries):
+        groups.append(group("power_lut_template", [PIN_ENERGY_TEMPLATE], [
+            ("variable_1", "input_transition_time"),
+            ("index_1", [row(grid["slew_ns"])]),
+        ]))
     groups += [cell_group(entry, grid, settings) for entry in entries]
     return str(group("library", [name], head, groups)) + "\n"

@@ -5,8 +5,9 @@
 
 The model is copied as it is, less any specify block it had; the new block goes before endmodule.
 Each delay is one table entry, at the slew and load indices of specify_point in char/cells.toml,
-and the block says which. Setup, hold and pulse width are entries at the related and constrained
-slew indices of specify_point in [constraint]. A cell without timing arcs gets no block.
+and the block says which; a clear or preset path has the one table it has. Setup, hold, recovery,
+removal and pulse width are entries at the related and constrained slew indices of specify_point in
+[constraint]. A cell without timing arcs gets no block.
 """
 
 import argparse
@@ -21,6 +22,10 @@ from liberty_file import LibertyError, cell_of, number, text_of
 
 HERE = Path(__file__).resolve().parent
 OLD_BLOCK = re.compile(r"\n[ \t]*// specify: generated.*?endspecify[ \t]*\n", re.DOTALL)
+
+
+SETUP_HOLD = ("setup_falling", "hold_falling", "setup_rising", "hold_rising")
+RECOVERY_REMOVAL = ("recovery_rising", "removal_rising")
 
 
 class SpecifyError(Exception):
@@ -73,11 +78,38 @@ def latch_data(cell):
     return text_of(latches[0]["data_in"])
 
 
+def storage_data(cell):
+    """The data input of a cell's one latch or ff group."""
+    found = cell.get_groups("latch") + cell.get_groups("ff")
+    if len(found) != 1:
+        raise SpecifyError(f"a cell with a rising_edge arc has {len(found)} latch and ff groups")
+    return text_of(found[0]["next_state" if found[0].group_name == "ff" else "data_in"])
+
+
+def polarity(pin):
+    """+: for an output of the stored value, -: for its inverse."""
+    function = text_of(pin["function"]) if pin.get("function") is not None else ""
+    if function not in ("IQ", "IQN"):
+        raise SpecifyError(f"output {text_of(pin.args[0])} of a stored value has function {function!r}, "
+                           "not IQ or IQN")
+    return "+:" if function == "IQ" else "-:"
+
+
+def one_edge(timing, slew_index, load_index):
+    """The delay of a clear or preset arc, which has one table: cell_fall or cell_rise."""
+    names = [name for name in ("cell_rise", "cell_fall") if timing.get_groups(name)]
+    if len(names) != 1:
+        raise SpecifyError(f"a {text_of(timing['timing_type'])} arc of {text_of(timing['related_pin'])} has "
+                           f"{' and '.join(names) or 'no delay table'}, not one")
+    return table_entry(timing, names[0], slew_index, load_index)
+
+
 def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", constraint_point=None):
     cell = cell_of(library, cell_name)
-    lines, checks, widths = [], {}, []
+    lines, checks, recoveries, widths = [], {}, {}, []
     point = None
     slews = {}                      # index values of the setup and hold entries ("check") and the width entry
+    flop = bool(cell.get_groups("ff"))
     for pin in cell.get_groups("pin"):
         name = text_of(pin.args[0])
         for timing in pin.get_groups("timing"):
@@ -87,26 +119,48 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
                 rise, slew, load = table_entry(timing, "cell_rise", slew_index, load_index)
                 fall, _, _ = table_entry(timing, "cell_fall", slew_index, load_index)
                 point = (slew, load)
-                path = f"{related} => {name}" if kind == "combinational" else \
-                    f"posedge {related} => ({name} +: {latch_data(cell)})"
+                if kind == "combinational":
+                    path = f"{related} => {name}"
+                elif flop:
+                    path = f"posedge {related} => ({name} {polarity(pin)} {storage_data(cell)})"
+                else:
+                    path = f"posedge {related} => ({name} +: {latch_data(cell)})"
                 lines.append(f"{indent}{indent}({path}) = ({rise:.3f}, {fall:.3f});")
-            elif kind in ("setup_falling", "hold_falling", "min_pulse_width") and constraint_point is None:
+            elif kind in ("clear", "preset"):
+                delay, slew, load = one_edge(timing, slew_index, load_index)
+                point = (slew, load)
+                lines.append(f"{indent}{indent}(negedge {related} => ({name} {polarity(pin)} 1'b0)) = {delay:.3f};")
+            elif kind in SETUP_HOLD + RECOVERY_REMOVAL + ("min_pulse_width",) and constraint_point is None:
                 raise SpecifyError(f"{cell_name}: {kind} needs the specify_point of [constraint]")
-            elif kind in ("setup_falling", "hold_falling"):
+            elif kind in SETUP_HOLD:
                 for direction in ("rise", "fall"):
                     value, slews["check"] = constraint_entry(timing, f"{direction}_constraint", constraint_point)
-                    checks.setdefault((related, name, direction), {})[kind.split("_")[0]] = value
+                    edge = "posedge" if kind.endswith("_rising") else "negedge"
+                    checks.setdefault((edge, related, name, direction), {})[kind.split("_")[0]] = value
+            elif kind in RECOVERY_REMOVAL:
+                value, slews["recovery"] = constraint_entry(timing, "rise_constraint", constraint_point)
+                recoveries.setdefault((related, name), {})[kind.split("_")[0]] = value
             elif kind == "min_pulse_width":
-                value, slews["width"] = constraint_entry(timing, "rise_constraint", constraint_point)
-                widths.append(f"{indent}{indent}$width(posedge {related}, {number(value)});")
+                for direction, edge in (("rise", "posedge"), ("fall", "negedge")):
+                    if not timing.get_groups(f"{direction}_constraint"):
+                        continue
+                    value, slews["width"] = constraint_entry(timing, f"{direction}_constraint", constraint_point)
+                    # a flip-flop's widths set the notifier, as its model says; HVDLAT's committed block has none
+                    tail = ", 0, notifier" if flop else ""
+                    widths.append(f"{indent}{indent}$width({edge} {related}, {number(value)}{tail});")
             else:
                 raise SpecifyError(f"{cell_name}: timing_type {kind} has no specify form here yet")
-    for (related, name, direction), found in checks.items():
+    for (clock_edge, related, name, direction), found in checks.items():
         if set(found) != {"setup", "hold"}:
             raise SpecifyError(f"{cell_name}: {name} against {related} has {' and '.join(found)} only")
         edge = "posedge" if direction == "rise" else "negedge"
-        lines.append(f"{indent}{indent}$setuphold(negedge {related}, {edge} {name}, {number(found['setup'])}, "
+        lines.append(f"{indent}{indent}$setuphold({clock_edge} {related}, {edge} {name}, {number(found['setup'])}, "
                      f"{number(found['hold'])}, notifier);")
+    for (related, name), found in recoveries.items():
+        if set(found) != {"recovery", "removal"}:
+            raise SpecifyError(f"{cell_name}: {name} against {related} has {' and '.join(found)} only")
+        lines.append(f"{indent}{indent}$recrem(posedge {name}, posedge {related}, {number(found['recovery'])}, "
+                     f"{number(found['removal'])}, notifier);")
     lines += widths
     if not lines:
         return ""
@@ -114,11 +168,20 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
     head = [f"{indent}// specify: generated by char/specify.py from {lib_name}; do not edit",
             f"{indent}// (rise, fall) = cell_rise, cell_fall at input_net_transition {slew:g} ns, "
             f"total_output_net_capacitance {load:g} pF"]
+    if any("1'b0" in line for line in lines):
+        head.append(f"{indent}// clear and preset: their one table, cell_fall or cell_rise, at the same point")
     if checks:
         related, constrained = slews["check"]
         head.append(f"{indent}// setup, hold = rise_constraint (posedge), fall_constraint (negedge) "
                     f"at related_pin_transition {related:g} ns, constrained_pin_transition {constrained:g} ns")
-    if widths:
+    if recoveries:
+        related, constrained = slews["recovery"]
+        head.append(f"{indent}// recovery, removal = rise_constraint at related_pin_transition {related:g} ns, "
+                    f"constrained_pin_transition {constrained:g} ns")
+    if any("negedge" in line for line in widths):
+        head.append(f"{indent}// width = rise_constraint (posedge), fall_constraint (negedge) "
+                    f"at constrained_pin_transition {slews['width'][0]:g} ns")
+    elif widths:
         head.append(f"{indent}// width = rise_constraint at constrained_pin_transition {slews['width'][0]:g} ns")
     return "\n".join(head + [f"{indent}specify"] + lines + [f"{indent}endspecify"]) + "\n"
 

@@ -146,3 +146,88 @@ def test_latch_block_names_its_entries():
 def test_latch_block_without_constraint_point_fails():
     with pytest.raises(SpecifyError, match="specify_point of \\[constraint\\]"):
         specify.block(latch_library(), "LAT", "test.lib", 1, 0)
+
+
+# FLIP-FLOP
+
+def flop_library():
+    """A flip-flop library written by liberty_file: delays 1 + i + j / 10 (Q_N: 1 more), constraints
+    0.1 (i - j) plus 0.01 for each check in turn, widths by slew."""
+    grid = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02]}
+    settings = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=0.1, half_width_ns=0.2048, steps=12,
+                          widenings=6, settle_ns=2.0, specify_point=[1, 2])
+    delays = [[1 + i + j / 10 for j in range(2)] for i in range(2)]
+    later = [[value + 1 for value in line] for line in delays]
+    tables = {direction: {"delay": delays, "slew": delays, "energy": delays} for direction in ("rise", "fall")}
+    inverse = {direction: {"delay": later, "slew": later, "energy": later} for direction in ("rise", "fall")}
+
+    def checks(offset):
+        return [[0.1 * (i - j) + offset for j in range(3)] for i in range(3)]
+
+    entry = {
+        "name": "FF", "area": 10.0, "physical": "", "inputs": ["CLK", "D", "RESET_B"],
+        "outputs": {"Q": "IQ", "Q_N": "IQN"}, "leakage": {"x": ("!CLK&!D&!RESET_B&!Q", 1e-12)},
+        "capacitance": {pin: {"rise": 0.002, "fall": 0.002} for pin in ("CLK", "D", "RESET_B")},
+        "arcs": [{"pin": "Q", "related": "CLK", "sense": "non_unate", "kind": "rising_edge", "tables": tables},
+                 {"pin": "Q", "related": "RESET_B", "sense": "positive_unate", "kind": "clear",
+                  "tables": {"fall": tables["fall"]}},
+                 {"pin": "Q_N", "related": "CLK", "sense": "non_unate", "kind": "rising_edge", "tables": inverse},
+                 {"pin": "Q_N", "related": "RESET_B", "sense": "negative_unate", "kind": "preset",
+                  "tables": {"rise": inverse["rise"]}}],
+        "flop": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        "constraints": {"setup": {"rise": checks(0.01), "fall": checks(0.02)},
+                        "hold": {"rise": checks(0.03), "fall": checks(0.04)},
+                        "recovery": {"rise": checks(0.05)}, "removal": {"rise": checks(0.06)},
+                        "clock_high": [0.2, 0.3, 0.4], "clock_low": [0.25, 0.35, 0.45], "clear_low": [0.5, 0.6, 0.7]},
+        "pin_power": {"D": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]}, "RESET_B": {"rise": [0.05, 0.06]}},
+    }
+    corner = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+    return liberty_file.library("test", corner, grid, [entry], settings)
+
+
+def test_flop_block_in_the_kits_forms():
+    block = specify.block(parse_liberty(flop_library()), "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+    lines = [line.strip() for line in block.splitlines()]
+    assert lines[2] == "// clear and preset: their one table, cell_fall or cell_rise, at the same point"
+    assert lines[4] == ("// recovery, removal = rise_constraint at related_pin_transition 0.5 ns, "
+                        "constrained_pin_transition 4 ns")
+    assert lines[5] == ("// width = rise_constraint (posedge), fall_constraint (negedge) at "
+                        "constrained_pin_transition 0.5 ns")
+    assert lines[7:] == [
+        "(posedge CLK => (Q +: D)) = (2.000, 2.000);",
+        "(negedge RESET_B => (Q +: 1'b0)) = 2.000;",
+        "(posedge CLK => (Q_N -: D)) = (3.000, 3.000);",
+        "(negedge RESET_B => (Q_N -: 1'b0)) = 3.000;",
+        "$setuphold(posedge CLK, posedge D, -0.09, -0.07, notifier);",
+        "$setuphold(posedge CLK, negedge D, -0.08, -0.06, notifier);",
+        "$recrem(posedge RESET_B, posedge CLK, -0.05, -0.04, notifier);",
+        "$width(posedge CLK, 0.3, 0, notifier);",
+        "$width(negedge CLK, 0.35, 0, notifier);",
+        "$width(negedge RESET_B, 0.6, 0, notifier);",
+        "endspecify",
+    ]
+
+
+def test_clear_with_both_tables_fails():
+    text = flop_library().replace("timing_type : clear;", "timing_type : clear;\n" + """        cell_rise (delay_5x5) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ("1, 2", "3, 4");
+        }""")
+    with pytest.raises(SpecifyError, match="clear arc of RESET_B has cell_rise and cell_fall, not one"):
+        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+
+
+def test_recovery_without_removal_fails():
+    library = parse_liberty(flop_library())
+    pin = library.get_group("cell", "FF").get_group("pin", "RESET_B")
+    pin.groups = [group for group in pin.groups
+                  if group.group_name != "timing" or text_of(group["timing_type"]) != "removal_rising"]
+    with pytest.raises(SpecifyError, match="RESET_B against CLK has recovery only"):
+        specify.block(library, "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+
+
+def test_flop_output_of_another_function_fails():
+    text = flop_library().replace('function : "IQN";', 'function : "!IQ";')
+    with pytest.raises(SpecifyError, match="function '!IQ', not IQ or IQN"):
+        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_point=[1, 2])

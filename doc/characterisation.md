@@ -53,10 +53,123 @@ group, and its output the function `IQ`:
   4.0 ns; `[constraint]` in `char/cells.toml`), and a `min_pulse_width` of the enable's high time
   over its transition. The definitions are in `doc/cells.md` (HVDLAT).
 
+## Flip-flops
+
+A cell of `char/cells.toml` with a `flop` entry (`clocked_on`, `next_state`, and `clear` as `!PIN`)
+gets an `ff (IQ, IQN)` group with `next_state`, `clocked_on` and `clear`; its outputs have the
+functions `IQ` and `IQN`. HVDFFR is the one so far. Every run first stores a value through a clock
+pulse (1 ns high) on the first slew of the grid, 0.04 ns, and waits 1 ns after it, and an arc run
+150 ns per pF of load more, before its first measured edge. Recovery and removal runs start with
+the clear asserted instead.
+
+### Arcs
+
+| arc | `timing_type`, sense | tables | side states |
+|---|---|---|---|
+| CLK to Q, CLK to Q_N | `rising_edge`, `non_unate` | `cell_rise`, `cell_fall`, both transitions | RESET_B = 1 |
+| RESET_B to Q | `clear`, `positive_unate` | `cell_fall`, `fall_transition` | CLK = 0, CLK = 1, both with D = 1 |
+| RESET_B to Q_N | `preset`, `negative_unate` | `cell_rise`, `rise_transition` | same |
+
+- Clock arcs (`char/templates/clock_arc.sp`): 0 is stored, D rises with CLK low, and CLK rises (Q
+  rises); CLK falls, D falls, and CLK rises again (Q falls). As in the latch's enable arc, a run
+  whose output does not sit at the stored value before an edge fails. D moves on 0.04 ns.
+- Clear arcs (`clear_arc.sp`): 1 is stored with D = 1, CLK takes its side level, RESET_B falls
+  (the measured edge) and rises again, which must leave the output where the clear put it. At each
+  table point the table takes the delay of the slowest side state with that state's own slew, as
+  for combinational arcs. With CLK = 1 the clear goes through the master and the slave's open
+  transmission gate, and this is the slower state at all 25 points of both tables at both corners.
+- The load is on the output of the arc; the other output is not loaded. The window of the
+  clear's release has no time for the load, since no output moves.
+- Q and Q_N switch together at every edge, so each run's internal energy is shared equally
+  between them. A power tool that adds the internal power of both outputs then counts the edge
+  once.
+- Arc runs cap the time step (`tmax`) at a tenth of an output edge at the load, from 5 to 50 ps
+  (`arc_tmax()`). Against a cap of 1 ps this moved delays by under 0.1 ps and slews by under 1%.
+  With the default cap (tstep), a run at 0.04 ns and 0.2 pF took 17 times longer for a change
+  under 0.1%.
+
+### Input pins
+
+| pin | capacitance from | internal power |
+|---|---|---|
+| CLK | clock arcs, rise and fall of CLK | rises that switch Q: in the arcs to Q and Q_N; edges that move no output: pin-level `rise_power`, `fall_power` over CLK's transition, by state |
+| D | data runs, D rising and falling | pin-level `rise_power`, `fall_power` over D's transition |
+| RESET_B | clear arcs, fall and rise of RESET_B | fall: in the clear and preset arcs; rise: pin-level `rise_power` over RESET_B's transition |
+
+- D has no output arc. Its own runs (`data_edges.sp`, 5 slews x 2 side states) store 0, set CLK
+  to 0 or 1, and move D up and back with Q loaded by 2 fF; Q must stay within 1% of 0 throughout.
+  The pin-level energy is the mean of CLK = 0 and CLK = 1 (template `energy_5`).
+- RESET_B's rise moves no output either. Its energy is the second edge of the clear runs at the
+  load of `capacitance_point` (2 fF), the mean of both outputs' runs and both clock levels.
+- Capacitance is taken at 0.15 ns (and 2 fF), the greatest of the runs that give it.
+- CLK's edges that move no output have their own runs (`clock_idle.sp`, 5 slews x 4 states): a
+  clock pulse stores D, then CLK rises and falls with D and RESET_B held, and Q must stay within 1%
+  of its level. The states are D = Q = 1 and D = Q = 0 with RESET_B = 1, and D = 1 and D = 0 with
+  RESET_B = 0; each is a pin-level `internal_power` of CLK with its `when` (`D&RESET_B&Q`,
+  `!D&RESET_B&!Q`, `!D&!RESET_B`, `D&!RESET_B`). A CLK rise with D unlike Q matches none of them,
+  and its energy is in the arcs to Q and Q_N, so a power tool counts every edge once. A CLK fall
+  always finds D = Q or RESET_B = 0 unless D moved while CLK was high. HVDLAT's GATE has no such
+  power yet (`plan:part:latch_pin_power`).
+
+### Leakage
+
+12 states over CLK, D, RESET_B and the stored value, whose `when` names Q (`!CLK&D&RESET_B&!Q`,
+...). RESET_B = 0 forces Q = 0, which removes four of the sixteen. Each run stores its value
+through a clock edge at 1 ns with RESET_B = 1, then takes CLK at 2 ns, D at 3 ns and RESET_B at
+4 ns, and is averaged from 0.4 to 0.8 ms as the latch's states are.
+
+### Constraints
+
+Each is a search as in the next section, on `char/templates/flop_constraint.sp`, at every point of
+the 3 x 3 table (related slew x constrained slew) or for each slew of the pulsed pin. Times are
+between 50% points. "Ends at" means Q within 10% of VDD of that level from 2 to 4 ns after the
+last edge (`settle_ns`).
+
+| check | Liberty | the run passes when |
+|---|---|---|
+| setup | D, `setup_rising` against CLK, `rise_constraint` (D rises) and `fall_constraint` | Q holds the old level, D moves to the new one `value` ns before CLK rises, and Q ends at the new level |
+| hold | D, `hold_rising` | Q holds the new level, D moves to the old one with CLK low, CLK rises, and D moves back to the new level `value` ns after CLK rises; Q ends at the old level, so the edge captured it |
+| recovery | RESET_B, `recovery_rising` against CLK, `rise_constraint` | Q = 0 held by RESET_B = 0 from the start, D = 1, RESET_B rises `value` ns before CLK rises, and Q ends at 1 |
+| removal | RESET_B, `removal_rising`, `rise_constraint` | the same, RESET_B rising `value` ns after CLK rises, and Q stays within 10% of 0 from before the edges to the end (the edge did not capture) |
+| CLK high pulse | CLK, `min_pulse_width`, `rise_constraint` | Q holds the old level, D moves to the new one with CLK low, CLK is high for `value` ns, and Q ends at the new level |
+| CLK low pulse | CLK, `min_pulse_width`, `fall_constraint` | Q holds the old level with CLK high, D moves to the new one while the master is opaque, CLK is low for `value` ns and rises, and Q ends at the new level |
+| RESET_B low pulse | RESET_B, `min_pulse_width`, `fall_constraint` | Q holds 1 with D = 1 and CLK at 0 or 1, RESET_B is low for `value` ns, and Q ends at 0 |
+
+- Setup and hold are searched for D rising and D falling, each point of a 3 x 3 table over CLK's
+  and D's transition; recovery and removal over CLK's and RESET_B's transition.
+- Each pulse width is searched for both cases, new level 1 and 0 (RESET_B: CLK = 0 and CLK = 1),
+  and the table takes the greater. For RESET_B, CLK = 0 needs the longer pulse at every slew and
+  corner (typ, 0.04 ns: 284.9 ps against 193.5 ps with CLK = 1), although CLK = 1 gives the
+  slower clear delay.
+- A hold and a setup of the same D edge judge the same captured level from the two sides, so
+  hold is about the negative of setup (setup 81.1 ps, hold -80.6 ps at the first point of D
+  rising at typ). The same holds for recovery and removal. The window in which D must be stable
+  is one search step wide by these definitions, and push-out of the clock-to-Q delay near the
+  limit is not counted.
+- Constraint runs cap the time step at 50 ps. At the first point of five of the searches this
+  moved the answer by at most 0.3 ps against the latch's 10 ps, in half the time; at 4 ns slews it
+  moved the hold of D falling by 4 ps.
+
+### Run counts
+
+| runs per corner | count |
+|---|---|
+| clock arcs | 2 outputs x 25 |
+| clear arcs | 2 outputs x 2 side states x 25 |
+| data runs | 2 side states x 5 |
+| clock runs that move no output | 4 states x 5 |
+| leakage | 12 |
+| setup, hold | 2 checks x 2 edges x 9 points |
+| recovery, removal | 2 x 9 points |
+| pulse widths | 3 pins' pulses x 2 cases x 3 slews |
+
+Each search point takes 14 runs without widening, so the searches are about 1000 runs of the
+roughly 1220.
+
 ## Constraint searches
 
-Each point is found by bisection on one deck, `char/templates/constraint.sp`, which passes or fails
-by the definition:
+Each point is found by bisection on one deck, `char/templates/constraint.sp` (flip-flops:
+`flop_constraint.sp`), which passes or fails by the definition:
 
 - The first bracket is centred on the result of the neighbouring point (the first point of a table
   on 0.1 ns) with a half-width of 0.2048 ns, and the points of a table are taken in an order where
@@ -79,10 +192,12 @@ shorter it fails. That test builds its decks with the characteriser's own code, 
 written apart from it, `tests/cases/char/hvdlat_setup_hold.sp`: D's move 2 ps longer than each setup
 and hold keeps the latch's value as the definition says, and 2 ps shorter does not (pytest in
 `make unit`, run of 2026-12-19). At that entry setup is -13.5 ps (D rising) and 69.6 ps (D falling),
-hold 32.2 and 13.3 ps, so a swapped edge or a factor of 2 fails it. `make check-constraints` runs the searches of HVDLAT at typ afresh into
-`build/check/` and the same test on what they give. The `[[fault]]` `char_search_failing_end`
-plants a search that answers with the failing end of its bracket, one step short, and must be caught
-by that target.
+hold 32.2 and 13.3 ps, so a swapped edge or a factor of 2 fails it. `char/tests/test_flop.py` does
+the same for HVDFFR at its first entry (CLK and the constrained pin at 0.04 ns): setup and hold of
+D rising and falling, recovery, removal, and the three pulse widths. `make check-constraints` runs
+the searches of HVDLAT and HVDFFR at typ afresh into `build/check/` and both tests on what they
+give. The `[[fault]]` `char_search_failing_end` plants a search that answers with the failing end of
+its bracket, one step short, and must be caught by that target.
 
 ## Energy, capacitance, leakage
 
@@ -114,6 +229,20 @@ the last.
 `char/specify.py` writes the `specify` block of each cell's model in `cells/CELL/CELL.v` from
 `lib/orvet_hv_typ_3p30V_25C.lib`: the `cell_rise` and `cell_fall` entry at 0.15 ns and 8 fF
 (`specify_point`), stated in the block. A cell without arcs gets no block.
+
+A flip-flop's block takes the forms of the kit's `sg13g2_dfrbp_1`:
+
+| Liberty | Verilog |
+|---|---|
+| `rising_edge` of CLK to Q, Q_N | `(posedge CLK => (Q +: D))`, `(posedge CLK => (Q_N -: D))` |
+| `clear` to Q, `preset` to Q_N | `(negedge RESET_B => (Q +: 1'b0))`, `(negedge RESET_B => (Q_N -: 1'b0))`, one delay, of the arc's one table |
+| `setup_rising`, `hold_rising` of D | `$setuphold(posedge CLK, posedge D, ...)`, `$setuphold(posedge CLK, negedge D, ...)` |
+| `recovery_rising`, `removal_rising` of RESET_B | `$recrem(posedge RESET_B, posedge CLK, recovery, removal, notifier)` |
+| `min_pulse_width` of CLK and RESET_B | `$width(posedge CLK, ...)`, `$width(negedge CLK, ...)`, `$width(negedge RESET_B, ...)` |
+
+The constraints are entries at the related and constrained slew of `[constraint]`'s
+`specify_point` (0.5 ns, 0.5 ns). A flip-flop's `$width` lines set the notifier, as its model
+says that a pulse-width violation does; HVDLAT's committed block has none.
 
 ## Cross-checks
 
@@ -149,3 +278,19 @@ prints them):
 
 With the Python driver, `make lib` took 0.20 CPU minutes, against the ceiling of 60 for the
 whole library in architecture section 9.
+
+HVDFFR came later. `char/characterise.py` for every cell and both corners, run by hand on
+2026-12-20 with 5 jobs on the same machine (not `.ci/run`), printed:
+
+| corner | cell | runs | CPU s |
+|---|---|---|---|
+| typ_3p30V_25C | HVDLAT | 654 | 387.6 |
+| typ_3p30V_25C | HVMAJ3 | 158 | 178.3 |
+| typ_3p30V_25C | HVDFFR | 1196 | 808.0 |
+| slow_3p00V_125C | HVDLAT | 659 | 352.2 |
+| slow_3p00V_125C | HVMAJ3 | 158 | 166.5 |
+| slow_3p00V_125C | HVDFFR | 1209 | 766.0 |
+
+The whole run took 43.4 CPU minutes (user time, Python included). Of HVDFFR's time at typ, a
+sample of one run in six put about 560 s in the 1026 search runs (0.4 to 0.7 s each) and the rest
+mostly in the 150 arc runs.
