@@ -12,6 +12,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import sympy
+from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 
 from liberty_file import LibertyError, cell_of, text_of
@@ -22,6 +24,8 @@ PAIRS = [("HVINV_X1", "sg13g2_inv_1", "A", "Y")]
 ALONE = [("HVMAJ3", ["A", "B", "C"], "Y")]
 # our latch, the kit's nearest latch
 LATCHES = [("HVDLAT", "sg13g2_dlhq_1")]
+# our flip-flop, the kit's nearest flip-flop
+FLOPS = [("HVDFFR", "sg13g2_dfrbp_1")]
 # our corner: the kit's corner at the same process and temperature
 KIT_CORNERS = {"typ_3p30V_25C": "typ_1p20V_25C", "slow_3p00V_125C": "slow_1p08V_125C"}
 SLEW_NS = 0.15       # input ramp, 10-90%
@@ -92,6 +96,44 @@ def arc(cell, name, related, pin, slew):
              interpolate(power.get_group("fall_power"), slew, LOAD_PF)) / 2)
 
 
+def line(group, at):
+    """A one-index table (or a scalar) at index_1 = at; a point outside its index is an error."""
+    values = group.get_array("values")[0]
+    if group.get("index_1") is None:
+        if len(values) != 1:
+            raise CompareError(f"{group.group_name}: {len(values)} values and no index")
+        return float(values[0])
+    index = group.get_array("index_1")[0]
+    if not index[0] <= at <= index[-1]:
+        raise CompareError(f"{group.group_name}: {at} lies outside the table")
+    return float(np.interp(at, index, values))
+
+
+def holds(condition, levels):
+    """Whether a Liberty when condition holds at levels {pin: 0 or 1}; a condition that they leave open fails."""
+    value = parse_boolean_function(condition).subs({sympy.Symbol(pin): bool(level) for pin, level in levels.items()})
+    if value not in (sympy.true, sympy.false):
+        raise CompareError(f"when {condition!r} is not decided by {levels}")
+    return bool(value)
+
+
+def clock_idle_energy(cell, name, clock, states, slew):
+    """Rise plus fall internal energy of the clock pin in pJ, the mean over states {pin: level} that leave the
+    outputs as they are, from the clock pin's own internal_power; None when the pin has none."""
+    groups = cell.get_group("pin", clock).get_groups("internal_power")
+    if not groups:
+        return None
+    energies = []
+    for levels in states:
+        # a group without when is the default, for states that no conditional group names
+        found = [group for group in groups if group.get("when") is not None and holds(text_of(group["when"]), levels)]
+        if not found:
+            found = [group for group in groups if group.get("when") is None]
+        found = only(found, f"internal_power groups of {name} {clock} for {levels}")
+        energies.append(line(found.get_group("rise_power"), slew) + line(found.get_group("fall_power"), slew))
+    return sum(energies) / len(energies)
+
+
 def leakage(cell, name):
     states = [float(group["value"]) for group in cell.get_groups("leakage_power")]
     if not states:
@@ -132,6 +174,35 @@ def latch_figures(library, name, ramp_ns):
     return out
 
 
+def flop_figures(library, name, ramp_ns):
+    """CLK to Q delays, setup and hold of D and recovery and removal of RESET_B against CLK rising (CLK and
+    the constrained pin on the same ramp), the internal energy of a CLK rise that switches Q (the CLK arcs of
+    Q and Q_N, each the mean of rise and fall), the clock pin's energy per cycle that leaves Q as it is, and
+    leakage."""
+    cell = cell_of(library, name)
+    slew = ramp_ns * ramp_share(library)
+    mean, worst = leakage(cell, name)
+    rise, fall, q_energy = arc(cell, name, "CLK", "Q", slew)
+    _, _, q_n_energy = arc(cell, name, "CLK", "Q_N", slew)
+    out = {"vdd": float(library["nom_voltage"]), "area": float(cell["area"]), "rise": rise * 1e3,
+           "fall": fall * 1e3, "switch": (q_energy + q_n_energy) * 1e3, "leak_mean": mean, "leak_worst": worst}
+    checks = (("D", "setup_rising", ("rise", "fall")), ("D", "hold_rising", ("rise", "fall")),
+              ("RESET_B", "recovery_rising", ("rise",)), ("RESET_B", "removal_rising", ("rise",)))
+    for pin, kind, edges in checks:
+        timing = only([t for t in cell.get_group("pin", pin).get_groups("timing")
+                       if text_of(t["related_pin"]) == "CLK" and text_of(t.get("timing_type")) == kind],
+                      f"{kind} groups of {name}")
+        for edge in edges:
+            out[f"{kind.split('_')[0]}_{edge}"] = constraint_value(library, timing.get_group(f"{edge}_constraint"),
+                                                                   slew, slew) * 1e3
+    idle = [{"D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0}, {"D": 0, "RESET_B": 1, "Q": 0, "Q_N": 1}]
+    energy = clock_idle_energy(cell, name, "CLK", idle, slew)
+    if energy is None:
+        raise CompareError(f"{name} has no internal power on CLK for edges that leave Q as it is")
+    out["idle"] = energy * 1e3
+    return out
+
+
 def report(ours, kit_dir):
     ramp = SLEW_NS / 0.8
     lines = [
@@ -149,6 +220,12 @@ def report(ours, kit_dir):
         "The kit has no majority cell, so HVMAJ3 is given alone, each figure the greatest over A, B and C. "
         "Setup and hold are those of D against GATE falling, with D and GATE on the same ramp; "
         "rise and fall are D's edge.",
+        "",
+        "The flip-flops' setup and hold are those of D, and recovery and removal those of RESET_B, against "
+        "CLK rising, both pins on the same ramp. The energy of a CLK rise that switches Q is the internal "
+        "energy of the CLK arcs of Q and Q_N together, each the mean of rise_power and fall_power; the loads "
+        "come on top. The energy of a CLK cycle that leaves Q as it is (D = Q, RESET_B = 1) is the rise "
+        "plus fall internal power of the CLK pin itself, the mean of D = Q = 1 and D = Q = 0.",
         "",
     ]
     for corner, text in ours.items():
@@ -181,6 +258,18 @@ def report(ours, kit_dir):
                              f"{f['gate_rise']:.1f} / {f['gate_fall']:.1f} | "
                              f"{f['setup_rise']:.1f} / {f['setup_fall']:.1f} | {f['hold_rise']:.1f} / {f['hold_fall']:.1f} | "
                              f"{f['internal']:.2f}, {f['gate_internal']:.2f} | "
+                             f"{f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
+        lines += ["", "| flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | "
+                  "hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, "
+                  "internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | "
+                  "leakage mean / worst state (pW) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for pair in FLOPS:
+            for cell_name, source in ((pair[0], library), (pair[1], kit)):
+                f = flop_figures(source, cell_name, ramp)
+                lines.append(f"| {cell_name} | {f['vdd']:g} | {f['area']:.2f} | {f['rise']:.1f} / {f['fall']:.1f} | "
+                             f"{f['setup_rise']:.1f} / {f['setup_fall']:.1f} | {f['hold_rise']:.1f} / {f['hold_fall']:.1f} | "
+                             f"{f['recovery_rise']:.1f} / {f['removal_rise']:.1f} | {f['switch']:.2f} | {f['idle']:.2f} | "
                              f"{f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
         lines.append("")
     return "\n".join(lines)

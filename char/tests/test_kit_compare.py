@@ -147,3 +147,87 @@ def test_figures_take_the_slowest_input(a_delay, b_delay):
     assert f["rise"] == pytest.approx(300)
     assert f["fall"] == pytest.approx(150)
     assert (f["leak_mean"], f["leak_worst"]) == (2, 3)
+
+
+# FLIP-FLOPS
+
+def test_kit_flop_figures_read():
+    f = kit_compare.flop_figures(parse_liberty(kit_typ().read_text()), "sg13g2_dfrbp_1", 0.1875)
+    assert f["recovery_rise"] > 0 > f["removal_rise"]
+    assert f["switch"] > 0 and f["idle"] > 0
+
+
+def test_flop_without_recovery_fails():
+    text = kit_typ().read_text()
+    start = text.index("cell (sg13g2_dfrbp_1)")
+    end = text.index("cell (", start + 1)
+    cell = text[start:end].replace("timing_type : recovery_rising", "timing_type : recovery_falling")
+    with pytest.raises(CompareError, match="0 recovery_rising"):
+        kit_compare.flop_figures(parse_liberty(text[:start] + cell + text[end:]), "sg13g2_dfrbp_1", 0.1875)
+
+
+def clock_library(groups):
+    return parse_liberty(f"""library (small) {{
+  cell (F) {{
+    pin (CLK) {{
+{groups}    }}
+  }}
+}}
+""").get_group("cell", "F")
+
+
+def power(when, rise, fall):
+    condition = f'when : "{when}";' if when else ""
+    return f"""      internal_power () {{ {condition}
+        rise_power (p) {{ index_1 ("0.1, 0.3"); values ("{rise}, {rise * 3}"); }}
+        fall_power (p) {{ index_1 ("0.1, 0.3"); values ("{fall}, {fall * 3}"); }}
+      }}
+"""
+
+
+IDLE = [{"D": 1, "Q": 1}, {"D": 0, "Q": 0}]
+
+
+@pytest.mark.parametrize("first, second", [((1.0, 2.0), (5.0, 6.0)), ((5.0, 6.0), (1.0, 2.0))])
+def test_clock_idle_energy_is_the_mean_of_its_states(first, second):
+    cell = clock_library(power("D&Q", *first) + power("!D&!Q", *second))
+    assert kit_compare.clock_idle_energy(cell, "F", "CLK", IDLE, 0.2) == pytest.approx(2 * (sum(first) + sum(second)) / 2)
+
+
+def test_clock_idle_energy_takes_the_default_for_unnamed_states():
+    cell = clock_library(power("D&Q", 1.0, 1.0) + power("", 4.0, 4.0))
+    assert kit_compare.clock_idle_energy(cell, "F", "CLK", IDLE, 0.1) == pytest.approx((2.0 + 8.0) / 2)
+
+
+def test_clock_idle_energy_of_two_matching_groups_fails():
+    cell = clock_library(power("D", 1.0, 1.0) + power("Q", 2.0, 2.0))
+    with pytest.raises(CompareError, match="2 internal_power groups"):
+        kit_compare.clock_idle_energy(cell, "F", "CLK", IDLE, 0.1)
+
+
+def test_clock_without_pin_power_gives_none():
+    assert kit_compare.clock_idle_energy(clock_library(""), "F", "CLK", IDLE, 0.1) is None
+
+
+def test_flop_without_clock_pin_power_fails():
+    text = kit_typ().read_text()
+    start = text.index("cell (sg13g2_dfrbp_1)")
+    end = text.index("cell (", start + 1)
+    clock = text.index("pin (CLK)", start)
+    data = text.index("pin (D)", clock)
+    cell = text[start:clock] + text[clock:data].replace("internal_power ()", "internal_power_unread ()") + text[data:end]
+    with pytest.raises(CompareError, match="no internal power on CLK"):
+        kit_compare.flop_figures(parse_liberty(text[:start] + cell + text[end:]), "sg13g2_dfrbp_1", 0.1875)
+
+
+def test_condition_left_open_fails():
+    with pytest.raises(CompareError, match="not decided"):
+        kit_compare.holds("D&RESET_B", {"D": 1})
+
+
+def test_one_index_table_outside_fails():
+    cell = clock_library(power("", 1.0, 1.0))
+    table = cell.get_group("pin", "CLK").get_group("internal_power").get_group("rise_power")
+    assert kit_compare.line(table, 0.2) == pytest.approx(2.0)
+    with pytest.raises(CompareError, match="outside"):
+        kit_compare.line(table, 0.5)
