@@ -1,9 +1,9 @@
 ORVET_BLOCKS := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 export SDC_FILE = $(ORVET_BLOCKS)/block.sdc
 
-# FLOORPLAN, um: three rows of 85 sites, pins in a margin of one row
-export DIE_AREA = 0 0 50.40 31.50
-export CORE_AREA = 4.80 6.30 45.60 25.20
+# FLOORPLAN, um: five rows of 85 sites, pins in a margin of one row
+export DIE_AREA = 0 0 50.40 44.10
+export CORE_AREA = 4.80 6.30 45.60 37.80
 export PLACE_DENSITY = 0.60
 
 # ONE-SITE FILL GAP between two logic cells, placed after tapcell and checked after filler placement

@@ -11,8 +11,14 @@ module orvet_core_slice (
     input  wire       capture,   // latch bank transparent while high
     output wire [1:0] status_held,
     input  wire [2:0] alarm_vote,
-    output wire       alarm_voted  // majority of the three alarm inputs
+    output wire       alarm_voted,  // majority of the three alarm inputs
+    input  wire       clk,
+    input  wire       rst_n,        // asynchronous clear of the alarm register
+    output wire       alarm_reg,    // alarm_voted, two clk edges later
+    output wire       alarm_reg_n
 );
+    wire alarm_stage;
+
     HVINV_X1 u_status_0 (.A(status[0]), .Y(status_n[0]));
     HVINV_X1 u_status_1 (.A(status[1]), .Y(status_n[1]));
     HVINV_X1 u_status_2 (.A(status[2]), .Y(status_n[2]));
@@ -30,6 +36,10 @@ module orvet_core_slice (
     HVDLAT u_hold_1 (.D(status[1]), .GATE(capture), .Q(status_held[1]));
 
     HVMAJ3 u_vote (.A(alarm_vote[0]), .B(alarm_vote[1]), .C(alarm_vote[2]), .Y(alarm_voted));
+
+    // two-stage alarm register, cleared by rst_n
+    HVDFFR u_alarm_0 (.CLK(clk), .D(alarm_voted), .RESET_B(rst_n), .Q(alarm_stage), .Q_N());
+    HVDFFR u_alarm_1 (.CLK(clk), .D(alarm_stage), .RESET_B(rst_n), .Q(alarm_reg), .Q_N(alarm_reg_n));
 
     HVTIE u_id_hi (.L_HI(id[3]), .L_LO(id[2]));
     HVTIE u_id_lo (.L_HI(id[1]), .L_LO(id[0]));

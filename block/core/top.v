@@ -11,11 +11,16 @@ module orvet_core_block (
     input  wire       capture,
     output wire [1:0] status_held,
     input  wire [2:0] alarm_vote,
-    output wire       alarm_voted
+    output wire       alarm_voted,
+    input  wire       clk,
+    input  wire       rst_n,
+    output wire       alarm_reg,
+    output wire       alarm_reg_n
 );
     orvet_core_slice u_core (
         .status(status), .alarm(alarm), .status_n(status_n),
         .alarm_n(alarm_n), .alarm_q(alarm_q), .id(id), .capture(capture),
-        .status_held(status_held), .alarm_vote(alarm_vote), .alarm_voted(alarm_voted)
+        .status_held(status_held), .alarm_vote(alarm_vote), .alarm_voted(alarm_voted),
+        .clk(clk), .rst_n(rst_n), .alarm_reg(alarm_reg), .alarm_reg_n(alarm_reg_n)
     );
 endmodule

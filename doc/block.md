@@ -74,16 +74,17 @@ section of the overlay goes when HVBUF_X2 joins the row.
 
 The netlist is `block/core/slice.v`, a housekeeping slice: an inverted copy of an 8-bit status
 word, an alarm through one and two inverters, a 4-bit identifier from two HVTIE cells, a bank of
-two HVDLAT that hold status bits 0 and 1 while `capture` is low, and an HVMAJ3 that votes three
-alarm inputs. The registers with clear join it as HVDFFR is drawn. `block/full` routes the same
+two HVDLAT that hold status bits 0 and 1 while `capture` is low, an HVMAJ3 that votes three
+alarm inputs, and a two-stage alarm register of two HVDFFR on `clk` that takes the voted alarm and
+is cleared by the slice's reset `rst_n` on both stages' RESET_B. `block/full` routes the same
 netlist under its own name until cells of `orvet` beyond the first set are drawn, which join it
 with a top of its own. ORFS's synthesis step only copies the netlists (`SYNTH_NETLIST_FILES`).
 
 | setting | value |
 |---|---|
-| die | 50.40 x 31.50 um |
-| core | 40.80 x 18.90 um from (4.80, 6.30): three rows of 85 sites |
-| timing | virtual clock of 50 ns, 10 ns input and output delay, inputs driven by HVINV_X1, 10 fF loads; `capture` a clock of the same period, high from 20 to 45 ns (`block/block.sdc`) |
+| die | 50.40 x 44.10 um |
+| core | 40.80 x 31.50 um from (4.80, 6.30): five rows of 85 sites |
+| timing | virtual clock of 50 ns, 10 ns input and output delay, inputs driven by HVINV_X1, 10 fF loads; `capture` a clock of the same period, high from 20 to 45 ns; `clk` a clock of the same period, rising at 0 (`block/block.sdc`) |
 | taps | HVTAP at both ends of every row and at most 36.00 um apart within it |
 | power | Metal1 rails 0.48 um; one VDD and one VSS TopMetal1 stripe, 2.20 um wide, every 37.80 um |
 | routing | Metal2 to Metal5 on the tracks of `tech/row.tcl` |
@@ -102,9 +103,10 @@ fills, and signoff's faults check counts it caught (`make test` of 2026-12-19).
 ### Taps
 
 `tapcell -distance` is half the pitch of the taps in one row, and alternate rows are staggered by
-it. In `block/core` the middle row has endcaps at x = 4.80 and 43.68 um and one tap at 39.36 um,
-34.56 um after the left endcap. The bottom and top rows carry taps of both phases (at 22.08 and
-39.36 um), as tapcell does for the outer rows of a checkerboard.
+it. In `block/core` every row has endcaps at x = 4.80 and 43.68 um. The second and fourth rows have
+one tap at 39.36 um, 34.56 um after the left endcap, and the middle row one at 22.08 um. The bottom
+and top rows carry taps of both phases (at 22.08 and 39.36 um), as tapcell does for the outer rows
+of a checkerboard.
 
 ### Timing
 
@@ -114,7 +116,10 @@ max slew, capacitance or fanout violation and no antenna violation (`block/timin
 `tests/timing.test`). A block with no constrained path fails too. The latches are timed as OpenSTA times
 level-sensitive latches: the inputs settle at 10 ns, before `capture` opens the latches at 20 ns,
 so no time is borrowed, and Q is checked at the outputs against the virtual clock. `capture`
-reaches both GATE pins as a plain net, with no clock tree. The flow repairs nothing, so
+reaches both GATE pins as a plain net, with no clock tree. The alarm register is timed on `clk`,
+which also reaches both CLK pins as a plain net: setup and hold between its two stages, and
+OpenSTA's recovery and removal checks of `rst_n` at both RESET_B pins (asynchronous group, slack
+39.80 and 10.20 ns without parasitics, run of 2026-12-20). The flow repairs nothing, so
 this is the only place where the block's timing is judged: signoff's `routed` check reads DRC and
 LVS alone.
 
@@ -123,22 +128,22 @@ under `make -j`. The two blocks may still build side by side.
 
 ## Results
 
-From ORFS's final report (`6_report.json`) of `make -j8 block`, run of 2026-12-19, and signoff's
-`routed` check in `signoff run signoff/orvet_core.toml` of the same day. Both blocks are the same
-netlist today; the table gives `block/core`.
+From ORFS's final report (`6_report.json`) and the route log of `make block`, run of 2026-12-20,
+and signoff's `routed` check in `signoff run signoff/orvet_core.toml` of the same day. Both blocks
+are the same netlist today; the table gives `block/core`.
 
 | figure | block/core |
 |---|---|
-| core area | 771.12 um2 |
-| cells | 26: 10 HVINV_X1, 2 HVDLAT, 1 HVMAJ3, 2 HVTIE, 11 HVTAP; and 125 HVFILL |
-| utilisation | 51.0% (cell area 393.12 um2 over the core, fill excluded) |
-| logic cell area | 260.06 um2, 33.7% of the core |
-| wire | 450 um (358 um Metal2, 92 um Metal3), 65 vias |
-| detailed routing | 1 violation after the first iteration, 0 after the second |
-| pin access | every one of 34 cell pins reached by a via access point (95 in all), none planar, none without access |
-| slack at typ | setup 9.99 ns (`status[1]` to `u_hold_1`, 10 ns before `capture` opens, no time borrowed), hold 14.98 ns; no slew, capacitance, fanout or antenna violation |
-| signoff routed | DRC: no violation; LVS: 72 devices match |
-| ORFS wall time | 33 s (core) and 31 s (full), side by side, 2 cores each |
+| core area | 1285.20 um2 |
+| cells | 34: 10 HVINV_X1, 2 HVDLAT, 2 HVDFFR, 1 HVMAJ3, 2 HVTIE, 17 HVTAP; and 201 HVFILL |
+| utilisation | 52.7% (cell area 677.38 um2 over the core, fill excluded) |
+| logic cell area | 471.74 um2, 36.7% of the core |
+| wire | 502 um (274 um Metal2, 227 um Metal3), 82 vias |
+| detailed routing | no violation after the first iteration |
+| pin access | every one of 43 cell pins reached by a via access point (142 in all), none planar, none without access |
+| slack at typ | setup 9.98 ns (an input to a latch, 10 ns before `capture` opens), hold 0.24 ns (the flip-flop to flip-flop path of the alarm register, `clk` reaching both CLK pins as a plain net); no slew, capacitance, fanout or antenna violation |
+| signoff routed | DRC: no violation; LVS: 140 devices match |
+| ORFS wall time | 51 s (core) and 44 s (full), one after the other, 2 cores each |
 
 The router gave no warning about pin access or off-track pins. Its only warnings are DRT-0349 (the
 kit's technology LEF has `LEF58_ENCLOSURE` without a cut class) and GRT-0246 (no antenna diode
