@@ -7,7 +7,8 @@ routed block, who was given the requirements of that issue and sections 3, 8 and
 worked in a copy of the repository with small ORFS designs of its own (RB-3 and RB-4 used the kit's
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
-C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off.
+C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
+was built.
 
 Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
 row, named in the last column.
@@ -109,9 +110,13 @@ row, named in the last column.
    * - DR-15
      - HVDFFR with RESET_B = 0, D = 1 and the clock running: Q pulses to 2.96 V for 0.16 ns.
      - high
-     - The master's input stage is a NAND2 of D and RESET_B (0.009 V on Q).
-     - ``tests/cases/review2/dffr_clear_pulse.sp`` (``make cases``); pending
-       ``plan:case:dffr_clear_pulse``.
+     - The master's input stage is a NAND2 of D and RESET_B (0.009 V on Q in the schematic deck),
+       drawn so in HVDFFR.
+     - ``tests/cases/review2/dffr_clear_pulse.sp`` (``make cases``); the bench
+       ``benches/dffr_clear.sp`` of both signoff configurations, on the extracted netlist at both
+       corners, with spec rows ``dffr_clear_q_peak`` (under 10% of VDD) and ``dffr_clear_release``;
+       the ``[[fault]]`` ``dffr_input_inverter`` (the plain input inverter restored in schematic and
+       layout) must fail ``dffr_clear_q_peak``; ``tests/clear_bench.test`` for the bench's measures.
    * - DR-16
      - HVDLAT with its feedback phases swapped: x floats while GATE = 0, yet lies on a loop, so
        QA.STATIC exempts it.
@@ -227,3 +232,24 @@ row, named in the last column.
      - medium
      - None yet: pin internal power by state comes with the next characterisation issue.
      - Pending ``plan:part:latch_pin_power``.
+   * - C-5
+     - HVDFFR's setup and hold (and recovery and removal) are found as the edge of the captured value,
+       judged 2 to 4 ns after the last edge, so hold is about minus setup and the window in which D
+       must be still is one search step. Near that edge the clock-to-Q delay grows: at typ, CLK and D
+       on 0.04 ns, D rising 1 ps more than the Liberty's setup (81.1 ps) before CLK gives 452 ps from
+       CLK to Q, 10 ps more 316 ps, 30 ps more 275 ps, against 252 ps with 250 ps more. STA at a
+       setup slack of 0 therefore sees a clock-to-Q up to 200 ps longer than the table. The kit's
+       ``sg13g2_dfrbp_1`` has setup plus hold of about 57 ps at the same kind of point.
+     - medium
+     - None yet: a push-out limit (the setup at which clock-to-Q grows by 10%, about 27 ps more at
+       that point) needs a reference delay in each search; HVDLAT's definitions are the same.
+     - ``tests/cases/char/hvdffr_pushout.sp`` (``make cases``); pending
+       ``plan:part:constraint_pushout``.
+   * - C-6
+     - In the clock overlap at CLK's fall, HVDFFR's master writes a 0 through its input NAND2's two
+       series NMOS and the transmission gate against the clocked NAND2's PMOS pair, a drive ratio of
+       about 1.4 by the sizing sketch, the weakest of the library (HVDLAT about 2).
+     - low
+     - None yet: the write sweep sets the limit and QA.RATIO checks it. The least CLK low pulse and
+       the setup of D falling, measured on the layout, include this write.
+     - ``char/`` (setup and CLK low pulse); pending ``plan:part:write_sweep``.

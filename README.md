@@ -20,16 +20,21 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVINV_X1 | 3 | 9.07 | `Y = !A` | A to Y: 85.6 / 73.7 ps |
 | HVDLAT | 17 | 51.41 | latch, `Q = D` while `GATE = 1` | GATE to Q: 322.3 / 267.3 ps; D to Q: 196.4 / 200.5 ps |
 | HVMAJ3 | 12 | 36.29 | `Y = AB + BC + CA` | slowest input to Y: 188.0 / 209.9 ps |
+| HVDFFR | 35 | 105.84 | flip-flop, `Q = D` at CLK rising, `Q = 0` while `RESET_B = 0` | CLK to Q: 306.1 / 263.6 ps; CLK to Q_N: 387.3 / 420.2 ps |
 | HVTIE | 5 | 15.12 | `L_HI = 1`, `L_LO = 0` | |
 | HVTAP | 4 | 12.10 | NWell and substrate ties | |
 | HVFILL | 1 | 3.02 | row slice, no device | |
 
 HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -22.9 ps (D rising) and
 77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.23 ns at 0.5 ns GATE
-transition. Definitions are in `doc/cells.md`.
+transition. HVDFFR at typ, each pin at 0.15 ns: setup of D against CLK rising 90.2 ps (D rising)
+and 7.6 ps (D falling), hold -89.4 and 3.7 ps, recovery of RESET_B 90.0 ps, removal -89.9 ps;
+least CLK high and low pulses 0.23 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. Definitions are in
+`doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops); both take a constraint as the
+edge of the captured value, with no clock-to-Q push-out margin (`doc/design_review.rst`, C-5).
 
 Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-19), interpolated by
-`char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1` and `sg13g2_dlhq_1` is in
+`char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in
 `reports/kit-compare.md`. Every other cell, check, study and fault of the plan stands in
 `signoff/pending`.
 
@@ -37,21 +42,14 @@ Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-19
 
 `make block` places and routes two blocks with OpenROAD-flow-scripts and a platform overlay of the
 kit's ihp-sg13g2 platform (`build/platform/orvet_hv`, made by `make platform`): `block/core` for
-`signoff/orvet_core.toml` and `block/full` for `signoff/orvet.toml`. signoff's `routed` check
-passes DRC (no violation) and LVS (28 devices match) on both for the cells drawn so far.
+`signoff/orvet_core.toml` and `block/full` for `signoff/orvet.toml`. Both use every row cell of the
+first set, HVDFFR included, and signoff's `routed` check judges their DRC and LVS. The library has no
+buffer yet, so the blocks are not buffered or timing-repaired; the flow stops unless the routed
+block meets its SDC. `doc/block.md` describes the overlay, the blocks, the one-site fill gap and
+the timing check, and gives the blocks' figures (cells, utilisation, slack, LVS) with the run that
+made them.
 
 ![block/core](doc/block_core.png)
-
-| block/core | run of 2026-12-19 |
-|---|---|
-| core | 40.80 x 18.90 um, 771.12 um2, three rows |
-| cells | 23 (10 HVINV_X1, 2 HVTIE, 11 HVTAP) and 171 HVFILL |
-| utilisation | 32.9%, fill excluded |
-
-Figures are from ORFS's final report of `make block`; `block/full` gives the same today. The
-library has no buffer yet, so the blocks are not buffered or timing-repaired; the flow stops unless
-the routed block meets its SDC. `doc/block.md` describes the overlay, the blocks, the one-site
-fill gap and the timing check.
 
 A design of your own uses the overlay with one include at the top of its ORFS `config.mk`. Until
 the library has a buffer, the design is given as a netlist of orvet_hv cells:

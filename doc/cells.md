@@ -11,7 +11,7 @@ All cells run at VDD = 3.3 V with thick-oxide devices only (`sg13_hv_nmos`, L 0.
 | HVTIE | 5 (2.40 um) | `L_HI`, `L_LO` through gate-tied devices: two NMOS and two PMOS, each W 0.30 um | drawn |
 | HVINV_X4, HVBUF_X2 | | 4x inverter; two inverters | planned |
 | HVDLAT | 17 (8.16 um) | positive latch: input inverter, transmission gate, storage node, output inverter, clocked-inverter feedback (clock devices next to the storage node), GATE buffered inside | drawn |
-| HVDFFR | | master-slave of two such latches; asynchronous active-low clear, see below | planned |
+| HVDFFR | 35 (16.80 um) | rising-edge master-slave of two such latches with clocked-NAND2 feedbacks; asynchronous active-low clear, see below | drawn |
 | HVMAJ3 | 12 (5.76 um) | Y = AB + BC + CA: inverting mirror majority stage and output inverter, NMOS W 0.84 um, PMOS W 1.68 um | drawn |
 | HVTMRDFF | | three copies of HVDFFR's circuit, ties between them, one majority stage on Q | planned |
 | HVSETF | | delay element and guard gate | planned |
@@ -193,21 +193,116 @@ Twelve sites are the fewest that hold the diffusion with `activ_side` at both en
 | B | 2.94 | 3.12, 3.60 |
 | Y | 2.52 | 5.04, 5.52 |
 
-## HVDFFR's clear
+## HVDFFR
+
+A rising-edge master-slave flip-flop with asynchronous active-low clear, with the pins of the kit's
+`sg13g2_dfrbp_1` (CLK, D, RESET_B, Q, Q_N). It is two latches of HVDLAT's kind, the master
+transparent while CLK = 0 and the slave while CLK = 1, with one pair of clock buffers for both
+(`cells/HVDFFR/HVDFFR.spice`, 34 devices):
+
+| part | devices | NMOS / PMOS W (um) | nets |
+|---|---|---|---|
+| clock buffers | XNCN, XPCN; XNCP, XPCP | 0.84 / 1.68 | `cn` = !CLK, `cp` = CLK |
+| master input NAND2 | XNDD over XNDR; XPDD, XPDR in parallel | 0.84 / 1.68 | `dn` = !(D & RESET_B) |
+| master transmission gate | XNMT (gate `cn`), XPMT (gate `cp`) | 0.84 / 1.68 | `dn` to `m`, on while CLK = 0 |
+| master forward inverter | XNMF, XPMF | 0.42 / 0.84 | `m` to `mb` |
+| master clocked NAND2 | XNMC (`cp`) over XNMH (`mb`) over XNMR (RESET_B); XPMC (`cn`) over XPMH (`mb`) and XPMR (RESET_B) in parallel | 0.42 / 0.84 | `mb`, RESET_B to `m`, on while CLK = 1 |
+| slave input inverter | XNSD, XPSD | 0.84 / 1.68 | `mb` to `sd` |
+| slave transmission gate | XNST (gate `cp`), XPST (gate `cn`) | 0.84 / 1.68 | `sd` to `s`, on while CLK = 1 |
+| slave forward inverter | XNSF, XPSF | 0.42 / 0.84 | `s` to `sb` |
+| slave clocked NAND2 | XNSC (`cn`) over XNSH (`sb`) over XNSR (RESET_B); XPSC (`cp`) over XPSH (`sb`) and XPSR (RESET_B) in parallel | 0.42 / 0.84 | `sb`, RESET_B to `s`, on while CLK = 0 |
+| outputs | XNQ, XPQ; XNQN, XPQN | 0.84 / 1.68 | Q = !`s`, Q_N = !`sb` |
+
+With RESET_B = 1 the NAND2 stages act as inverters: `m` = !D while the master is open, the slave
+takes `sd` = `m` at the rising edge, and Q = !`s` = D. The storage nodes are `m` and `mb` in the
+master, `s` and `sb` in the slave. Each loop is closed only in its latch's opaque phase, through a
+clocked NAND2 whose clock devices sit next to the storage node and whose data devices (the loop's
+other node, then RESET_B) sit on the rails, as in HVDLAT. Q and Q_N are driven through inverters
+from `s` and `sb` and lie on no loop. The slave's transmission gate is driven by its own input
+inverter, not by the master's storage node, so opening the slave shares no charge with `m`.
+
+### Sizing
+
+As in HVDLAT, from a sketch of drive strengths with the hv PMOS at 0.47 times the NMOS current per um:
+
+- Q and Q_N inverters at HVINV_X1's sizes (0.84 / 1.68 um), so both outputs drive as HVINV_X1 does.
+- Both transmission gates, the master's input NAND2 and the slave's input inverter at the same
+  sizes. D sees one HVINV_X1 load. The NAND2's two NMOS in series pull down like 0.42 um.
+- Forward inverters and clocked NAND2s at 0.42 / 0.84 um. They hold their node against leakage and
+  fight a write only while both clock phases overlap at an edge. The clocked NAND2 pulls down through
+  three 0.42 um NMOS in series (about 0.14 um) and up through two 0.84 um PMOS in series (about
+  0.42 um of PMOS, 0.2 um of NMOS equivalent).
+- In that overlap, the ratio of write path to feedback is about 2 for the slave's write of 0 (its
+  input inverter's NMOS and the gate's NMOS in series, about 0.42 um, against 0.2 um), about 3 for a
+  write of 1 in either latch (0.84 um of PMOS, 0.4 um NMOS equivalent, against 0.14 um), and about
+  1.4 for the master's write of 0, whose path has the NAND2's series pair in it (about 0.28 um
+  against 0.2 um). The last is the weakest in the cell. The write sweep and QA.RATIO will set and
+  check the limit (`plan:part:write_sweep`, `plan:part:qa` in `signoff/pending`); setup and the
+  least low pulse of CLK, which `char/` measures on the layout, include this write.
+- Clock buffers at HVINV_X1's sizes, larger than HVDLAT's, because each phase drives two
+  transmission gates and two clocked stages. `cn` drives the second buffer, XNMT, XPST, XPMC and XNSC
+  (6.3 um of gate width, a fan-out of about 2.5), `cp` drives XPMT, XNST, XNMC and XPSC (3.8 um, about
+  1.5). CLK is one HVINV_X1 load.
+
+### Layout
+
+Five diffusion strips, with each strip's NMOS at the top of the NMOS band and its PMOS at the foot of
+the PMOS band (the reverse of HVDLAT), which leaves a poly lane below the NMOS and two above the PMOS.
+`|` separates the NMOS net from the PMOS net where they differ; a gate in brackets with two names is
+split in the gap, NMOS half first:
+
+| strip | x (um) | columns, left to right |
+|---|---|---|
+| clock buffers | 0.12 to 2.08 | `cn` [CLK] VSS/VDD [`cn`] `cp` |
+| master | 2.29 to 7.60 | VSS\|`dn` [RESET_B] `nd`\|VDD [D] `dn` [`cn`\|`cp`] `m` [`cp`\|`cn`] `mn1`\|`mp` [`mb`] `mn2`\|VDD [RESET_B] VSS\|`mp` |
+| master forward inverter and slave | 7.81 to 13.15 | `mb` [`m`] VSS/VDD [`mb`] `sd` [`cp`\|`cn`] `s` [`cn`\|`cp`] `sn1`\|`sp` [`sb`] `sn2`\|VDD [RESET_B] VSS\|`sp` |
+| slave forward inverter | 13.36 to 14.49 | VSS/VDD [`s`] `sb` |
+| outputs | 14.70 to 16.66 | Q [`s`] VSS/VDD [`sb`] Q_N |
+
+The strips, the four gaps of Act.b between them and `activ_side` at both ends come to 16.78 um, so
+35 sites. RESET_B runs in a poly lane below the NMOS band (y 0.21 to 0.36 um) into its three gate
+columns, and the clock phases in the two poly lanes above the PMOS band, crossing once in Metal1.
+A Metal1 wire along the cell cannot pass the drain columns of `dn`, `m`, `mb`, `sd` and `s`, which
+is why these three nets run in poly. `m` and `s` run in Metal1 on the 2.10 um gap track to their
+forward inverters, `mb` on 2.94 um to the slave's input inverter, and `sb` on 2.52 um.
+
+| pin | Metal1 track y (um) | Metal2 tracks x (um) |
+|---|---|---|
+| CLK | 2.10 | 0.72, 1.20 |
+| D | 2.10 | 3.12, 3.60 |
+| RESET_B | 2.94 | 12.24, 12.72 |
+| Q | 2.10 | 15.12, 15.60 |
+| Q_N | 2.10 | 16.08, 16.56 |
+
+Extracted wiring capacitance (`signoff extract`): 21.7 fF in all. The master's input NAND2 is one
+block at the top of `cells/HVDFFR/HVDFFR.tcl` (`input_stage`), which the fault
+`dffr_input_inverter` turns back into an inverter of D.
+
+### Clear
 
 RESET_B = 0 must hold Q at 0 whatever the clock does. A clear that acts only through the clocked
 NAND2 in each latch's feedback does not: while the master is transparent its feedback is off, the
 master follows D, and at each rising edge the slave's transmission gate opens onto the master's 1
 before the clear has come through the master's NAND2, its output inverter and the slave's input
-stage (DR-15).
+stage (DR-15). The master's input stage is therefore a NAND2 of D and RESET_B, so that the
+transparent master also holds the cleared value, and both feedbacks keep their clocked NAND2 with
+RESET_B. With RESET_B = 0 every NAND2 output is 1: `m` = 1 in both phases (through the input NAND2
+while CLK = 0, through the feedback while CLK = 1), so `mb` = 0 and `sd` = 1; `s` = 1 in both phases
+(through the slave's transmission gate while CLK = 1, through its feedback while CLK = 0), so Q = 0.
+No node is driven to two values in either phase.
 
-Rule for HVDFFR (and the copy in HVTMRDFF): the master's input stage is a NAND2 of D and RESET_B,
-so that the transparent master also holds the cleared value; both feedbacks keep their clocked
-NAND2 with RESET_B. Its bench: clock running, RESET_B = 0, D = 1; Q stays at VSS.
+Shown first on the schematic level by `tests/cases/review2/dffr_clear_pulse.sp` (typical corner,
+3.3 V, 25 C, hv devices of HVINV_X1's sizes, 50 MHz clock, 5 fF on Q; ngspice 45 by `make cases`,
+run of 2026-12-19): the planned circuit gives `qmax_planned = 2.96 V` with a pulse 0.16 ns wide at
+VDD/2 after the first rising edge; the circuit with the input NAND2 gives `qmax_fixed = 0.009 V`,
+and with RESET_B = 1 it still stores D = 1 (`q_after_edge_fixed = 3.30 V`).
 
-Shown on the schematic level by `tests/cases/review2/dffr_clear_pulse.sp` (typical corner, 3.3 V,
-25 C, hv devices of HVINV_X1's sizes, 50 MHz clock, 5 fF on Q; ngspice 45 by `make cases`, run of 2026-12-19):
-the planned circuit gives `qmax_planned = 2.96 V` with a pulse 0.16 ns wide at VDD/2 after the
-first rising edge; the circuit with the input NAND2 gives `qmax_fixed = 0.009 V`, and with
-RESET_B = 1 it still stores D = 1 (`q_after_edge_fixed = 3.30 V`). HVDFFR is not drawn, so the case
-stands in `signoff/pending` as `plan:case:dffr_clear_pulse` until its bench runs on the layout.
+On the layout the clear is judged by `benches/dffr_clear.sp`, a `[[bench]]` of both signoff
+configurations that runs on the extracted netlist at both corners: D = 1, RESET_B = 0 over five
+rising edges of a 50 MHz CLK (0.2 ns ramps), 5 fF on Q and on Q_N. It prints the highest Q while
+RESET_B is low, as a share of VDD (`q_peak_pct`), which the spec row `dffr_clear_q_peak` holds under
+10%. RESET_B then rises 5 ns before the next edge, and Q 8 ns after that edge (`q_release_pct`) must
+be above 90% of VDD (spec row `dffr_clear_release`), so that a bench whose Q is not driven cannot
+pass with a peak of 0. `tests/clear_bench.test` runs the bench's measures on hand-made waveforms of
+known peak. The `[[fault]]` `dffr_input_inverter` makes the master's input stage a plain inverter of D
+again, in schematic and layout, and must fail `dffr_clear_q_peak`.
