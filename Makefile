@@ -142,15 +142,16 @@ unit: build/venv/done $(EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
 	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
 
-# The constraint searches of HVDLAT and HVDFFR at typ, made afresh into build/check and checked by ngspice
-# at one grid point (char/tests/test_latch.py, test_flop.py); the test of [[fault]] char_search_failing_end.
+# HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
+# point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end. HVDFFR's searches
+# use the same search() and are checked on the committed Liberty by char/tests/test_flop.py in unit;
+# searching them afresh here would add about 11 CPU minutes to each run of the fault.
 check-constraints: $(EXTRACTED) build/venv/done
 	rm -rf build/check && mkdir -p build/log
-	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C \
-		--cell HVDLAT --cell HVDFFR --netlists build/extracted --lef lef --work build/check/work --out build/check/lib \
-		--jobs $(JOBS) > build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
-	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider \
-		char/tests/test_latch.py char/tests/test_flop.py
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
+		--netlists build/extracted --lef lef --work build/check/work --out build/check/lib --jobs $(JOBS) \
+		> build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
+	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider char/tests/test_latch.py
 
 # Both sign-off configurations run whole; make test fails if either fails.
 signoff-core: views lib verilog report block

@@ -194,10 +194,12 @@ and hold keeps the latch's value as the definition says, and 2 ps shorter does n
 `make unit`, run of 2026-12-19). At that entry setup is -13.5 ps (D rising) and 69.6 ps (D falling),
 hold 32.2 and 13.3 ps, so a swapped edge or a factor of 2 fails it. `char/tests/test_flop.py` does
 the same for HVDFFR at its first entry (CLK and the constrained pin at 0.04 ns): setup and hold of
-D rising and falling, recovery, removal, and the three pulse widths. `make check-constraints` runs
-the searches of HVDLAT and HVDFFR at typ afresh into `build/check/` and both tests on what they
-give. The `[[fault]]` `char_search_failing_end` plants a search that answers with the failing end of
-its bracket, one step short, and must be caught by that target.
+D rising and falling, recovery, removal, and the three pulse widths, on the committed Liberty in
+`make unit`. `make check-constraints` runs the searches of HVDLAT at typ afresh into `build/check/`
+and `test_latch.py` on what they give. The `[[fault]]` `char_search_failing_end` plants a search
+that answers with the failing end of its bracket, one step short, and must be caught by that
+target. HVDFFR's searches go through the same `search()`, and are left out of that target because
+they would add about 11 CPU minutes to each run of the fault.
 
 ## Energy, capacitance, leakage
 
