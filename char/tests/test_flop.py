@@ -1,14 +1,13 @@
-import os
-from pathlib import Path
-
 import pytest
 from liberty.parser import parse_liberty
 
 import characterise
+import one_point
 import liberty_file
 import spice
 from characterise import Cell, Constraint, Corner, RunError
 from liberty_file import text_of
+from one_point import under_test
 
 FLOP = Cell("HVDFFR", ["CLK", "D", "RESET_B"], {"Q": "IQ", "Q_N": "IQN"},
             flop={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
@@ -374,30 +373,11 @@ def test_flop_without_its_constraints_fails():
 
 @pytest.fixture(scope="module")
 def committed(root):
-    """HVDFFR of the Liberty and netlist under test: the committed typical library and the extracted
-    netlist, or others named by CHAR_LATCH_LIB and CHAR_LATCH_NETLISTS."""
-    lib = Path(os.environ.get("CHAR_LATCH_LIB", root / "lib" / "orvet_hv_typ_3p30V_25C.lib"))
-    netlist = Path(os.environ.get("CHAR_LATCH_NETLISTS", root / "build" / "extracted")) / "HVDFFR.spice"
-    for path in (lib, netlist):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing")
-    cells = [group for group in parse_liberty(lib.read_text()).get_groups("cell")
-             if text_of(group.args[0]) == "HVDFFR"]
-    if len(cells) != 1:
-        pytest.fail(f"{lib} has no cell HVDFFR")
-    try:
-        spice.subckt_ports(netlist, "HVDFFR")
-    except RunError as problem:
-        pytest.fail(str(problem))
-    return cells[0], netlist
+    return under_test(root, "HVDFFR")
 
 
 def liberty_value(cell, pin, kind, table):
-    timing = [group for group in cell.get_group("pin", pin).get_groups("timing")
-              if text_of(group["timing_type"]) == kind]
-    assert len(timing) == 1, f"{pin} has {len(timing)} {kind} groups"
-    values = timing[0].get_group(table).get_array("values")
-    return float(values[POINT] if values.shape[0] > 1 else values[0][POINT[0]])
+    return one_point.liberty_value(cell, pin, kind, table, POINT)
 
 
 def passes(root, tmp_path, netlist, check, case, value):

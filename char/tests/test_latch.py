@@ -1,13 +1,10 @@
-import os
-from pathlib import Path
-
 import pytest
-from liberty.parser import parse_liberty
 
 import characterise
+import one_point
 import spice
 from characterise import Cell, RunError
-from liberty_file import text_of
+from one_point import under_test
 
 LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
 POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns
@@ -49,29 +46,11 @@ def test_latch_description_checked(tmp_path, entry, message):
 
 @pytest.fixture(scope="module")
 def committed(root):
-    """HVDLAT of the Liberty and netlist under test: the committed typical library and the extracted
-    netlist, or others named by CHAR_LATCH_LIB and CHAR_LATCH_NETLISTS."""
-    lib = Path(os.environ.get("CHAR_LATCH_LIB", root / "lib" / "orvet_hv_typ_3p30V_25C.lib"))
-    netlist = Path(os.environ.get("CHAR_LATCH_NETLISTS", root / "build" / "extracted")) / "HVDLAT.spice"
-    for path in (lib, netlist):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing")
-    cells = [group for group in parse_liberty(lib.read_text()).get_groups("cell") if text_of(group.args[0]) == "HVDLAT"]
-    if len(cells) != 1:
-        pytest.fail(f"{lib} has no cell HVDLAT")
-    try:
-        spice.subckt_ports(netlist, "HVDLAT")
-    except RunError as problem:
-        pytest.fail(str(problem))
-    return cells[0], netlist
+    return under_test(root, "HVDLAT")
 
 
 def liberty_value(cell, pin, kind, table):
-    timing = [group for group in cell.get_group("pin", pin).get_groups("timing")
-              if text_of(group["timing_type"]) == kind]
-    assert len(timing) == 1, f"{pin} has {len(timing)} {kind} groups"
-    values = timing[0].get_group(table).get_array("values")
-    return float(values[POINT] if values.shape[0] > 1 else values[0][POINT[0]])
+    return one_point.liberty_value(cell, pin, kind, table, POINT)
 
 
 def passes(root, tmp_path, netlist, check, new, value):

@@ -306,3 +306,12 @@ be above 90% of VDD (spec row `dffr_clear_release`), so that a bench whose Q is 
 pass with a peak of 0. `tests/clear_bench.test` runs the bench's measures on hand-made waveforms of
 known peak. The `[[fault]]` `dffr_input_inverter` makes the master's input stage a plain inverter of D
 again, in schematic and layout, and must fail `dffr_clear_q_peak`.
+
+| run of 2026-12-20 (`signoff run signoff/orvet_core.toml`) | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| `q_peak_pct`, HVDFFR as drawn | 0.18% | 0.19% |
+| `q_release_pct`, HVDFFR as drawn | 100% | 100% |
+| `q_peak_pct`, fault `dffr_input_inverter` | 101.18% | 101.29% |
+
+With the plain input inverter, Q reaches the supply (and overshoots it by about 1%) while the clear
+is held.
