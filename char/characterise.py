@@ -1070,8 +1070,9 @@ def flop_tables(cell, corner, grid, results, leakage, capacitance):
 
 
 def pin_power_of(cell, corner, grid, results, leakage):
-    """Internal energy (pJ) of input edges that move no output, over the input's slew: data's rise and fall
-    (mean of the clock low and high) and the clear's release (mean of the clear runs at the load of
+    """{pin: {when: {rise, fall}}}: internal energy (pJ) of input edges that move no output, over the input's
+    slew. Data's rise and fall for each clock level (when "!CLK", "CLK"), since the open master draws far
+    more than the closed one; the clear's release with no condition (mean of the clear runs at the load of
     capacitance_point)."""
     vdd = corner.vdd
     clock, data, clear = roles(cell)
@@ -1079,9 +1080,9 @@ def pin_power_of(cell, corner, grid, results, leakage):
     slews = grid["slew_ns"]
     load_index = grid["capacitance_point"][1]
     load = grid["load_pf"][load_index]
-    power = {data: {"rise": [], "fall": []}, clear: {"rise": []}}
+    power = {data: {when({clock: side[clock]}): {"rise": [], "fall": []} for side in data_sides(cell)},
+             clear: {"": {"rise": []}}}
     for i, slew in enumerate(slews):
-        found = {"rise": [], "fall": []}
         times = side_timing(slew, load, slews[0])
         for side in data_sides(cell):
             measures = results[("data", corner.name, cell.name, data, label(side), i)]
@@ -1091,9 +1092,8 @@ def pin_power_of(cell, corner, grid, results, leakage):
             edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
             for edge, direction, level, window in edges:
                 leak = leakage[flop_label(cell, {**side, data: level, pin: 0})][1]
-                found[direction].append(-vdd * measures[f"charge_{edge}"] - leak * window * 1e-9)
-        for direction, energies in found.items():
-            power[data][direction].append(mean(energies) * 1e12)
+                energy = -vdd * measures[f"charge_{edge}"] - leak * window * 1e-9
+                power[data][when({clock: side[clock]})][direction].append(energy * 1e12)
 
         released = []
         for output, related, kind, sense, sides in flop_arcs(cell):
@@ -1103,7 +1103,7 @@ def pin_power_of(cell, corner, grid, results, leakage):
                 measures = results[("flop", corner.name, cell.name, output, clear, label(side), i, load_index)]
                 leak = leakage[flop_label(cell, {**side, clear: 1, pin: 0})][1]
                 released.append(-vdd * measures["charge_b"] - leak * times["quiet"] * 1e-9)
-        power[clear]["rise"].append(mean(released) * 1e12)
+        power[clear][""]["rise"].append(mean(released) * 1e12)
     return power
 
 
@@ -1312,8 +1312,8 @@ def characterise(args):
             if cell.flop:
                 entry["flop"] = cell.flop
                 entry["constraints"] = flop_constraints_of(cell, corner, settings, results)
-                entry["pin_power"] = pin_power_of(cell, corner, grid, results, entry["leakage"])
-                entry["clock_power"] = clock_power_of(cell, corner, grid, results, entry["leakage"])
+                entry["pin_power"] = {**pin_power_of(cell, corner, grid, results, entry["leakage"]),
+                                      roles(cell)[0]: clock_power_of(cell, corner, grid, results, entry["leakage"])}
             entries.append(entry)
         libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries, settings)
 

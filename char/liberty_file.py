@@ -222,10 +222,8 @@ def cell_group(entry, grid, settings=None):
             checks = [width_group(entry, settings)]
         elif flop:
             checks = flop_checks(entry, pin, settings)
-        if pin in entry.get("pin_power", {}):
-            checks.append(pin_power_group(entry["pin_power"][pin], grid))
-        if flop and pin == flop["clocked_on"]:
-            checks += [pin_power_group(power, grid, condition) for condition, power in entry.get("clock_power", {}).items()]
+        for condition, power in entry.get("pin_power", {}).get(pin, {}).items():
+            checks.append(pin_power_group(power, grid, condition))
         groups.append(group("pin", [pin], [
             ("direction", "input"),
             *clock,

@@ -258,6 +258,19 @@ def test_data_edge_that_moves_the_output_fails():
         characterise.pin_power_of(FLOP, CORNER, GRID, results, leakage)
 
 
+@pytest.mark.parametrize("low, high", [(1e-14, 1e-12), (1e-12, 1e-14)])
+def test_data_power_by_clock_level(low, high):
+    results = flop_results(1e-10, 1e-10)
+    for side, energy in zip(characterise.data_sides(FLOP), (low, high)):
+        measures = results[("data", CORNER.name, "HVDFFR", "D", characterise.label(side), 0)]
+        measures["charge_a"] = measures["charge_b"] = -energy / 3.3
+    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
+    power = characterise.pin_power_of(FLOP, CORNER, GRID, results, leakage)
+    assert power["D"]["!CLK"]["rise"] == pytest.approx([low * 1e12])
+    assert power["D"]["CLK"]["fall"] == pytest.approx([high * 1e12])
+    assert list(power["RESET_B"]) == [""]
+
+
 def test_idle_states_name_the_stored_value_only_while_the_clear_is_released():
     found = [characterise.idle_when(FLOP, state) for state in characterise.idle_states(FLOP)]
     assert found == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
@@ -333,9 +346,11 @@ def flop_library():
         "constraints": {"setup": {"rise": table, "fall": table}, "hold": {"rise": table, "fall": table},
                         "recovery": {"rise": table}, "removal": {"rise": table},
                         "clock_high": [0.2, 0.3, 0.4], "clock_low": [0.25, 0.35, 0.45], "clear_low": [0.5, 0.6, 0.7]},
-        "pin_power": {"D": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]}, "RESET_B": {"rise": [0.05, 0.06]}},
-        "clock_power": {"D&RESET_B&Q": {"rise": [0.07, 0.08], "fall": [0.09, 0.1]},
-                        "!D&!RESET_B": {"rise": [0.11, 0.12], "fall": [0.13, 0.14]}},
+        "pin_power": {"D": {"!CLK": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]},
+                            "CLK": {"rise": [0.001, 0.002], "fall": [0.003, 0.004]}},
+                      "RESET_B": {"": {"rise": [0.05, 0.06]}},
+                      "CLK": {"D&RESET_B&Q": {"rise": [0.07, 0.08], "fall": [0.09, 0.1]},
+                              "!D&!RESET_B": {"rise": [0.11, 0.12], "fall": [0.13, 0.14]}}},
     }
     return parse_liberty(liberty_file.library("test", CORNER, grid, [entry], SETTINGS))
 
@@ -359,6 +374,10 @@ def test_flop_liberty_reads_back():
     assert list(width.get_group("fall_constraint").get_array("values")[0]) == [0.25, 0.35, 0.45]
     power = cell.get_group("pin", "RESET_B").get_group("internal_power")
     assert [group.group_name for group in power.groups] == ["rise_power"]
+    data = cell.get_group("pin", "D").get_groups("internal_power")
+    assert [text_of(group["when"]) for group in data] == ["!CLK", "CLK"]
+    assert list(data[1].get_group("rise_power").get_array("values")[0]) == [0.001, 0.002]
+    assert power.get("when") is None
     clock = cell.get_group("pin", "CLK").get_groups("internal_power")
     assert [text_of(group["when"]) for group in clock] == ["D&RESET_B&Q", "!D&!RESET_B"]
     assert list(clock[1].get_group("fall_power").get_array("values")[0]) == [0.13, 0.14]

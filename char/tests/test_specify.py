@@ -179,7 +179,7 @@ def flop_library():
                         "hold": {"rise": checks(0.03), "fall": checks(0.04)},
                         "recovery": {"rise": checks(0.05)}, "removal": {"rise": checks(0.06)},
                         "clock_high": [0.2, 0.3, 0.4], "clock_low": [0.25, 0.35, 0.45], "clear_low": [0.5, 0.6, 0.7]},
-        "pin_power": {"D": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]}, "RESET_B": {"rise": [0.05, 0.06]}},
+        "pin_power": {"D": {"": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]}}, "RESET_B": {"": {"rise": [0.05, 0.06]}}},
     }
     corner = Corner("typ_3p30V_25C", "tt", 3.3, 25)
     return liberty_file.library("test", corner, grid, [entry], settings)

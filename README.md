@@ -33,7 +33,7 @@ least CLK high and low pulses 0.23 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. 
 `doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops); both take a constraint as the
 edge of the captured value, with no clock-to-Q push-out margin (`doc/design_review.rst`, C-5).
 
-Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-19), interpolated by
+Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-20), interpolated by
 `char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in
 `reports/kit-compare.md`. Every other cell, check, study and fault of the plan stands in
 `signoff/pending`.

@@ -93,12 +93,14 @@ the clear asserted instead.
 | pin | capacitance from | internal power |
 |---|---|---|
 | CLK | clock arcs, rise and fall of CLK | rises that switch Q: in the arcs to Q and Q_N; edges that move no output: pin-level `rise_power`, `fall_power` over CLK's transition, by state |
-| D | data runs, D rising and falling | pin-level `rise_power`, `fall_power` over D's transition |
+| D | data runs, D rising and falling | pin-level `rise_power`, `fall_power` over D's transition, one group for each clock level |
 | RESET_B | clear arcs, fall and rise of RESET_B | fall: in the clear and preset arcs; rise: pin-level `rise_power` over RESET_B's transition |
 
 - D has no output arc. Its own runs (`data_edges.sp`, 5 slews x 2 side states) store 0, set CLK
   to 0 or 1, and move D up and back with Q loaded by 2 fF; Q must stay within 1% of 0 throughout.
-  The pin-level energy is the mean of CLK = 0 and CLK = 1 (template `energy_5`).
+  The pin-level energy has a group for each clock level (`when` `!CLK` and `CLK`, template
+  `energy_5`), because D's edge drives the whole open master while CLK = 0 and only the input NAND2
+  while CLK = 1 (about 100 times less at 0.04 ns, as signoff's energy item of D shows).
 - RESET_B's rise moves no output either. Its energy is the second edge of the clear runs at the
   load of `capacitance_point` (2 fF), the mean of both outputs' runs and both clock levels.
 - Capacitance is taken at 0.15 ns (and 2 fF), the greatest of the runs that give it.
@@ -281,18 +283,24 @@ prints them):
 With the Python driver, `make lib` took 0.20 CPU minutes, against the ceiling of 60 for the
 whole library in architecture section 9.
 
-HVDFFR came later. `char/characterise.py` for every cell and both corners, run by hand on
-2026-12-20 with 5 jobs on the same machine (not `.ci/run`), printed:
+HVDLAT, HVMAJ3 and HVDFFR came later. `.ci/run` on a clean clone of 2026-12-20, 8 cores, shared
+with the blocks' ORFS runs:
 
 | corner | cell | runs | CPU s |
 |---|---|---|---|
-| typ_3p30V_25C | HVDLAT | 654 | 387.6 |
-| typ_3p30V_25C | HVMAJ3 | 158 | 178.3 |
-| typ_3p30V_25C | HVDFFR | 1196 | 808.0 |
-| slow_3p00V_125C | HVDLAT | 659 | 352.2 |
-| slow_3p00V_125C | HVMAJ3 | 158 | 166.5 |
-| slow_3p00V_125C | HVDFFR | 1209 | 766.0 |
+| typ_3p30V_25C | HVINV_X1 | 27 | 8.3 |
+| typ_3p30V_25C | HVDLAT | 654 | 386.6 |
+| typ_3p30V_25C | HVMAJ3 | 158 | 181.4 |
+| typ_3p30V_25C | HVDFFR | 1216 | 892.1 |
+| typ_3p30V_25C | HVTIE | 1 | 0.1 |
+| slow_3p00V_125C | HVINV_X1 | 27 | 7.8 |
+| slow_3p00V_125C | HVDLAT | 659 | 370.6 |
+| slow_3p00V_125C | HVMAJ3 | 158 | 176.9 |
+| slow_3p00V_125C | HVDFFR | 1229 | 877.4 |
+| slow_3p00V_125C | HVTIE | 1 | 0.1 |
 
-The whole run took 43.4 CPU minutes (user time, Python included). Of HVDFFR's time at typ, a
-sample of one run in six put about 560 s in the 1026 search runs (0.4 to 0.7 s each) and the rest
-mostly in the 150 arc runs.
+`make lib` took 48.6 CPU minutes in all (user and system time, Python included), of which HVDFFR's
+ngspice runs are 29.5. Of HVDFFR's time at typ, a sample of one run in six from an earlier run put
+about 560 s in the 1026 search runs (0.4 to 0.7 s each) and the rest mostly in the 150 arc runs.
+The cells of the first set leave 11 CPU minutes of the ceiling of 60 (architecture section 9) for
+the cells still to come. HVTMRDFF, characterised as HVDFFR is, would not fit in them.
