@@ -4,8 +4,8 @@ $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-# each recipe adds "target user_s system_s" to build/cpu.tsv
-TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S"
+# each recipe adds "target user_s system_s wall_s" to build/cpu.tsv
+TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S %e"
 
 ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3 HVDFFR
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl

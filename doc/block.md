@@ -143,7 +143,7 @@ are the same netlist today; the table gives `block/core`.
 | pin access | every one of 43 cell pins reached by a via access point (142 in all), none planar, none without access |
 | slack at typ | setup 9.98 ns (an input to a latch, 10 ns before `capture` opens), hold 0.24 ns (the flip-flop to flip-flop path of the alarm register, `clk` reaching both CLK pins as a plain net); no slew, capacitance, fanout or antenna violation |
 | signoff routed | DRC: no violation; LVS: 140 devices match |
-| ORFS wall time | 51 s (core) and 44 s (full), one after the other, 2 cores each |
+| ORFS wall time | 51 s (core) and 44 s (full), one after the other, 2 cores each; 109 s and 105 s in `.ci/run` of the same day, beside the characterisation |
 
 The router gave no warning about pin access or off-track pins. Its only warnings are DRT-0349 (the
 kit's technology LEF has `LEF58_ENCLOSURE` without a cut class) and GRT-0246 (no antenna diode
