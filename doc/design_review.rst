@@ -148,7 +148,8 @@ row, named in the last column.
      - medium; high once HVDFFR joins
      - Inputs driven by HVINV_X1; ``block/check_timing.tcl`` stops the flow on negative slack or
        any slew, capacitance, fanout or antenna violation. No tree until there is a buffer.
-     - ``tests/timing.test``; block runs; pending ``plan:part:block_buffering``.
+     - ``tests/timing.test``; block runs (with two HVDFFR on ``clk`` since 2026-12-20: no slew
+       violation, hold slack 0.24 ns); pending ``plan:part:block_buffering``.
    * - RB-4
      - ``REMOVE_ABC_BUFFERS`` would delete a buffer placed by hand.
      - medium

@@ -43,8 +43,9 @@ reverse of the row's pin grid (DR-14).
 
 ## Why 15 tracks: HVDFFR's densest column
 
-HVDFFR (architecture section 4, with the clear through its master's input stage, `doc/cells.md`)
-is not drawn yet. Its densest column is the master's feedback: a clocked NAND2 of the storage node
+The row height was chosen before HVDFFR (architecture section 4, with the clear through its
+master's input stage, `doc/cells.md`) was drawn, from a sketch of its densest column. That column
+is the master's feedback: a clocked NAND2 of the storage node
 and RESET_B, whose pull-down is a stack of three NMOS (clock next to the output, then data, then
 RESET_B) and whose pull-up is a clock PMOS over two parallel PMOS. At the middle gate of that stack,
 the column holds, from the bottom:
