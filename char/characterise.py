@@ -640,17 +640,8 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
     elif check == "width":
         data_at = LEAD + related_ramp + 1.0
         rise_mid = data_at + data_ramp + 1.0 + related_ramp / 2
-        fall_mid = rise_mid + value
-        start, end = rise_mid - related_ramp / 2, fall_mid + related_ramp / 2
-        # a pulse shorter than its ramp is a triangle that stops short of VDD; one of no width, none at all
-        if value >= related_ramp:
-            pulse = [(start, 0), (rise_mid + related_ramp / 2, vdd), (fall_mid - related_ramp / 2, vdd), (end, 0)]
-        elif value > -related_ramp:
-            peak = (0.5 + value / (2 * related_ramp)) * vdd
-            pulse = [(start, 0), ((rise_mid + fall_mid) / 2, peak), (end, 0)]
-        else:
-            pulse = []
-            end = start
+        start = rise_mid - related_ramp / 2
+        pulse, end = pulse_points(rise_mid, value, related_ramp, 0, vdd)
         enable_points = [(0, vdd), (LEAD, vdd), (LEAD + related_ramp, 0)] + pulse
         data_points = [(0, old * vdd), (data_at, old * vdd), (data_at + data_ramp, new * vdd)]
         last = end
@@ -974,38 +965,29 @@ def flop_runs(cell, corner, grid, netlist, work):
                     folder = work / corner.name / cell.name / f"arc_{pin}_{related}_{label(side)}_{i}_{j}"
                     runs.append(Run(key, template, values, names, folder))
 
+    # data's edges and the clock's edges that move no output, on one deck
     pin = state_pin(cell)
     load = grid["load_pf"][grid["capacitance_point"][1]]
-    for side in data_sides(cell):
+    quiet = [("data", data, side) for side in data_sides(cell)]
+    quiet += [("idle", clock, state) for state in idle_states(cell)]
+    for kind, related, state in quiet:
         for i, slew in enumerate(grid["slew_ns"]):
             times = side_timing(slew, load, quick)
             ramp = times["ramp"]
-            values = {**common, "related": data, "related_node": node(data), "pin": pin, "pin_node": node(pin),
-                      "side": when(side), "slew": number(slew), "load": number(load),
-                      "tmax": edge_time(arc_tmax(load)),
-                      "clock_wave": wave(stored_by_clock(times, side[clock], vdd)),
-                      "data_wave": wave([(0, 0), (times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd),
-                                         (times["t_b"] + ramp, 0)])}
+            edges = [(times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd), (times["t_b"] + ramp, 0)]
+            if related == clock:
+                waves = {clock: stored_by_clock(times, 0, vdd) + edges, data: [(0, vdd * state[data])]}
+            else:
+                waves = {clock: stored_by_clock(times, state[clock], vdd), data: [(0, 0)] + edges}
+            values = {**common, "related": related, "related_node": node(related), "pin": pin, "pin_node": node(pin),
+                      "related_source": "vclock" if related == clock else "vdata", "side": when(state),
+                      "slew": number(slew), "load": number(load), "tmax": edge_time(arc_tmax(load)),
+                      "clock_wave": wave(waves[clock]), "data_wave": wave(waves[data]),
+                      "clear_wave": wave([(0, vdd * state[clear])])}
             values.update({key: edge_time(value) for key, value in times.items()})
-            key = ("data", corner.name, cell.name, data, label(side), i)
-            folder = work / corner.name / cell.name / f"data_{label(side)}_{i}"
-            runs.append(Run(key, "data_edges.sp", values, DATA_MEASURES, folder))
-
-    for state in idle_states(cell):
-        for i, slew in enumerate(grid["slew_ns"]):
-            times = side_timing(slew, load, quick)
-            ramp = times["ramp"]
-            stored = stored_by_clock(times, 0, vdd)
-            values = {**common, "related": clock, "related_node": node(clock), "pin": pin, "pin_node": node(pin),
-                      "side": when(state), "slew": number(slew), "load": number(load),
-                      "tmax": edge_time(arc_tmax(load)), "data_level": number(vdd * state[data]),
-                      "clear_level": number(vdd * state[clear]),
-                      "clock_wave": wave(stored + [(times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd),
-                                                   (times["t_b"] + ramp, 0)])}
-            values.update({key: edge_time(value) for key, value in times.items()})
-            key = ("idle", corner.name, cell.name, clock, label(state), i)
-            folder = work / corner.name / cell.name / f"idle_{label(state)}_{i}"
-            runs.append(Run(key, "clock_idle.sp", values, DATA_MEASURES, folder))
+            key = (kind, corner.name, cell.name, related, label(state), i)
+            folder = work / corner.name / cell.name / f"{kind}_{label(state)}_{i}"
+            runs.append(Run(key, "quiet_edges.sp", values, DATA_MEASURES, folder))
     return runs
 
 
@@ -1069,6 +1051,14 @@ def flop_tables(cell, corner, grid, results, leakage, capacitance):
     return out
 
 
+def quiet_energies(measures, times, vdd, leak_of):
+    """{rise, fall}: internal energy (pJ) of the two input edges of a run that moves no output, each less
+    the leakage leak_of(level of the input after it) over its window."""
+    edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
+    return {direction: (-vdd * measures[f"charge_{edge}"] - leak_of(level) * window * 1e-9) * 1e12
+            for edge, direction, level, window in edges}
+
+
 def pin_power_of(cell, corner, grid, results, leakage):
     """{pin: {when: {rise, fall}}}: internal energy (pJ) of input edges that move no output, over the input's
     slew. Data's rise and fall for each clock level (when "!CLK", "CLK"), since the open master draws far
@@ -1089,11 +1079,10 @@ def pin_power_of(cell, corner, grid, results, leakage):
             where = f"{cell.name} {corner.name} {data} {label(side)} slew {i}"
             for name in ("stored_a", "settled_a", "settled_b"):
                 check_level(where, pin, measures, name, 0, vdd, 0.01)
-            edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
-            for edge, direction, level, window in edges:
-                leak = leakage[flop_label(cell, {**side, data: level, pin: 0})][1]
-                energy = -vdd * measures[f"charge_{edge}"] - leak * window * 1e-9
-                power[data][when({clock: side[clock]})][direction].append(energy * 1e12)
+            energies = quiet_energies(measures, times, vdd,
+                                      lambda level: leakage[flop_label(cell, {**side, data: level, pin: 0})][1])
+            for direction, energy in energies.items():
+                power[data][when({clock: side[clock]})][direction].append(energy)
 
         released = []
         for output, related, kind, sense, sides in flop_arcs(cell):
@@ -1124,10 +1113,10 @@ def clock_power_of(cell, corner, grid, results, leakage):
             where = f"{cell.name} {corner.name} {clock} {label(state)} slew {i}"
             for name in ("stored_a", "settled_a", "settled_b"):
                 check_level(where, pin, measures, name, state[pin], vdd, 0.01)
-            edges = (("a", "rise", 1, times["window"]), ("b", "fall", 0, times["quiet"]))
-            for edge, direction, level, window in edges:
-                leak = leakage[flop_label(cell, {**state, clock: level})][1]
-                energies[direction].append((-vdd * measures[f"charge_{edge}"] - leak * window * 1e-9) * 1e12)
+            found = quiet_energies(measures, times, vdd,
+                                   lambda level: leakage[flop_label(cell, {**state, clock: level})][1])
+            for direction, energy in found.items():
+                energies[direction].append(energy)
         power[idle_when(cell, state)] = energies
     return power
 

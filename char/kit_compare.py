@@ -119,10 +119,10 @@ def holds(condition, levels):
 
 def clock_idle_energy(cell, name, clock, states, slew):
     """Rise plus fall internal energy of the clock pin in pJ, the mean over states {pin: level} that leave the
-    outputs as they are, from the clock pin's own internal_power; None when the pin has none."""
+    outputs as they are, from the clock pin's own internal_power."""
     groups = cell.get_group("pin", clock).get_groups("internal_power")
     if not groups:
-        return None
+        raise CompareError(f"{name} has no internal power on {clock} for edges that leave its outputs as they are")
     energies = []
     for levels in states:
         # a group without when is the default, for states that no conditional group names
@@ -164,11 +164,20 @@ def latch_figures(library, name, ramp_ns):
     out = figures(library, name, ["D"], "Q", ramp_ns)
     gate_rise, gate_fall, gate_internal = arc(cell, name, "GATE", "Q", slew)
     out.update({"gate_rise": gate_rise * 1e3, "gate_fall": gate_fall * 1e3, "gate_internal": gate_internal * 1e3})
-    data = cell.get_group("pin", "D")
-    for kind in ("setup_falling", "hold_falling"):
-        timing = only([t for t in data.get_groups("timing") if text_of(t["related_pin"]) == "GATE"
-                       and text_of(t.get("timing_type")) == kind], f"{kind} groups of {name}")
-        for edge in ("rise", "fall"):
+    out.update(constraint_figures(library, cell, name, "GATE", [("D", "setup_falling", ("rise", "fall")),
+                                                                ("D", "hold_falling", ("rise", "fall"))], slew))
+    return out
+
+
+def constraint_figures(library, cell, name, related, checks, slew):
+    """{CHECK_EDGE: ps} of checks (pin, timing_type, edges) against related, both pins at slew; CHECK is
+    the timing_type's first word (setup, hold, recovery, removal)."""
+    out = {}
+    for pin, kind, edges in checks:
+        timing = only([t for t in cell.get_group("pin", pin).get_groups("timing")
+                       if text_of(t["related_pin"]) == related and text_of(t.get("timing_type")) == kind],
+                      f"{kind} groups of {name}")
+        for edge in edges:
             table = timing.get_group(f"{edge}_constraint")
             out[f"{kind.split('_')[0]}_{edge}"] = constraint_value(library, table, slew, slew) * 1e3
     return out
@@ -186,20 +195,11 @@ def flop_figures(library, name, ramp_ns):
     _, _, q_n_energy = arc(cell, name, "CLK", "Q_N", slew)
     out = {"vdd": float(library["nom_voltage"]), "area": float(cell["area"]), "rise": rise * 1e3,
            "fall": fall * 1e3, "switch": (q_energy + q_n_energy) * 1e3, "leak_mean": mean, "leak_worst": worst}
-    checks = (("D", "setup_rising", ("rise", "fall")), ("D", "hold_rising", ("rise", "fall")),
-              ("RESET_B", "recovery_rising", ("rise",)), ("RESET_B", "removal_rising", ("rise",)))
-    for pin, kind, edges in checks:
-        timing = only([t for t in cell.get_group("pin", pin).get_groups("timing")
-                       if text_of(t["related_pin"]) == "CLK" and text_of(t.get("timing_type")) == kind],
-                      f"{kind} groups of {name}")
-        for edge in edges:
-            out[f"{kind.split('_')[0]}_{edge}"] = constraint_value(library, timing.get_group(f"{edge}_constraint"),
-                                                                   slew, slew) * 1e3
+    out.update(constraint_figures(library, cell, name, "CLK", [
+        ("D", "setup_rising", ("rise", "fall")), ("D", "hold_rising", ("rise", "fall")),
+        ("RESET_B", "recovery_rising", ("rise",)), ("RESET_B", "removal_rising", ("rise",))], slew))
     idle = [{"D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0}, {"D": 0, "RESET_B": 1, "Q": 0, "Q_N": 1}]
-    energy = clock_idle_energy(cell, name, "CLK", idle, slew)
-    if energy is None:
-        raise CompareError(f"{name} has no internal power on CLK for edges that leave Q as it is")
-    out["idle"] = energy * 1e3
+    out["idle"] = clock_idle_energy(cell, name, "CLK", idle, slew) * 1e3
     return out
 
 

@@ -66,29 +66,13 @@ def constraint_templates(settings):
 
 def constraint_groups(entry, settings):
     """Setup and hold of data_in against the enable's fall, on the data_in pin."""
-    constraints = entry["constraints"]
-    out = []
-    for check in ("setup", "hold"):
-        out.append(group("timing", [], [
-            ("related_pin", EscapedString(entry["latch"]["enable"])),
-            ("timing_type", f"{check}_falling"),
-        ], [
-            group(f"{direction}_constraint", [CONSTRAINT_TEMPLATE],
-                  [*constraint_indices(settings), ("values", [row(line) for line in constraints[check][direction]])])
-            for direction in ("rise", "fall")
-        ]))
-    return out
+    enable, constraints = entry["latch"]["enable"], entry["constraints"]
+    return [checks_group(enable, f"{check}_falling", constraints[check], settings) for check in ("setup", "hold")]
 
 
 def width_group(entry, settings):
     """The least high pulse of the enable, on the enable pin."""
-    return group("timing", [], [
-        ("related_pin", EscapedString(entry["latch"]["enable"])),
-        ("timing_type", "min_pulse_width"),
-    ], [
-        group("rise_constraint", [WIDTH_TEMPLATE],
-              [("index_1", [row(settings.slew_ns)]), ("values", [row(entry["constraints"]["width"])])]),
-    ])
+    return widths_group(entry["latch"]["enable"], {"rise": entry["constraints"]["width"]}, settings)
 
 
 def checks_group(related, kind, tables, settings):

@@ -71,13 +71,6 @@ def constraint_entry(timing, name, point):
     return float(values[tuple(point)]), [float(index[at]) for at, index in zip(point, indices)]
 
 
-def latch_data(cell):
-    latches = cell.get_groups("latch")
-    if len(latches) != 1:
-        raise SpecifyError(f"a cell with a rising_edge arc has {len(latches)} latch groups")
-    return text_of(latches[0]["data_in"])
-
-
 def storage_data(cell):
     """The data input of a cell's one latch or ff group."""
     found = cell.get_groups("latch") + cell.get_groups("ff")
@@ -109,7 +102,6 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
     lines, checks, recoveries, widths = [], {}, {}, []
     point = None
     slews = {}                      # index values of the setup and hold entries ("check") and the width entry
-    flop = bool(cell.get_groups("ff"))
     for pin in cell.get_groups("pin"):
         name = text_of(pin.args[0])
         for timing in pin.get_groups("timing"):
@@ -121,10 +113,8 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
                 point = (slew, load)
                 if kind == "combinational":
                     path = f"{related} => {name}"
-                elif flop:
-                    path = f"posedge {related} => ({name} {polarity(pin)} {storage_data(cell)})"
                 else:
-                    path = f"posedge {related} => ({name} +: {latch_data(cell)})"
+                    path = f"posedge {related} => ({name} {polarity(pin)} {storage_data(cell)})"
                 lines.append(f"{indent}{indent}({path}) = ({rise:.3f}, {fall:.3f});")
             elif kind in ("clear", "preset"):
                 delay, slew, load = one_edge(timing, slew_index, load_index)
@@ -145,9 +135,7 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
                     if not timing.get_groups(f"{direction}_constraint"):
                         continue
                     value, slews["width"] = constraint_entry(timing, f"{direction}_constraint", constraint_point)
-                    # a flip-flop's widths set the notifier, as its model says; HVDLAT's committed block has none
-                    tail = ", 0, notifier" if flop else ""
-                    widths.append(f"{indent}{indent}$width({edge} {related}, {number(value)}{tail});")
+                    widths.append(f"{indent}{indent}$width({edge} {related}, {number(value)}, 0, notifier);")
             else:
                 raise SpecifyError(f"{cell_name}: timing_type {kind} has no specify form here yet")
     for (clock_edge, related, name, direction), found in checks.items():

@@ -14,6 +14,18 @@ namespace eval orvet::draw {
     }
     proc um {v} { return [format %.3fum $v] }
 
+    # Device sizes of the latches and flip-flops, and the rule values their scripts draw with
+    variable nwide 0.84
+    variable pwide 1.68
+    variable nnarrow 0.42
+    variable pnarrow 0.84
+    variable ln [r Gat.a3]
+    variable lp [r Gat.a4]
+    variable dp [expr {($ln - $lp) / 2.0}]
+    variable cut [r Cnt.a]
+    variable cover [r Cnt.c]
+    variable side [orvet::row::get activ_side]
+
     # The fewest sites that hold LENGTH um of diffusion (or other drawing) with activ_side at both ends.
     proc sites_for {length} {
         set span [expr {$length + 2 * [orvet::row::get activ_side]}]

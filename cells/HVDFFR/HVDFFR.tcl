@@ -1,15 +1,4 @@
 namespace eval orvet::draw {
-    set nwide 0.84
-    set pwide 1.68
-    set nnarrow 0.42
-    set pnarrow 0.84
-    set ln [r Gat.a3]
-    set lp [r Gat.a4]
-    set dp [expr {($ln - $lp) / 2.0}]
-    set cut [r Cnt.a]
-    set cover [r Cnt.c]
-    set side [orvet::row::get activ_side]
-
     # MASTER INPUT NAND2
     # dn = !(D & RESET_B): VSS|dn [RESET_B] nd|VDD [D] dn. The two PMOS drains are joined over the
     # foot of the PMOS. Returns the gates that join the RESET_B lane.
@@ -305,23 +294,19 @@ namespace eval orvet::draw {
         if {$best eq ""} { error "no pair of Metal2 tracks for $name between $lo and $hi" }
         return $best
     }
+    # An input pin on a gate: a poly contact on track y over the gate, and its bar between lo and hi.
+    proc gate_pin {name gate y lo hi} {
+        variable colmid; variable h
+        polycontact $colmid($gate) $y
+        set x1 [expr {$colmid($gate) - $h}]
+        set x2 [expr {$colmid($gate) + $h}]
+        pin_bar $name [pin_track $name $lo $hi $x1 $x2] $y input $x1 $x2
+    }
     set clear [r M1.b]
     set bx [expr {[r V1.a] / 2.0 + [r V1.c]}]
-    polycontact $colmid(bg1) $t1
-    set x1 [expr {$colmid(bg1) - $h}]
-    set x2 [expr {$colmid(bg1) + $h}]
-    set xk [pin_track CLK [expr {$colx(b0) + $cut + $clear}] [expr {$colx(b2) - $clear}] $x1 $x2]
-    pin_bar CLK $xk $t1 input $x1 $x2
-    polycontact $colmid(mg2) $t1
-    set x1 [expr {$colmid(mg2) - $h}]
-    set x2 [expr {$colmid(mg2) + $h}]
-    set xk [pin_track D [expr {$colx(b2) + $cut + $clear}] [expr {$colx(m2) - $clear}] $x1 $x2]
-    pin_bar D $xk $t1 input $x1 $x2
-    polycontact $colmid(sg6) $t3
-    set x1 [expr {$colmid(sg6) - $h}]
-    set x2 [expr {$colmid(sg6) + $h}]
-    set xk [pin_track RESET_B [expr {$colmid(sg5) + $h + $clear}] [expr {$colx(o1) - $clear}] $x1 $x2]
-    pin_bar RESET_B $xk $t3 input $x1 $x2
+    gate_pin CLK bg1 $t1 [expr {$colx(b0) + $cut + $clear}] [expr {$colx(b2) - $clear}]
+    gate_pin D mg2 $t1 [expr {$colx(b2) + $cut + $clear}] [expr {$colx(m2) - $clear}]
+    gate_pin RESET_B sg6 $t3 [expr {$colmid(sg5) + $h + $clear}] [expr {$colx(o1) - $clear}]
     # Q_N's tracks are chosen first, so that Q's bar keeps clear of them; the pins are made in port order.
     set xqn [pin_track Q_N [expr {$colx(p1) + $cut}] [expr {$W - $side}] $colx(p2) [expr {$colx(p2) + $cut}]]
     set xq [pin_track Q [expr {$colx(o1) + $cut + $clear}] [expr {min($xqn - $bx, $colx(p2)) - $clear}] \

@@ -1,17 +1,7 @@
 namespace eval orvet::draw {
-    set nwide 0.84
-    set pwide 1.68
-    set nnarrow 0.42
-    set pnarrow 0.84
-    set ln [r Gat.a3]
-    set lp [r Gat.a4]
-    set dp [expr {($ln - $lp) / 2.0}]
-    set cut [r Cnt.a]
-    set cover [r Cnt.c]
     # Pitches along x: contact to gate, gate to next contact.
     set cg [expr {$cut + [r Cnt.f]}]
     set gc [expr {$ln + [r Cnt.f]}]
-    set side [orvet::row::get activ_side]
     set eps 1e-9
 
     # COLUMNS

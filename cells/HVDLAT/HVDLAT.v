@@ -28,7 +28,7 @@ module HVDLAT (Q, D, GATE);
 		(posedge GATE => (Q +: D)) = (0.322, 0.267);
 		$setuphold(negedge GATE, posedge D, -0.0581, 0.0873, notifier);
 		$setuphold(negedge GATE, negedge D, 0.0996, 0.0081, notifier);
-		$width(posedge GATE, 0.2328);
+		$width(posedge GATE, 0.2328, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

@@ -8,6 +8,8 @@ import spice
 from characterise import RunError
 from liberty_file import text_of
 
+POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns
+
 
 def under_test(root, name):
     """NAME's group in the Liberty under test and its netlist: the committed typical library and the
@@ -27,7 +29,7 @@ def under_test(root, name):
     return cells[0], netlist
 
 
-def liberty_value(cell, pin, kind, table, point):
+def liberty_value(cell, pin, kind, table, point=POINT):
     """A constraint table's entry at point (related, constrained index), or at the related index of a
     one-index table."""
     timing = [group for group in cell.get_group("pin", pin).get_groups("timing")

@@ -2,19 +2,17 @@ import pytest
 from liberty.parser import parse_liberty
 
 import characterise
-import one_point
 import liberty_file
 import spice
 from characterise import Cell, Constraint, Corner, RunError
 from liberty_file import text_of
-from one_point import under_test
+from one_point import POINT, liberty_value, under_test
 
 FLOP = Cell("HVDFFR", ["CLK", "D", "RESET_B"], {"Q": "IQ", "Q_N": "IQN"},
             flop={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
 CORNER = Corner("typ_3p30V_25C", "tt", 3.3, 25)
 SETTINGS = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=0.1, half_width_ns=0.2048, steps=12,
                       widenings=6, settle_ns=2.0, specify_point=[1, 1])
-POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns
 
 
 @pytest.fixture(autouse=True)
@@ -189,7 +187,10 @@ def test_arc_runs_store_before_their_edges(schematic, tmp_path):
     edges = crossings(idle["clock_wave"], 3.3)
     assert [edge for _, edge in edges] == ["rise", "fall", "rise", "fall"]
     assert edges[1][0] < float(idle["t_a"]) < edges[2][0] < float(idle["t_b"]) < edges[3][0]
-    assert (idle["data_level"], idle["clear_level"]) == ("3.3", "3.3")
+    assert (idle["data_wave"], idle["clear_wave"], idle["related_source"]) == ("0n 3.3", "0n 3.3", "vclock")
+    data = runs[("data", CORNER.name, "HVDFFR", "D", "CLK0_RESET_B1", 0)].values
+    assert [edge for _, edge in crossings(data["data_wave"], 3.3)] == ["rise", "fall"]
+    assert (data["clear_wave"], data["related_source"]) == ("0n 3.3", "vdata")
 
 
 # WORST CASES
@@ -393,10 +394,6 @@ def test_flop_without_its_constraints_fails():
 @pytest.fixture(scope="module")
 def committed(root):
     return under_test(root, "HVDFFR")
-
-
-def liberty_value(cell, pin, kind, table):
-    return one_point.liberty_value(cell, pin, kind, table, POINT)
 
 
 def passes(root, tmp_path, netlist, check, case, value):

@@ -205,8 +205,9 @@ def test_clock_idle_energy_of_two_matching_groups_fails():
         kit_compare.clock_idle_energy(cell, "F", "CLK", IDLE, 0.1)
 
 
-def test_clock_without_pin_power_gives_none():
-    assert kit_compare.clock_idle_energy(clock_library(""), "F", "CLK", IDLE, 0.1) is None
+def test_clock_without_pin_power_fails():
+    with pytest.raises(CompareError, match="no internal power on CLK"):
+        kit_compare.clock_idle_energy(clock_library(""), "F", "CLK", IDLE, 0.1)
 
 
 def test_flop_without_clock_pin_power_fails():

@@ -1,13 +1,11 @@
 import pytest
 
 import characterise
-import one_point
 import spice
 from characterise import Cell, RunError
-from one_point import under_test
+from one_point import POINT, liberty_value, under_test
 
 LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
-POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns
 
 
 @pytest.fixture(autouse=True)
@@ -47,10 +45,6 @@ def test_latch_description_checked(tmp_path, entry, message):
 @pytest.fixture(scope="module")
 def committed(root):
     return under_test(root, "HVDLAT")
-
-
-def liberty_value(cell, pin, kind, table):
-    return one_point.liberty_value(cell, pin, kind, table, POINT)
 
 
 def passes(root, tmp_path, netlist, check, new, value):

@@ -138,7 +138,7 @@ def test_latch_block_names_its_entries():
         "(posedge GATE => (Q +: D)) = (2.000, 2.000);",
         "$setuphold(negedge GATE, posedge D, -0.1, 0.15, notifier);",
         "$setuphold(negedge GATE, negedge D, -0.05, 0.1, notifier);",
-        "$width(posedge GATE, 0.22);",
+        "$width(posedge GATE, 0.22, 0, notifier);",
         "endspecify",
     ]
 

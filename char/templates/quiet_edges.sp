@@ -8,11 +8,11 @@
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 
-* INPUTS: ${related} pulses at 0.1 ns, so ${data} is stored unless ${clear} is low, and falls at ${t_open} ns.
-* ${related} rises at ${t_a} ns and falls at ${t_b} ns; ${data} and ${clear} hold their levels.
-Vin ${related_node} 0 pwl(${clock_wave})
-Vdata ${data_node} 0 ${data_level}
-Vclear ${clear_node} 0 ${clear_level}
+* INPUTS: ${clock} pulses at 0.1 ns, which stores ${data} unless ${clear} is low, and takes its side level
+* at ${t_open} ns. ${related} rises at ${t_a} ns and falls at ${t_b} ns.
+Vclock ${clock_node} 0 pwl(${clock_wave})
+Vdata ${data_node} 0 pwl(${data_wave})
+Vclear ${clear_node} 0 pwl(${clear_wave})
 
 * CELL AND LOAD
 Xdut ${ports} ${cell}
@@ -23,12 +23,12 @@ Cload ${pin_node} 0 ${load}p
 * EDGE A: ${related} rises
 .meas tran stored_a find v(${pin_node}) at=${t_a}n
 .meas tran charge_a integ i(vvdd) from=${t_a}n to=${t_b}n
-.meas tran input_charge_a integ i(vin) from=${t_a}n to=${t_b}n
+.meas tran input_charge_a integ i(${related_source}) from=${t_a}n to=${t_b}n
 .meas tran settled_a find v(${pin_node}) at=${t_b}n
 
 * EDGE B: ${related} falls
 .meas tran charge_b integ i(vvdd) from=${t_b}n to=${t_c}n
-.meas tran input_charge_b integ i(vin) from=${t_b}n to=${t_c}n
+.meas tran input_charge_b integ i(${related_source}) from=${t_b}n to=${t_c}n
 .meas tran settled_b find v(${pin_node}) at=${t_c}n
 
 .control

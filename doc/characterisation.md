@@ -96,7 +96,7 @@ the clear asserted instead.
 | D | data runs, D rising and falling | pin-level `rise_power`, `fall_power` over D's transition, one group for each clock level |
 | RESET_B | clear arcs, fall and rise of RESET_B | fall: in the clear and preset arcs; rise: pin-level `rise_power` over RESET_B's transition |
 
-- D has no output arc. Its own runs (`data_edges.sp`, 5 slews x 2 side states) store 0, set CLK
+- D has no output arc. Its own runs (`quiet_edges.sp`, 5 slews x 2 side states) store 0, set CLK
   to 0 or 1, and move D up and back with Q loaded by 2 fF; Q must stay within 1% of 0 throughout.
   The pin-level energy has a group for each clock level (`when` `!CLK` and `CLK`, template
   `energy_5`), because D's edge drives the whole open master while CLK = 0 and only the input NAND2
@@ -104,7 +104,7 @@ the clear asserted instead.
 - RESET_B's rise moves no output either. Its energy is the second edge of the clear runs at the
   load of `capacitance_point` (2 fF), the mean of both outputs' runs and both clock levels.
 - Capacitance is taken at 0.15 ns (and 2 fF), the greatest of the runs that give it.
-- CLK's edges that move no output have their own runs (`clock_idle.sp`, 5 slews x 4 states): a
+- CLK's edges that move no output have their own runs (`quiet_edges.sp`, 5 slews x 4 states): a
   clock pulse stores D, then CLK rises and falls with D and RESET_B held, and Q must stay within 1%
   of its level. The states are D = Q = 1 and D = Q = 0 with RESET_B = 1, and D = 1 and D = 0 with
   RESET_B = 0; each is a pin-level `internal_power` of CLK with its `when` (`D&RESET_B&Q`,
@@ -245,8 +245,8 @@ A flip-flop's block takes the forms of the kit's `sg13g2_dfrbp_1`:
 | `min_pulse_width` of CLK and RESET_B | `$width(posedge CLK, ...)`, `$width(negedge CLK, ...)`, `$width(negedge RESET_B, ...)` |
 
 The constraints are entries at the related and constrained slew of `[constraint]`'s
-`specify_point` (0.5 ns, 0.5 ns). A flip-flop's `$width` lines set the notifier, as its model
-says that a pulse-width violation does; HVDLAT's committed block has none.
+`specify_point` (0.5 ns, 0.5 ns). Every `$width` line sets the notifier, as the models say that a
+pulse-width violation does.
 
 ## Cross-checks
 
