@@ -1,4 +1,4 @@
-* Second review, case 4: critical charge of a short strike against C * VM and C * VDD.
+* DR-18 of the second review of the plan: critical charge of a short strike against C * VM and C * VDD.
 * A symmetric latch of two inverters with HVINV_X1's devices, schematic level, typical corner,
 * 3.3 V, 25 C. Node x stores 0, xb stores 3.3 V. A double-exponential current (tau1 1 ps,
 * tau2 5 ps, both starting at 1 ns) flows into x, as at a PMOS drain strike; its charge is

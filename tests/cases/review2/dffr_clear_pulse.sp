@@ -1,4 +1,4 @@
-* Second review, case 1: HVDFFR as planned (RESET_B only in the clocked NAND2 feedbacks) against
+* DR-15 of the second review of the plan: HVDFFR as planned (RESET_B only in the clocked NAND2 feedbacks) against
 * HVDFFR with the master's input inverter made a NAND2 of D and RESET_B. Schematic level, hv devices,
 * typical corner, 3.3 V, 25 C. RESET_B = 0 and D = 1 throughout; the clock runs at 50 MHz.
 * Prints qmax_planned and qmax_fixed, the highest Q while the clear is held (V),
@@ -56,7 +56,7 @@ Xc2 cb ci vdd vss inv
 Xm d cb ci rb mo vdd vss latch_inv
 Xs mo ci cb rb q vdd vss latch_inv
 .ends
-* HVDFFR with the master's input stage a NAND2 of D and RESET_B (second review, case 1).
+* HVDFFR with the master's input stage a NAND2 of D and RESET_B (DR-15).
 .subckt dffr_fixed d clk rb q vdd vss
 Xc1 clk cb vdd vss inv
 Xc2 cb ci vdd vss inv
