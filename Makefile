@@ -20,10 +20,11 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases test unit check-constraints signoff-core signoff-full cpu clean
+.PHONY: all views venv extracted lib verilog report platform block png cases qa qa-own qa-kit cell-check test unit \
+        check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
-all: views lib verilog report block png cases
+all: views lib verilog report qa qa-kit block png cases
 
 views: $(GDS) $(LEF) build/tech/make_tracks.tcl
 
@@ -55,6 +56,46 @@ extracted: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/orvet_core.toml
 	@mkdir -p build/log
 	$(TIMED) signoff extract signoff/orvet_core.toml $* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
+
+# the kit's GDS ─ signoff extract ─▶ build/extracted/sg13g2_CELL.spice, the sequential cells that QA reads
+KIT_SEQUENTIAL := dfrbp_1 dfrbp_2 dfrbpq_1 dfrbpq_2 dlhq_1 dlhr_1 dlhrq_1 dllr_1 dllrq_1 lgcp_1 \
+                  sdfbbp_1 sdfrbp_1 sdfrbp_2 sdfrbpq_1 sdfrbpq_2 slgcp_1
+KIT_EXTRACTED := $(KIT_SEQUENTIAL:%=build/extracted/sg13g2_%.spice)
+build/extracted/sg13g2_%.spice: signoff/orvet_core.toml
+	@mkdir -p build/log
+	$(TIMED) signoff extract signoff/orvet_core.toml sg13g2_$* > build/log/sg13g2_$*.extract.log 2>&1 || { cat build/log/sg13g2_$*.extract.log; exit 1; }
+
+# build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
+# A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.
+QA_SRC := qa/qa.tcl qa/netlist.tcl qa/structure.tcl $(wildcard qa/rules/*.tcl)
+QA_REPORTS := $(ROW_CELLS:%=build/qa/%.txt)
+qa: $(QA_REPORTS)
+	@for report in $(QA_REPORTS); do grep -E '^# (storage nodes|clocked stage)|^[A-Za-z0-9_]+ QA\.' $$report \
+		| sed "s|^# |$$(basename $$report .txt) |"; done
+	@bad=$$(grep -L '^findings = 0$$' $(QA_REPORTS)); [ -z "$$bad" ] || { echo "QA findings in $$bad"; exit 1; }
+	@echo "QA: no finding in $(words $(ROW_CELLS)) cells"
+build/qa/%.txt: build/extracted/%.spice $(QA_SRC)
+	@mkdir -p $(@D)
+	@$(TIMED) tclsh qa/qa.tcl $< $* > $@.tmp; status=$$?; \
+		if [ $$status -gt 1 ]; then cat $@.tmp; rm -f $@.tmp; exit 1; fi; mv $@.tmp $@
+
+# One cell's layout, extraction and QA report made again in place: the build of a [[fault]] that
+# patches that cell, in the copy that signoff has patched.
+cell-check:
+	@[ -n "$(CELL)" ] || { echo "cell-check: give CELL=NAME"; exit 2; }
+	$(MAKE) --no-print-directory -B build/qa/$(CELL).txt
+	@cat build/qa/$(CELL).txt
+
+# The qa_own bench of signoff/orvet.toml: QA over the extracted netlists as they are, findings = N.
+# NETLIST_CELL=FILE reads that cell from FILE (the bench's $$SIGNOFF_NETLIST) in place of build/extracted.
+qa-own:
+	@tclsh qa/own.tcl $(foreach cell,$(ROW_CELLS),$(cell) $(or $(NETLIST_$(cell)),build/extracted/$(cell).spice))
+
+# build/extracted/sg13g2_* ─ qa/kit_report.tcl ─▶ build/reports/qa-sg13g2-stdcell.md, committed in reports/
+qa-kit: build/reports/qa-sg13g2-stdcell.md
+build/reports/qa-sg13g2-stdcell.md: $(KIT_EXTRACTED) $(QA_SRC) qa/kit_report.tcl
+	@mkdir -p $(@D)
+	$(TIMED) tclsh qa/kit_report.tcl $(KIT_EXTRACTED) > $@
 
 # build/extracted ─ char/characterise.py (ngspice) ─▶ build/lib/orvet_hv_CORNER.lib, every corner in one job pool
 lib: $(LIBS)
@@ -138,7 +179,7 @@ build/cases/%.out: tests/cases/%.sp
 
 # Unit tests of the project's own code: tcltest, then pytest of char/ (its ngspice cross-checks
 # read build/extracted and lib/; tests/overlay.test reads the ORFS overlay).
-unit: build/venv/done $(EXTRACTED) $(PLATFORM)/done
+unit: build/venv/done $(EXTRACTED) $(KIT_EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
 	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
 
@@ -157,7 +198,7 @@ check-constraints: $(EXTRACTED) build/venv/done
 signoff-core: views lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
-signoff-full: views lib verilog report block
+signoff-full: views lib verilog report qa qa-kit block
 	$(TIMED) signoff run signoff/orvet.toml
 
 test: unit

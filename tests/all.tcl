@@ -1,8 +1,9 @@
-# Runs every tests/*.test file in its own tclsh and fails if any test fails or a file ends without
+# Runs every tests/*.test and qa/tests/*.test file in its own tclsh and fails if any test fails or a file ends without
 # its tcltest summary. Usage: tclsh tests/all.tcl
 set here [file dirname [file normalize [info script]]]
 set failed 0
-foreach file [lsort [glob -directory $here *.test]] {
+set files [concat [lsort [glob -directory $here *.test]] [lsort [glob -directory [file join [file dirname $here] qa tests] *.test]]]
+foreach file $files {
     set status [catch {exec [info nameofexecutable] $file 2>@1} out]
     puts $out
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out - total passed skipped fails]} {

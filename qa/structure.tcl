@@ -1,0 +1,559 @@
+# Structure of a cell read by qa::netlist::parse: rails, clock nets and their polarity, asynchronous
+# controls at their inactive level, DC ties, stages, storage loops and the nets that are dynamic in
+# each clock phase. qa::structure::find returns it as a dict that the rules in qa/rules/ read.
+namespace eval qa::structure {
+    variable clock_pins {CLK GATE GATE_N}
+    variable controls {RESET_B 1 SET_B 1}
+    variable max_depth 8
+    variable max_paths 5000
+    variable max_roots 16
+}
+
+proc qa::structure::undecided {cell message} {
+    return -code error -errorcode {QA UNDECIDED} "$cell: $message"
+}
+
+# NETS
+# Union-find over net names; a class is named by a rail, then a port, then its first net.
+proc qa::structure::find_net {net} {
+    variable parent
+    while {[dict exists $parent $net] && [dict get $parent $net] ne $net} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
+proc qa::structure::join_nets {a b} {
+    variable parent
+    set a [find_net $a]
+    set b [find_net $b]
+    if {$a eq $b} { return 0 }
+    if {[rank $b] > [rank $a]} { lassign [list $b $a] a b }
+    dict set parent $b $a
+    return 1
+}
+
+proc qa::structure::rank {net} {
+    variable ports
+    if {$net in {VDD VSS}} { return 2 }
+    if {$net in $ports} { return 1 }
+    return 0
+}
+
+# DEVICES
+proc qa::structure::conducts {type value} {
+    expr {$type eq "n" ? $value == 1 : $value == 0}
+}
+
+# Devices whose channel touches NET.
+proc qa::structure::touching {devices net} {
+    set found {}
+    foreach device $devices {
+        if {[dict get $device d] eq $net || [dict get $device s] eq $net} { lappend found $device }
+    }
+    return $found
+}
+
+proc qa::structure::other_end {device net} {
+    expr {[dict get $device d] eq $net ? [dict get $device s] : [dict get $device d]}
+}
+
+# The input of the inverter that drives NET, or "" where NET is not an inverter's output: every
+# device on NET is an NMOS to VSS or a PMOS to VDD, all on one gate, at least one of each.
+proc qa::structure::inverter_input {devices net} {
+    set gates {}
+    set types {}
+    foreach device [touching $devices $net] {
+        set type [dict get $device type]
+        set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
+        if {[other_end $device $net] ne $rail} { return "" }
+        lappend gates [dict get $device g]
+        lappend types $type
+    }
+    if {[llength [lsort -unique $gates]] != 1 || "n" ni $types || "p" ni $types} { return "" }
+    return [lindex $gates 0]
+}
+
+# Devices with every net replaced by its class.
+proc qa::structure::renamed {devices} {
+    set out {}
+    foreach device $devices {
+        foreach terminal {d g s} {
+            dict set device $terminal [find_net [dict get $device $terminal]]
+        }
+        lappend out $device
+    }
+    return $out
+}
+
+# REDUCTION
+# Asynchronous controls at their inactive level, ties and devices with a constant gate, until nothing
+# changes: a device that a constant turns on joins its two nets, one it turns off is removed.
+proc qa::structure::reduce {cell devices} {
+    variable controls
+    variable ports
+    set removed {}
+    set shorted {}
+    set ties {}
+    foreach {pin level} $controls {
+        if {$pin in $ports} { join_nets $pin [expr {$level ? "VDD" : "VSS"}] }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set kept {}
+        foreach device [renamed $devices] {
+            lassign [list [dict get $device d] [dict get $device g] [dict get $device s]] d g s
+            set name [dict get $device name]
+            if {$d eq $s} {
+                lappend removed $name
+            } elseif {$g in {VDD VSS}} {
+                if {[conducts [dict get $device type] [expr {$g eq "VDD"}]]} {
+                    lappend shorted $name
+                    join_nets $d $s
+                } else {
+                    lappend removed $name
+                }
+                set changed 1
+            } elseif {$g eq $d || $g eq $s} {
+                set tied [expr {$g eq $d ? $s : $d}]
+                lappend ties [list $g $tied $name]
+                join_nets $g $tied
+                set changed 1
+            } else {
+                lappend kept $device
+            }
+            if {[find_net VDD] eq [find_net VSS]} {
+                undecided $cell "VDD and VSS are joined with the asynchronous controls inactive"
+            }
+        }
+        set devices $kept
+    }
+    list [renamed $devices] $removed $shorted $ties
+}
+
+# CLOCKS AND LITERALS
+# Clock nets from the clock pin through inverters, each with its parity to the pin (0 same, 1 inverted).
+proc qa::structure::trace_clocks {devices pin} {
+    set clocks [dict create $pin 0]
+    set nets [lsort -unique [concat {*}[lmap device $devices { list [dict get $device d] [dict get $device s] }]]]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach net $nets {
+            if {[dict exists $clocks $net] || $net in {VDD VSS}} { continue }
+            set input [inverter_input $devices $net]
+            if {$input ne "" && [dict exists $clocks $input]} {
+                dict set clocks $net [expr {1 - [dict get $clocks $input]}]
+                set changed 1
+            }
+        }
+    }
+    return $clocks
+}
+
+# Literal of each data net: {root parity}, inverters followed back to a root; on a ring of inverters
+# the first net met is the root.
+proc qa::structure::literals {devices nets clocks} {
+    set literal {}
+    foreach net $nets {
+        set parity 0
+        set seen [list $net]
+        set root $net
+        while 1 {
+            set input [inverter_input $devices $root]
+            if {$input eq "" || $input in $seen || [dict exists $clocks $input] || $input in {VDD VSS}} { break }
+            set root $input
+            lappend seen $root
+            set parity [expr {1 - $parity}]
+        }
+        dict set literal $net [list $root $parity]
+    }
+    # both nets of a ring share one root
+    foreach net $nets {
+        lassign [dict get $literal $net] root parity
+        if {![dict exists $literal $root]} { continue }
+        lassign [dict get $literal $root] root2 parity2
+        if {$root2 ne $root} { dict set literal $net [list $root2 [expr {$parity ^ $parity2}]] }
+    }
+    return $literal
+}
+
+# PATHS
+# Channel paths from NET through nets that are neither a gate, a port nor a rail, each ending on a
+# rail or on another such net: {end devices}.
+proc qa::structure::paths_from {cell devices net stage_nets} {
+    variable max_depth
+    variable max_paths
+    set paths {}
+    set stack [list [list $net {} [list $net]]]
+    while {[llength $stack]} {
+        lassign [lindex $stack end] here used visited
+        set stack [lrange $stack 0 end-1]
+        foreach device [touching $devices $here] {
+            set name [dict get $device name]
+            if {$name in $used} { continue }
+            set next [other_end $device $here]
+            if {$next in $visited} { continue }
+            set chain [concat $used [list $name]]
+            if {$next in {VDD VSS} || [dict exists $stage_nets $next]} {
+                lappend paths [list $next $chain]
+                if {[llength $paths] > $max_paths} { undecided $cell "more than $max_paths channel paths from $net" }
+            } elseif {[llength $chain] < $max_depth} {
+                lappend stack [list $next $chain [concat $visited [list $next]]]
+            } else {
+                undecided $cell "a channel path from $net is longer than $max_depth devices"
+            }
+        }
+    }
+    return $paths
+}
+
+# STRUCTURE
+proc qa::structure::find {netlist} {
+    variable parent
+    variable ports
+    variable clock_pins
+    variable controls
+    variable max_roots
+    set cell [dict get $netlist cell]
+    set ports [dict get $netlist ports]
+    foreach rail {VDD VSS} {
+        if {$rail ni $ports} { undecided $cell "no $rail port" }
+    }
+    set parent {}
+    foreach device [dict get $netlist devices] {
+        foreach terminal {d g s} { dict set parent [dict get $device $terminal] [dict get $device $terminal] }
+    }
+    foreach port $ports { dict set parent $port $port }
+
+    lassign [reduce $cell [dict get $netlist devices]] devices removed shorted ties
+    set classes {}
+    foreach net [dict keys $parent] { dict lappend classes [find_net $net] $net }
+    set pins [lmap port $ports { expr {$port in {VDD VSS} || [find_net $port] ne $port ? [continue] : $port} }]
+
+    # clock pin: CLK where the cell has one (GATE is then an enable), else GATE or GATE_N
+    set clock ""
+    foreach pin $clock_pins {
+        if {$pin in $pins} { set clock $pin; break }
+    }
+    set clocks [expr {$clock eq "" ? {} : [trace_clocks $devices $clock]}]
+
+    # nets by role
+    set gate_nets {}
+    foreach device $devices { dict set gate_nets [dict get $device g] 1 }
+    set channel_nets {}
+    foreach device $devices { dict set channel_nets [dict get $device d] 1; dict set channel_nets [dict get $device s] 1 }
+    set stage_nets $gate_nets
+    foreach pin $pins { dict set stage_nets $pin 1 }
+    dict unset stage_nets VDD
+    dict unset stage_nets VSS
+    set inputs [lmap pin $pins { expr {[dict exists $channel_nets $pin] ? [continue] : $pin} }]
+    set data_nets [lmap net [dict keys $gate_nets] { expr {[dict exists $clocks $net] || $net in {VDD VSS} ? [continue] : $net} }]
+    set literal [literals $devices $data_nets $clocks]
+    set roots [lsort -unique [lmap net $data_nets { lindex [dict get $literal $net] 0 }]]
+    if {[llength $roots] > $max_roots} { undecided $cell "[llength $roots] independent data nets, more than $max_roots" }
+    set by_name {}
+    foreach device $devices { dict set by_name [dict get $device name] $device }
+
+    # stages: the rail paths of each output, grouped by shared devices and shared data roots
+    set stages {}
+    set passes {}
+    foreach net [lsort [dict keys $stage_nets]] {
+        set rail_paths {}
+        foreach path [paths_from $cell $devices $net $stage_nets] {
+            lassign $path end chain
+            if {$end in {VDD VSS}} {
+                lappend rail_paths $chain
+            } else {
+                lappend passes [list $net $end $chain]
+            }
+        }
+        foreach group [group_paths $rail_paths $by_name $literal $clocks] {
+            lappend stages [stage $net $group $by_name $literal $clocks $clock]
+        }
+    }
+
+    # storage loops: a data gate of a stage to the stage's output
+    set edges {}
+    foreach stage $stages {
+        foreach input [dict get $stage inputs] { dict lappend edges $input [dict get $stage output] }
+    }
+    set loops [lmap component [components $edges] { expr {[llength $component] > 1 ? [lsort $component] : [continue]} }]
+    set storage [lsort [concat {*}$loops]]
+    set loop_of {}
+    foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
+
+    # a clocked INV whose input is not on its output's loop writes the loop: a C2MOS forward stage
+    set stages [lmap stage $stages { with_controls $stage [dict get $netlist devices] $shorted $removed $classes }]
+    set stages [lmap stage $stages {
+        set output [dict get $stage output]
+        set feedback [expr {[dict exists $loop_of $output]}]
+        foreach input [expr {$feedback ? [dict get $stage inputs] : {}}] {
+            if {![dict exists $loop_of $input] || [dict get $loop_of $input] ne [dict get $loop_of $output]} {
+                if {![dict exists $controls $input]} { set feedback 0 }
+            }
+        }
+        dict set stage feedback $feedback
+        if {[dict get $stage kind] eq "clocked INV" && !$feedback} { dict set stage kind "C2MOS forward stage" }
+        set stage
+    }]
+
+    set dynamic [dynamic_nets $devices $data_nets $literal $roots $clocks $clock $inputs]
+
+    dict create cell $cell ports $ports pins $pins inputs $inputs clock $clock clocks $clocks \
+        controls [lmap {pin level} $controls { expr {$pin in $ports ? "$pin=$level" : [continue]} }] \
+        removed $removed shorted $shorted ties $ties classes $classes devices $devices \
+        original [dict get $netlist devices] stages $stages passes $passes loops $loops storage $storage \
+        dynamic $dynamic literal $literal
+}
+
+# A stage that held an asynchronous control before reduction gets it back as an input: a series
+# device that the control shorts makes an inverter a NAND2 (NMOS) or NOR2 (PMOS) of it.
+proc qa::structure::with_controls {stage original shorted removed classes} {
+    variable controls
+    set by_name {}
+    foreach device $original { dict set by_name [dict get $device name] $device }
+    set nets {}
+    foreach path [dict get $stage paths] {
+        foreach name $path { lappend nets [dict get $by_name $name d] [dict get $by_name $name s] }
+    }
+    lappend nets {*}[dict get $classes [dict get $stage output]]
+    set nets [lmap net [lsort -unique $nets] { expr {$net in {VDD VSS} ? [continue] : $net} }]
+    set series {}
+    set found {}
+    foreach name [concat $shorted $removed] {
+        set device [dict get $by_name $name]
+        if {![dict exists $controls [dict get $device g]]} { continue }
+        if {[dict get $device d] ni $nets && [dict get $device s] ni $nets} { continue }
+        lappend found [dict get $device g]
+        if {$name in $shorted} { lappend series [dict get $device type] }
+    }
+    if {![llength $found]} { return $stage }
+    dict set stage inputs [lsort -unique [concat [dict get $stage inputs] $found]]
+    set gate [expr {"n" in $series ? "NAND2" : "p" in $series ? "NOR2" : ""}]
+    switch -- [dict get $stage kind] {
+        "clocked INV" { if {$gate ne ""} { dict set stage kind "clocked $gate" } }
+        "inverter" { if {$gate ne ""} { dict set stage kind $gate } }
+    }
+    return $stage
+}
+
+# Rail paths joined into one stage where they share a device or a data root.
+proc qa::structure::group_paths {paths by_name literal clocks} {
+    set count [llength $paths]
+    set group {}
+    for {set i 0} {$i < $count} {incr i} { lappend group $i }
+    array set keys {}
+    for {set i 0} {$i < $count} {incr i} {
+        foreach name [lindex $paths $i] {
+            set gate [dict get $by_name $name g]
+            lappend keys($i) device:$name
+            if {![dict exists $clocks $gate]} { lappend keys($i) root:[lindex [dict get $literal $gate] 0] }
+        }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                if {[lindex $group $i] == [lindex $group $j]} { continue }
+                set shared 0
+                foreach key $keys($i) { if {$key in $keys($j)} { set shared 1; break } }
+                if {$shared} {
+                    set low [expr {min([lindex $group $i], [lindex $group $j])}]
+                    set high [expr {max([lindex $group $i], [lindex $group $j])}]
+                    set group [lmap g $group { expr {$g == $high ? $low : $g} }]
+                    set changed 1
+                }
+            }
+        }
+    }
+    set groups {}
+    for {set i 0} {$i < $count} {incr i} { dict lappend groups [lindex $group $i] [lindex $paths $i] }
+    dict values $groups
+}
+
+# A stage of OUTPUT from its rail paths: kind, data inputs, and the clock phases in which every path
+# holds a clock device that is off.
+proc qa::structure::stage {output paths by_name literal clocks clock} {
+    set inputs {}
+    set roots {}
+    set clocked_paths 0
+    foreach path $paths {
+        set has_clock 0
+        foreach name $path {
+            set gate [dict get $by_name $name g]
+            if {[dict exists $clocks $gate]} {
+                set has_clock 1
+            } else {
+                lappend inputs $gate
+                lappend roots [lindex [dict get $literal $gate] 0]
+            }
+        }
+        incr clocked_paths $has_clock
+    }
+    set inputs [lsort -unique $inputs]
+    set roots [lsort -unique $roots]
+    set off_phases {}
+    if {$clocked_paths == [llength $paths]} {
+        foreach phase {0 1} {
+            set all_off 1
+            foreach path $paths {
+                set off 0
+                foreach name $path {
+                    set device [dict get $by_name $name]
+                    set gate [dict get $device g]
+                    if {[dict exists $clocks $gate] && ![conducts [dict get $device type] [expr {$phase ^ [dict get $clocks $gate]}]]} {
+                        set off 1
+                    }
+                }
+                if {!$off} { set all_off 0; break }
+            }
+            if {$all_off} { lappend off_phases $phase }
+        }
+    }
+    set clocked [expr {[llength $off_phases] > 0 && [llength $roots] > 0}]
+    set pass [pass_pair [lmap path $paths { lindex $path 0 }] $by_name $clocks]
+    if {![llength $roots]} {
+        set kind "clock buffer"
+    } elseif {!$clocked} {
+        set kind [switch [llength $roots] { 1 { expr {"inverter"} } 3 { expr {[majority $paths $by_name $literal] ? "majority stage" : "static gate"} } default { expr {"static gate"} }}]
+    } elseif {$pass} {
+        set kind "transmission gate"
+    } else {
+        set kind [switch [llength $roots] { 1 { expr {"clocked INV"} } 2 { clocked_gate $paths $by_name $clocks } default { expr {"clocked stage"} }}]
+    }
+    dict create output $output kind $kind inputs $inputs roots $roots paths $paths off_phases $off_phases clocked $clocked
+}
+
+# The first devices of a stage's paths are an NMOS and a PMOS on complementary clock nets between
+# the same two nets: the stage drives its output through a transmission gate.
+proc qa::structure::pass_pair {names by_name clocks} {
+    set names [lsort -unique $names]
+    if {[llength $names] != 2} { return 0 }
+    lassign [lmap name $names { dict get $by_name $name }] a b
+    if {[dict get $a type] eq [dict get $b type]} { return 0 }
+    foreach device [list $a $b] { if {![dict exists $clocks [dict get $device g]]} { return 0 } }
+    expr {[dict get $clocks [dict get $a g]] != [dict get $clocks [dict get $b g]]
+          && [lsort [list [dict get $a d] [dict get $a s]]] eq [lsort [list [dict get $b d] [dict get $b s]]]}
+}
+
+# A clocked stage of two data inputs: NAND2 where an NMOS path holds both in series, else NOR2.
+proc qa::structure::clocked_gate {paths by_name clocks} {
+    foreach path $paths {
+        set data {}
+        foreach name $path {
+            set device [dict get $by_name $name]
+            if {![dict exists $clocks [dict get $device g]]} { lappend data [dict get $device type] }
+        }
+        if {[llength $data] == 2} { return [expr {[lindex $data 0] eq "n" ? "clocked NAND2" : "clocked NOR2"}] }
+    }
+    return "clocked stage"
+}
+
+# Three inputs, every path holding two of them: the majority (mirror) stage.
+proc qa::structure::majority {paths by_name literal} {
+    foreach path $paths {
+        set roots [lsort -unique [lmap name $path { lindex [dict get $literal [dict get $by_name $name g]] 0 }]]
+        if {[llength $roots] != 2} { return 0 }
+    }
+    return 1
+}
+
+# Strongly connected components of a directed graph given as {node {successors}} (Tarjan).
+proc qa::structure::components {edges} {
+    variable index_of
+    variable low
+    variable on_stack
+    variable stack
+    variable result
+    variable counter
+    array unset index_of
+    array unset low
+    array unset on_stack
+    set stack {}
+    set result {}
+    set counter 0
+    set nodes [dict keys $edges]
+    foreach targets [dict values $edges] { lappend nodes {*}$targets }
+    foreach node [lsort -unique $nodes] {
+        if {![info exists index_of($node)]} { connect $node $edges }
+    }
+    return $result
+}
+
+proc qa::structure::connect {node edges} {
+    variable index_of
+    variable low
+    variable on_stack
+    variable stack
+    variable result
+    variable counter
+    set index_of($node) $counter
+    set low($node) $counter
+    incr counter
+    lappend stack $node
+    set on_stack($node) 1
+    set successors [expr {[dict exists $edges $node] ? [dict get $edges $node] : {}}]
+    foreach next $successors {
+        if {![info exists index_of($next)]} {
+            connect $next $edges
+            set low($node) [expr {min($low($node), $low($next))}]
+        } elseif {[info exists on_stack($next)]} {
+            set low($node) [expr {min($low($node), $index_of($next))}]
+        }
+    }
+    if {$low($node) == $index_of($node)} {
+        set component {}
+        while 1 {
+            set top [lindex $stack end]
+            set stack [lrange $stack 0 end-1]
+            unset on_stack($top)
+            lappend component $top
+            if {$top eq $node} { break }
+        }
+        lappend result $component
+    }
+}
+
+# DYNAMIC NETS
+# For each clock phase and each value of the data roots, the devices that conduct join nets; a gate
+# net whose class holds no rail and no input pin is dynamic there. Returns {net {phase example ...}}.
+proc qa::structure::dynamic_nets {devices data_nets literal roots clocks clock inputs} {
+    variable parent
+    set saved $parent
+    set phases [expr {$clock eq "" ? {-} : {0 1}}]
+    set gate_nets [lsort -unique [lmap device $devices { dict get $device g }]]
+    set judged [lmap net $gate_nets { expr {$net in {VDD VSS} ? [continue] : $net} }]
+    set count [llength $roots]
+    set dynamic {}
+    foreach phase $phases {
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set value {}
+            for {set i 0} {$i < $count} {incr i} { dict set value [lindex $roots $i] [expr {($code >> $i) & 1}] }
+            set parent {}
+            foreach device $devices {
+                set gate [dict get $device g]
+                if {[dict exists $clocks $gate]} {
+                    set level [expr {$phase ^ [dict get $clocks $gate]}]
+                } else {
+                    lassign [dict get $literal $gate] root parity
+                    set level [expr {[dict get $value $root] ^ $parity}]
+                }
+                if {[conducts [dict get $device type] $level]} { join_nets [dict get $device d] [dict get $device s] }
+            }
+            set anchored {}
+            foreach net [concat VDD VSS $inputs] { dict set anchored [find_net $net] 1 }
+            foreach net $judged {
+                if {[dict exists $anchored [find_net $net]]} { continue }
+                if {![dict exists $dynamic $net] || $phase ni [dict keys [dict get $dynamic $net]]} {
+                    set example [lmap root $roots { expr {"$root=[dict get $value $root]"} }]
+                    dict set dynamic $net $phase $example
+                }
+            }
+        }
+    }
+    set parent $saved
+    return $dynamic
+}

@@ -1,0 +1,28 @@
+# Storage nodes that the structure finder gives on the clean build (build/extracted) against those
+# read from the schematics in tests/cases/qa/nodes.tsv, for every own and kit cell that QA reads.
+# Magic writes some kit net names in lower case, so names are compared without case.
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root qa qa.tcl]
+
+set f [open [file join $root tests cases qa nodes.tsv]]
+set rows [lmap line [split [read $f] \n] { expr {[string match #* $line] || [string trim $line] eq "" ? [continue] : $line} }]
+close $f
+
+test nodes-table {the table has a header and a row for each of the 7 own and 16 kit cells} -body {
+    list [lindex $rows 0] [llength [lrange $rows 1 end]]
+} -result [list "cell\tcount\tnodes\tloops" 23]
+
+foreach row [lrange $rows 1 end] {
+    lassign [split $row \t] cell count nodes
+    set expected [lsort [string tolower [expr {$nodes eq "-" ? "" : [split $nodes ,]}]]]
+    test nodes-$cell "storage nodes of $cell: $count" -body {
+        set structure [qa::structure::find [qa::netlist::parse [file join $root build extracted $cell.spice] $cell]]
+        set found [lsort [string tolower [dict get $structure storage]]]
+        list [llength $found] $found
+    } -result [list $count $expected]
+}
+
+cleanupTests

@@ -1,0 +1,21 @@
+* the latch with its storage node x brought out as the pin Q
+.subckt T D GATE Q VDD VSS
+* GATE buffers: gn = !GATE, gp = GATE
+X1 gn GATE VSS VSS sg13_hv_nmos w=0.42u l=0.45u
+X2 gn GATE VDD VDD sg13_hv_pmos w=0.84u l=0.4u
+X3 gp gn VSS VSS sg13_hv_nmos w=0.42u l=0.45u
+X4 gp gn VDD VDD sg13_hv_pmos w=0.84u l=0.4u
+* input inverter and transmission gate, on while GATE = 1
+X5 dn D VSS VSS sg13_hv_nmos w=0.84u l=0.45u
+X6 dn D VDD VDD sg13_hv_pmos w=1.68u l=0.4u
+X7 Q gp dn VSS sg13_hv_nmos w=0.84u l=0.45u
+X8 Q gn dn VDD sg13_hv_pmos w=1.68u l=0.4u
+* forward inverter
+X9 xb Q VSS VSS sg13_hv_nmos w=0.42u l=0.45u
+X10 xb Q VDD VDD sg13_hv_pmos w=0.84u l=0.4u
+* clocked feedback, on while GATE = 0, clock devices on Q
+X11 Q gn nf VSS sg13_hv_nmos w=0.42u l=0.45u
+X12 nf xb VSS VSS sg13_hv_nmos w=0.42u l=0.45u
+X13 Q gp pf VDD sg13_hv_pmos w=0.84u l=0.4u
+X14 pf xb VDD VDD sg13_hv_pmos w=0.84u l=0.4u
+.ends T

@@ -1,23 +1,98 @@
-# Orvet rules, as they are to be built
+# Orvet rules
 
-`qa/` and `drc/` are not built yet (`signoff/pending`: `plan:part:qa`, `plan:part:drc`). This
-page holds the rule changes that the second review of the plan (issue 6) brought, so that they are
-built that way.
+The QA rules judge how a sequential cell is built, from the netlist that `signoff extract` writes
+for it. The kit's DRC and LVS say that a cell is clean and matches its schematic. These rules say
+whether its latches are staticised, clocked the right way round and kept off its pins. QA.STACK,
+QA.STATIC and QA.ISOLATE are built; QA.RATIO, QA.VOTER and the DRC additions are not yet
+(`signoff/pending`).
+
+| command | does |
+|---|---|
+| `tclsh qa/qa.tcl build/extracted/CELL.spice [CELL]` | one cell: structure, findings, counts; exit 0 clean, 1 findings, 2 could not run |
+| `make qa` | every own cell into `build/qa/CELL.txt`; fails on any finding |
+| `make cell-check CELL=...` | that cell's layout, extraction and QA report, rebuilt in place |
+| `make qa-own` | QA over every own cell's extracted netlist, printing `findings = N` (the `qa_own` bench) |
+| `make qa-kit` | the kit's 16 sequential cells into `build/reports/qa-sg13g2-stdcell.md` |
+
+## Netlist reader
+
+`qa/netlist.tcl` reads one `.subckt` of a flat netlist. Devices are `X` (or `M`) lines with four
+nodes and one of the models `sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`; W, L,
+ng and m are kept. `C` lines are kept as wiring capacitance only: a node's total capacitance is
+measured by simulation where a study needs it (DR-21). Magic's `R` lines from a floating well or
+substrate to node 0 are accepted and not used. Comments, `+` continuations and `.end` are read.
+Any other line, an unknown model, a resistor between two nets, an empty or missing file, or a file
+without the `.subckt` asked for stops QA with exit 2, naming the file and line.
+
+## Structure finder
+
+`qa/structure.tcl` works at switch level.
+
+1. **Asynchronous controls.** `RESET_B` and `SET_B` are set to their inactive level (1). Devices
+   with a constant gate are then removed (off) or shorted (on), again and again until nothing
+   changes, so a control carried through an inverter is followed too.
+2. **Ties.** A device whose gate is tied to its drain or source joins that net to the net at its
+   other terminal. It is no stage and closes no loop, so HVTIE has no storage node (DR-20).
+3. **Clock.** The clock pin is `CLK` where the cell has one (in a clock gate `GATE` is then its
+   enable, a data input), else `GATE` or `GATE_N`. Clock nets are traced from that pin through
+   inverters, each with its polarity, never by name. An inverter is a net whose channel
+   connections are only NMOS to VSS and PMOS to VDD, all on one gate.
+4. **Data literals.** Every other gate net is followed back through inverters to a root, with its
+   parity, so `xb` is `!x`. Roots are independent in the phase analysis below.
+5. **Stages.** From each net that is a gate or a pin, every channel path through other nets (a
+   stack's inner nodes, or a transmission gate's far side when nothing else reads it) is followed
+   to a rail. Paths that share a device or a data root form one stage. A stage is clocked when, in
+   one clock phase, every one of its paths holds a clock device that is off. It is named
+   transmission gate (its paths start with an NMOS and a PMOS on complementary clocks), clocked
+   INV, NAND2 or NOR2 (by its data roots, and by a series device that an inactive control
+   shorted), or C2MOS forward stage (a clocked INV off every loop). Unclocked stages are
+   inverters, majority stages (three inputs, two on every path) or static gates. Paths that end
+   on another gate net or pin are printed as passes and form no stage.
+6. **Storage loops.** A loop is a cycle of nets in which each net is a data input of a stage whose
+   output is the next net (strongly connected components of that graph). Every net on a loop is a
+   storage node, both x and xb of a latch (DR-1).
+7. **Dynamic nets.** In each clock phase, and for every value of the data roots, the conducting
+   devices join nets. A gate net whose group holds no rail and no input pin is dynamic in that
+   phase.
+
+The finder stops with exit 2, rather than judge, where a channel path is longer than 8 devices, a
+net has more than 5,000 paths, a cell has more than 16 independent data roots, or an inactive
+control joins VDD to VSS.
+
+The node count of every own cell and every kit cell that QA reads is stated in
+`tests/cases/qa/nodes.tsv`, read from the cells' schematics, and `qa/tests/nodes.test` compares it
+with the finder on the clean build. The count is never QA's exit code, because a patched cell
+can gain or lose a loop and must still get its findings (DR-19).
+
+## QA.STACK
+
+A clocked stage whose device next to the output is data-gated, with a clock-gated device toward
+the rail, on either side. Judged on each path from the output to a rail, so an NMOS side and a
+PMOS side are judged apart, and a stack is found as a clocked stage in either order (DR-19). While
+the stage is off, the data device still switches, and the inner node's charge is shared with the
+output (CMOS Latch and flipflop Design, slides 17:55 and 20:44).
 
 ## QA.STATIC
 
-Flags every net that is dynamic in some clock phase: with asynchronous controls inactive, no
-conducting path joins it to a rail or to a driven net in that phase, and it is the gate of some
-device. A net on a storage loop is not exempt.
+Flags every gate net that is dynamic in some clock phase. A net on a storage loop is not exempt.
 
-Why: a storage loop is found from gate connections alone, whatever the clock phase. HVDLAT with the
-two clock phases of its feedback swapped, in schematic and layout alike, has its transmission gate
-and its feedback on together while GATE = 1 and both off while GATE = 0; the storage node then
-floats in the opaque phase, yet it still lies on a loop, so an exemption for loop nets would pass it.
-The stack order is right and LVS matches, so no other rule would see it (DR-16).
-A correct latch node is driven in both phases and stays clean. Case kept as
-`plan:case:qa_static_phase` in `signoff/pending`, and as a fault case of the campaign when it is
-written.
+A storage loop is found from gate connections alone, whatever the clock phase. HVDLAT with the two
+clock phases of its feedback swapped, in schematic and layout alike, has its transmission gate and
+its feedback on together while GATE = 1 and both off while GATE = 0. The storage node then floats
+in the opaque phase, yet it still lies on a loop, so an exemption for loop nets would pass it. The
+stack order is right and LVS matches, so no other rule would see it (DR-16). A correct latch node
+is driven in both phases and stays clean (CMOS Latch and flipflop Design, slides 00:16 and 23:24).
+
+Because the data roots are taken as independent, a net that is driven only for combinations that
+the logic rules out (two roots tied by a NAND2, for example) is reported as dynamic. Such a
+finding is the designer's to read; none occurs in the own or the kit cells (`make qa`, `make
+qa-kit`).
+
+## QA.ISOLATE
+
+A storage node that is a pin, or that reaches a pin through channels alone, followed on the netlist
+as extracted with every device in place and stopped at the rails. A pin's load and noise then reach
+the stored value (CMOS Latch and flipflop Design, slides 00:16 and 27:05).
 
 ## ORV.a
 
