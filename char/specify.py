@@ -7,7 +7,9 @@ The model is copied as it is, less any specify block it had; the new block goes 
 Each delay is one table entry, at the slew and load indices of specify_point in char/cells.toml,
 and the block says which; a clear or preset path has the one table it has. Setup, hold, recovery,
 removal and pulse width are entries at the related and constrained slew indices of specify_point in
-[constraint]. A cell without timing arcs gets no block.
+[constraint]. Each $setuphold and $recrem also names the delayed reference and data signals
+(delayed_CLK, delayed_D), the wires the model must store from, because a simulator honours a negative
+limit only through them. A cell without timing arcs gets no block.
 """
 
 import argparse
@@ -143,12 +145,12 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
             raise SpecifyError(f"{cell_name}: {name} against {related} has {' and '.join(found)} only")
         edge = "posedge" if direction == "rise" else "negedge"
         lines.append(f"{indent}{indent}$setuphold({clock_edge} {related}, {edge} {name}, {number(found['setup'])}, "
-                     f"{number(found['hold'])}, notifier);")
+                     f"{number(found['hold'])}, notifier,,, delayed_{related}, delayed_{name});")
     for (related, name), found in recoveries.items():
         if set(found) != {"recovery", "removal"}:
             raise SpecifyError(f"{cell_name}: {name} against {related} has {' and '.join(found)} only")
         lines.append(f"{indent}{indent}$recrem(posedge {name}, posedge {related}, {number(found['recovery'])}, "
-                     f"{number(found['removal'])}, notifier);")
+                     f"{number(found['removal'])}, notifier,,, delayed_{name}, delayed_{related});")
     lines += widths
     if not lines:
         return ""

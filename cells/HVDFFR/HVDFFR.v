@@ -1,5 +1,36 @@
 // HVDFFR: rising-edge flip-flop with asynchronous active-low clear; Q is 0 while RESET_B is low.
 `timescale 1ns/1ps
+
+`ifndef ORVET_DFF_R
+`define ORVET_DFF_R
+// The clear row is a level row, so it takes precedence and Q stays 0 on a notifier change while reset_b is low.
+primitive orvet_dff_r (q, notifier, clk, d, reset_b);
+	output q;
+	reg q;
+	input notifier, clk, d, reset_b;
+
+	table
+	//	notifier  clk   d     reset_b  : q : q+
+		*         ?     ?     ?        : ? : x;
+		?         ?     ?     0        : ? : 0;
+		// clock
+		?         r     0     ?        : ? : 0;
+		?         r     1     1        : ? : 1;
+		?         (x1)  0     ?        : 0 : -;
+		?         (x1)  1     1        : 1 : -;
+		?         (0x)  0     ?        : 0 : -;
+		?         (0x)  1     1        : 1 : -;
+		?         (?0)  ?     ?        : ? : -;
+		?         (1x)  ?     ?        : ? : -;
+		// data
+		?         b     *     ?        : ? : -;
+		// clear released
+		?         ?     ?     (?1)     : ? : -;
+		?         ?     ?     (?x)     : 0 : -;
+	endtable
+endprimitive
+`endif
+
 `celldefine
 module HVDFFR (Q, Q_N, CLK, D, RESET_B);
 	output Q;
@@ -8,19 +39,13 @@ module HVDFFR (Q, Q_N, CLK, D, RESET_B);
 	input D;
 	input RESET_B;
 
-	reg state;
+	wire delayed_CLK;
+	wire delayed_D;
+	wire delayed_RESET_B;
+	wire state;
 	reg notifier;
 
-	always @(posedge CLK or negedge RESET_B)
-		if (!RESET_B)
-			state <= 1'b0;
-		else
-			state <= D;
-
-	// a setup, hold, recovery, removal or pulse-width violation leaves the stored value unknown
-	always @(notifier)
-		state = 1'bx;
-
+	orvet_dff_r flop (state, notifier, delayed_CLK, delayed_D, delayed_RESET_B);
 	buf (Q, state);
 	not (Q_N, state);
 
@@ -35,9 +60,9 @@ module HVDFFR (Q, Q_N, CLK, D, RESET_B);
 		(negedge RESET_B => (Q +: 1'b0)) = 0.474;
 		(posedge CLK => (Q_N -: D)) = (0.387, 0.420);
 		(negedge RESET_B => (Q_N -: 1'b0)) = 0.596;
-		$setuphold(posedge CLK, posedge D, 0.1175, -0.1158, notifier);
-		$setuphold(posedge CLK, negedge D, 0.0199, -0.0059, notifier);
-		$recrem(posedge RESET_B, posedge CLK, 0.0979, -0.0978, notifier);
+		$setuphold(posedge CLK, posedge D, 0.1175, -0.1158, notifier,,, delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.0199, -0.0059, notifier,,, delayed_CLK, delayed_D);
+		$recrem(posedge RESET_B, posedge CLK, 0.0979, -0.0978, notifier,,, delayed_RESET_B, delayed_CLK);
 		$width(posedge CLK, 0.233, 0, notifier);
 		$width(negedge CLK, 0.2952, 0, notifier);
 		$width(negedge RESET_B, 0.3989, 0, notifier);

@@ -136,8 +136,8 @@ def test_latch_block_names_its_entries():
     assert lines[5:] == [
         "(D => Q) = (2.000, 2.000);",
         "(posedge GATE => (Q +: D)) = (2.000, 2.000);",
-        "$setuphold(negedge GATE, posedge D, -0.1, 0.15, notifier);",
-        "$setuphold(negedge GATE, negedge D, -0.05, 0.1, notifier);",
+        "$setuphold(negedge GATE, posedge D, -0.1, 0.15, notifier,,, delayed_GATE, delayed_D);",
+        "$setuphold(negedge GATE, negedge D, -0.05, 0.1, notifier,,, delayed_GATE, delayed_D);",
         "$width(posedge GATE, 0.22, 0, notifier);",
         "endspecify",
     ]
@@ -198,9 +198,9 @@ def test_flop_block_in_the_kits_forms():
         "(negedge RESET_B => (Q +: 1'b0)) = 2.000;",
         "(posedge CLK => (Q_N -: D)) = (3.000, 3.000);",
         "(negedge RESET_B => (Q_N -: 1'b0)) = 3.000;",
-        "$setuphold(posedge CLK, posedge D, -0.09, -0.07, notifier);",
-        "$setuphold(posedge CLK, negedge D, -0.08, -0.06, notifier);",
-        "$recrem(posedge RESET_B, posedge CLK, -0.05, -0.04, notifier);",
+        "$setuphold(posedge CLK, posedge D, -0.09, -0.07, notifier,,, delayed_CLK, delayed_D);",
+        "$setuphold(posedge CLK, negedge D, -0.08, -0.06, notifier,,, delayed_CLK, delayed_D);",
+        "$recrem(posedge RESET_B, posedge CLK, -0.05, -0.04, notifier,,, delayed_RESET_B, delayed_CLK);",
         "$width(posedge CLK, 0.3, 0, notifier);",
         "$width(negedge CLK, 0.35, 0, notifier);",
         "$width(negedge RESET_B, 0.6, 0, notifier);",

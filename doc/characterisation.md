@@ -248,6 +248,24 @@ The constraints are entries at the related and constrained slew of `[constraint]
 `specify_point` (0.5 ns, 0.5 ns). Every `$width` line sets the notifier, as the models say that a
 pulse-width violation does.
 
+The sequential models store through a UDP (`orvet_latch` in HVDLAT.v, `orvet_dff_r` in HVDFFR.v)
+driven by `delayed_D`, `delayed_GATE` or `delayed_CLK`, and `delayed_RESET_B`, the signals that each
+`$setuphold` and `$recrem` names after the notifier. A simulator that runs timing checks shifts
+these signals so that a negative setup or hold (HVDLAT's setup of D rising is -58.1 ps) is
+honoured, and any change of the notifier makes the stored value x. HVDFFR's clear is a level row of
+its UDP, so Q stays 0 while RESET_B = 0 even when the notifier changes.
+
+`char/tests/test_verilog_model.py` compiles both models with Icarus Verilog 13 (`iverilog
+-gspecify`). A capture with D changed exactly the Liberty's setup before the edge gives D (HVDFFR,
+D rising and falling; HVDLAT, D falling), and a change of the notifier gives x. Icarus 13 runs no
+timing checks ("Timing checks are not supported. Delayed reference and data signals become copies
+of the original reference and data signals"), so that test changes the notifier itself, as a check
+would on a violation, and no test here shows that a violation raises it. For the same reason
+HVDLAT's capture at its negative setup fails there; it stays in the suite as an expected failure
+(`xfail`, strict) and stands in `signoff/pending` as `plan:case:verilog_timing_checks`. Yosys
+`read_verilog` rejects the UDP and any timing check with a notifier (as it rejects the kit's
+`sg13g2_stdcell.v`); nothing in the flow reads the models with Yosys.
+
 ## Cross-checks
 
 signoff's arcs check simulates delays, slews, pin capacitance, leakage and the sum of rise and fall
