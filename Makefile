@@ -20,7 +20,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases qa qa-own qa-kit cell-check test unit \
+.PHONY: all views venv extracted lib verilog report platform block png cases qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -78,6 +78,10 @@ build/qa/%.txt: build/extracted/%.spice $(QA_SRC)
 	@mkdir -p $(@D)
 	@$(TIMED) tclsh qa/qa.tcl $< $* > $@.tmp; status=$$?; \
 		if [ $$status -gt 1 ]; then cat $@.tmp; rm -f $@.tmp; exit 1; fi; mv $@.tmp $@
+
+# QA's listed misses (tests/cases/qa/misses.tsv), printed by CI; a miss does not fail.
+qa-misses:
+	@tclsh qa/tests/misses.tcl
 
 # One cell's layout, extraction and QA report made again in place: the build of a [[fault]] that
 # patches that cell, in the copy that signoff has patched.

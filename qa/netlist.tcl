@@ -56,6 +56,7 @@ proc qa::netlist::parse {file cell} {
     set found 0
     set ports {}
     set devices {}
+    set names {}
     set caps {}
     foreach entry [lines $file] {
         lassign $entry number line
@@ -76,6 +77,7 @@ proc qa::netlist::parse {file cell} {
             }
             .ends {
                 if {$inside eq ""} { fail $where ".ends outside a .subckt" }
+                if {[llength $words] > 1 && [lindex $words 1] ne $inside} { fail $where ".ends [lindex $words 1] closes .subckt $inside" }
                 set inside ""
             }
             .end {}
@@ -97,7 +99,11 @@ proc qa::netlist::parse {file cell} {
                     dict set device $key $value
                 }
                 if {![dict exists $device w] || ![dict exists $device l]} { fail $where "device without w and l" }
-                if {$inside eq $cell} { lappend devices $device }
+                if {$inside eq $cell} {
+                    if {[dict exists $names [lindex $words 0]]} { fail $where "a second device [lindex $words 0]" }
+                    dict set names [lindex $words 0] 1
+                    lappend devices $device
+                }
             }
             c* {
                 if {$inside eq ""} { fail $where "capacitor outside a .subckt" }

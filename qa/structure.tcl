@@ -28,15 +28,21 @@ proc qa::structure::join_nets {a b} {
     set a [find_net $a]
     set b [find_net $b]
     if {$a eq $b} { return 0 }
-    if {[rank $b] > [rank $a]} { lassign [list $b $a] a b }
+    set rank_a [rank $a]
+    set rank_b [rank $b]
+    if {$rank_b > $rank_a || ($rank_b == $rank_a && [string compare $b $a] < 0)} { lassign [list $b $a] a b }
     dict set parent $b $a
     return 1
 }
 
+# A class keeps the name of a rail, then of a port, then of a gate net, then the least name, so
+# that it does not depend on the order in which devices name their drain and source.
 proc qa::structure::rank {net} {
     variable ports
-    if {$net in {VDD VSS}} { return 2 }
-    if {$net in $ports} { return 1 }
+    variable gate_names
+    if {$net in {VDD VSS}} { return 3 }
+    if {$net in $ports} { return 2 }
+    if {[dict exists $gate_names $net]} { return 1 }
     return 0
 }
 
@@ -59,19 +65,31 @@ proc qa::structure::other_end {device net} {
 }
 
 # The input of the inverter that drives NET, or "" where NET is not an inverter's output: every
-# device on NET is an NMOS to VSS or a PMOS to VDD, all on one gate, at least one of each.
-proc qa::structure::inverter_input {devices net} {
+# channel path from NET ends on a rail, NMOS only to VSS and PMOS only to VDD, all devices on one
+# gate, at least one path to each rail (fingers and series stacks included).
+proc qa::structure::inverter_input {cell devices net stage_nets} {
     set gates {}
-    set types {}
-    foreach device [touching $devices $net] {
-        set type [dict get $device type]
-        set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
-        if {[other_end $device $net] ne $rail} { return "" }
-        lappend gates [dict get $device g]
-        lappend types $type
+    set rails {}
+    foreach path [paths_from $cell $devices $net $stage_nets] {
+        lassign $path end chain
+        if {$end ni {VDD VSS}} { return "" }
+        set type [expr {$end eq "VSS" ? "n" : "p"}]
+        foreach name $chain {
+            set device [device_named $devices $name]
+            if {[dict get $device type] ne $type} { return "" }
+            lappend gates [dict get $device g]
+        }
+        lappend rails $end
     }
-    if {[llength [lsort -unique $gates]] != 1 || "n" ni $types || "p" ni $types} { return "" }
+    if {[llength [lsort -unique $gates]] != 1 || "VDD" ni $rails || "VSS" ni $rails} { return "" }
     return [lindex $gates 0]
+}
+
+proc qa::structure::device_named {devices name} {
+    foreach device $devices {
+        if {[dict get $device name] eq $name} { return $device }
+    }
+    error "no device $name"
 }
 
 # Devices with every net replaced by its class.
@@ -95,6 +113,7 @@ proc qa::structure::reduce {cell devices} {
     set removed {}
     set shorted {}
     set ties {}
+    set diodes {}
     foreach {pin level} $controls {
         if {$pin in $ports} { join_nets $pin [expr {$level ? "VDD" : "VSS"}] }
     }
@@ -116,9 +135,14 @@ proc qa::structure::reduce {cell devices} {
                 }
                 set changed 1
             } elseif {$g eq $d || $g eq $s} {
-                set tied [expr {$g eq $d ? $s : $d}]
-                lappend ties [list $g $tied $name]
-                join_nets $g $tied
+                # a diode holds its net only toward the rail it conducts to
+                set other [expr {$g eq $d ? $s : $d}]
+                if {$other eq ([dict get $device type] eq "n" ? "VSS" : "VDD")} {
+                    lappend ties [list $g $other $name]
+                    join_nets $g $other
+                } else {
+                    lappend diodes $name
+                }
                 set changed 1
             } else {
                 lappend kept $device
@@ -129,21 +153,19 @@ proc qa::structure::reduce {cell devices} {
         }
         set devices $kept
     }
-    list [renamed $devices] $removed $shorted $ties
+    list [renamed $devices] $removed $shorted $ties $diodes
 }
 
 # CLOCKS AND LITERALS
 # Clock nets from the clock pin through inverters, each with its parity to the pin (0 same, 1 inverted).
-proc qa::structure::trace_clocks {devices pin} {
+proc qa::structure::trace_clocks {inverters pin} {
     set clocks [dict create $pin 0]
-    set nets [lsort -unique [concat {*}[lmap device $devices { list [dict get $device d] [dict get $device s] }]]]
     set changed 1
     while {$changed} {
         set changed 0
-        foreach net $nets {
-            if {[dict exists $clocks $net] || $net in {VDD VSS}} { continue }
-            set input [inverter_input $devices $net]
-            if {$input ne "" && [dict exists $clocks $input]} {
+        dict for {net input} $inverters {
+            if {[dict exists $clocks $net]} { continue }
+            if {[dict exists $clocks $input]} {
                 dict set clocks $net [expr {1 - [dict get $clocks $input]}]
                 set changed 1
             }
@@ -154,14 +176,14 @@ proc qa::structure::trace_clocks {devices pin} {
 
 # Literal of each data net: {root parity}, inverters followed back to a root; on a ring of inverters
 # the first net met is the root.
-proc qa::structure::literals {devices nets clocks} {
+proc qa::structure::literals {inverters nets clocks} {
     set literal {}
     foreach net $nets {
         set parity 0
         set seen [list $net]
         set root $net
         while 1 {
-            set input [inverter_input $devices $root]
+            set input [expr {[dict exists $inverters $root] ? [dict get $inverters $root] : ""}]
             if {$input eq "" || $input in $seen || [dict exists $clocks $input] || $input in {VDD VSS}} { break }
             set root $input
             lappend seen $root
@@ -221,23 +243,19 @@ proc qa::structure::find {netlist} {
     foreach rail {VDD VSS} {
         if {$rail ni $ports} { undecided $cell "no $rail port" }
     }
+    variable gate_names
     set parent {}
+    set gate_names {}
     foreach device [dict get $netlist devices] {
         foreach terminal {d g s} { dict set parent [dict get $device $terminal] [dict get $device $terminal] }
+        dict set gate_names [dict get $device g] 1
     }
     foreach port $ports { dict set parent $port $port }
 
-    lassign [reduce $cell [dict get $netlist devices]] devices removed shorted ties
+    lassign [reduce $cell [dict get $netlist devices]] devices removed shorted ties diodes
     set classes {}
     foreach net [dict keys $parent] { dict lappend classes [find_net $net] $net }
     set pins [lmap port $ports { expr {$port in {VDD VSS} || [find_net $port] ne $port ? [continue] : $port} }]
-
-    # clock pin: CLK where the cell has one (GATE is then an enable), else GATE or GATE_N
-    set clock ""
-    foreach pin $clock_pins {
-        if {$pin in $pins} { set clock $pin; break }
-    }
-    set clocks [expr {$clock eq "" ? {} : [trace_clocks $devices $clock]}]
 
     # nets by role
     set gate_nets {}
@@ -249,8 +267,20 @@ proc qa::structure::find {netlist} {
     dict unset stage_nets VDD
     dict unset stage_nets VSS
     set inputs [lmap pin $pins { expr {[dict exists $channel_nets $pin] ? [continue] : $pin} }]
+    set inverters {}
+    foreach net [dict keys $stage_nets] {
+        set input [inverter_input $cell $devices $net $stage_nets]
+        if {$input ne ""} { dict set inverters $net $input }
+    }
+
+    # clock pin: CLK where the cell has one (GATE is then an enable), else GATE or GATE_N
+    set clock ""
+    foreach pin $clock_pins {
+        if {$pin in $pins} { set clock $pin; break }
+    }
+    set clocks [expr {$clock eq "" ? {} : [trace_clocks $inverters $clock]}]
     set data_nets [lmap net [dict keys $gate_nets] { expr {[dict exists $clocks $net] || $net in {VDD VSS} ? [continue] : $net} }]
-    set literal [literals $devices $data_nets $clocks]
+    set literal [literals $inverters $data_nets $clocks]
     set roots [lsort -unique [lmap net $data_nets { lindex [dict get $literal $net] 0 }]]
     if {[llength $roots] > $max_roots} { undecided $cell "[llength $roots] independent data nets, more than $max_roots" }
     set by_name {}
@@ -269,18 +299,29 @@ proc qa::structure::find {netlist} {
                 lappend passes [list $net $end $chain]
             }
         }
+        # paths of clock devices alone (a static gate's clock input) join a lone data stage, and
+        # keep any stage of the same output driven where they conduct
+        set data_groups {}
+        set clock_paths {}
         foreach group [group_paths $rail_paths $by_name $literal $clocks] {
-            lappend stages [stage $net $group $by_name $literal $clocks $clock]
+            set has_data 0
+            foreach path $group {
+                foreach name $path { if {![dict exists $clocks [dict get $by_name $name g]]} { set has_data 1 } }
+            }
+            if {$has_data} { lappend data_groups $group } else { lappend clock_paths {*}$group }
+        }
+        if {[llength $data_groups] == 1} {
+            set data_groups [list [concat [lindex $data_groups 0] $clock_paths]]
+        } elseif {![llength $data_groups] && [llength $clock_paths]} {
+            set data_groups [list $clock_paths]
+        }
+        foreach group $data_groups {
+            lappend stages [stage $net $group $by_name $literal $clocks $clock $clock_paths]
         }
     }
 
-    # storage loops: a data gate of a stage to the stage's output
-    set edges {}
-    foreach stage $stages {
-        foreach input [dict get $stage inputs] { dict lappend edges $input [dict get $stage output] }
-    }
-    set loops [lmap component [components $edges] { expr {[llength $component] > 1 ? [lsort $component] : [continue]} }]
-    set storage [lsort [concat {*}$loops]]
+    set loops [storage_loops $stages $passes $by_name $clocks $clock $inputs]
+    set storage [lsort -unique [concat {*}$loops]]
     set loop_of {}
     foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
 
@@ -303,7 +344,7 @@ proc qa::structure::find {netlist} {
 
     dict create cell $cell ports $ports pins $pins inputs $inputs clock $clock clocks $clocks \
         controls [lmap {pin level} $controls { expr {$pin in $ports ? "$pin=$level" : [continue]} }] \
-        removed $removed shorted $shorted ties $ties classes $classes devices $devices \
+        removed $removed shorted $shorted ties $ties diodes $diodes classes $classes devices $devices \
         original [dict get $netlist devices] stages $stages passes $passes loops $loops storage $storage \
         dynamic $dynamic literal $literal
 }
@@ -376,7 +417,7 @@ proc qa::structure::group_paths {paths by_name literal clocks} {
 
 # A stage of OUTPUT from its rail paths: kind, data inputs, and the clock phases in which every path
 # holds a clock device that is off.
-proc qa::structure::stage {output paths by_name literal clocks clock} {
+proc qa::structure::stage {output paths by_name literal clocks clock {helpers {}}} {
     set inputs {}
     set roots {}
     set clocked_paths 0
@@ -395,22 +436,21 @@ proc qa::structure::stage {output paths by_name literal clocks clock} {
     }
     set inputs [lsort -unique $inputs]
     set roots [lsort -unique $roots]
+
+    # undriven in a clock phase: for some value of its data roots no path conducts
     set off_phases {}
-    if {$clocked_paths == [llength $paths]} {
+    if {$clocked_paths > 0} {
         foreach phase {0 1} {
-            set all_off 1
-            foreach path $paths {
-                set off 0
-                foreach name $path {
-                    set device [dict get $by_name $name]
-                    set gate [dict get $device g]
-                    if {[dict exists $clocks $gate] && ![conducts [dict get $device type] [expr {$phase ^ [dict get $clocks $gate]}]]} {
-                        set off 1
-                    }
+            for {set code 0} {$code < (1 << [llength $roots])} {incr code} {
+                set value {}
+                set i 0
+                foreach root $roots { dict set value $root [expr {($code >> $i) & 1}]; incr i }
+                set driven 0
+                foreach path [concat $paths $helpers] {
+                    if {[path_conducts $path $by_name $literal $clocks $phase $value]} { set driven 1; break }
                 }
-                if {!$off} { set all_off 0; break }
+                if {!$driven} { lappend off_phases $phase; break }
             }
-            if {$all_off} { lappend off_phases $phase }
         }
     }
     set clocked [expr {[llength $off_phases] > 0 && [llength $roots] > 0}]
@@ -425,6 +465,59 @@ proc qa::structure::stage {output paths by_name literal clocks clock} {
         set kind [switch [llength $roots] { 1 { expr {"clocked INV"} } 2 { clocked_gate $paths $by_name $clocks } default { expr {"clocked stage"} }}]
     }
     dict create output $output kind $kind inputs $inputs roots $roots paths $paths off_phases $off_phases clocked $clocked
+}
+
+# Every device of PATH conducts in clock PHASE with the data roots at VALUE (a dict root -> 0/1);
+# with VALUE empty, data devices are taken to conduct.
+proc qa::structure::path_conducts {path by_name literal clocks phase value} {
+    foreach name $path {
+        set device [dict get $by_name $name]
+        set gate [dict get $device g]
+        if {[dict exists $clocks $gate]} {
+            set level [expr {$phase ^ [dict get $clocks $gate]}]
+        } elseif {[dict size $value]} {
+            lassign [dict get $literal $gate] root parity
+            set level [expr {[dict get $value $root] ^ $parity}]
+        } else {
+            continue
+        }
+        if {![conducts [dict get $device type] $level]} { return 0 }
+    }
+    return 1
+}
+
+# Storage loops, found in each clock phase apart: a data gate of a path that can conduct in that
+# phase leads to the path's output, and a net that is driven in that phase (an input pin, or the
+# output of a stage that can conduct) leads through a pass that conducts to the pass's other end.
+# A loop is a strongly connected set of more than one net in some phase.
+proc qa::structure::storage_loops {stages passes by_name clocks clock inputs} {
+    set loops {}
+    foreach phase [expr {$clock eq "" ? {0} : {0 1}}] {
+        set edges {}
+        set driven {}
+        foreach input $inputs { dict set driven $input 1 }
+        foreach stage $stages {
+            set output [dict get $stage output]
+            foreach path [dict get $stage paths] {
+                if {![path_conducts $path $by_name {} $clocks $phase {}]} { continue }
+                dict set driven $output 1
+                foreach name $path {
+                    set gate [dict get $by_name $name g]
+                    if {![dict exists $clocks $gate]} { dict lappend edges $gate $output }
+                }
+            }
+        }
+        foreach pass $passes {
+            lassign $pass from to chain
+            if {[dict exists $driven $to] && [path_conducts $chain $by_name {} $clocks $phase {}]} {
+                dict lappend edges $to $from
+            }
+        }
+        foreach component [components $edges] {
+            if {[llength $component] > 1} { lappend loops [lsort $component] }
+        }
+    }
+    lsort -unique $loops
 }
 
 # The first devices of a stage's paths are an NMOS and a PMOS on complementary clock nets between

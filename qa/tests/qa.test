@@ -158,6 +158,45 @@ test clock-pin-order {CLK is the clock where GATE is also a pin, whichever port 
          [dict get [structure [write gate_first.spice ".subckt T GATE CLK Y VDD VSS\n$text"]] clock]
 } -result {CLK CLK}
 
+# REVIEW CASES
+# tests/cases/qa/review/, each with the cell name of its .subckt
+proc review {name cell} { run [file join $::cases review $name.spice] $cell }
+proc review_structure {name cell} { structure [file join $::cases review $name.spice] $cell }
+
+test review-half-keeper {an unclocked PMOS keeper beside a swapped clocked NMOS stack: the NMOS side is flagged, the right order is clean} -body {
+    list [review c01_half_keeper_swapped HVDLAT] [review c01_half_keeper_ok HVDLAT]
+} -result {{1 {{QA.STACK x}}} {0 {}}}
+
+test review-stacked-clock-inverter {a clock inverter with a stacked NMOS is still traced, so the swapped feedback is flagged} -body {
+    list [dict keys [dict get [review_structure c05_stacked_clock_inv_swapped HVDLAT] clocks]] \
+         [review c05_stacked_clock_inv_swapped HVDLAT] [review c05_stacked_clock_inv HVDLAT]
+} -result {{GATE gn gp} {1 {{QA.STACK x} {QA.STACK x}}} {0 {}}}
+
+test review-tg-feedback-from-pin {a loop closed through a transmission gate from the pin Q: Q is a storage node and x reaches it} -body {
+    list [dict get [review_structure c10_tg_feedback_from_pin TGL] storage] [review c10_tg_feedback_from_pin TGL]
+} -result {{Q x xb} {1 {{QA.ISOLATE Q} {QA.ISOLATE x}}}}
+
+test review-tg-feedback {a loop closed through a transmission gate from a net that also drives the output: three nodes} -body {
+    list [dict get [review_structure c09_tg_feedback_latch TGL] storage] [review c09_tg_feedback_latch TGL]
+} -result {{x xb xf} {0 {}}}
+
+test review-diode-wrong-way {diodes that cannot conduct toward their rail tie nothing: their nets float} -body {
+    list [review c04_tie_wrong_type HVTIE] [review c03_diode_n_x_vdd HVDLAT] [review c03_diode_p_x_vss HVDLAT]
+} -result {{1 {{QA.STATIC nhi} {QA.STATIC nlo}}} {1 {{QA.STATIC x}}} {1 {{QA.STATIC x}}}}
+
+test review-node-name {a node joined to a stack node by a shorted RESET_B device keeps its gate net's name, whichever way drain and source are written} -body {
+    list [review c02_D HVDFFR] [review c02_D_swapped_ds HVDFFR]
+} -result {{1 {{QA.STACK m}}} {1 {{QA.STACK m}}}}
+
+test review-toggle {a toggle flip-flop: loops are found in each clock phase apart, so master and slave stay two loops of two} -body {
+    list [dict get [review_structure c20_toggle_from_pin HVDFFR] loops] [review c20_toggle_from_pin HVDFFR] \
+         [dict get [review_structure c20_toggle_internal HVDFFR] loops]
+} -result {{{m mb} {s sb}} {0 {}} {{m mb} {s sb}}}
+
+test review-reader {a second device of one name, and .ends naming another cell, exit 2} -body {
+    list [lindex [review p12_dup_device HVDLAT] 0] [lindex [review p24_ends_other HVDLAT] 0]
+} -result {2 2}
+
 # LIMITS
 # An NMOS stack of DEPTH devices from Y to VSS on inputs A1.., with a PMOS pull-up on A1.
 proc stack_netlist {depth} {

@@ -13,6 +13,7 @@ QA.STATIC and QA.ISOLATE are built; QA.RATIO, QA.VOTER and the DRC additions are
 | `make cell-check CELL=...` | that cell's layout, extraction and QA report, rebuilt in place |
 | `make qa-own` | QA over every own cell's extracted netlist, printing `findings = N` (the `qa_own` bench) |
 | `make qa-kit` | the kit's 16 sequential cells into `build/reports/qa-sg13g2-stdcell.md` |
+| `make qa-misses` | the cases where QA is known to answer wrongly, each with its reason |
 
 ## Netlist reader
 
@@ -21,8 +22,10 @@ nodes and one of the models `sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg1
 ng and m are kept. `C` lines are kept as wiring capacitance only: a node's total capacitance is
 measured by simulation where a study needs it (DR-21). Magic's `R` lines from a floating well or
 substrate to node 0 are accepted and not used. Comments, `+` continuations and `.end` are read.
-Any other line, an unknown model, a resistor between two nets, an empty or missing file, or a file
-without the `.subckt` asked for stops QA with exit 2, naming the file and line.
+Any other line, an unknown model, a second device of one name, a resistor between two nets, an
+`.ends` that names another cell, an empty or missing file, or a file without the `.subckt` asked
+for stops QA with exit 2, naming the file and line. A `.subckt` with no device is read (HVFILL and
+HVTAP have none).
 
 ## Structure finder
 
@@ -31,26 +34,35 @@ without the `.subckt` asked for stops QA with exit 2, naming the file and line.
 1. **Asynchronous controls.** `RESET_B` and `SET_B` are set to their inactive level (1). Devices
    with a constant gate are then removed (off) or shorted (on), again and again until nothing
    changes, so a control carried through an inverter is followed too.
-2. **Ties.** A device whose gate is tied to its drain or source joins that net to the net at its
-   other terminal. It is no stage and closes no loop, so HVTIE has no storage node (DR-20).
+2. **Ties.** A device whose gate is tied to its drain or source, an NMOS whose other terminal is
+   VSS or a PMOS whose other terminal is VDD, joins that net to the rail. It is no stage and closes
+   no loop, so HVTIE has no storage node (DR-20). A diode-connected device the other way round
+   cannot hold its net and is removed.
 3. **Clock.** The clock pin is `CLK` where the cell has one (in a clock gate `GATE` is then its
    enable, a data input), else `GATE` or `GATE_N`. Clock nets are traced from that pin through
-   inverters, each with its polarity, never by name. An inverter is a net whose channel
-   connections are only NMOS to VSS and PMOS to VDD, all on one gate.
+   inverters, each with its polarity, never by name. An inverter is a net whose every channel path
+   ends on a rail, through NMOS only to VSS and PMOS only to VDD, all on one gate (fingers and
+   stacked devices included).
 4. **Data literals.** Every other gate net is followed back through inverters to a root, with its
    parity, so `xb` is `!x`. Roots are independent in the phase analysis below.
 5. **Stages.** From each net that is a gate or a pin, every channel path through other nets (a
    stack's inner nodes, or a transmission gate's far side when nothing else reads it) is followed
-   to a rail. Paths that share a device or a data root form one stage. A stage is clocked when, in
-   one clock phase, every one of its paths holds a clock device that is off. It is named
-   transmission gate (its paths start with an NMOS and a PMOS on complementary clocks), clocked
-   INV, NAND2 or NOR2 (by its data roots, and by a series device that an inactive control
-   shorted), or C2MOS forward stage (a clocked INV off every loop). Unclocked stages are
-   inverters, majority stages (three inputs, two on every path) or static gates. Paths that end
-   on another gate net or pin are printed as passes and form no stage.
+   to a rail. Paths that share a device or a data root form one stage; paths of clock devices
+   alone join the stage of their output. A stage is clocked when, in some clock phase and for
+   some value of its data roots, none of its paths conducts, so a keeper with one unclocked side
+   is clocked and a static NAND2 of CLK and an enable is not. It is named transmission gate (its
+   paths start with an NMOS and a PMOS on complementary clocks), clocked INV, NAND2 or NOR2 (by
+   its data roots, and by a series device that an inactive control shorted), or C2MOS forward
+   stage (a clocked INV whose input is not on its output's loop). Unclocked stages are inverters,
+   majority stages (three inputs, two on every path) or static gates. Paths that end on another
+   gate net or pin are passes.
 6. **Storage loops.** A loop is a cycle of nets in which each net is a data input of a stage whose
-   output is the next net (strongly connected components of that graph). Every net on a loop is a
-   storage node, both x and xb of a latch (DR-1).
+   output is the next net, or drives the next net through a pass. Loops are found in each clock
+   phase apart, from the paths and passes whose clock devices conduct in that phase, so that a
+   master and a slave, never transparent together, stay two loops. Every net on a loop is a
+   storage node, both x and xb of a latch (DR-1). Where two nets are joined (a tie, or a device
+   that an inactive control turns on), the joined net keeps the name of a rail, then of a port,
+   then of a gate net, then the least name, whatever the order of drain and source.
 7. **Dynamic nets.** In each clock phase, and for every value of the data roots, the conducting
    devices join nets. A gate net whose group holds no rail and no input pin is dynamic in that
    phase.
@@ -84,9 +96,10 @@ stack order is right and LVS matches, so no other rule would see it (DR-16). A c
 is driven in both phases and stays clean (CMOS Latch and flipflop Design, slides 00:16 and 23:24).
 
 Because the data roots are taken as independent, a net that is driven only for combinations that
-the logic rules out (two roots tied by a NAND2, for example) is reported as dynamic. Such a
-finding is the designer's to read; none occurs in the own or the kit cells (`make qa`, `make
-qa-kit`).
+the logic rules out is reported as dynamic. A DICE latch (four interlocked nodes, each driven in
+both legal states) gets a finding on every node: it is kept as a listed miss in
+`tests/cases/qa/misses.tsv`, which `make qa-misses` prints. None occurs in the own or the kit
+cells (`make qa`, `make qa-kit`).
 
 ## QA.ISOLATE
 
