@@ -8,7 +8,11 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built.
+was built. DR-19 to DR-23 are the plan's review of the QA and strike work. RQ-1 to RQ-10 come from
+one reviewer of ``qa/``, who was given the requirements of that issue, sections 6.1, 6.2 and 6.7
+of the plan, the rows DR-1, DR-4, DR-16, DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran
+``qa/qa.tcl`` on small netlists of its own and did not read the source; its netlists are in
+``tests/cases/qa/review/``.
 
 Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
 row, named in the last column.
@@ -28,7 +32,9 @@ row, named in the last column.
      - high
      - Loops traced gate to output; every net on a loop is a storage node; asynchronous controls
        inactive; clocked INV, NAND2 and NOR2 recognised; node counts per cell.
-     - Pending ``plan:part:qa``, ``plan:fault:qa_reset_pullup``, ``plan:fault:qa_clocked_nand2``.
+     - ``qa/tests/qa.test`` (nodes-reset-pullup, stack-nand2, stack-nand2-swapped, stack-c2mos);
+       ``qa/tests/nodes.test`` against ``tests/cases/qa/nodes.tsv`` (7 own and 16 kit cells,
+       ``sg13g2_dfrbp_1`` among them); the ``[[fault]]`` ``hvdffr_master_nand2_swapped``.
    * - DR-2
      - A node struck while its latch is transparent never flips, and the bisection reports its
        upper bound as Qcrit.
@@ -48,8 +54,10 @@ row, named in the last column.
      - high
      - Clean run first, 0 findings; caught means a new finding of the named rule at the named node;
        build errors are misses.
-     - Pending ``plan:fault:campaign_clean_finding``, ``plan:fault:campaign_bad_patch``,
-       ``orvet:spec:campaign_*``.
+     - The spec row ``qa_clean`` (0 findings on every clean own cell, bench ``qa_own``) and ``make
+       qa``, which fails on any finding; each QA ``[[fault]]`` counts only where it turns that
+       passing row into a failing one. The campaign is pending: ``plan:fault:campaign_clean_finding``,
+       ``plan:fault:campaign_bad_patch``, ``orvet:spec:campaign_*``.
    * - DR-5
      - The write sweep's last corner wins, and QA has already run on the committed limit.
      - high
@@ -122,7 +130,7 @@ row, named in the last column.
        QA.STATIC exempts it.
      - high
      - QA.STATIC flags every net that is dynamic in any phase, loop or not (``doc/rules.md``).
-     - Pending ``plan:case:qa_static_phase``.
+     - ``qa/tests/qa.test`` (static-phases); the ``[[fault]]`` ``hvdlat_feedback_phases``.
    * - DR-17
      - ORV.a measured from the channel passes drains 0.60 um inside the limit.
      - medium
@@ -133,6 +141,40 @@ row, named in the last column.
      - medium
      - The cross-check uses each node's flip voltage (``doc/studies.md``).
      - ``tests/cases/review2/cvm_crosscheck.sp``; pending ``plan:case:cvm_crosscheck``.
+   * - DR-19
+     - HVDLAT with its feedback removed: a node count unlike the clean one was exit 2, so QA.STATIC's
+       finding became a crash; a swapped stack was no clocked stage at all.
+     - high
+     - Node counts are checked on the clean build only; a clocked stage is any stage that some
+       clock phase and data value leave undriven, its stacks judged in either order.
+     - ``qa/tests/qa.test`` (static-no-feedback, stack-past, stack-one-side);
+       ``qa/tests/nodes.test``; the ``[[fault]]`` entries ``hvdlat_feedback_removed`` and
+       ``hvdlat_feedback_swapped``.
+   * - DR-20
+     - HVTIE's diode-connected devices read as one-net loops and floating nets: 2 findings on a
+       clean cell.
+     - high
+     - A diode-connected device is a DC tie of its net to its rail, and no stage (narrowed by RQ-5).
+     - ``qa/tests/qa.test`` (nodes-tie); ``nodes.test`` (HVTIE, 0 nodes); ``make qa`` (HVTIE, 0
+       findings).
+   * - DR-21
+     - The strike cross-check took C from the ``C`` lines, a quarter of the node's capacitance.
+     - medium
+     - The reader keeps ``C`` lines as wiring only; total C is measured by AC at the held state.
+     - Pending ``plan:part:seu``, ``plan:case:cvm_crosscheck``.
+   * - DR-22
+     - ``make campaign-case`` hard-linked build outputs, and as a ``[[fault]]`` build applied its
+       patch a second time.
+     - high
+     - ``make cell-check CELL=...`` rebuilds one cell's layout, extraction and QA report in place
+       and is the build of every QA ``[[fault]]``.
+     - The four QA ``[[fault]]`` entries of ``signoff/orvet.toml``; the campaign is pending
+       (``plan:fault:campaign``).
+   * - DR-23
+     - HVTMRDFF's critical charge judged at the voted Q: no upset is ever seen.
+     - high
+     - An upset is judged at the struck latch's own output.
+     - Pending ``plan:part:seu``.
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -200,6 +242,66 @@ row, named in the last column.
      - low
      - ``check_antennas`` in ``block/check_timing.tcl``.
      - ``tests/timing.test`` (timing-antennas).
+   * - RQ-1
+     - A feedback of an unclocked PMOS keeper and a clocked NMOS stack, the stack swapped: the stage
+       had an unclocked path, was taken as unclocked and got no QA.STACK finding.
+     - high
+     - A stage is clocked when some phase and data value leave it undriven.
+     - ``qa/tests/qa.test`` (review-half-keeper).
+   * - RQ-2
+     - A clock inverter with two series NMOS was not an inverter, so its output was not traced as a
+       clock and the swapped feedback got no finding.
+     - high
+     - An inverter is found from its channel paths, fingers and stacks included.
+     - ``qa/tests/qa.test`` (review-stacked-clock-inverter).
+   * - RQ-3
+     - A loop closed through a transmission gate from the pin Q was not found, so neither Q (a
+       storage node that is a pin) nor x (reaching Q through channels) got QA.ISOLATE.
+     - high
+     - A driven net leads through a conducting pass to its other end in the loop graph.
+     - ``qa/tests/qa.test`` (review-tg-feedback-from-pin).
+   * - RQ-4
+     - A transmission-gate feedback from a net that also drives the output: no storage node found.
+     - medium
+     - As RQ-3.
+     - ``qa/tests/qa.test`` (review-tg-feedback).
+   * - RQ-5
+     - A diode-connected NMOS toward VDD or PMOS toward VSS was taken as a tie, so a floating net
+       passed QA.STATIC.
+     - medium
+     - A diode ties its net only toward the rail it conducts to; otherwise it is removed.
+     - ``qa/tests/qa.test`` (review-diode-wrong-way).
+   * - RQ-6
+     - A storage node joined to a stack node by a device that RESET_B turns on was named after
+       whichever net the extractor wrote first (m or mn1).
+     - medium
+     - A joined net keeps a rail's, then a port's, then a gate net's name, then the least.
+     - ``qa/tests/qa.test`` (review-node-name).
+   * - RQ-7
+     - A toggle flip-flop (Q_N to the master's input) made one loop of master and slave and a
+       storage node and QA.ISOLATE finding of the pin Q_N.
+     - medium
+     - Loops are found in each clock phase apart.
+     - ``qa/tests/qa.test`` (review-toggle).
+   * - RQ-8
+     - A DICE latch: every node is reported dynamic for combinations of the four nodes that the
+       latch never holds.
+     - medium
+     - None yet: the data roots are independent in the phase analysis; the states of a loop would
+       have to be found first. No own or kit cell is affected.
+     - Listed miss in ``tests/cases/qa/misses.tsv`` (``make qa-misses``, printed by CI).
+   * - RQ-9
+     - A second device of the same name, and ``.ends`` naming another cell, were read.
+     - low
+     - Both stop QA with exit 2. An empty ``.subckt`` is still read, because HVFILL and HVTAP have
+       no device.
+     - ``qa/tests/qa.test`` (review-reader).
+   * - RQ-10
+     - Names of stages only: a SET_B clocked NOR2 printed as clocked INV, an NMOS-only pass latch's
+       input as a C2MOS forward stage.
+     - low
+     - None: no rule reads the names.
+     - None.
    * - C-1
      - HVMAJ3's tables took the slowest delay and the slowest slew of its side states apart, so a
        slew came from another state than its delay: B to Y rise slew 8% off signoff's run of the

@@ -107,6 +107,21 @@ A storage node that is a pin, or that reaches a pin through channels alone, foll
 as extracted with every device in place and stopped at the rails. A pin's load and noise then reach
 the stored value (CMOS Latch and flipflop Design, slides 00:16 and 27:05).
 
+## Faults and results
+
+`make qa` gives 0 findings on every own cell, and `make qa-kit` 0 findings on the kit's 16
+sequential cells (`reports/qa-sg13g2-stdcell.md`). Each fault below patches a cell's schematic and
+layout together (the kit's DRC, LVS and abutment pass on the patched cell) and is a `[[fault]]` of
+`signoff/orvet.toml` with `build = "make cell-check CELL=..."` and `fails = "spec:qa_clean"`. From
+`signoff run --only faults` of 2026-12-20 on a configuration holding these four:
+
+| fault | change | QA's findings |
+|---|---|---|
+| `hvdlat_feedback_swapped` | data devices on x, clock devices on the rails | QA.STACK x, NMOS and PMOS sides |
+| `hvdlat_feedback_removed` | the clocked feedback gone | QA.STATIC x, while GATE = 0 (no loop left) |
+| `hvdlat_feedback_phases` | feedback on while GATE = 1, with the transmission gate | QA.STATIC x, while GATE = 0 |
+| `hvdffr_master_nand2_swapped` | data devices on m in the master's clocked NAND2 | QA.STACK m, NMOS and PMOS sides |
+
 ## ORV.a
 
 Source/drain Activ of a device of one copy to source/drain Activ of a device of another copy
