@@ -18,7 +18,7 @@ proc qa::format_stage {stage by_name clock} {
     }
     set off [lmap phase [dict get $stage off_phases] { expr {"$clock=$phase"} }]
     set text "[dict get $stage output]: [dict get $stage kind] ([join [dict get $stage inputs] {, }])"
-    if {[llength $off]} { append text ", off while [join $off { and }]" }
+    if {[llength $off]} { append text ", can be undriven while [join $off { and }]" }
     return "$text; output to rail: [join $sides { | }]"
 }
 
@@ -41,6 +41,7 @@ proc qa::check {file cell} {
     foreach control [dict get $structure controls] { lappend lines "# inactive control $control" }
     if {[llength [dict get $structure removed]]} { lappend lines "# removed (off): [join [dict get $structure removed] { }]" }
     if {[llength [dict get $structure shorted]]} { lappend lines "# shorted (on): [join [dict get $structure shorted] { }]" }
+    if {[llength [dict get $structure diodes]]} { lappend lines "# diode-connected away from its rail, removed: [join [dict get $structure diodes] { }]" }
     foreach tie [dict get $structure ties] {
         lassign $tie net other device
         lappend lines "# tie: $net to $other through $device"

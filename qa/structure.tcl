@@ -14,7 +14,7 @@ proc qa::structure::undecided {cell message} {
 }
 
 # NETS
-# Union-find over net names; a class is named by a rail, then a port, then its first net.
+# Union-find over net names.
 proc qa::structure::find_net {net} {
     variable parent
     while {[dict exists $parent $net] && [dict get $parent $net] ne $net} {
@@ -316,7 +316,7 @@ proc qa::structure::find {netlist} {
             set data_groups [list $clock_paths]
         }
         foreach group $data_groups {
-            lappend stages [stage $net $group $by_name $literal $clocks $clock $clock_paths]
+            lappend stages [stage $net $group $by_name $literal $clocks $clock_paths]
         }
     }
 
@@ -415,9 +415,9 @@ proc qa::structure::group_paths {paths by_name literal clocks} {
     dict values $groups
 }
 
-# A stage of OUTPUT from its rail paths: kind, data inputs, and the clock phases in which every path
-# holds a clock device that is off.
-proc qa::structure::stage {output paths by_name literal clocks clock {helpers {}}} {
+# A stage of OUTPUT from its rail paths: kind, data inputs, and the clock phases in which some value
+# of its data roots leaves it undriven; HELPERS are other paths of OUTPUT that may drive it.
+proc qa::structure::stage {output paths by_name literal clocks {helpers {}}} {
     set inputs {}
     set roots {}
     set clocked_paths 0
@@ -556,12 +556,7 @@ proc qa::structure::majority {paths by_name literal} {
 
 # Strongly connected components of a directed graph given as {node {successors}} (Tarjan).
 proc qa::structure::components {edges} {
-    variable index_of
-    variable low
-    variable on_stack
-    variable stack
-    variable result
-    variable counter
+    foreach name {index_of low on_stack stack result counter} { variable $name }
     array unset index_of
     array unset low
     array unset on_stack
@@ -577,12 +572,7 @@ proc qa::structure::components {edges} {
 }
 
 proc qa::structure::connect {node edges} {
-    variable index_of
-    variable low
-    variable on_stack
-    variable stack
-    variable result
-    variable counter
+    foreach name {index_of low on_stack stack result counter} { variable $name }
     set index_of($node) $counter
     set low($node) $counter
     incr counter

@@ -40,9 +40,9 @@ Findings over the 16 cells: 0.
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X22 (clkneg) X10 (net2) | X18 (clkpos) X23 (net2)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X31 (clkpos) X28 (net4) | X2 (clkneg) X30 (net4)
-# clocked stage net6: transmission gate (D, RESET_B), off while CLK=1; output to rail: X27 (clkneg) X6 (D) | X27 (clkneg) X17 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X17 (D)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X22 (clkneg) X10 (net2) | X18 (clkpos) X23 (net2)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X31 (clkpos) X28 (net4) | X2 (clkneg) X30 (net4)
+# clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X27 (clkneg) X6 (D) | X27 (clkneg) X17 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X17 (D)
 # pass net4 to net5: X21 (clkneg)
 # pass net4 to net5: X25 (clkpos)
 # stage Q: inverter (net1); output to rail: X15 (net1) | X29 (net1)
@@ -67,9 +67,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X25 (clkneg) X12 (net2) | X7 (clkpos) X24 (net2)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X33 (clkpos) X5 (net4) | X26 (clkneg) X31 (net4)
-# clocked stage net6: transmission gate (D, RESET_B), off while CLK=1; output to rail: X30 (clkneg) X9 (D) | X30 (clkneg) X19 (D) | X28 (clkpos) X9 (D) | X28 (clkpos) X19 (D)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X25 (clkneg) X12 (net2) | X7 (clkpos) X24 (net2)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X33 (clkpos) X5 (net4) | X26 (clkneg) X31 (net4)
+# clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X30 (clkneg) X9 (D) | X30 (clkneg) X19 (D) | X28 (clkpos) X9 (D) | X28 (clkpos) X19 (D)
 # pass net4 to net5: X23 (clkneg)
 # pass net4 to net5: X29 (clkpos)
 # stage Q: inverter (net1); output to rail: X20 (net1) | X21 (net1) | X22 (net1) | X27 (net1)
@@ -94,9 +94,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X20 (clkneg) X9 (net2) | X17 (clkpos) X21 (net2)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X27 (clkpos) X25 (net4) | X2 (clkneg) X26 (net4)
-# clocked stage net6: transmission gate (D, RESET_B), off while CLK=1; output to rail: X24 (clkneg) X6 (D) | X24 (clkneg) X16 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X16 (D)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X20 (clkneg) X9 (net2) | X17 (clkpos) X21 (net2)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X27 (clkpos) X25 (net4) | X2 (clkneg) X26 (net4)
+# clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X24 (clkneg) X6 (D) | X24 (clkneg) X16 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X16 (D)
 # pass net4 to net5: X19 (clkneg)
 # pass net4 to net5: X23 (clkpos)
 # stage Q: inverter (net1); output to rail: X15 (net1) | X30 (net1)
@@ -120,9 +120,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X24 (clkneg) X12 (net2) | X8 (clkpos) X23 (net2)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X30 (clkpos) X5 (net4) | X25 (clkneg) X29 (net4)
-# clocked stage net6: transmission gate (D, RESET_B), off while CLK=1; output to rail: X28 (clkneg) X10 (D) | X28 (clkneg) X18 (D) | X26 (clkpos) X10 (D) | X26 (clkpos) X18 (D)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X24 (clkneg) X12 (net2) | X8 (clkpos) X23 (net2)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X30 (clkpos) X5 (net4) | X25 (clkneg) X29 (net4)
+# clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X28 (clkneg) X10 (D) | X28 (clkneg) X18 (D) | X26 (clkpos) X10 (D) | X26 (clkpos) X18 (D)
 # pass net4 to net5: X22 (clkneg)
 # pass net4 to net5: X27 (clkpos)
 # stage Q: inverter (net1); output to rail: X13 (net1) | X19 (net1) | X21 (net1) | X33 (net1)
@@ -142,8 +142,8 @@ findings = 0
 # clock GATE: GATE = GATE, gate_b = !GATE, gate_bb = GATE
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
-# clocked stage qint: clocked INV (qint_b), off while GATE=1; output to rail: X13 (gate_bb) X8 (qint_b) | X0 (gate_b) X14 (qint_b)
-# clocked stage qint: C2MOS forward stage (db), off while GATE=0; output to rail: X2 (gate_bb) X4 (db) | X1 (gate_b) X3 (db)
+# clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X13 (gate_bb) X8 (qint_b) | X0 (gate_b) X14 (qint_b)
+# clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X2 (gate_bb) X4 (db) | X1 (gate_b) X3 (db)
 # stage Q: inverter (qint_b); output to rail: X15 (qint_b) | X16 (qint_b)
 # stage db: inverter (D); output to rail: X6 (D) | X7 (D)
 # stage gate_b: clock buffer (); output to rail: X10 (GATE) | X12 (GATE)
@@ -163,8 +163,8 @@ findings = 0
 # shorted (on): X3
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
-# clocked stage qint: clocked INV (qint_b), off while GATE=1; output to rail: X22 (gate_b) X10 (qint_b) | X9 (gate_bb) X5 (qint_b)
-# clocked stage qint: C2MOS forward stage (db), off while GATE=0; output to rail: X13 (gate_b) X11 (db) | X0 (gate_bb) X12 (db)
+# clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X22 (gate_b) X10 (qint_b) | X9 (gate_bb) X5 (qint_b)
+# clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X13 (gate_b) X11 (db) | X0 (gate_bb) X12 (db)
 # stage Q: inverter (qint_b); output to rail: X4 (qint_b) | X20 (qint_b)
 # stage Q_N: inverter (qintn_b); output to rail: X1 (qintn_b) | X8 (qintn_b)
 # stage db: inverter (D); output to rail: X6 (D) | X15 (D)
@@ -186,8 +186,8 @@ findings = 0
 # shorted (on): X6
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
-# clocked stage qint: C2MOS forward stage (db), off while GATE=0; output to rail: X17 (gate_bb) X19 (db) | X1 (gate_b) X14 (db)
-# clocked stage qint: clocked INV (qint_b), off while GATE=1; output to rail: X4 (gate_bb) X11 (qint_b) | X0 (gate_b) X15 (qint_b)
+# clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X17 (gate_bb) X19 (db) | X1 (gate_b) X14 (db)
+# clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X4 (gate_bb) X11 (qint_b) | X0 (gate_b) X15 (qint_b)
 # stage Q: inverter (qint_b); output to rail: X7 (qint_b) | X12 (qint_b)
 # stage db: inverter (D); output to rail: X8 (D) | X10 (D)
 # stage gate_b: clock buffer (); output to rail: X13 (GATE) | X16 (GATE)
@@ -207,8 +207,8 @@ findings = 0
 # shorted (on): X2
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
-# clocked stage qint: clocked INV (qint_b), off while GATE_N=0; output to rail: X17 (gnbb) X21 (qint_b) | X8 (gnb) X9 (qint_b)
-# clocked stage qint: C2MOS forward stage (db), off while GATE_N=1; output to rail: X15 (gnbb) X18 (db) | X4 (gnb) X1 (db)
+# clocked stage qint: clocked INV (qint_b), can be undriven while GATE_N=0; output to rail: X17 (gnbb) X21 (qint_b) | X8 (gnb) X9 (qint_b)
+# clocked stage qint: C2MOS forward stage (db), can be undriven while GATE_N=1; output to rail: X15 (gnbb) X18 (db) | X4 (gnb) X1 (db)
 # stage Q: inverter (qint_b); output to rail: X3 (qint_b) | X10 (qint_b)
 # stage Q_N: inverter (qintn_b); output to rail: X11 (qintn_b) | X13 (qintn_b)
 # stage db: inverter (D); output to rail: X6 (D) | X19 (D)
@@ -230,8 +230,8 @@ findings = 0
 # shorted (on): X3
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
-# clocked stage qint: clocked INV (qint_b), off while GATE_N=0; output to rail: X14 (gnb) X18 (qint_b) | X9 (gnbb) X12 (qint_b)
-# clocked stage qint: C2MOS forward stage (db), off while GATE_N=1; output to rail: X4 (gnb) X6 (db) | X0 (gnbb) X5 (db)
+# clocked stage qint: clocked INV (qint_b), can be undriven while GATE_N=0; output to rail: X14 (gnb) X18 (qint_b) | X9 (gnbb) X12 (qint_b)
+# clocked stage qint: C2MOS forward stage (db), can be undriven while GATE_N=1; output to rail: X4 (gnb) X6 (db) | X0 (gnbb) X5 (db)
 # stage Q: inverter (qint_b); output to rail: X7 (qint_b) | X11 (qint_b)
 # stage db: inverter (D); output to rail: X13 (D) | X16 (D)
 # stage gnb: clock buffer (); output to rail: X15 (GATE_N) | X17 (GATE_N)
@@ -248,8 +248,8 @@ findings = 0
 # clock CLK: CLK = CLK, clkb = !CLK, clkbb = CLK
 # storage nodes 2: int_gate net1
 # loop: int_gate net1
-# clocked stage net1: C2MOS forward stage (GATE), off while CLK=1; output to rail: X14 (clkb) X10 (GATE) | X11 (clkbb) X15 (GATE)
-# clocked stage net1: clocked INV (int_gate), off while CLK=0; output to rail: X12 (clkb) X6 (int_gate) | X4 (clkbb) X0 (int_gate)
+# clocked stage net1: C2MOS forward stage (GATE), can be undriven while CLK=1; output to rail: X14 (clkb) X10 (GATE) | X11 (clkbb) X15 (GATE)
+# clocked stage net1: clocked INV (int_gate), can be undriven while CLK=0; output to rail: X12 (clkb) X6 (int_gate) | X4 (clkbb) X0 (int_gate)
 # stage GCLK: inverter (net3); output to rail: X3 (net3) | X7 (net3)
 # stage clkb: clock buffer (); output to rail: X2 (CLK) | X16 (CLK)
 # stage clkbb: clock buffer (); output to rail: X1 (clkb) | X8 (clkb)
@@ -271,10 +271,10 @@ findings = 0
 # storage nodes 4: dbblatch2 dbbtg dblatchm pre_q
 # loop: dbblatch2 pre_q
 # loop: dbbtg dblatchm
-# clocked stage dbblatch2: C2MOS forward stage (dblatchm), off while CLK=0; output to rail: X46 (clkbb) X15 (dblatchm) | X32 (clkb) X45 (dblatchm)
-# clocked stage dbblatch2: clocked INV (pre_q), off while CLK=1; output to rail: X4 (clkbb) X26 (pre_q) | X2 (clkb) X8 (pre_q)
-# clocked stage dbbtg: clocked INV (dblatchm), off while CLK=0; output to rail: X41 (clkbb) X38 (dblatchm) | X11 (clkb) X18 (dblatchm)
-# clocked stage dbbtg: transmission gate (D, SCD, SCE, sceb), off while CLK=1; output to rail: X36 (clkb) X43 (sceb) X0 (SCD) | X36 (clkb) X29 (D) X30 (sceb) | X36 (clkb) X28 (D) X5 (SCE) | X36 (clkb) X25 (SCE) X23 (SCD) | X7 (clkbb) X43 (sceb) X0 (SCD) | X7 (clkbb) X29 (D) X30 (sceb) | X7 (clkbb) X28 (D) X5 (SCE) | X7 (clkbb) X25 (SCE) X23 (SCD)
+# clocked stage dbblatch2: C2MOS forward stage (dblatchm), can be undriven while CLK=0; output to rail: X46 (clkbb) X15 (dblatchm) | X32 (clkb) X45 (dblatchm)
+# clocked stage dbblatch2: clocked INV (pre_q), can be undriven while CLK=1; output to rail: X4 (clkbb) X26 (pre_q) | X2 (clkb) X8 (pre_q)
+# clocked stage dbbtg: clocked INV (dblatchm), can be undriven while CLK=0; output to rail: X41 (clkbb) X38 (dblatchm) | X11 (clkb) X18 (dblatchm)
+# clocked stage dbbtg: transmission gate (D, SCD, SCE, sceb), can be undriven while CLK=1; output to rail: X36 (clkb) X43 (sceb) X0 (SCD) | X36 (clkb) X29 (D) X30 (sceb) | X36 (clkb) X28 (D) X5 (SCE) | X36 (clkb) X25 (SCE) X23 (SCD) | X7 (clkbb) X43 (sceb) X0 (SCD) | X7 (clkbb) X29 (D) X30 (sceb) | X7 (clkbb) X28 (D) X5 (SCE) | X7 (clkbb) X25 (SCE) X23 (SCD)
 # stage Q: inverter (pre_qb); output to rail: X17 (pre_qb) | X33 (pre_qb)
 # stage Q_N: inverter (pre_q); output to rail: X27 (pre_q) | X34 (pre_q)
 # stage clkb: clock buffer (); output to rail: X6 (CLK) | X12 (CLK)
@@ -298,9 +298,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X41 (clkpos) X12 (net2) | X18 (clkneg) X2 (net2)
-# clocked stage net6: transmission gate (RESET_B, net13), off while CLK=1; output to rail: X45 (clkneg) X3 (net13) | X45 (clkneg) X13 (net13) | X26 (clkpos) X3 (net13) | X26 (clkpos) X13 (net13)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X22 (clkneg) X42 (net4) | X1 (clkpos) X10 (net4)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X41 (clkpos) X12 (net2) | X18 (clkneg) X2 (net2)
+# clocked stage net6: transmission gate (RESET_B, net13), can be undriven while CLK=1; output to rail: X45 (clkneg) X3 (net13) | X45 (clkneg) X13 (net13) | X26 (clkpos) X3 (net13) | X26 (clkpos) X13 (net13)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X22 (clkneg) X42 (net4) | X1 (clkpos) X10 (net4)
 # pass net4 to net5: X11 (clkneg)
 # pass net4 to net5: X24 (clkpos)
 # stage Q: inverter (net1); output to rail: X15 (net1) | X40 (net1)
@@ -328,9 +328,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X44 (clkpos) X14 (net2) | X21 (clkneg) X2 (net2)
-# clocked stage net6: transmission gate (RESET_B, dbb), off while CLK=1; output to rail: X48 (clkneg) X3 (dbb) | X48 (clkneg) X16 (dbb) | X29 (clkpos) X3 (dbb) | X29 (clkpos) X16 (dbb)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X25 (clkneg) X45 (net4) | X1 (clkpos) X12 (net4)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X44 (clkpos) X14 (net2) | X21 (clkneg) X2 (net2)
+# clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X48 (clkneg) X3 (dbb) | X48 (clkneg) X16 (dbb) | X29 (clkpos) X3 (dbb) | X29 (clkpos) X16 (dbb)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X25 (clkneg) X45 (net4) | X1 (clkpos) X12 (net4)
 # pass net4 to net5: X13 (clkneg)
 # pass net4 to net5: X27 (clkpos)
 # stage Q: inverter (net1); output to rail: X15 (net1) | X17 (net1) | X18 (net1) | X23 (net1)
@@ -358,9 +358,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X37 (clkpos) X12 (net2) | X17 (clkneg) X2 (net2)
-# clocked stage net6: transmission gate (RESET_B, dbb), off while CLK=1; output to rail: X41 (clkneg) X3 (dbb) | X41 (clkneg) X13 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X13 (dbb)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X20 (clkneg) X38 (net4) | X1 (clkpos) X10 (net4)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X37 (clkpos) X12 (net2) | X17 (clkneg) X2 (net2)
+# clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X41 (clkneg) X3 (dbb) | X41 (clkneg) X13 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X13 (dbb)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X20 (clkneg) X38 (net4) | X1 (clkpos) X10 (net4)
 # pass net4 to net5: X11 (clkneg)
 # pass net4 to net5: X22 (clkpos)
 # stage Q: inverter (net2); output to rail: X14 (net2) | X30 (net2)
@@ -386,9 +386,9 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
-# clocked stage net5: clocked INV (net2), off while CLK=1; output to rail: X38 (clkpos) X13 (net2) | X17 (clkneg) X2 (net2)
-# clocked stage net6: transmission gate (RESET_B, dbb), off while CLK=1; output to rail: X42 (clkneg) X3 (dbb) | X42 (clkneg) X14 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X14 (dbb)
-# clocked stage net6: clocked NAND2 (RESET_B, net4), off while CLK=0; output to rail: X20 (clkneg) X39 (net4) | X1 (clkpos) X11 (net4)
+# clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X38 (clkpos) X13 (net2) | X17 (clkneg) X2 (net2)
+# clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X42 (clkneg) X3 (dbb) | X42 (clkneg) X14 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X14 (dbb)
+# clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X20 (clkneg) X39 (net4) | X1 (clkpos) X11 (net4)
 # pass net4 to net5: X12 (clkneg)
 # pass net4 to net5: X22 (clkpos)
 # stage Q: inverter (net2); output to rail: X5 (net2) | X30 (net2) | X34 (net2) | X43 (net2)
@@ -410,8 +410,8 @@ findings = 0
 # clock CLK: CLK = CLK, clkb = !CLK, clkbb = CLK
 # storage nodes 2: int_gate net6
 # loop: int_gate net6
-# clocked stage net6: clocked INV (int_gate), off while CLK=0; output to rail: X17 (clkbb) X19 (int_gate) | X2 (clkb) X5 (int_gate)
-# clocked stage net6: transmission gate (GATE, SCE), off while CLK=1; output to rail: X16 (clkb) X8 (SCE) | X16 (clkb) X11 (GATE) | X16 (clkb) X0 (GATE) X21 (SCE) | X4 (clkbb) X8 (SCE) | X4 (clkbb) X11 (GATE) | X4 (clkbb) X0 (GATE) X21 (SCE)
+# clocked stage net6: clocked INV (int_gate), can be undriven while CLK=0; output to rail: X17 (clkbb) X19 (int_gate) | X2 (clkb) X5 (int_gate)
+# clocked stage net6: transmission gate (GATE, SCE), can be undriven while CLK=1; output to rail: X16 (clkb) X8 (SCE) | X16 (clkb) X11 (GATE) | X16 (clkb) X0 (GATE) X21 (SCE) | X4 (clkbb) X8 (SCE) | X4 (clkbb) X11 (GATE) | X4 (clkbb) X0 (GATE) X21 (SCE)
 # stage GCLK: inverter (net5); output to rail: X9 (net5) | X15 (net5)
 # stage clkb: clock buffer (); output to rail: X6 (CLK) | X7 (CLK)
 # stage clkbb: clock buffer (); output to rail: X13 (clkb) | X14 (clkb)
