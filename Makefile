@@ -202,7 +202,7 @@ check-constraints: $(EXTRACTED) build/venv/done
 signoff-core: views lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
-signoff-full: views lib verilog report qa qa-kit block
+signoff-full: views lib verilog report qa-kit block
 	$(TIMED) signoff run signoff/orvet.toml
 
 test: unit

@@ -15,17 +15,13 @@ foreach file $argv {
         puts stderr "qa: $result"
         exit 2
     }
-    lassign $result lines findings
+    lassign $result lines findings structure
     incr total $findings
-    set nodes ""
-    set clocked {}
-    set found {}
-    foreach line $lines {
-        if {[regexp {^# storage nodes (\d+): ?(.*)$} $line - count names]} { set nodes "$count: $names" }
-        if {[regexp {^# clocked stage ([^:]+): ([^(]+) \(([^)]*)\)} $line - output kind inputs]} { lappend clocked "$output: $kind of $inputs" }
-        if {![string match #* $line]} { lappend found [lrange [split $line] 1 end] }
-    }
-    lappend rows "| $cell | $nodes | [join $clocked {; }] | [llength $found] |"
+    set storage [dict get $structure storage]
+    set clocked [lmap stage [dict get $structure stages] {
+        expr {[dict get $stage clocked] ? "[dict get $stage output]: [dict get $stage kind] of [join [dict get $stage inputs] {, }]" : [continue]}
+    }]
+    lappend rows "| $cell | [llength $storage]: [join $storage { }] | [join $clocked {; }] | $findings |"
     lappend details "### $cell" "" "```" {*}$lines "findings = $findings" "```" ""
 }
 

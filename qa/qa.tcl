@@ -22,7 +22,7 @@ proc qa::format_stage {stage by_name clock} {
     return "$text; output to rail: [join $sides { | }]"
 }
 
-# Structure and findings of CELL in FILE as {lines findings}; an error with errorcode QA where the
+# Structure and findings of CELL in FILE as {lines findings structure}; an error with errorcode QA where the
 # netlist cannot be read or the structure not decided.
 proc qa::check {file cell} {
     global qa_rules
@@ -32,7 +32,6 @@ proc qa::check {file cell} {
     set clock [dict get $structure clock]
     set lines [list "# $cell: [llength [dict get $structure original]] devices, read from $file"]
     if {$clock ne ""} {
-        set phases [lmap {net parity} [dict get $structure clocks] { expr {$parity ? "!$net" : $net} }]
         set names [lmap {net parity} [dict get $structure clocks] { expr {$parity ? "$net = !$clock" : "$net = $clock"} }]
         lappend lines "# clock $clock: [join $names {, }]"
     } else {
@@ -73,7 +72,7 @@ proc qa::check {file cell} {
         lappend counts "$rule [llength $found]"
     }
     lappend lines "# counts $cell: [join $counts {, }]"
-    list $lines $findings
+    list $lines $findings $structure
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

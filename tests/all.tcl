@@ -1,5 +1,5 @@
-# Runs every tests/*.test and qa/tests/*.test file in its own tclsh and fails if any test fails or a file ends without
-# its tcltest summary. Usage: tclsh tests/all.tcl
+# Runs every tests/*.test and qa/tests/*.test file in its own tclsh and fails if any test fails or a
+# file ends without its tcltest summary. Usage: tclsh tests/all.tcl
 set here [file dirname [file normalize [info script]]]
 set failed 0
 set files [concat [lsort [glob -directory $here *.test]] [lsort [glob -directory [file join [file dirname $here] qa tests] *.test]]]

@@ -193,6 +193,10 @@ test review-toggle {a toggle flip-flop: loops are found in each clock phase apar
          [dict get [review_structure c20_toggle_internal HVDFFR] loops]
 } -result {{{m mb} {s sb}} {0 {}} {{m mb} {s sb}}}
 
+test review-held {a clock traced through a NAND2 of CLK and RESET_B, and a SET_B clocked NOR2 swapped on its PMOS side: both flagged} -body {
+    list [review c06_clock_nand_reset HVDFFR] [review c16_setb_nor2_swapped DLS]
+} -result {{1 {{QA.STACK m}}} {1 {{QA.STACK x}}}}
+
 test review-reader {a second device of one name, and .ends naming another cell, exit 2} -body {
     list [lindex [review p12_dup_device HVDLAT] 0] [lindex [review p24_ends_other HVDLAT] 0]
 } -result {2 2}
