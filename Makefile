@@ -198,7 +198,7 @@ check-constraints: $(EXTRACTED) build/venv/done
 		> build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
 	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider char/tests/test_latch.py
 
-# Both sign-off configurations run whole; make test fails if either fails.
+# make qa and both sign-off configurations, each run whole; make test fails if any fails.
 signoff-core: views lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
@@ -207,6 +207,7 @@ signoff-full: views lib verilog report qa-kit block
 
 test: unit
 	@status=0; \
+	$(MAKE) --no-print-directory qa || status=1; \
 	$(MAKE) --no-print-directory signoff-core || status=1; \
 	$(MAKE) --no-print-directory signoff-full || status=1; \
 	exit $$status

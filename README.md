@@ -84,10 +84,10 @@ with numpy, sympy and lark, and pytest) from PyPI into `build/venv`.
     make          # every view (GDS, LEF, site LEF, ORFS tracks file, Liberty, Verilog, kit comparison),
                   # QA of own and kit cells, the routed blocks, their picture, and the test circuits
                   # behind doc/ figures
-    make test     # unit tests (tcltest, pytest), characterisation, the blocks, then signoff run
-                  # signoff/orvet_core.toml and signoff/orvet.toml
+    make test     # unit tests (tcltest, pytest), characterisation, the blocks, then make qa and
+                  # signoff run signoff/orvet_core.toml and signoff/orvet.toml
 
-`make test` runs both sign-off configurations whole and fails if either fails. Only a last line of
+`make test` runs `make qa` and both sign-off configurations whole, and fails if any of them fails. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in
 `signoff/pending`, and nothing is released while a row stands there.
 
