@@ -20,11 +20,11 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib verilog report platform block png cases limits qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
-all: views lib verilog report qa qa-kit block png cases
+all: views lib verilog report limits qa qa-kit block png cases
 
 views: $(GDS) $(LEF) build/tech/make_tracks.tcl
 
@@ -65,12 +65,24 @@ build/extracted/sg13g2_%.spice: signoff/orvet_core.toml
 	@mkdir -p build/log
 	$(TIMED) signoff extract signoff/orvet_core.toml sg13g2_$* > build/log/sg13g2_$*.extract.log 2>&1 || { cat build/log/sg13g2_$*.extract.log; exit 1; }
 
+# tests/cases/write_sweep ─ benches/write_sweep.py (ngspice, every corner) ─▶ build/limits/qa_limits.tcl, committed as
+# qa/limits.tcl, and the sweep's picture build/limits/write_sweep.svg, committed as doc/write_sweep.svg
+limits: build/limits/qa_limits.tcl
+build/limits/qa_limits.tcl build/limits/write_sweep.svg &: benches/write_sweep.py benches/write_sweep.sp benches/hv_strength.sp \
+        tests/cases/write_sweep/jamb_latch.spice qa/strength.tcl qa/netlist.tcl qa/structure.tcl char/spice.py \
+        signoff/orvet.limits.toml build/venv/done
+	@mkdir -p build/log
+	$(TIMED) $(PYTHON) benches/write_sweep.py --limits signoff/orvet.limits.toml $(CORNERS:%=--corner %) \
+		--work build/limits/work --out build/limits/qa_limits.tcl --curve build/limits/write_sweep.svg --jobs $(JOBS) \
+		> build/log/write_sweep.log 2>&1 || { tail -30 build/log/write_sweep.log; exit 1; }
+	@cat build/log/write_sweep.log
+
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.
-QA_SRC := qa/qa.tcl qa/netlist.tcl qa/structure.tcl $(wildcard qa/rules/*.tcl)
+QA_SRC := qa/qa.tcl qa/netlist.tcl qa/structure.tcl qa/strength.tcl qa/limits.tcl $(wildcard qa/rules/*.tcl)
 QA_REPORTS := $(ROW_CELLS:%=build/qa/%.txt)
 qa: $(QA_REPORTS)
-	@for report in $(QA_REPORTS); do grep -E '^# (storage nodes|clocked stage)|^[A-Za-z0-9_]+ QA\.' $$report \
+	@for report in $(QA_REPORTS); do grep -E '^# (storage nodes|clocked stage|ratio)|^[A-Za-z0-9_]+ QA\.' $$report \
 		| sed "s|^# |$$(basename $$report .txt) |"; done
 	@bad=$$(grep -L '^findings = 0$$' $(QA_REPORTS)); [ -z "$$bad" ] || { echo "QA findings in $$bad"; exit 1; }
 	@echo "QA: no finding in $(words $(ROW_CELLS)) cells"
@@ -185,7 +197,7 @@ build/cases/%.out: tests/cases/%.sp
 # read build/extracted and lib/; tests/overlay.test reads the ORFS overlay).
 unit: build/venv/done $(EXTRACTED) $(KIT_EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
-	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests
+	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests benches/tests
 
 # HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
 # point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end. HVDFFR's searches
@@ -202,10 +214,10 @@ check-constraints: $(EXTRACTED) build/venv/done
 signoff-core: views lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
-signoff-full: views lib verilog report qa-kit block
+signoff-full: views lib verilog report limits qa-kit block
 	$(TIMED) signoff run signoff/orvet.toml
 
-test: unit
+test: unit limits
 	@status=0; \
 	$(MAKE) --no-print-directory qa || status=1; \
 	$(MAKE) --no-print-directory signoff-core || status=1; \

@@ -8,14 +8,14 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built. DR-19 to DR-23 are the plan's review of the QA and strike work. RQ-1 to RQ-10 come from
+was built, W-1 to W-5 while QA.RATIO and the write sweep were built. DR-19 to DR-23 are the plan's review of the QA and strike work. RQ-1 to RQ-10 come from
 one reviewer of ``qa/``, who was given the requirements of that issue, sections 6.1, 6.2 and 6.7
 of the plan, the rows DR-1, DR-4, DR-16, DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran
 ``qa/qa.tcl`` on small netlists of its own and did not read the source; its netlists are in
 ``tests/cases/qa/review/``.
 
-Runs named here are of 2026-12-19. A part that is not built is covered by its ``signoff/pending``
-row, named in the last column.
+Runs named here are of 2026-12-19, and those of W-1 to W-5 of 2026-12-20. A part that is not built
+is covered by its ``signoff/pending`` row, named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,12 @@ row, named in the last column.
      - high
      - Studies are make targets over all corners before QA and DRC; least ratio and greatest
        spacing; limits files compared by ``[[rebuilt]]``.
-     - Pending ``plan:part:write_sweep``, ``plan:part:seu``.
+     - Write sweep: ``make limits`` runs every corner and both written values in one driver and
+       writes nothing unless all of them ran (``benches/tests/test_write_sweep.py``:
+       test_least_whatever_the_order, unequal values in both orders; test_main_bracket_failure_writes_nothing);
+       ``make test`` runs it beside the unit tests, before ``make qa``; ``[[rebuilt]]`` of
+       ``qa/limits.tcl`` and ``doc/write_sweep.svg`` in ``signoff/orvet.toml``. Spacing study and
+       ``drc/limits.json``: pending ``plan:part:seu``, ``plan:part:drc``.
    * - DR-6
      - A one-site HVFILL between two hv cells leaves a ThickGateOx gap under TGO.e.
      - high
@@ -353,6 +358,52 @@ row, named in the last column.
        series NMOS and the transmission gate against the clocked NAND2's PMOS pair, a drive ratio of
        about 1.4 by the sizing sketch, the weakest of the library (HVDLAT about 2).
      - low
-     - None yet: the write sweep sets the limit and QA.RATIO checks it. The least CLK low pulse and
-       the setup of D falling, measured on the layout, include this write.
-     - ``char/`` (setup and CLK low pulse); pending ``plan:part:write_sweep``.
+     - QA.RATIO gives 0.708 at typ and 0.642 at slow for this write (feedback over write path),
+       under the swept limit of 0.888, so the cell is kept as it is. The least CLK low pulse and the
+       setup of D falling, measured on the layout, include this write.
+     - ``make qa`` (``build/qa/HVDFFR.txt``, ``# ratio m``); ``char/`` (setup and CLK low pulse).
+   * - W-1
+     - A slave transmission gate that joins a master's node straight to the slave's node (as in
+       ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached
+       through that gate, as a writer of the master's node: ratios of 2.57 and 10.2, four findings
+       in the kit's flip-flops where two are real.
+     - medium
+     - A stage reached through a pass writes the node only where the pass and the stage conduct in
+       one clock phase.
+     - ``qa/tests/ratio.test`` pass-direction (``tests/cases/qa/ratio/master_slave_pass.spice``;
+       fails with the phase condition taken out); ``reports/qa-sg13g2-stdcell.md``.
+   * - W-2
+     - The write sweep's jamb latch at HVDLAT's widths needed a weak feedback NMOS of 0.12 um at
+       ratio 0.3, under the model's 0.15 um, and its write of 1 there took longer (0.27 ns) than at
+       ratio 0.6 (0.22 ns).
+     - low
+     - Every width of the test circuit is twice HVDLAT's, with twice its wiring, and the bracket
+       starts at 0.4, so the feedback is 0.3 um wide or more.
+     - ``tests/cases/write_sweep/jamb_latch.spice``; the bracket ends of ``make limits``.
+   * - W-3
+     - The hand figure as first written (forward path pulling x to the loop inverter's switching
+       point with xb held at its old value, gains from the saturation currents) came out 35% under
+       the swept ratio at typ, write of 0, and ranked the two written values the wrong way round,
+       so it could catch neither a factor of 2 nor a swap.
+     - medium
+     - The hand figure is the least, over x, of the feedback that balances the forward path with xb
+       following x through the loop inverter, gains from the currents at VDS = VDD/2. At typ, write
+       of 0, it is 2.8% off; the check there is 10%, and the other three points are printed.
+     - ``make limits`` (the hand check fails the sweep); ``doc/rules.md``, Cross-checks.
+   * - W-4
+     - The kit's cells are of sg13_lv devices at 1.2 V, and QA.RATIO weighs their PMOS with the hv
+       weight and judges them against the limit swept on hv devices.
+     - low
+     - None: no lv limit is swept. The kit report says so, and its ratios compare the kit's sizing
+       with our rule.
+     - ``reports/qa-sg13g2-stdcell.md`` (its introduction).
+   * - W-5
+     - Three QA test netlists (``master_nand2``, ``master_nand2_swapped``, ``master_reset_pullup``)
+       had write paths as narrow as their feedbacks, unlike HVDFFR, so QA.RATIO flagged cases that
+       test other rules; the DICE listed miss gains four QA.RATIO findings, its keepers being as
+       wide as its write path.
+     - low
+     - The three netlists take HVDFFR's widths (write path 0.84 / 1.68 um); the DICE miss's right
+       answer is now 4 findings (QA.RATIO's), its QA.STATIC findings still wrong.
+     - ``qa/tests/qa.test`` (stack-nand2, stack-nand2-swapped, nodes-reset-pullup);
+       ``tests/cases/qa/misses.tsv``.

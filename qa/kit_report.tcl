@@ -21,7 +21,14 @@ foreach file $argv {
     set clocked [lmap stage [dict get $structure stages] {
         expr {[dict get $stage clocked] ? "[dict get $stage output]: [dict get $stage kind] of [join [dict get $stage inputs] {, }]" : [continue]}
     }]
-    lappend rows "| $cell | [llength $storage]: [join $storage { }] | [join $clocked {; }] | $findings |"
+    set ratios [lmap entry [dict get $structure ratios] {
+        set worst {0 0}
+        dict for {corner pair} [dict get $entry ratios] {
+            set worst [lmap a $worst b $pair { expr {max($a, $b)} }]
+        }
+        format "%s %.2f / %.2f" [dict get $entry node] {*}$worst
+    }]
+    lappend rows "| $cell | [llength $storage]: [join $storage { }] | [join $clocked {; }] | [join $ratios {; }] | $findings |"
     lappend details "### $cell" "" "```" {*}$lines "findings = $findings" "```" ""
 }
 
@@ -33,10 +40,14 @@ puts "sg13g2_stdcell whose Liberty has an \`ff\`, \`latch\` or \`statetable\` gr
 puts "compared with a rebuilt copy by signoff. The rules are those of doc/rules.md, run as on our own"
 puts "cells, and every finding is listed as it is."
 puts ""
+puts "The kit's cells are of sg13_lv devices at 1.2 V. QA.RATIO weighs their PMOS with the hv weight"
+puts "of qa/limits.tcl and judges them against the limit swept on hv devices, so its ratios and findings"
+puts "here compare the kit's sizing with ours, not with a limit of the lv devices."
+puts ""
 puts "Findings over the [llength $argv] cells: $total."
 puts ""
-puts "| cell | storage nodes | clocked stages | findings |"
-puts "|---|---|---|---|"
+puts "| cell | storage nodes | clocked stages | QA.RATIO, write of 0 / 1, worst corner | findings |"
+puts "|---|---|---|---|---|"
 puts [join $rows \n]
 puts ""
 puts "## Structure and findings of each cell"

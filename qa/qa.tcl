@@ -1,9 +1,10 @@
 # Orvet QA of one cell's extracted netlist: its structure, then one line a finding
 # (CELL RULE NODE detail), then counts. Exit 0 clean, 1 findings, 2 could not run.
-#   tclsh qa/qa.tcl build/extracted/HVDLAT.spice [HVDLAT]
+#   tclsh qa/qa.tcl [-limits qa/limits.tcl] build/extracted/HVDLAT.spice [HVDLAT]
 set qa_dir [file dirname [file normalize [info script]]]
 source [file join $qa_dir netlist.tcl]
 source [file join $qa_dir structure.tcl]
+source [file join $qa_dir strength.tcl]
 namespace eval qa::rules {}
 set qa_rules {}
 foreach rule_file [lsort [glob -directory [file join $qa_dir rules] *.tcl]] {
@@ -22,11 +23,64 @@ proc qa::format_stage {stage by_name clock} {
     return "$text; output to rail: [join $sides { | }]"
 }
 
-# Structure and findings of CELL in FILE as {lines findings structure}; an error with errorcode QA where the
-# netlist cannot be read or the structure not decided.
-proc qa::check {file cell} {
-    global qa_rules
+proc qa::limits_error {file message} {
+    return -code error -errorcode {QA INPUT} "$file: $message"
+}
+
+# QA.RATIO's limit and the PMOS weight of each corner, from a limits file that make limits writes:
+# {ratio_limit L pmos_weight {corner weight ...}}. Anything else in it is an error.
+proc qa::read_limits {file} {
+    if {![file isfile $file]} { limits_error $file "no such limits file" }
+    set child [interp create -safe]
+    set status [catch {
+        set channel [open $file]
+        set text [read $channel]
+        close $channel
+        $child eval $text
+    } problem]
+    if {$status} {
+        interp delete $child
+        limits_error $file "not a limits file: $problem"
+    }
+    set found {}
+    foreach name {ratio_limit pmos_weight} {
+        if {![$child eval [list info exists $name]]} {
+            interp delete $child
+            limits_error $file "no $name"
+        }
+        dict set found $name [$child eval [list set $name]]
+    }
+    interp delete $child
+    set limit [dict get $found ratio_limit]
+    if {![string is double -strict $limit] || !($limit > 0 && $limit <= 100)} { limits_error $file "ratio_limit $limit is not a ratio" }
+    set weights [dict get $found pmos_weight]
+    if {[catch {dict size $weights} size] || $size == 0} { limits_error $file "pmos_weight is no list of corner and weight" }
+    dict for {corner weight} $weights {
+        if {![string is double -strict $weight] || !($weight > 0 && $weight <= 10)} { limits_error $file "pmos_weight of $corner: $weight is not a weight" }
+    }
+    return $found
+}
+
+proc qa::format_ratio {entry limit} {
+    set sides {}
+    foreach value {0 1} {
+        set figures [lmap {corner pair} [dict get $entry ratios] { format "%.3f at %s" [lindex $pair $value] $corner }]
+        lappend sides "write of $value [join $figures {, }]"
+    }
+    return "[dict get $entry node] (loop [join [dict get $entry loop] { }]): [join $sides {; }]; limit $limit;\
+ feedback [dict get $entry feedback] against [dict get $entry forward]"
+}
+
+# Structure and findings of CELL in FILE as {lines findings structure}, with QA.RATIO's limits from
+# LIMITS; an error with errorcode QA where the limits or the netlist cannot be read or the structure
+# not decided.
+proc qa::check {file cell {limits ""}} {
+    global qa_rules qa_dir
+    if {$limits eq ""} { set limits [file join $qa_dir limits.tcl] }
+    set limit_values [read_limits $limits]
     set structure [qa::structure::find [qa::netlist::parse $file $cell]]
+    dict set structure ratio_limit [dict get $limit_values ratio_limit]
+    dict set structure ratios [qa::strength::ratios $structure [dict get $limit_values pmos_weight]]
     set by_name {}
     foreach device [dict get $structure devices] { dict set by_name [dict get $device name] $device }
     set clock [dict get $structure clock]
@@ -59,6 +113,14 @@ proc qa::check {file cell} {
     foreach stage [dict get $structure stages] {
         if {![dict get $stage clocked]} { lappend lines "# stage [format_stage $stage $by_name $clock]" }
     }
+    set judged {}
+    foreach entry [dict get $structure ratios] {
+        lappend lines "# ratio [format_ratio $entry [dict get $structure ratio_limit]]"
+        lappend judged [dict get $entry loop]
+    }
+    foreach loop [dict get $structure loops] {
+        if {$loop ni $judged} { lappend lines "# ratio: no stage off the loop [join $loop { }] writes it" }
+    }
 
     set findings 0
     set counts {}
@@ -76,13 +138,18 @@ proc qa::check {file cell} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set limits ""
+    if {[lindex $argv 0] eq "-limits"} {
+        set limits [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh qa/qa.tcl NETLIST \[CELL\]"
+        puts stderr "usage: tclsh qa/qa.tcl \[-limits FILE\] NETLIST \[CELL\]"
         exit 2
     }
     set file [lindex $argv 0]
     set cell [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file rootname [file tail $file]]}]
-    if {[catch {qa::check $file $cell} result]} {
+    if {[catch {qa::check $file $cell $limits} result]} {
         puts "# $cell: QA could not run: $result"
         puts stderr "qa: $result"
         exit 2

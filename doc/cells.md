@@ -106,8 +106,10 @@ current per um (`doc/row.md`), so that a PMOS twice as wide as its NMOS gives eq
   fan-out of about 2.7), `gp` drives XNT and XPC (1.7 um, a fan-out of about 1.3). The GATE edge
   reaches the transmission gate after one or two small inverter delays, which is part of GATE to Q.
 
-The weak-feedback ratio that QA.RATIO will check, and the write sweep that sets its limit, are not
-built yet (`plan:part:qa`, `plan:part:write_sweep` in `signoff/pending`).
+QA.RATIO reads the same ratios the other way up, feedback over write path, with W/L and the
+PMOS weighted per square (`doc/rules.md`): 0.472 for the write of 0 and 0.529 for the write of 1
+at typ (0.428 and 0.584 at slow), that is 2.12 and 1.89 as write path over feedback, within 6% of
+the sketch. The limit is 0.888 (`qa/limits.tcl`), so `x` is written with room at both corners.
 
 ### Layout
 
@@ -236,9 +238,11 @@ As in HVDLAT, from a sketch of drive strengths with the hv PMOS at 0.47 times th
   input inverter's NMOS and the gate's NMOS in series, about 0.42 um, against 0.2 um), about 3 for a
   write of 1 in either latch (0.84 um of PMOS, 0.4 um NMOS equivalent, against 0.14 um), and about
   1.4 for the master's write of 0, whose path has the NAND2's series pair in it (about 0.28 um
-  against 0.2 um). The last is the weakest in the cell. The write sweep and QA.RATIO will set and
-  check the limit (`plan:part:write_sweep`, `plan:part:qa` in `signoff/pending`); setup and the
-  least low pulse of CLK, which `char/` measures on the layout, include this write.
+  against 0.2 um). The last is the weakest in the cell. QA.RATIO gives, as feedback over write
+  path at typ, 0.708 for the master's write of 0, 0.472 for the slave's and 0.353 for a write of 1
+  (1.41, 2.12 and 2.83 the other way up), under the limit of 0.888 (`doc/rules.md`); at slow the
+  master's write of 0 is 0.642. Setup and the least low pulse of CLK, which `char/` measures on
+  the layout, include this write.
 - Clock buffers at HVINV_X1's sizes, larger than HVDLAT's, because each phase drives two
   transmission gates and two clocked stages. `cn` drives the second buffer, XNMT, XPST, XPMC and XNSC
   (6.3 um of gate width, a fan-out of about 2.5), `cp` drives XPMT, XNST, XNMC and XPSC (3.8 um, about
