@@ -169,8 +169,9 @@ each corner and each written value, the bracket 0.4 to 4.0 is simulated at both 
 low end must write and the high end must not, or the sweep fails and writes no limit), then halved
 10 times in the ratio's logarithm, leaving the ends 0.2% apart. The largest ratio that wrote is the
 swept ratio; the least of the four, divided by the margin, rounded down to three decimals, is
-`ratio_limit`. Ten more runs per corner and value, GATE open 10 ns, give the write time (GP to xb at
-mid-swing) for the picture.
+`ratio_limit`. At the swept ratio xb crosses mid-swing 1.02 to 1.08 ns after GP, as GATE closes:
+once x is past the loop's switching point the loop finishes the write alone. Ten more runs per
+corner and value, GATE open 10 ns, give the write time (GP to xb at mid-swing) for the picture.
 
 - **Window: 1 ns.** GATE is open 1 ns from GP's mid-swing rise to its mid-swing fall. The write time
   rises steeply near the ratio at which the write stops (at typ, write of 0, GATE open 10 ns:
@@ -186,8 +187,9 @@ mid-swing) for the picture.
   series where the test circuit has two), the corners `sf` and `fs` that are planned for the next
   release and not swept (`plan:part:corners`), and local mismatch.
 
-Run of `make limits`, 2026-12-20 (ngspice 45, 90 runs, 0.93 CPU minutes in its log, 58 CPU seconds
-by `build/cpu.tsv`):
+Run of `make limits` in `.ci/run` on a clean clone of commit b0021a3, 2026-12-20 (ngspice 45, 90
+runs, 1.23 CPU minutes by `build/cpu.tsv`; the same figures as the run that wrote the committed
+files):
 
 | corner | PMOS weight | write of 0 | write of 1 |
 |---|---|---|---|
