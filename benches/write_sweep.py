@@ -308,11 +308,13 @@ def qa_ratios(circuit_file, weights):
     ratios = {}
     for line in result.stdout.splitlines():
         words = line.split()
-        if len(words) == 5 and words[0] == "ratio" and words[1] == "x":
+        try:
+            if len(words) != 5 or words[:2] != ["ratio", "x"]:
+                raise ValueError
             ratios[(words[2], 0)] = float(words[3])
             ratios[(words[2], 1)] = float(words[4])
-        elif words and words[0] == "ratio":
-            raise SweepError(f"qa/strength.tcl: unexpected line {line!r}")
+        except ValueError:
+            raise SweepError(f"qa/strength.tcl: unexpected line {line!r}") from None
     return ratios
 
 

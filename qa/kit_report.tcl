@@ -22,11 +22,7 @@ foreach file $argv {
         expr {[dict get $stage clocked] ? "[dict get $stage output]: [dict get $stage kind] of [join [dict get $stage inputs] {, }]" : [continue]}
     }]
     set ratios [lmap entry [dict get $structure ratios] {
-        set worst {0 0}
-        dict for {corner pair} [dict get $entry ratios] {
-            set worst [lmap a $worst b $pair { expr {max($a, $b)} }]
-        }
-        format "%s %.2f / %.2f" [dict get $entry node] {*}$worst
+        format "%s %.2f / %.2f" [dict get $entry node] [lindex [qa::strength::worst $entry 0] 1] [lindex [qa::strength::worst $entry 1] 1]
     }]
     lappend rows "| $cell | [llength $storage]: [join $storage { }] | [join $clocked {; }] | [join $ratios {; }] | $findings |"
     lappend details "### $cell" "" "```" {*}$lines "findings = $findings" "```" ""

@@ -32,25 +32,23 @@ proc qa::limits_error {file message} {
 proc qa::read_limits {file} {
     if {![file isfile $file]} { limits_error $file "no such limits file" }
     set child [interp create -safe]
-    set status [catch {
-        set channel [open $file]
-        set text [read $channel]
-        close $channel
-        $child eval $text
-    } problem]
-    if {$status} {
-        interp delete $child
-        limits_error $file "not a limits file: $problem"
-    }
-    set found {}
-    foreach name {ratio_limit pmos_weight} {
-        if {![$child eval [list info exists $name]]} {
-            interp delete $child
-            limits_error $file "no $name"
+    try {
+        if {[catch {
+            set channel [open $file]
+            set text [read $channel]
+            close $channel
+            $child eval $text
+        } problem]} {
+            limits_error $file "not a limits file: $problem"
         }
-        dict set found $name [$child eval [list set $name]]
+        set found {}
+        foreach name {ratio_limit pmos_weight} {
+            if {![$child eval [list info exists $name]]} { limits_error $file "no $name" }
+            dict set found $name [$child eval [list set $name]]
+        }
+    } finally {
+        interp delete $child
     }
-    interp delete $child
     set limit [dict get $found ratio_limit]
     if {![string is double -strict $limit] || !($limit > 0 && $limit <= 100)} { limits_error $file "ratio_limit $limit is not a ratio" }
     set weights [dict get $found pmos_weight]

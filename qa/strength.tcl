@@ -118,14 +118,12 @@ proc qa::strength::typed {chains start by_name type} {
     return $kept
 }
 
-# The devices of NAMES as read, with the devices of TYPE that an inactive control shorted and that
-# continue them away from the target (XNDR below XNDD in HVDFFR's input NAND2), and the conductance
-# from TYPE's rail to the nets of class TARGET through them.
-proc qa::strength::side_conductance {structure names target type weight} {
+# The devices of NAMES as read (ORIGINAL, by name), with the devices of TYPE that an inactive control
+# shorted and that continue them away from the target (XNDR below XNDD in HVDFFR's input NAND2), and
+# the conductance from TYPE's rail to the nets of class TARGET through them.
+proc qa::strength::side_conductance {structure original names target type weight} {
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     set other [expr {$type eq "n" ? "VDD" : "VSS"}]
-    set original {}
-    foreach device [dict get $structure original] { dict set original [dict get $device name] $device }
     set chosen [lsort -unique $names]
     set nets {}
     foreach name $chosen {
@@ -172,9 +170,7 @@ proc qa::strength::ways {chains by_name} {
 # for each pass from NODE to a net E, one for each stage that drives E while the pass conducts (a clock
 # phase in which both can), its chains led by the pass's devices. A driver is the loop's feedback where
 # its inputs lie on the loop (the finder's feedback stage), or where E does.
-proc qa::strength::drivers {structure node loop} {
-    set by_name {}
-    foreach device [dict get $structure devices] { dict set by_name [dict get $device name] $device }
+proc qa::strength::drivers {structure by_name node loop} {
     set clocks [dict get $structure clocks]
     set phases [expr {[dict get $structure clock] eq "" ? {0} : {0 1}}]
     set found {}
@@ -215,40 +211,43 @@ proc qa::strength::drivers {structure node loop} {
 proc qa::strength::ratios {structure weights} {
     set by_name {}
     foreach device [dict get $structure devices] { dict set by_name [dict get $device name] $device }
+    set original {}
+    foreach device [dict get $structure original] { dict set original [dict get $device name] $device }
     set out {}
     foreach loop [dict get $structure loops] {
         foreach node $loop {
             set feedback {}
             set forward {}
-            foreach driver [drivers $structure $node $loop] {
+            foreach driver [drivers $structure $by_name $node $loop] {
                 if {[lindex $driver 3]} { lappend feedback $driver } else { lappend forward $driver }
             }
             if {![llength $forward] || ![llength $feedback]} { continue }
+
+            # devices of each written value: a write of 0 pulls through NMOS against the feedback's PMOS
+            set sides {}
+            foreach pull {n p} hold {p n} {
+                set held {}
+                foreach driver $feedback {
+                    foreach chain [typed [lindex $driver 2] $node $by_name $hold] { lappend held {*}$chain }
+                }
+                set ways {}
+                foreach driver $forward {
+                    foreach way [ways [typed [lindex $driver 2] $node $by_name $pull] $by_name] { lappend ways [concat {*}$way] }
+                }
+                lappend sides [list $pull $hold $held $ways]
+            }
+
+            # the weakest way of the weakest writer at each corner
             set ratios {}
-            set worst {}
             dict for {corner weight} $weights {
                 set pair {}
-                foreach value {0 1} {
-                    # the write of 0 pulls NODE down through NMOS against the feedback's PMOS
-                    set pull [expr {$value == 0 ? "n" : "p"}]
-                    set hold [expr {$value == 0 ? "p" : "n"}]
-                    set held_names {}
-                    foreach driver $feedback {
-                        foreach chain [typed [lindex $driver 2] $node $by_name $hold] { lappend held_names {*}$chain }
-                    }
-                    set held [expr {[llength $held_names] ? [side_conductance $structure $held_names $node $hold $weight] : 0.0}]
+                foreach side $sides {
+                    lassign $side pull hold held ways
+                    set holds [expr {[llength $held] ? [side_conductance $structure $original $held $node $hold $weight] : 0.0}]
                     set ratio 0.0
-                    set by ""
-                    foreach driver $forward {
-                        foreach way [ways [typed [lindex $driver 2] $node $by_name $pull] $by_name] {
-                            set names [concat {*}$way]
-                            set pulls [side_conductance $structure $names $node $pull $weight]
-                            if {$pulls <= 0} { continue }
-                            if {$held / $pulls > $ratio || $by eq ""} {
-                                set ratio [expr {$held / $pulls}]
-                                set by [lindex $driver 0]
-                            }
-                        }
+                    foreach way $ways {
+                        set pulls [side_conductance $structure $original $way $node $pull $weight]
+                        if {$pulls > 0} { set ratio [expr {max($ratio, $holds / $pulls)}] }
                     }
                     lappend pair $ratio
                 }
@@ -260,6 +259,16 @@ proc qa::strength::ratios {structure weights} {
         }
     }
     return $out
+}
+
+# The worst corner of ENTRY's ratios for the write of VALUE: {corner ratio}, the first listed of equals.
+proc qa::strength::worst {entry value} {
+    set worst ""
+    dict for {corner pair} [dict get $entry ratios] {
+        set ratio [lindex $pair $value]
+        if {$worst eq "" || $ratio > [lindex $worst 1]} { set worst [list $corner $ratio] }
+    }
+    return $worst
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -217,3 +217,19 @@ def test_hand_ratio_wider_forward_path(devices, value, counted, uncounted):
         everything = widened(everything, name)
     assert ratio(everything) == pytest.approx(base)
     assert math.isfinite(base) and 0.4 < base < 4.0
+
+
+# QA'S READING
+@pytest.mark.parametrize("stdout", ["ratio x typ 0.5\n", "ratio x typ 0.5 one\n", "# ratio x typ 0.5 0.5\n",
+                                    "ratio xb typ 0.5 0.5\n"])
+def test_qa_ratios_garbled(monkeypatch, stdout):
+    monkeypatch.setattr(write_sweep.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
+    with pytest.raises(SweepError):
+        write_sweep.qa_ratios("probe.spice", {"typ": 0.42})
+
+
+def test_qa_ratios_read(monkeypatch):
+    monkeypatch.setattr(write_sweep.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "ratio x typ 0.25 0.75\n", ""))
+    assert write_sweep.qa_ratios("probe.spice", {"typ": 0.42}) == {("typ", 0): 0.25, ("typ", 1): 0.75}

@@ -6,12 +6,7 @@ proc qa::rules::QA.RATIO {structure} {
     set findings {}
     foreach entry [dict get $structure ratios] {
         foreach value {0 1} {
-            set worst ""
-            dict for {corner pair} [dict get $entry ratios] {
-                set ratio [lindex $pair $value]
-                if {$worst eq "" || $ratio > [lindex $worst 1]} { set worst [list $corner $ratio] }
-            }
-            lassign $worst corner ratio
+            lassign [qa::strength::worst $entry $value] corner ratio
             if {$ratio > $limit} {
                 set side [expr {$value == 0 ? "feedback PMOS against forward NMOS" : "feedback NMOS against forward PMOS"}]
                 lappend findings [list [dict get $entry node] [format "write of %d at %s: %s %.3f, over the limit %s (feedback %s against %s)" \

@@ -68,11 +68,11 @@ export SDC_FILE = /path/to/my_controller.sdc
 `qa/` reads the netlist that `signoff extract` writes for a cell, finds its clock nets, stages and
 storage loops, and judges them by QA.STACK, QA.STATIC, QA.ISOLATE and QA.RATIO (`doc/rules.md`).
 QA.RATIO's weak-feedback limit, 0.888, comes from our own write sweep (`make limits`: ngspice runs
-of a jamb latch at both corners, into `qa/limits.tcl`). `make qa`
-runs it on every own cell and fails on any finding; `make qa-kit` runs it on the kit's 16
-sequential cells into `reports/qa-sg13g2-stdcell.md`. The spec row `qa_clean` of
-`signoff/orvet.toml` (at most 0 findings) is judged by the bench `qa_own`, and four `[[fault]]`
-entries patch HVDLAT and HVDFFR in schematic and layout so that only QA can catch them.
+of a jamb latch at both corners, into `qa/limits.tcl`). `make qa` runs QA on every own cell and
+fails on any finding; `make qa-kit` runs it on the kit's 16 sequential cells into
+`reports/qa-sg13g2-stdcell.md`. The spec row `qa_clean` of `signoff/orvet.toml` (at most 0
+findings) is judged by the bench `qa_own`, and five `[[fault]]` entries patch HVDLAT and HVDFFR in
+schematic and layout so that only QA can catch them.
 
 ## Set-up
 

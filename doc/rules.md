@@ -122,7 +122,7 @@ flagged or not (`# ratio` lines), and says so where no stage off a loop writes i
 Strength is one definition, used by the rule (`qa/strength.tcl`) and by the sweep that sizes its
 test circuit (`benches/write_sweep.py`):
 
-- Each device counts W/L. A PMOS counts W/L times the hv PMOS weight of the corner, its saturation
+- Each device counts m W/L. A PMOS counts m W/L times the hv PMOS weight of the corner, its saturation
   current per square over the NMOS's (current per um of width times L, L 0.40 um and 0.45 um), from
   `benches/hv_strength.sp` on the kit's models at |VGS| = |VDS| = VDD. `make limits` writes it
   into `qa/limits.tcl`: 0.4197 at `typ_3p30V_25C` and 0.3807 at `slow_3p00V_125C`.
