@@ -8,11 +8,11 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, W-1 to W-5 while QA.RATIO and the write sweep were built. DR-19 to DR-23 are the plan's review of the QA and strike work. RQ-1 to RQ-10 come from
-one reviewer of ``qa/``, who was given the requirements of that issue, sections 6.1, 6.2 and 6.7
-of the plan, the rows DR-1, DR-4, DR-16, DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran
-``qa/qa.tcl`` on small netlists of its own and did not read the source; its netlists are in
-``tests/cases/qa/review/``.
+was built, W-1 to W-5 while QA.RATIO and the write sweep were built. DR-19 to DR-23 are the plan's
+review of the QA and strike work. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
+requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1, DR-4, DR-16,
+DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
+did not read the source; its netlists are in ``tests/cases/qa/review/``.
 
 Runs named here are of 2026-12-19, and those of W-1 to W-5 of 2026-12-20. A part that is not built
 is covered by its ``signoff/pending`` row, named in the last column.
@@ -173,7 +173,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - high
      - ``make cell-check CELL=...`` rebuilds one cell's layout, extraction and QA report in place
        and is the build of every QA ``[[fault]]``.
-     - The four QA ``[[fault]]`` entries of ``signoff/orvet.toml``; the campaign is pending
+     - The five QA ``[[fault]]`` entries of ``signoff/orvet.toml``; the campaign is pending
        (``plan:fault:campaign``).
    * - DR-23
      - HVTMRDFF's critical charge judged at the voted Q: no upset is ever seen.
