@@ -20,11 +20,11 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases limits qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
-all: views lib verilog report limits qa qa-kit block png cases
+all: views lib verilog report limits strikes qa qa-kit block png cases
 
 views: $(GDS) $(LEF) build/tech/make_tracks.tcl
 
@@ -76,6 +76,30 @@ build/limits/qa_limits.tcl build/limits/write_sweep.svg &: benches/write_sweep.p
 		--work build/limits/work --out build/limits/qa_limits.tcl --curve build/limits/write_sweep.svg --jobs $(JOBS) \
 		> build/log/write_sweep.log 2>&1 || { tail -30 build/log/write_sweep.log; exit 1; }
 	@cat build/log/write_sweep.log
+
+# build/extracted ─ seu/strikes.py (ngspice) ─▶ build/seu/qcrit.csv, and build/seu/qcrit.md with its picture
+# build/seu/qcrit.svg, committed in reports/: the critical charge of every storage node of HVDLAT and HVDFFR at
+# the library's corners, and of two kit cells at the kit's Liberty corners
+STRIKE_CELLS := HVDLAT HVDFFR
+KIT_STRIKE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
+KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C
+SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl \
+           char/spice.py char/characterise.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
+strikes: build/seu/qcrit.csv
+build/seu/qcrit.csv build/seu/qcrit.md build/seu/qcrit.svg &: $(SEU_SRC) $(STRIKE_CELLS:%=build/extracted/%.spice) \
+        $(KIT_STRIKE_CELLS:%=build/extracted/%.spice)
+	rm -rf build/seu/work && mkdir -p build/log
+	$(TIMED) $(PYTHON) seu/strikes.py --limits signoff/orvet.limits.toml $(CORNERS:%=--corner %) $(STRIKE_CELLS:%=--cell %) \
+		$(KIT_CORNERS:%=--kit-corner %) $(KIT_STRIKE_CELLS:%=--kit-cell %) --crosscheck HVDLAT --misses tests/cases/seu/misses.tsv \
+		--netlists build/extracted --work build/seu/work --csv build/seu/qcrit.csv --report build/seu/qcrit.md \
+		--picture build/seu/qcrit.svg --jobs $(JOBS) > build/log/strikes.log 2>&1 || { tail -30 build/log/strikes.log; exit 1; }
+	@cat build/log/strikes.log
+
+# HVDLAT's strikes at typ made afresh into build/strike-check: the test of [[fault]] strike_cannot_flip
+strike-check: build/extracted/HVDLAT.spice $(SEU_SRC)
+	rm -rf build/strike-check
+	$(TIMED) $(PYTHON) seu/strikes.py --limits signoff/orvet.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
+		--netlists build/extracted --work build/strike-check/work --csv build/strike-check/qcrit.csv --jobs $(JOBS)
 
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.
@@ -197,7 +221,7 @@ build/cases/%.out: tests/cases/%.sp
 # read build/extracted and lib/; tests/overlay.test reads the ORFS overlay).
 unit: build/venv/done $(EXTRACTED) $(KIT_EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
-	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests benches/tests
+	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests benches/tests seu/tests
 
 # HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
 # point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end. HVDFFR's searches
@@ -214,10 +238,10 @@ check-constraints: $(EXTRACTED) build/venv/done
 signoff-core: views lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
-signoff-full: views lib verilog report limits qa-kit block
+signoff-full: views lib verilog report limits strikes qa-kit block
 	$(TIMED) signoff run signoff/orvet.toml
 
-test: unit limits
+test: unit limits strikes
 	@status=0; \
 	$(MAKE) --no-print-directory qa || status=1; \
 	$(MAKE) --no-print-directory signoff-core || status=1; \

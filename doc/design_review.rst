@@ -8,13 +8,14 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, W-1 to W-5 while QA.RATIO and the write sweep were built. DR-19 to DR-23 are the plan's
+was built, W-1 to W-5 while QA.RATIO and the write sweep were built, S-1 to S-4 while the strike
+study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
 requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1, DR-4, DR-16,
 DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
 
-Runs named here are of 2026-12-19, and those of W-1 to W-5 of 2026-12-20. A part that is not built
+Runs named here are of 2026-12-19, and those of W-1 to W-5 and S-1 to S-4 of 2026-12-20. A part that is not built
 is covered by its ``signoff/pending`` row, named in the last column.
 
 .. list-table::
@@ -39,8 +40,11 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - A node struck while its latch is transparent never flips, and the bisection reports its
        upper bound as Qcrit.
      - high
-     - Strikes only in the opaque phase; both bracket ends simulated first; no bracket fails.
-     - Pending ``plan:part:seu``, ``plan:fault:strike_cannot_flip``.
+     - Strikes only in the opaque phase, 1 ns after the closing edge; both bracket ends simulated
+       first; ``> Qmax`` fails and an upset at Qmin is an error.
+     - The ``[[fault]]`` ``strike_cannot_flip`` (``make strike-check`` fails with ``> Qmax``);
+       ``seu/tests/test_strikes.py`` (bisect-simulates-both-ends-first, flip-at-qmin,
+       no-flip-at-qmax); ``make strikes`` (``doc/studies.md``).
    * - DR-3
      - The redundancy DRC exits 0 with markers, and Yosys merges a triplicated register written in
        RTL into one flop, which reads as clean.
@@ -145,7 +149,9 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - The short-strike cross-check against C * VM is off by about 2 (31.1 fC is 1.81 C * VM).
      - medium
      - The cross-check uses each node's flip voltage (``doc/studies.md``).
-     - ``tests/cases/review2/cvm_crosscheck.sp``; pending ``plan:case:cvm_crosscheck``.
+     - ``make strikes`` prints the cross-check on HVDLAT's ``x`` at both stored values (typ): 1.232
+       holds, 1.283 is the listed miss S-1; ``seu/tests/test_strikes.py`` (flip-voltage tests,
+       crosscheck-just-inside-and-past); ``tests/cases/review2/cvm_crosscheck.sp``.
    * - DR-19
      - HVDLAT with its feedback removed: a node count unlike the clean one was exit 2, so QA.STATIC's
        finding became a crash; a swapped stack was no clocked stage at all.
@@ -166,7 +172,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - The strike cross-check took C from the ``C`` lines, a quarter of the node's capacitance.
      - medium
      - The reader keeps ``C`` lines as wiring only; total C is measured by AC at the held state.
-     - Pending ``plan:part:seu``, ``plan:case:cvm_crosscheck``.
+     - ``make strikes``: C of every node in ``reports/qcrit.md`` (``x`` 9.42 fF against 3.0 fF of
+       ``C`` lines); V_flip by ``.ic`` without ``uic`` after five monotonic starts; S-1.
    * - DR-22
      - ``make campaign-case`` hard-linked build outputs, and as a ``[[fault]]`` build applied its
        patch a second time.
@@ -179,7 +186,9 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - HVTMRDFF's critical charge judged at the voted Q: no upset is ever seen.
      - high
      - An upset is judged at the struck latch's own output.
-     - Pending ``plan:part:seu``.
+     - ``seu/nodes.tcl`` judges HVDFFR's master at ``s``, where it writes the slave, and the
+       slave at Q (``seu/tests/nodes.test``, flop); HVTMRDFF's searches are pending
+       (``orvet:*:HVTMRDFF``).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -407,3 +416,31 @@ is covered by its ``signoff/pending`` row, named in the last column.
        answer is now 4 findings (QA.RATIO's), its QA.STATIC findings still wrong.
      - ``qa/tests/qa.test`` (stack-nand2, stack-nand2-swapped, nodes-reset-pullup);
        ``tests/cases/qa/misses.tsv``.
+   * - S-1
+     - HVDLAT's ``x`` holding 0 at typ: the short-strike critical charge is 29.9 fC, 1.283 times
+       C * abs(V_flip - V_old) (9.42 fF, 2.477 V), past the 25% of the cross-check. As ``x`` rises,
+       the clocked feedback's PMOS turns on and charges its stack node ``pf`` (0.87 V to 2.35 V),
+       which the AC run at the held state (PMOS off) does not count.
+     - medium
+     - None in the study: C stays the held-state C of the plan. The case is a listed miss that
+       ``make strikes`` prints, and fails once it holds.
+     - ``tests/cases/seu/misses.tsv``; pending ``plan:case:crosscheck_x_holding_0``.
+   * - S-2
+     - A 1000 fC strike with tau 1 ps / 5 ps (250 mA peak) stops ngspice with "timestep too small".
+     - low
+     - The short pulse searches 1 fC to 200 fC, the study's pulse 0.5 fC to 1000 fC.
+     - ``make strikes`` (both brackets' ends simulated in every search).
+   * - S-3
+     - With a 10 ps time step, the 1 ps / 5 ps pulse was integrated 23% short of Q (15.4 of 20 fC).
+     - medium
+     - The time step is 1 ps for the short pulse and 10 ps for the 20 ps / 500 ps pulse; every
+       strike run's ``.meas integ`` must be within 1% of Q.
+     - ``make strikes`` (largest error -0.29% in the study, +0.59% in the short pulse);
+       ``seu/tests/test_strikes.py`` (injected-charge tests).
+   * - S-4
+     - HVDFFR's master drives no stage of its own off its loop (``sd`` gates no device and is no
+       stage net), and ``sg13g2_dfrbp_1``'s master reaches the slave through a pass only.
+     - low
+     - A loop is judged at the output of a stage fed from it or at the far end of a pass from it,
+       unclocked stages first, then pins, then by name: ``s`` and ``net5``.
+     - ``seu/tests/nodes.test`` (flop, output-pin-first, output-by-name).

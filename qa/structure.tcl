@@ -486,38 +486,45 @@ proc qa::structure::path_conducts {path by_name literal clocks phase value} {
     return 1
 }
 
-# Storage loops, found in each clock phase apart: a data gate of a path that can conduct in that
-# phase leads to the path's output, and a net that is driven in that phase (an input pin, or the
-# output of a stage that can conduct) leads through a pass that conducts to the pass's other end.
-# A loop is a strongly connected set of more than one net in some phase.
+# Storage loops, found in each clock phase apart.
 proc qa::structure::storage_loops {stages passes by_name clocks clock inputs} {
     set loops {}
     foreach phase [expr {$clock eq "" ? {0} : {0 1}}] {
-        set edges {}
-        set driven {}
-        foreach input $inputs { dict set driven $input 1 }
-        foreach stage $stages {
-            set output [dict get $stage output]
-            foreach path [dict get $stage paths] {
-                if {![path_conducts $path $by_name {} $clocks $phase {}]} { continue }
-                dict set driven $output 1
-                foreach name $path {
-                    set gate [dict get $by_name $name g]
-                    if {![dict exists $clocks $gate]} { dict lappend edges $gate $output }
-                }
-            }
-        }
-        foreach pass $passes {
-            lassign $pass from to chain
-            if {[dict exists $driven $to] && [path_conducts $chain $by_name {} $clocks $phase {}]} {
-                dict lappend edges $to $from
-            }
-        }
-        foreach component [components $edges] {
-            if {[llength $component] > 1} { lappend loops [lsort $component] }
-        }
+        lappend loops {*}[loops_in_phase $phase $stages $passes $by_name $clocks $inputs]
     }
     lsort -unique $loops
+}
+
+# The storage loops of clock PHASE: a data gate of a path that can conduct in that phase leads to the
+# path's output, and a net that is driven in that phase (an input pin, or the output of a stage that
+# can conduct) leads through a pass that conducts to the pass's other end. A loop is a strongly
+# connected set of more than one net.
+proc qa::structure::loops_in_phase {phase stages passes by_name clocks inputs} {
+    set edges {}
+    set driven {}
+    foreach input $inputs { dict set driven $input 1 }
+    foreach stage $stages {
+        set output [dict get $stage output]
+        foreach path [dict get $stage paths] {
+            if {![path_conducts $path $by_name {} $clocks $phase {}]} { continue }
+            dict set driven $output 1
+            foreach name $path {
+                set gate [dict get $by_name $name g]
+                if {![dict exists $clocks $gate]} { dict lappend edges $gate $output }
+            }
+        }
+    }
+    foreach pass $passes {
+        lassign $pass from to chain
+        if {[dict exists $driven $to] && [path_conducts $chain $by_name {} $clocks $phase {}]} {
+            dict lappend edges $to $from
+        }
+    }
+    set loops {}
+    foreach component [components $edges] {
+        if {[llength $component] > 1} { lappend loops [lsort $component] }
+    }
+    return $loops
 }
 
 # The first devices of a stage's paths are an NMOS and a PMOS on complementary clock nets between

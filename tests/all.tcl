@@ -1,8 +1,11 @@
-# Runs every tests/*.test and qa/tests/*.test file in its own tclsh and fails if any test fails or a
+# Runs every tests/*.test, qa/tests/*.test and seu/tests/*.test file in its own tclsh and fails if any test fails or a
 # file ends without its tcltest summary. Usage: tclsh tests/all.tcl
 set here [file dirname [file normalize [info script]]]
 set failed 0
-set files [concat [lsort [glob -directory $here *.test]] [lsort [glob -directory [file join [file dirname $here] qa tests] *.test]]]
+set files [lsort [glob -directory $here *.test]]
+foreach dir {qa seu} {
+    lappend files {*}[lsort [glob -directory [file join [file dirname $here] $dir tests] *.test]]
+}
 foreach file $files {
     set status [catch {exec [info nameofexecutable] $file 2>@1} out]
     puts $out
