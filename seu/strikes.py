@@ -252,7 +252,7 @@ def vflip_deck(plan, corner, loop, d, node, value, state, start):
 
 # RUNS
 class Runner:
-    """Runs decks in numbered folders under WORK and keeps their CPU seconds, by cell and corner."""
+    """Runs decks in their folders under WORK and keeps their runs and CPU seconds, by cell and corner."""
 
     def __init__(self, work):
         self.work = Path(work)
@@ -332,6 +332,9 @@ def search(runner, plan, corner, loop, d, node, value, out_level, pulse, tag, er
         values = runner.run((plan.name, corner.name), folder,
                             strike_deck(plan, corner, loop, d, node, value, charge, pulse), names)
         errors.append(check_injected(values, charge, value, f"{where}, {charge:.4g} fC"))
+        if abs(values["out_before"] - out_level * corner.vdd) > BAND * corner.vdd:
+            raise StrikeError(f"{where}, {charge:.4g} fC: the output {loop.output} is {values['out_before']:.3f} V "
+                              f"at the strike, not its held level")
         return upset(values, out_level, corner.vdd)
 
     try:

@@ -247,3 +247,14 @@ def test_deck_strikes_out_of_a_node_at_1_and_into_a_node_at_0():
     # GATE starts at its holding level 0, opens from 0.5 ns and closes from 2 ns: the strike is 1 ns after the closing edge
     assert "VGATE gate 0 pwl(0 0 0.5n 0 0.65n 3.3 2n 3.3 2.15n 0)" in at_1
     assert math.isclose(2.075 + strikes.STRIKE_AFTER_NS, 3.075)
+
+
+def test_search_from_a_wrong_state_fails(tmp_path, monkeypatch):
+    # every run reports Q at 0 V at the strike, where the held state has it at VDD
+    plan = strikes.plan_cell("HVDLAT", EXTRACTED)
+    corner = strikes.corners_from(LIMITS, ["typ_3p30V_25C"])[0]
+    runner = strikes.Runner(tmp_path)
+    monkeypatch.setattr(runner, "run", lambda key, folder, deck, names: {
+        "out_before": 0.0, "out_end": 0.0, "injected": 0.5e-15, "at_x": 3.3, "at_xb": 0.0})
+    with pytest.raises(StrikeError, match="not its held level"):
+        strikes.search(runner, plan, corner, plan.loops[0], 0, "x", 1, 1, strikes.STUDY, "strike", [])
