@@ -101,8 +101,8 @@ devices, at schematic level (`make cases`, run of 2026-12-19). It gives `vm = 1.
 
 ### Results
 
-From `make strikes` on 2026-12-20 (706 ngspice runs, 9.18 CPU minutes); the full tables are in
-`reports/qcrit.md`.
+From `make strikes` in `.ci/run` on a clean clone of 07c963a, 2026-12-20 (706 ngspice runs, 9.47 CPU
+minutes); its `build/seu/qcrit.md` equals the committed `reports/qcrit.md`, which has the full tables.
 
 | cell | least critical charge | node, stored value | corner |
 |---|---|---|---|
@@ -136,9 +136,11 @@ removed.
 
 The `[[fault]]` `strike_cannot_flip` patches `seu/strikes.py` so that the clock leaves the struck latch
 transparent at the strike. `make strike-check` (HVDLAT at `typ_3p30V_25C`) must then fail with
-`> Qmax` (DR-2). `seu/tests/test_strikes.py` (pytest) covers the bisection with a stand-in flip
-function, the least critical charge over nodes and corners in both orders, the 1% and 25% limits just
-inside and past, the flip-voltage search, the reading of `seu/nodes.tcl`'s lines and of the misses
-file, and runs that must fail: a missing netlist, a node not in the netlist, an ngspice failure and an
-input pin without a drive. `seu/tests/nodes.test` (tcltest) covers the loops, holding levels and
-judged outputs on small netlists.
+`> Qmax` (DR-2). signoff's faults check caught it in the CI run above.
+
+`seu/tests/test_strikes.py` (pytest) covers the bisection with a stand-in flip function, the least
+critical charge over nodes and corners in both orders, the 1% and 25% limits just inside and past, the
+flip-voltage search, the reading of `seu/nodes.tcl`'s lines and of the misses file, and runs that must
+fail: a missing netlist, a node not in the netlist, an ngspice failure, an input pin without a drive
+and a search whose output is not at its held level. `seu/tests/nodes.test` (tcltest) covers the loops,
+holding levels and judged outputs on small netlists.
