@@ -501,19 +501,17 @@ proc qa::structure::storage_loops {stages passes by_name clocks clock inputs} {
 # connected set of more than one net.
 proc qa::structure::loops_in_phase {phase stages passes by_name clocks inputs} {
     set edges {}
-    set driven {}
-    foreach input $inputs { dict set driven $input 1 }
     foreach stage $stages {
         set output [dict get $stage output]
         foreach path [dict get $stage paths] {
             if {![path_conducts $path $by_name {} $clocks $phase {}]} { continue }
-            dict set driven $output 1
             foreach name $path {
                 set gate [dict get $by_name $name g]
                 if {![dict exists $clocks $gate]} { dict lappend edges $gate $output }
             }
         }
     }
+    set driven [driven_in_phase $phase $stages $by_name $clocks $inputs]
     foreach pass $passes {
         lassign $pass from to chain
         if {[dict exists $driven $to] && [path_conducts $chain $by_name {} $clocks $phase {}]} {
@@ -525,6 +523,21 @@ proc qa::structure::loops_in_phase {phase stages passes by_name clocks inputs} {
         if {[llength $component] > 1} { lappend loops [lsort $component] }
     }
     return $loops
+}
+
+# Nets driven in clock PHASE: the input pins and the outputs of stages with a path that can conduct.
+proc qa::structure::driven_in_phase {phase stages by_name clocks inputs} {
+    set driven {}
+    foreach input $inputs { dict set driven $input 1 }
+    foreach stage $stages {
+        foreach path [dict get $stage paths] {
+            if {[path_conducts $path $by_name {} $clocks $phase {}]} {
+                dict set driven [dict get $stage output] 1
+                break
+            }
+        }
+    }
+    return $driven
 }
 
 # The first devices of a stage's paths are an NMOS and a PMOS on complementary clock nets between

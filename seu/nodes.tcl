@@ -21,20 +21,6 @@ proc seu::by_name {structure} {
     return $by_name
 }
 
-# Nets driven in clock PHASE: the input pins and the outputs of stages with a path that can conduct.
-proc seu::driven {structure by_name phase} {
-    set driven {}
-    foreach input [dict get $structure inputs] { dict set driven $input 1 }
-    foreach stage [dict get $structure stages] {
-        foreach path [dict get $stage paths] {
-            if {[qa::structure::path_conducts $path $by_name {} [dict get $structure clocks] $phase {}]} {
-                dict set driven [dict get $stage output] 1
-            }
-        }
-    }
-    return $driven
-}
-
 # Clock levels at which LOOP is closed and nothing off the loop writes it: no stage that is not its
 # feedback, and no pass from a driven net.
 proc seu::hold_levels {structure loop} {
@@ -45,7 +31,8 @@ proc seu::hold_levels {structure loop} {
         set closed [qa::structure::loops_in_phase $phase [dict get $structure stages] [dict get $structure passes] \
             $by_name $clocks [dict get $structure inputs]]
         if {$loop ni $closed} { continue }
-        set driven [driven $structure $by_name $phase]
+        set driven [qa::structure::driven_in_phase $phase [dict get $structure stages] $by_name $clocks \
+            [dict get $structure inputs]]
         set written 0
         foreach stage [dict get $structure stages] {
             if {[dict get $stage output] ni $loop || [dict get $stage feedback]} { continue }

@@ -312,14 +312,19 @@ def bisect(flips, qmin, qmax, steps):
         raise StrikeError(f"upset at Qmin = {qmin:g} fC")
     if not flips(qmax):
         raise StrikeError(f"> Qmax: no upset at Qmax = {qmax:g} fC")
-    low, high = qmin, qmax
+    return narrow(flips, qmin, qmax, steps, lambda low, high: math.sqrt(low * high))
+
+
+def narrow(flips, held, flipped, steps, middle_of):
+    """STEPS halvings of a bracket whose end HELD does not flip and FLIPPED does, each at
+    middle_of(held, flipped). Returns the final (held, flipped)."""
     for _ in range(steps):
-        middle = math.sqrt(low * high)
+        middle = middle_of(held, flipped)
         if flips(middle):
-            high = middle
+            flipped = middle
         else:
-            low = middle
-    return low, high
+            held = middle
+    return held, flipped
 
 
 def search(runner, plan, corner, loop, d, node, value, out_level, pulse, tag, errors):
@@ -368,13 +373,7 @@ def flip_voltage(flips, old, new, points, steps):
     if not monotonic(outcomes):
         raise StrikeError(f"outcomes not monotonic in the start voltage: {list(zip(starts, outcomes))}")
     first = outcomes.index(True)
-    held, flipped = starts[first - 1], starts[first]
-    for _ in range(steps):
-        middle = (held + flipped) / 2
-        if flips(middle):
-            flipped = middle
-        else:
-            held = middle
+    held, flipped = narrow(flips, starts[first - 1], starts[first], steps, lambda a, b: (a + b) / 2)
     return (held + flipped) / 2
 
 
