@@ -10,6 +10,7 @@ TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv 
 ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3 HVDFFR
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 CORNERS := typ_3p30V_25C slow_3p00V_125C
+KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C
 # nproc honours OMP_NUM_THREADS, which signoff sets to 1 in its fault runs
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON := build/venv/bin/python
@@ -65,15 +66,18 @@ build/extracted/sg13g2_%.spice: signoff/orvet_core.toml
 	@mkdir -p build/log
 	$(TIMED) signoff extract signoff/orvet_core.toml sg13g2_$* > build/log/sg13g2_$*.extract.log 2>&1 || { cat build/log/sg13g2_$*.extract.log; exit 1; }
 
-# tests/cases/write_sweep ─ benches/write_sweep.py (ngspice, every corner) ─▶ build/limits/qa_limits.tcl, committed as
-# qa/limits.tcl, and the sweep's picture build/limits/write_sweep.svg, committed as doc/write_sweep.svg
+# tests/cases/write_sweep ─ benches/write_sweep.py (ngspice: the sg13_hv latch at the library's corners, the sg13_lv
+# latch at the kit's) ─▶ build/limits/qa_limits.tcl, committed as qa/limits.tcl, and the sweeps' pictures
+# build/limits/write_sweep.svg and write_sweep_lv.svg, committed in doc/
 limits: build/limits/qa_limits.tcl
-build/limits/qa_limits.tcl build/limits/write_sweep.svg &: benches/write_sweep.py benches/write_sweep.sp benches/hv_strength.sp \
-        tests/cases/write_sweep/jamb_latch.spice qa/strength.tcl qa/netlist.tcl qa/structure.tcl char/spice.py \
-        signoff/orvet.limits.toml build/venv/done
+build/limits/qa_limits.tcl build/limits/write_sweep.svg build/limits/write_sweep_lv.svg &: benches/write_sweep.py \
+        benches/write_sweep.sp benches/mos_strength.sp tests/cases/write_sweep/jamb_latch.spice \
+        tests/cases/write_sweep/jamb_latch_lv.spice qa/strength.tcl qa/netlist.tcl qa/structure.tcl char/spice.py \
+        char/characterise.py signoff/orvet.limits.toml build/venv/done
 	@mkdir -p build/log
 	$(TIMED) $(PYTHON) benches/write_sweep.py --limits signoff/orvet.limits.toml $(CORNERS:%=--corner %) \
-		--work build/limits/work --out build/limits/qa_limits.tcl --curve build/limits/write_sweep.svg --jobs $(JOBS) \
+		$(KIT_CORNERS:%=--kit-corner %) --work build/limits/work --out build/limits/qa_limits.tcl \
+		--curve build/limits/write_sweep.svg --kit-curve build/limits/write_sweep_lv.svg --jobs $(JOBS) \
 		> build/log/write_sweep.log 2>&1 || { tail -30 build/log/write_sweep.log; exit 1; }
 	@cat build/log/write_sweep.log
 
@@ -82,7 +86,6 @@ build/limits/qa_limits.tcl build/limits/write_sweep.svg &: benches/write_sweep.p
 # the library's corners, and of two kit cells at the kit's Liberty corners
 STRIKE_CELLS := HVDLAT HVDFFR
 KIT_STRIKE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
-KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C
 SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl \
            char/spice.py char/characterise.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
 strikes: build/seu/qcrit.csv

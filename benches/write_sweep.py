@@ -1,24 +1,31 @@
 #!/usr/bin/env python3
-"""The write sweep: QA.RATIO's limit from ngspice runs of a jamb latch.
+"""The write sweep: QA.RATIO's limit of each device family from ngspice runs of a jamb latch.
 
     write_sweep.py --limits signoff/orvet.limits.toml --corner typ_3p30V_25C --corner slow_3p00V_125C \\
-        --work build/limits/work --out build/limits/qa_limits.tcl --curve build/limits/write_sweep.svg [--jobs N]
+        --kit-corner typ_1p20V_25C --kit-corner slow_1p08V_125C --work build/limits/work \\
+        --out build/limits/qa_limits.tcl --curve build/limits/write_sweep.svg \\
+        --kit-curve build/limits/write_sweep_lv.svg [--jobs N]
 
-At each corner the hv PMOS weight is measured (benches/hv_strength.sp). Then for each corner and each
-written value, the weak feedback inverter of tests/cases/write_sweep/jamb_latch.spice is sized for a
-feedback-to-forward ratio, and the largest ratio that still writes within WINDOW_NS is found by
-bisection over STEPS steps, after both ends of the bracket are simulated. The least of the four,
-divided by MARGIN, is the limit. A run that fails, a bracket end that writes the wrong way, a hand
-figure off the swept one by more than HAND_TOLERANCE, or QA reading other ratios from the test circuit
-fails the sweep, and no limits file is written.
+The sg13_hv latch (tests/cases/write_sweep/jamb_latch.spice) is swept at the library's corners
+(--corner, from --limits), the sg13_lv latch (jamb_latch_lv.spice) at the kit's corners (--kit-corner,
+from the kit's Liberty files under PDK_ROOT). At each corner the family's PMOS weight is measured
+(benches/mos_strength.sp). Then for each corner and each written value, the latch's weak feedback
+inverter is sized for a feedback-to-forward ratio, and the largest ratio that still writes within
+WINDOW_NS is found by bisection over STEPS steps, after both ends of the bracket are simulated. The
+least of a family's four, divided by MARGIN, is its limit. A run that fails, a bracket end that writes
+the wrong way, a hand figure that cannot be made, the hand figure at a family's hand point (by the square
+law for sg13_hv, the unified model for sg13_lv) off the swept one by more than HAND_TOLERANCE, or QA
+reading other ratios from a test circuit fails the sweep, and no limits file is written.
 """
 
 import argparse
 import math
+import os
 import string
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -26,12 +33,12 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import spice  # noqa: E402
-from characterise import corners_from  # noqa: E402
+from characterise import corners_from, kit_corners  # noqa: E402
 from spice import RunError  # noqa: E402
 
-CIRCUIT = ROOT / "tests/cases/write_sweep/jamb_latch.spice"
+CASES = ROOT / "tests/cases/write_sweep"
 DECK = HERE / "write_sweep.sp"
-STRENGTH_DECK = HERE / "hv_strength.sp"
+STRENGTH_DECK = HERE / "mos_strength.sp"
 STRENGTH_QA = ROOT / "qa/strength.tcl"
 
 WINDOW_NS = 1.0           # GATE open, mid-swing to mid-swing of GP
@@ -46,14 +53,37 @@ LOAD_FF = 10.0            # on Q
 BAND = 0.1                # a node holds a value while within this share of VDD of its rail
 CURVE_WINDOW_NS = 10.0    # GATE open this long for the curve's runs
 CURVE_RATIOS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2]
-HAND_TOLERANCE = 0.1      # the hand figure within 10% of the swept ratio at HAND_POINT
-HAND_POINT = ("typ_3p30V_25C", 0)
+HAND_TOLERANCE = 0.1      # the hand figure within 10% of the swept ratio at a family's hand point
+LINEAR_VDS = 0.05         # |VDS| of idlin, at which the unified model's gain is fitted
 QA_TOLERANCE = 0.001      # QA's ratios of the test circuit against the sweep's, relative
-L_NMOS_UM, L_PMOS_UM = 0.45, 0.40   # the library's lengths, at which the weight is measured
 
 
 class SweepError(Exception):
     """A sweep that cannot give a limit."""
+
+
+@dataclass(frozen=True)
+class Family:
+    name: str             # the models' prefix, as the limits file names the family
+    models: str           # the kit's corner library
+    circuit: Path
+    l_nmos_um: float      # the weight is measured at these lengths
+    l_pmos_um: float
+    hand_point: tuple     # (corner, written value) at which the hand figure is judged
+    hand_model: str       # the hand model judged there, a key of HAND_MODELS
+
+    @property
+    def nmos(self):
+        return f"{self.name}_nmos"
+
+    @property
+    def pmos(self):
+        return f"{self.name}_pmos"
+
+
+HV = Family("sg13_hv", "cornerMOShv.lib", CASES / "jamb_latch.spice", 0.45, 0.40, ("typ_3p30V_25C", 0), "square")
+LV = Family("sg13_lv", "cornerMOSlv.lib", CASES / "jamb_latch_lv.spice", 0.13, 0.13, ("typ_1p20V_25C", 0), "unified")
+FAMILIES = (HV, LV)
 
 
 # STRENGTH
@@ -62,27 +92,27 @@ def series(*squares):
     return 1.0 / sum(1.0 / s for s in squares)
 
 
-def circuit_devices(text):
-    """{name: (type, w_um, l_um)} of the test circuit's devices with a numeric width."""
+def circuit_devices(text, family):
+    """{name: (type, w_um, l_um)} of FAMILY's test circuit's devices with a numeric width."""
     devices = {}
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X") or len(words) < 6:
             continue
         model = words[5]
-        if model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            raise SweepError(f"{CIRCUIT}: unknown model {model} in '{line}'")
+        if model not in (family.nmos, family.pmos):
+            raise SweepError(f"{family.circuit}: unknown model {model} for {family.name} in '{line}'")
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
             l_um = float(values["l"].rstrip("u"))
             w_word = values["w"].rstrip("u")
             w_um = None if w_word.startswith("$") else float(w_word)
         except (KeyError, ValueError):
-            raise SweepError(f"{CIRCUIT}: no W and L in um in '{line}'") from None
+            raise SweepError(f"{family.circuit}: no W and L in um in '{line}'") from None
         devices[words[0]] = ("n" if model.endswith("nmos") else "p", w_um, l_um)
     for name in ("XND", "XNT", "XPD", "XPT", "XNW", "XPW", "XNF", "XPF"):
         if name not in devices:
-            raise SweepError(f"{CIRCUIT}: no device {name}")
+            raise SweepError(f"{family.circuit}: no device {name}")
     return devices
 
 
@@ -119,14 +149,16 @@ def filled_circuit(template, wfn, wfp):
 
 
 # RUNS
-def strength_run(corner, folder):
-    """{idsat_n, idsat_p, vth_n, vth_p, weight} at CORNER; the weight is the PMOS current per square
-    over the NMOS's (current per um of width times L)."""
+def strength_run(corner, family, folder):
+    """{idsat_n, idsat_p, vth_n, vth_p, idhalf_n, idhalf_p, idlin_n, idlin_p, weight} of FAMILY at CORNER;
+    the weight is the PMOS current per square over the NMOS's (current per um of width times L)."""
     deck = string.Template(STRENGTH_DECK.read_text()).substitute(
-        corner=corner.name, section=corner.section, temp=corner.temp, vdd=corner.vdd, half=corner.vdd / 2,
-        ln=L_NMOS_UM, lp=L_PMOS_UM)
-    values, seconds = spice.run(deck, folder, ["idsat_n", "idsat_p", "vth_n", "vth_p", "idhalf_n", "idhalf_p"])
-    values["weight"] = (values["idsat_p"] * L_PMOS_UM) / (values["idsat_n"] * L_NMOS_UM)
+        corner=corner.name, models=family.models, section=corner.section, temp=corner.temp, vdd=corner.vdd,
+        half=corner.vdd / 2, linear=LINEAR_VDS, pmos_linear=f"{corner.vdd - LINEAR_VDS:.4f}", nmos=family.nmos,
+        pmos=family.pmos, ln=family.l_nmos_um, lp=family.l_pmos_um)
+    values, seconds = spice.run(deck, folder, ["idsat_n", "idsat_p", "vth_n", "vth_p", "idhalf_n", "idhalf_p",
+                                               "idlin_n", "idlin_p"])
+    values["weight"] = (values["idsat_p"] * family.l_pmos_um) / (values["idsat_n"] * family.l_nmos_um)
     return values, seconds
 
 
@@ -164,9 +196,9 @@ def read_trace(path):
     return times, gp, xb
 
 
-def write_run(corner, value, ratio, window, circuit_text, folder):
-    """One write: (wrote, write time in ns or None, CPU seconds). The write time runs from GP's
-    mid-swing to xb's; wrote means x and xb hold the new value after GATE has closed."""
+def write_run(corner, family, value, ratio, window, circuit_text, folder):
+    """One write of FAMILY's latch: (wrote, write time in ns or None, CPU seconds). The write time runs
+    from GP's mid-swing to xb's; wrote means x and xb hold the new value after GATE has closed."""
     vdd = corner.vdd
     folder = Path(folder)
     t_close_start = OPEN_NS + window
@@ -176,7 +208,8 @@ def write_run(corner, value, ratio, window, circuit_text, folder):
     circuit.parent.mkdir(parents=True, exist_ok=True)
     circuit.write_text(circuit_text)
     deck = string.Template(DECK.read_text()).substitute(
-        value=value, ratio=f"{ratio:.5f}", corner=corner.name, window=window, section=corner.section,
+        family=family.name, value=value, ratio=f"{ratio:.5f}", corner=corner.name, window=window,
+        models=family.models, section=corner.section,
         circuit=circuit.resolve(), temp=corner.temp, ramp=RAMP_NS, vdd=vdd,
         t_open=OPEN_NS + RAMP_NS / 2, t_close=t_close_start + RAMP_NS / 2,
         d=vdd if value == 0 else 0, t_open_start=OPEN_NS, t_open_end=OPEN_NS + RAMP_NS,
@@ -233,6 +266,11 @@ def limit_of(swept, margin):
     return key, math.floor(swept[key] / margin * 1000) / 1000
 
 
+def limits_of(swept, margin):
+    """{family: (least key, limit)} from {family: {(corner, value): ratio}}, each family on its own."""
+    return {family: limit_of(ratios, margin) for family, ratios in swept.items()}
+
+
 # HAND FIGURE
 def square_law(beta, size, vgs, vds, vt):
     """Square-law drain current of a device of SIZE squares, with vgs and vds as magnitudes."""
@@ -242,6 +280,65 @@ def square_law(beta, size, vgs, vds, vt):
     if vds >= overdrive:
         return beta * size * overdrive ** 2 / 2
     return beta * size * (overdrive * vds - vds ** 2 / 2)
+
+
+def unified_law(gain, vdsat, size, vgs, vds, vt):
+    """Drain current of a device of SIZE squares by the unified model of Rabaey, Digital Integrated
+    Circuits (2nd ed., section 3.3.2), without channel-length modulation: k' (W/L) (Vgt Vmin - Vmin^2/2)
+    with Vmin = min(Vgt, |VDS|, Vdsat) and k' = GAIN, with vgs and vds as magnitudes."""
+    overdrive = vgs - vt
+    if overdrive <= 0 or vds <= 0:
+        return 0.0
+    least_v = min(overdrive, vds, vdsat)
+    return gain * size * (overdrive * least_v - least_v ** 2 / 2)
+
+
+def unified_fit(idlin, idsat, vgt, length):
+    """k' (A/V^2 per square) and Vdsat (V) of the unified model of Rabaey, Digital Integrated Circuits
+    (2nd ed., section 3.3.2), from the currents of a device 1 um wide and LENGTH um long at |VGS| = VDD,
+    Vgt = VDD - Vt: IDLIN at |VDS| = LINEAR_VDS gives k', and IDSAT at |VDS| = VDD then gives Vdsat, the
+    root below Vgt. Where IDSAT reaches the square law's current at Vgt, the device shows no velocity
+    saturation and Vdsat is Vgt (the square law with k' from IDLIN). Vdsat must lie above LINEAR_VDS,
+    where k' was fitted."""
+    if idlin <= 0 or idsat <= 0 or vgt <= LINEAR_VDS:
+        raise SweepError(f"the unified fit has no root: idlin {idlin:.4g} A, idsat {idsat:.4g} A, Vgt {vgt:.4f} V")
+    gain = idlin * length / (vgt * LINEAR_VDS - LINEAR_VDS ** 2 / 2)
+    # k' (Vgt Vdsat - Vdsat^2/2) = idsat L
+    reach = vgt ** 2 - 2 * idsat * length / gain
+    vdsat = vgt - math.sqrt(reach) if reach > 0 else vgt
+    if vdsat <= LINEAR_VDS:
+        raise SweepError(f"the unified fit's Vdsat {vdsat:.4f} V is not above {LINEAR_VDS:g} V, where k' was fitted")
+    return gain, vdsat
+
+
+def square_currents(strength, vdd, family):
+    """(NMOS current, PMOS current), each of (size, vgs, vds), by the square law: each type's gain is set so
+    that its current at |VGS| = VDD, |VDS| = VDD/2 is the model's."""
+    half = vdd / 2
+    currents = []
+    for kind, length in (("n", family.l_nmos_um), ("p", family.l_pmos_um)):
+        vt = strength[f"vth_{kind}"]
+        beta = strength[f"idhalf_{kind}"] * length / ((vdd - vt) * half - half ** 2 / 2)
+        currents.append(lambda size, vgs, vds, beta=beta, vt=vt: square_law(beta, size, vgs, vds, vt))
+    return tuple(currents)
+
+
+def unified_currents(strength, vdd, family):
+    """(NMOS current, PMOS current), each of (size, vgs, vds), by the unified model, fitted to each type's
+    idlin and idsat."""
+    currents = []
+    for kind, length in (("n", family.l_nmos_um), ("p", family.l_pmos_um)):
+        vt = strength[f"vth_{kind}"]
+        try:
+            gain, vdsat = unified_fit(strength[f"idlin_{kind}"], strength[f"idsat_{kind}"], vdd - vt, length)
+        except SweepError as problem:
+            raise SweepError(f"{family.name} {'NMOS' if kind == 'n' else 'PMOS'}: {problem}") from None
+        currents.append(lambda size, vgs, vds, gain=gain, vdsat=vdsat, vt=vt:
+                        unified_law(gain, vdsat, size, vgs, vds, vt))
+    return tuple(currents)
+
+
+HAND_MODELS = {"square": square_currents, "unified": unified_currents}
 
 
 def root(function, low, high, steps=60):
@@ -257,16 +354,14 @@ def root(function, low, high, steps=60):
     return (low + high) / 2
 
 
-def hand_ratio(devices, value, strength, vdd, points=330):
-    """The ratio under which the forward path wins at every voltage of x, by square-law currents.
-    x is held at each of POINTS levels, xb follows it through the loop inverter (XNF, XPF), and the
-    feedback's strength that just balances the forward path there is found; the least over x is the
-    ratio at which the old state stops existing. The threshold voltages are the models' at |VGS| = VDD,
-    |VDS| = VDD/2, and each type's gain is set so that its current there is the model's
-    (benches/hv_strength.sp); the body effect is left out. Returns (ratio, x there, xb there)."""
-    vtn, vtp, half = strength["vth_n"], strength["vth_p"], vdd / 2
-    beta_n = strength["idhalf_n"] * L_NMOS_UM / ((vdd - vtn) * half - half ** 2 / 2)
-    beta_p = strength["idhalf_p"] * L_PMOS_UM / ((vdd - vtp) * half - half ** 2 / 2)
+def hand_ratio(devices, value, strength, vdd, family, model, points=330):
+    """The ratio under which the forward path wins at every voltage of x, by the currents of MODEL (a key
+    of HAND_MODELS). x is held at each of POINTS levels, xb follows it through the loop inverter (XNF,
+    XPF), and the feedback's strength that just balances the forward path there is found; the least over
+    x is the ratio at which the old state stops existing. The threshold voltages are the models' at
+    |VGS| = VDD, |VDS| = VDD/2, and the currents are fitted to the model's (benches/mos_strength.sp, at
+    FAMILY's lengths); the body effect is left out. Returns (ratio, x there, xb there)."""
+    nmos, pmos = HAND_MODELS[model](strength, vdd, family)
     nf, pf = squares(devices, "XNF"), squares(devices, "XPF")
     nd, nt = squares(devices, "XND"), squares(devices, "XNT")
     pd, pt = squares(devices, "XPD"), squares(devices, "XPT")
@@ -275,19 +370,17 @@ def hand_ratio(devices, value, strength, vdd, points=330):
     for i in range(1, points):
         x = vdd * i / points
         # the loop inverter: its NMOS (gate x) and PMOS (gate x) carry one current
-        xb = root(lambda xb: square_law(beta_n, nf, x, xb, vtn) - square_law(beta_p, pf, vdd - x, vdd - xb, vtp), 0.0, vdd)
+        xb = root(lambda xb: nmos(nf, x, xb) - pmos(pf, vdd - x, vdd - xb), 0.0, vdd)
         if value == 0:
             # XND from VSS to dn, then XNT (gate at VDD) beside XPT (gate at 0) from dn to x
-            dn = root(lambda dn: square_law(beta_n, nd, vdd, dn, vtn) - square_law(beta_n, nt, vdd - dn, x - dn, vtn)
-                      - square_law(beta_p, pt, x, x - dn, vtp), 0.0, x)
-            forward = square_law(beta_n, nd, vdd, dn, vtn)
-            per_square = square_law(beta_p, 1.0, vdd - xb, vdd - x, vtp) / weight
+            dn = root(lambda dn: nmos(nd, vdd, dn) - nmos(nt, vdd - dn, x - dn) - pmos(pt, x, x - dn), 0.0, x)
+            forward = nmos(nd, vdd, dn)
+            per_square = pmos(1.0, vdd - xb, vdd - x) / weight
         else:
             # XPD from VDD to dn, then XPT (gate at 0) beside XNT (gate at VDD) from dn to x
-            dn = root(lambda dn: square_law(beta_p, pt, dn, dn - x, vtp) + square_law(beta_n, nt, vdd - x, dn - x, vtn)
-                      - square_law(beta_p, pd, vdd, vdd - dn, vtp), x, vdd)
-            forward = square_law(beta_p, pd, vdd, vdd - dn, vtp)
-            per_square = square_law(beta_n, 1.0, xb, x, vtn)
+            dn = root(lambda dn: pmos(pt, dn, dn - x) + nmos(nt, vdd - x, dn - x) - pmos(pd, vdd, vdd - dn), x, vdd)
+            forward = pmos(pd, vdd, vdd - dn)
+            per_square = nmos(1.0, xb, x)
         if per_square <= 0:
             continue
         ratio = forward / per_square / forward_strength(devices, value, weight)
@@ -319,20 +412,25 @@ def qa_ratios(circuit_file, weights):
 
 
 # OUTPUTS
-def limits_text(limit, weights, swept, key, window, margin):
-    found = ", ".join(f"{corner} write of {value} {ratio:.3f}" for (corner, value), ratio in sorted(swept.items()))
-    return "\n".join([
-        "# QA.RATIO's limit and the hv PMOS weight per square at each corner, generated by benches/write_sweep.py",
-        "# (make limits) into build/limits/qa_limits.tcl; signoff's [[rebuilt]] compares this copy with it.",
-        f"# Largest feedback-to-forward ratio that writes within {window:g} ns: {found}.",
-        f"# Least: {key[0]} write of {key[1]}, divided by the margin {margin:g}.",
-        f"set ratio_limit {limit:.3f}",
-        "set pmos_weight {" + " ".join(f"{corner} {weight:.4f}" for corner, weight in weights.items()) + "}",
-        ""])
+def limits_text(limits, weights, swept, window, margin):
+    """The limits file, from {family: (least key, limit)}, {family: {corner: weight}} and
+    {family: {(corner, value): ratio}}, the families in LIMITS' order."""
+    lines = [
+        "# QA.RATIO's limit and the PMOS weight per square at each corner for each device family, generated by benches/write_sweep.py",
+        "# (make limits) into build/limits/qa_limits.tcl; signoff's [[rebuilt]] compares this copy with it."]
+    for family, (key, _) in limits.items():
+        found = ", ".join(f"{corner} write of {value} {ratio:.3f}" for (corner, value), ratio in sorted(swept[family].items()))
+        lines.append(f"# {family}: largest feedback-to-forward ratio that writes within {window:g} ns: {found}. "
+                     f"Least: {key[0]} write of {key[1]}, divided by the margin {margin:g}.")
+    lines.append("set ratio_limit {" + " ".join(f"{family} {limit:.3f}" for family, (_, limit) in limits.items()) + "}")
+    lines.append("set pmos_weight {" + " ".join(
+        family + " {" + " ".join(f"{corner} {weight:.4f}" for corner, weight in weights[family].items()) + "}"
+        for family in limits) + "}")
+    return "\n".join(lines) + "\n"
 
 
-def curve_svg(curves, swept, limit, window):
-    """Ratio against write time, one line for each corner and written value, as SVG text."""
+def curve_svg(family, curves, swept, limit, window):
+    """FAMILY's ratio against write time, one line for each corner and written value, as SVG text."""
     width, height, left, bottom, top, right = 640, 400, 60, 50, 20, 190
     t_max, r_min, r_max = 3.0, 0.0, 2.4
 
@@ -344,7 +442,7 @@ def curve_svg(curves, swept, limit, window):
 
     colours = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd"]
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="12">',
-             '<!-- generated by benches/write_sweep.py (make limits) -->',
+             f'<!-- generated by benches/write_sweep.py (make limits): the {family} write sweep -->',
              f'<rect width="{width}" height="{height}" fill="white"/>']
     for t in [0.5 * i for i in range(int(t_max / 0.5) + 1)]:
         parts.append(f'<line x1="{x_of(t):.1f}" y1="{y_of(r_min):.1f}" x2="{x_of(t):.1f}" y2="{y_of(r_max):.1f}" stroke="#dddddd"/>')
@@ -369,24 +467,26 @@ def curve_svg(curves, swept, limit, window):
                 parts.append(f'<circle cx="{x_of(t):.1f}" cy="{y_of(r):.1f}" r="2.5" fill="{colour}"/>')
         ratio = swept[(corner, value)]
         parts.append(f'<circle cx="{x_of(window):.1f}" cy="{y_of(ratio):.1f}" r="4" fill="white" stroke="{colour}" stroke-width="1.5"/>')
-        y = top + 14 + 18 * index
+        y = top + 32 + 18 * index
         parts.append(f'<line x1="{width - right + 10}" y1="{y - 4}" x2="{width - right + 30}" y2="{y - 4}" stroke="{colour}" stroke-width="1.5"/>')
         parts.append(f'<text x="{width - right + 34}" y="{y}">{corner.split("_")[0]}, write of {value}</text>')
-    y = top + 14 + 18 * len(curves)
+    parts.append(f'<text x="{width - right + 10}" y="{top + 14}">{family} latch</text>')
+    y = top + 32 + 18 * len(curves)
     parts.append(f'<text x="{width - right + 10}" y="{y}">circles: swept ratio</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
 
 
 # MAIN
-def sweep(corner, value, weight, template, devices, work, bracket, steps, window, cpu):
+def sweep(corner, family, value, weight, template, devices, work, bracket, steps, window, cpu):
     """Bisection of one corner and written value: (largest ratio that writes, first that does not, points)."""
     points = []
 
     def writes(ratio):
         wfn, wfp = feedback_widths(devices, ratio, weight)
         folder = work / corner.name / f"write{value}" / f"r{ratio:.5f}"
-        wrote, write_ns, seconds = write_run(corner, value, ratio, window, filled_circuit(template, wfn, wfp), folder)
+        wrote, write_ns, seconds = write_run(corner, family, value, ratio, window,
+                                             filled_circuit(template, wfn, wfp), folder)
         cpu.append(seconds)
         points.append((ratio, write_ns if wrote else None))
         return wrote
@@ -394,115 +494,161 @@ def sweep(corner, value, weight, template, devices, work, bracket, steps, window
     try:
         low, high = bisect(writes, bracket[0], bracket[1], steps)
     except SweepError as problem:
-        raise SweepError(f"{corner.name}, write of {value}: {problem}") from None
+        raise SweepError(f"{family.name} {corner.name}, write of {value}: {problem}") from None
     return low, high, points
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--limits", required=True, help="the locked limits file that names the corners")
-    parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--work", required=True)
-    parser.add_argument("--out", required=True, help="the limits file to write")
-    parser.add_argument("--curve", required=True, help="the SVG picture of the sweep to write")
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--bracket", type=float, nargs=2, default=BRACKET, metavar=("LOW", "HIGH"))
-    parser.add_argument("--steps", type=int, default=STEPS)
-    args = parser.parse_args(argv)
-    out, curve = Path(args.out), Path(args.curve)
-    for stale in (out, curve):
-        if stale.exists():
-            stale.unlink()
-    work = Path(args.work)
-    try:
-        work.mkdir(parents=True, exist_ok=True)
-        corners = corners_from(args.limits, args.corner)
-        template = CIRCUIT.read_text()
-        devices = circuit_devices(template)
-        cpu = []
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            strengths = {}
-            for corner, future in [(c, pool.submit(strength_run, c, work / c.name / "strength")) for c in corners]:
-                values, seconds = future.result()
-                strengths[corner.name] = values
-                cpu.append(seconds)
-            weights = {c.name: strengths[c.name]["weight"] for c in corners}
-            sweeps = {(c.name, v): pool.submit(sweep, c, v, weights[c.name], template, devices, work,
-                                               args.bracket, args.steps, WINDOW_NS, cpu)
-                      for c in corners for v in (0, 1)}
-            curve_runs = {}
-            for c in corners:
-                for v in (0, 1):
-                    for r in CURVE_RATIOS:
-                        wfn, wfp = feedback_widths(devices, r, weights[c.name])
-                        folder = work / c.name / f"curve{v}" / f"r{r:.5f}"
-                        curve_runs[(c.name, v, r)] = pool.submit(write_run, c, v, r, CURVE_WINDOW_NS,
-                                                                 filled_circuit(template, wfn, wfp), folder)
-            results = {key: future.result() for key, future in sweeps.items()}
-            curves = {}
-            for (name, v, r), future in curve_runs.items():
-                wrote, write_ns, seconds = future.result()
-                cpu.append(seconds)
-                curves.setdefault((name, v), []).append((r, write_ns if wrote else None))
-    except (RunError, SweepError, OSError, KeyError, ValueError) as problem:
-        print(f"write sweep: {problem}", file=sys.stderr)
-        return 1
-
-    swept = {key: low for key, (low, high, points) in results.items()}
-    key, limit = limit_of(swept, MARGIN)
-    for c in corners:
-        s = strengths[c.name]
-        print(f"{c.name}: idsat_n {s['idsat_n'] * 1e6:.1f} uA/um, idsat_p {s['idsat_p'] * 1e6:.1f} uA/um, "
-              f"vth_n {s['vth_n']:.3f} V, vth_p {s['vth_p']:.3f} V, PMOS weight per square {s['weight']:.4f}")
-    for (name, v), (low, high, points) in sorted(results.items()):
-        at_low = dict(points)[low]
-        print(f"{name} write of {v}: writes within {WINDOW_NS:g} ns up to ratio {low:.4f} "
-              f"(write time {at_low:.3f} ns), not at {high:.4f}; {len(points)} runs")
-    for (name, v), points in sorted(curves.items()):
-        shown = ", ".join(f"{r:g}: {'no write' if t is None else f'{t:.3f} ns'}" for r, t in sorted(points))
-        print(f"{name} write of {v}, GATE open {CURVE_WINDOW_NS:g} ns: {shown}")
-    print(f"least: {key[0]} write of {key[1]}, {swept[key]:.4f}; margin {MARGIN:g}; limit {limit:.3f}")
-
+def qa_check(family, devices, template, weights, work):
+    """Problems of QA's reading of FAMILY's test circuit, sized at ratio 1 at the first corner."""
     problems = []
-    corner_of = {c.name: c for c in corners}
-    for (name, v) in sorted(swept):
-        hand, x, xb = hand_ratio(devices, v, strengths[name], corner_of[name].vdd)
-        off = hand / swept[(name, v)] - 1
-        print(f"hand figure, {name} write of {v}: {hand:.4f} (at x {x:.3f} V, xb {xb:.3f} V) against swept "
-              f"{swept[(name, v)]:.4f}, {100 * off:+.1f}%")
-        if (name, v) == HAND_POINT and abs(off) > HAND_TOLERANCE:
-            problems.append(f"the hand figure at {name} write of {v} is {100 * off:+.1f}% off the swept ratio "
-                            f"(tolerance {100 * HAND_TOLERANCE:g}%)")
-    if HAND_POINT not in swept:
-        problems.append(f"the hand figure's point {HAND_POINT} was not swept")
-
-    probe = work / "qa_probe.spice"
-    wfn, wfp = feedback_widths(devices, 1.0, weights[corners[0].name])
+    probe = work / f"qa_probe_{family.name}.spice"
+    wfn, wfp = feedback_widths(devices, 1.0, next(iter(weights.values())))
     try:
         probe.write_text(filled_circuit(template, wfn, wfp))
         read = qa_ratios(probe, weights)
     except (SweepError, OSError) as problem:
         problems.append(str(problem))
         read = {}
-    for c in corners:
+    for corner, weight in weights.items():
         for v in (0, 1):
-            expected = ratio_of(devices, wfn, wfp, v, weights[c.name])
-            got = read.get((c.name, v))
+            expected = ratio_of(devices, wfn, wfp, v, weight)
+            got = read.get((corner, v))
             if got is None or abs(got / expected - 1) > QA_TOLERANCE:
-                problems.append(f"qa/strength.tcl reads ratio {got} for {c.name} write of {v} of {probe}, "
+                problems.append(f"qa/strength.tcl reads ratio {got} for {corner} write of {v} of {probe}, "
                                 f"the sweep's definition gives {expected:.4f}")
             else:
-                print(f"QA's ratio of the test circuit, {c.name} write of {v}: {got:.4f} (sweep {expected:.4f})")
+                print(f"QA's ratio of the {family.name} test circuit, {corner} write of {v}: {got:.4f} "
+                      f"(sweep {expected:.4f})")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--limits", required=True, help="the locked limits file that names the library's corners")
+    parser.add_argument("--corner", action="append", required=True, help="a library corner, for the sg13_hv latch")
+    parser.add_argument("--kit-corner", action="append", required=True,
+                        help="a corner of the kit's Liberty files, for the sg13_lv latch")
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--out", required=True, help="the limits file to write")
+    parser.add_argument("--curve", required=True, help="the SVG picture of the sg13_hv sweep to write")
+    parser.add_argument("--kit-curve", required=True, help="the SVG picture of the sg13_lv sweep to write")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--bracket", type=float, nargs=2, default=BRACKET, metavar=("LOW", "HIGH"))
+    parser.add_argument("--steps", type=int, default=STEPS)
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    pictures = {HV.name: Path(args.curve), LV.name: Path(args.kit_curve)}
+    for stale in [out, *pictures.values()]:
+        if stale.exists():
+            stale.unlink()
+    work = Path(args.work)
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise SweepError("PDK_ROOT is not set")
+        corners = {HV.name: corners_from(args.limits, args.corner), LV.name: kit_corners(args.kit_corner, pdk_root)}
+        templates = {f.name: f.circuit.read_text() for f in FAMILIES}
+        devices = {f.name: circuit_devices(templates[f.name], f) for f in FAMILIES}
+        cpu = []
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            strength_runs = [(f, c, pool.submit(strength_run, c, f, work / f.name / c.name / "strength"))
+                             for f in FAMILIES for c in corners[f.name]]
+            strengths = {f.name: {} for f in FAMILIES}
+            for f, c, future in strength_runs:
+                values, seconds = future.result()
+                strengths[f.name][c.name] = values
+                cpu.append(seconds)
+            weights = {f.name: {c.name: strengths[f.name][c.name]["weight"] for c in corners[f.name]}
+                       for f in FAMILIES}
+            sweeps = {(f.name, c.name, v): pool.submit(sweep, c, f, v, weights[f.name][c.name], templates[f.name],
+                                                       devices[f.name], work / f.name, args.bracket, args.steps,
+                                                       WINDOW_NS, cpu)
+                      for f in FAMILIES for c in corners[f.name] for v in (0, 1)}
+            curve_runs = {}
+            for f in FAMILIES:
+                for c in corners[f.name]:
+                    for v in (0, 1):
+                        for r in CURVE_RATIOS:
+                            wfn, wfp = feedback_widths(devices[f.name], r, weights[f.name][c.name])
+                            folder = work / f.name / c.name / f"curve{v}" / f"r{r:.5f}"
+                            curve_runs[(f.name, c.name, v, r)] = pool.submit(
+                                write_run, c, f, v, r, CURVE_WINDOW_NS,
+                                filled_circuit(templates[f.name], wfn, wfp), folder)
+            results = {f.name: {} for f in FAMILIES}
+            for (family, name, v), future in sweeps.items():
+                results[family][(name, v)] = future.result()
+            curves = {f.name: {} for f in FAMILIES}
+            for (family, name, v, r), future in curve_runs.items():
+                wrote, write_ns, seconds = future.result()
+                cpu.append(seconds)
+                curves[family].setdefault((name, v), []).append((r, write_ns if wrote else None))
+    except (RunError, SweepError, OSError, KeyError, ValueError) as problem:
+        print(f"write sweep: {problem}", file=sys.stderr)
+        return 1
+
+    swept = {family: {key: low for key, (low, high, points) in found.items()} for family, found in results.items()}
+    limits = limits_of(swept, MARGIN)
+    problems = []
+    for f in FAMILIES:
+        for c in corners[f.name]:
+            s = strengths[f.name][c.name]
+            print(f"{f.name} {c.name}: idsat_n {s['idsat_n'] * 1e6:.1f} uA/um, idsat_p {s['idsat_p'] * 1e6:.1f} uA/um, "
+                  f"idhalf_n {s['idhalf_n'] * 1e6:.1f} uA/um, idhalf_p {s['idhalf_p'] * 1e6:.1f} uA/um, "
+                  f"idlin_n {s['idlin_n'] * 1e6:.2f} uA/um, idlin_p {s['idlin_p'] * 1e6:.2f} uA/um, "
+                  f"vth_n {s['vth_n']:.3f} V, vth_p {s['vth_p']:.3f} V, PMOS weight per square {s['weight']:.4f}")
+            fits = []
+            for kind, length in (("n", f.l_nmos_um), ("p", f.l_pmos_um)):
+                vgt = c.vdd - s[f"vth_{kind}"]
+                try:
+                    gain, vdsat = unified_fit(s[f"idlin_{kind}"], s[f"idsat_{kind}"], vgt, length)
+                    fits.append(f"{'NMOS' if kind == 'n' else 'PMOS'} k' {gain * 1e6:.1f} uA/V^2, Vdsat {vdsat:.3f} V "
+                                f"(Vgt {vgt:.3f} V)")
+                except SweepError as problem:
+                    fits.append(f"{'NMOS' if kind == 'n' else 'PMOS'} none, {problem}")
+            print(f"{f.name} {c.name} unified fit: {'; '.join(fits)}")
+        for (name, v), (low, high, points) in sorted(results[f.name].items()):
+            at_low = dict(points)[low]
+            print(f"{f.name} {name} write of {v}: writes within {WINDOW_NS:g} ns up to ratio {low:.4f} "
+                  f"(write time {at_low:.3f} ns), not at {high:.4f}; {len(points)} runs")
+        for (name, v), points in sorted(curves[f.name].items()):
+            shown = ", ".join(f"{r:g}: {'no write' if t is None else f'{t:.3f} ns'}" for r, t in sorted(points))
+            print(f"{f.name} {name} write of {v}, GATE open {CURVE_WINDOW_NS:g} ns: {shown}")
+        key, limit = limits[f.name]
+        print(f"{f.name} least: {key[0]} write of {key[1]}, {swept[f.name][key]:.4f}; margin {MARGIN:g}; "
+              f"limit {limit:.3f}")
+
+        corner_of = {c.name: c for c in corners[f.name]}
+        for (name, v) in sorted(swept[f.name]):
+            for model in HAND_MODELS:
+                judged = (name, v) == f.hand_point and model == f.hand_model
+                try:
+                    hand, x, xb = hand_ratio(devices[f.name], v, strengths[f.name][name], corner_of[name].vdd, f, model)
+                except SweepError as problem:
+                    print(f"hand figure, {f.name} {name} write of {v}, {model}: none, {problem}")
+                    problems.append(f"the {model} hand figure at {f.name} {name} write of {v}: {problem}")
+                    continue
+                off = hand / swept[f.name][(name, v)] - 1
+                print(f"hand figure, {f.name} {name} write of {v}, {model}: {hand:.4f} (at x {x:.3f} V, xb {xb:.3f} V) "
+                      f"against swept {swept[f.name][(name, v)]:.4f}, {100 * off:+.1f}%{', judged' if judged else ''}")
+                if judged and abs(off) > HAND_TOLERANCE:
+                    problems.append(f"the {model} hand figure at {f.name} {name} write of {v} is {100 * off:+.1f}% off "
+                                    f"the swept ratio (tolerance {100 * HAND_TOLERANCE:g}%)")
+        if f.hand_point not in swept[f.name]:
+            problems.append(f"the hand figure's point {f.hand_point} of {f.name} was not swept")
+
+        problems += qa_check(f, devices[f.name], templates[f.name], weights[f.name], work)
     print(f"CPU: {sum(cpu) / 60:.2f} min in {len(cpu)} ngspice runs")
     if problems:
         for problem in problems:
             print(f"write sweep: {problem}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    curve.parent.mkdir(parents=True, exist_ok=True)
-    curve.write_text(curve_svg(curves, swept, limit, WINDOW_NS))
-    out.write_text(limits_text(limit, weights, swept, key, WINDOW_NS, MARGIN))
-    print(f"wrote {out} and {curve}")
+    for family, picture in pictures.items():
+        picture.parent.mkdir(parents=True, exist_ok=True)
+        picture.write_text(curve_svg(family, curves[family], swept[family], limits[family][1], WINDOW_NS))
+    out.write_text(limits_text(limits, weights, swept, WINDOW_NS, MARGIN))
+    print(f"wrote {out}, {' and '.join(str(picture) for picture in pictures.values())}")
     return 0
 
 

@@ -1,5 +1,5 @@
-* Write sweep: the jamb latch writes ${value} against its weak feedback inverter at ratio ${ratio}, ${corner}; GATE open ${window} ns
-.lib cornerMOShv.lib ${section}
+* Write sweep: the ${family} jamb latch writes ${value} against its weak feedback inverter at ratio ${ratio}, ${corner}; GATE open ${window} ns
+.lib ${models} ${section}
 .include ${circuit}
 .temp ${temp}
 .option reltol=1e-4

@@ -11,6 +11,7 @@ whole characterisation, and no Liberty file is written for any corner.
 import argparse
 import itertools
 import os
+import re
 import shutil
 import sys
 import tomllib
@@ -28,6 +29,8 @@ from spice import RunError
 
 HERE = Path(__file__).resolve().parent
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
 SLEW_LOW, SLEW_HIGH = 0.1, 0.9   # slew thresholds, as a share of the swing
 LEAKAGE_FROM, LEAKAGE_TO = 10, 20  # ns: inputs held, supply current averaged over this span
 # the stack nodes in the clocked feedback of a latch or flip-flop charge through off devices for microseconds,
@@ -105,6 +108,23 @@ def corners_from(limits, wanted):
             raise RunError(f"corner {name}: no cornerMOShv section for process {found[name].process}")
         out.append(found[name])
     return out
+
+
+def kit_corners(names, pdk_root):
+    """Corners of the kit's Liberty files named NAMES (typ_1p20V_25C, ...): VDD and temperature from
+    each file's nom_voltage and nom_temperature, the process from the name's first word."""
+    corners = []
+    for name in names:
+        path = Path(pdk_root) / KIT_LIBERTY.format(corner=name)
+        if not path.is_file():
+            raise RunError(f"there is no kit Liberty {path}")
+        head = path.read_text()[:20000]
+        values = dict(re.findall(r"^\s*(nom_voltage|nom_temperature)\s*:\s*([-0-9.eE+]+)\s*;", head, re.MULTILINE))
+        process = KIT_PROCESSES.get(name.split("_")[0])
+        if len(values) != 2 or process is None:
+            raise RunError(f"{path}: no nom_voltage, nom_temperature or known process for {name}")
+        corners.append(Corner(name, process, float(values["nom_voltage"]), float(values["nom_temperature"])))
+    return corners
 
 
 def cells_from(path, names=None):

@@ -9,6 +9,8 @@ if {![llength $argv]} {
 set rows {}
 set details {}
 set total 0
+set written 0
+set judged 0
 foreach file $argv {
     set cell [file rootname [file tail $file]]
     if {[catch {qa::check $file $cell} result]} {
@@ -22,7 +24,12 @@ foreach file $argv {
         expr {[dict get $stage clocked] ? "[dict get $stage output]: [dict get $stage kind] of [join [dict get $stage inputs] {, }]" : [continue]}
     }]
     set ratios [lmap entry [dict get $structure ratios] {
-        format "%s %.2f / %.2f" [dict get $entry node] [lindex [qa::strength::worst $entry 0] 1] [lindex [qa::strength::worst $entry 1] 1]
+        set figures [lmap value {0 1} {
+            set figure [format %.2f [lindex [qa::strength::worst $entry $value] 1]]
+            incr written
+            if {[lindex [dict get $entry judged] $value]} { incr judged; set figure } else { expr {"($figure)"} }
+        }]
+        expr {"[dict get $entry node] [join $figures { / }]"}
     }]
     lappend rows "| $cell | [llength $storage]: [join $storage { }] | [join $clocked {; }] | [join $ratios {; }] | $findings |"
     lappend details "### $cell" "" "```" {*}$lines "findings = $findings" "```" ""
@@ -36,9 +43,12 @@ puts "sg13g2_stdcell whose Liberty has an \`ff\`, \`latch\` or \`statetable\` gr
 puts "compared with a rebuilt copy by signoff. The rules are those of doc/rules.md, run as on our own"
 puts "cells, and every finding is listed as it is."
 puts ""
-puts "The kit's cells are of sg13_lv devices at 1.2 V. QA.RATIO weighs their PMOS with the hv weight"
-puts "of qa/limits.tcl and judges them against the limit swept on hv devices, so its ratios and findings"
-puts "here compare the kit's sizing with ours, not with a limit of the lv devices."
+puts "The kit's cells are of sg13_lv devices at 1.2 V. QA.RATIO weighs their PMOS with the sg13_lv weight"
+puts "of qa/limits.tcl, measured on the kit's models at the kit's corners, and judges each node against"
+puts "the limit swept on an sg13_lv jamb latch. A ratio is judged only where the feedback and the forward"
+puts "path conduct together in one clock state; a feedback clocked opposite to its writer is off once the"
+puts "clock edge is over, so its ratio is printed in parentheses and not judged. Ratios judged: $judged of"
+puts "$written (a node's write of 0 and of 1 counted apart)."
 puts ""
 puts "Findings over the [llength $argv] cells: $total."
 puts ""

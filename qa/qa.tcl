@@ -27,8 +27,9 @@ proc qa::limits_error {file message} {
     return -code error -errorcode {QA INPUT} "$file: $message"
 }
 
-# QA.RATIO's limit and the PMOS weight of each corner, from a limits file that make limits writes:
-# {ratio_limit L pmos_weight {corner weight ...}}. Anything else in it is an error.
+# QA.RATIO's limit and the PMOS weight of each corner for each device family, from a limits file that
+# make limits writes: {ratio_limit {family L ...} pmos_weight {family {corner weight ...} ...}}, the
+# same families in both. Anything else in it is an error.
 proc qa::read_limits {file} {
     if {![file isfile $file]} { limits_error $file "no such limits file" }
     set child [interp create -safe]
@@ -49,24 +50,48 @@ proc qa::read_limits {file} {
     } finally {
         interp delete $child
     }
-    set limit [dict get $found ratio_limit]
-    if {![string is double -strict $limit] || !($limit > 0 && $limit <= 100)} { limits_error $file "ratio_limit $limit is not a ratio" }
-    set weights [dict get $found pmos_weight]
-    if {[catch {dict size $weights} size] || $size == 0} { limits_error $file "pmos_weight is no list of corner and weight" }
-    dict for {corner weight} $weights {
-        if {![string is double -strict $weight] || !($weight > 0 && $weight <= 10)} { limits_error $file "pmos_weight of $corner: $weight is not a weight" }
+    set limits [dict get $found ratio_limit]
+    if {[catch {dict size $limits} size] || $size == 0} { limits_error $file "ratio_limit is no list of family and limit" }
+    dict for {family limit} $limits {
+        if {![string is double -strict $limit] || !($limit > 0 && $limit <= 100)} { limits_error $file "ratio_limit of $family: $limit is not a ratio" }
+    }
+    set families [dict get $found pmos_weight]
+    if {[catch {dict size $families} size] || $size == 0} { limits_error $file "pmos_weight is no list of family and corners" }
+    if {[lsort [dict keys $families]] ne [lsort [dict keys $limits]]} {
+        limits_error $file "ratio_limit is given for [lsort [dict keys $limits]], pmos_weight for [lsort [dict keys $families]]"
+    }
+    dict for {family weights} $families {
+        if {[catch {dict size $weights} size] || $size == 0} { limits_error $file "pmos_weight of $family is no list of corner and weight" }
+        dict for {corner weight} $weights {
+            if {![string is double -strict $weight] || !($weight > 0 && $weight <= 10)} { limits_error $file "pmos_weight of $family at $corner: $weight is not a weight" }
+        }
     }
     return $found
 }
 
-proc qa::format_ratio {entry limit} {
+# The clock state of PHASE ("-" where the cell has no clock).
+proc qa::clock_state {clock phase} {
+    expr {$phase eq "-" ? "in every state" : "while $clock=$phase"}
+}
+
+proc qa::format_ratio {entry limits clock} {
     set sides {}
+    set reasons {}
     foreach value {0 1} {
         set figures [lmap {corner pair} [dict get $entry ratios] { format "%.3f at %s" [lindex $pair $value] $corner }]
-        lappend sides "write of $value [join $figures {, }]"
+        lassign [dict get $entry states $value] hold_phases pull_phases both
+        if {[lindex [dict get $entry judged] $value]} {
+            set how [expr {[llength $both] ? "fought [join [lmap phase $both { clock_state $clock $phase }] { and }]" : "nothing to fight"}]
+        } else {
+            set how "not judged"
+            lappend reasons "the feedback holds only [join [lmap phase $hold_phases { clock_state $clock $phase }] { and }]\
+ and the forward path writes only [join [lmap phase $pull_phases { clock_state $clock $phase }] { and }]"
+        }
+        lappend sides "write of $value [join $figures {, }], $how"
     }
-    return "[dict get $entry node] (loop [join [dict get $entry loop] { }]): [join $sides {; }]; limit $limit;\
- feedback [dict get $entry feedback] against [dict get $entry forward]"
+    set family [dict get $entry family]
+    return "[dict get $entry node] (loop [join [dict get $entry loop] { }]): [join [concat $sides [lsort -unique $reasons]] {; }];\
+ limit [dict get $limits $family] ($family); feedback [dict get $entry feedback] against [dict get $entry forward]"
 }
 
 # Structure and findings of CELL in FILE as {lines findings structure}, with QA.RATIO's limits from
@@ -77,6 +102,15 @@ proc qa::check {file cell {limits ""}} {
     if {$limits eq ""} { set limits [file join $qa_dir limits.tcl] }
     set limit_values [read_limits $limits]
     set structure [qa::structure::find [qa::netlist::parse $file $cell]]
+    set untraced [dict get $structure untraced]
+    if {[llength $untraced]} {
+        set writes [lmap entry $untraced {
+            lassign $entry pin what names
+            expr {"$what, gated by $pin through [join $names {, }]"}
+        }]
+        qa::structure::undecided $cell "no clock pin ($qa::structure::clock_pins) is traced, yet its storage loops\
+ [join [lmap loop [dict get $structure loops] { join $loop { } }] {, }] are written through gated stages: [join $writes {; }]"
+    }
     dict set structure ratio_limit [dict get $limit_values ratio_limit]
     dict set structure ratios [qa::strength::ratios $structure [dict get $limit_values pmos_weight]]
     set by_name {}
@@ -113,7 +147,7 @@ proc qa::check {file cell {limits ""}} {
     }
     set judged {}
     foreach entry [dict get $structure ratios] {
-        lappend lines "# ratio [format_ratio $entry [dict get $structure ratio_limit]]"
+        lappend lines "# ratio [format_ratio $entry [dict get $structure ratio_limit] $clock]"
         lappend judged [dict get $entry loop]
     }
     foreach loop [dict get $structure loops] {

@@ -1,7 +1,8 @@
 # Strength of the drivers that meet at each written storage node, for QA.RATIO: the feedback that
 # holds the node against the forward path that writes it, for a write of 0 (forward NMOS against
 # feedback PMOS) and of 1. The write sweep sizes its test circuit by the same definition.
-#   tclsh qa/strength.tcl NETLIST CELL CORNER=WEIGHT ...   prints "ratio NODE CORNER R0 R1" a written node
+#   tclsh qa/strength.tcl NETLIST CELL CORNER=WEIGHT ...   prints "ratio NODE CORNER R0 R1" a written node,
+#   the weights serving the devices of any family
 namespace eval qa::strength {}
 
 # Conductance between net FROM and the nets of TARGETS through DEVICES (dicts of the netlist as read),
@@ -205,10 +206,29 @@ proc qa::strength::drivers {structure by_name node loop} {
     return $found
 }
 
-# Ratios of every written storage node: a list of dicts {node loop forward feedback ratios}, ratios
-# being {corner {r0 r1}} with R0 the write of 0's and R1 the write of 1's (0 where a side is missing),
-# forward and feedback naming the stages. WEIGHTS is {corner weight}.
-proc qa::strength::ratios {structure weights} {
+# Device family of a model: sg13_hv_nmos is sg13_hv.
+proc qa::strength::family {model} {
+    regsub {_[np]mos$} $model {}
+}
+
+# Clock phases in which every device of CHAIN can conduct: 0 and 1 with a clock, "-" without one.
+proc qa::strength::phases_of {chain structure by_name} {
+    if {[dict get $structure clock] eq ""} { return {-} }
+    lmap phase {0 1} {
+        expr {[qa::structure::path_conducts $chain $by_name {} [dict get $structure clocks] $phase {}] ? $phase : [continue]}
+    }
+}
+
+# Ratios of every written storage node: a list of dicts {node loop family forward feedback ratios
+# judged fights states}. FAMILIES is {family {corner weight ...}}; a family "*" serves any.
+# For each written value (0: forward NMOS against feedback PMOS, 1 the other way), a feedback is judged
+# only against a forward path that conducts with it in one clock phase: ratios {corner {r0 r1}} is then
+# the worst over those phases, fights {value {corner {phase held way}}} names the devices that fight,
+# and states {value {feedback-phases forward-phases fight-phases}}. Where no phase holds both (a
+# feedback clocked opposite to the write), judged is 0 for that value and the ratio is taken over
+# every phase, as printed only. A side with no feedback or no forward device gives 0, judged.
+proc qa::strength::ratios {structure families} {
+    set cell [dict get $structure cell]
     set by_name {}
     foreach device [dict get $structure devices] { dict set by_name [dict get $device name] $device }
     set original {}
@@ -223,39 +243,85 @@ proc qa::strength::ratios {structure weights} {
             }
             if {![llength $forward] || ![llength $feedback]} { continue }
 
-            # devices of each written value: a write of 0 pulls through NMOS against the feedback's PMOS
+            # chains of each written value with their phases: a write of 0 pulls through NMOS against
+            # the feedback's PMOS
             set sides {}
+            set used {}
             foreach pull {n p} hold {p n} {
                 set held {}
                 foreach driver $feedback {
-                    foreach chain [typed [lindex $driver 2] $node $by_name $hold] { lappend held {*}$chain }
+                    foreach chain [typed [lindex $driver 2] $node $by_name $hold] {
+                        lappend held [list $chain [phases_of $chain $structure $by_name]]
+                        lappend used {*}$chain
+                    }
                 }
                 set ways {}
                 foreach driver $forward {
-                    foreach way [ways [typed [lindex $driver 2] $node $by_name $pull] $by_name] { lappend ways [concat {*}$way] }
+                    foreach way [ways [typed [lindex $driver 2] $node $by_name $pull] $by_name] {
+                        lappend ways [list [concat {*}$way] [phases_of [lindex $way 0] $structure $by_name]]
+                        lappend used {*}[concat {*}$way]
+                    }
                 }
                 lappend sides [list $pull $hold $held $ways]
             }
 
-            # the weakest way of the weakest writer at each corner
+            set kinds [lsort -unique [lmap name $used { family [dict get $by_name $name model] }]]
+            if {![llength $kinds]} {
+                qa::structure::undecided $cell "no driver of $node pulls it to a rail through devices of one type"
+            } elseif {[llength $kinds] > 1} {
+                qa::structure::undecided $cell "the fight at $node mixes the device families [join $kinds { and }], for which no limit is swept"
+            }
+            set kind [lindex $kinds 0]
+            if {[dict exists $families $kind]} {
+                set weights [dict get $families $kind]
+            } elseif {[dict exists $families *]} {
+                set weights [dict get $families *]
+            } else {
+                qa::structure::undecided $cell "$node is held by $kind devices, a family with no limit in the limits file"
+            }
+
             set ratios {}
+            set fights {}
+            set judged {}
+            set states {}
+            foreach side $sides value {0 1} {
+                lassign $side pull hold held ways
+                set hold_phases [lsort -unique [concat {*}[lmap entry $held { lindex $entry 1 }]]]
+                set pull_phases [lsort -unique [concat {*}[lmap entry $ways { lindex $entry 1 }]]]
+                set both [lmap phase $hold_phases { expr {$phase in $pull_phases ? $phase : [continue]} }]
+                lappend judged [expr {[llength $both] > 0 || ![llength $held] || ![llength $ways]}]
+                dict set states $value [list $hold_phases $pull_phases $both]
+            }
             dict for {corner weight} $weights {
                 set pair {}
-                foreach side $sides {
+                foreach side $sides value {0 1} {
                     lassign $side pull hold held ways
-                    set holds [expr {[llength $held] ? [side_conductance $structure $original $held $node $hold $weight] : 0.0}]
-                    set ratio 0.0
-                    foreach way $ways {
-                        set pulls [side_conductance $structure $original $way $node $pull $weight]
-                        if {$pulls > 0} { set ratio [expr {max($ratio, $holds / $pulls)}] }
+                    lassign [dict get $states $value] - - both
+                    set worst [list 0.0 {} {} {}]
+                    # the weakest way of the weakest writer, in each phase in which it fights the feedback
+                    foreach phase [expr {[lindex $judged $value] ? $both : {*}}] {
+                        set holding [lsort -unique [concat {*}[lmap entry $held {
+                            expr {$phase eq "*" || $phase in [lindex $entry 1] ? [lindex $entry 0] : [continue]}
+                        }]]]
+                        if {![llength $holding]} { continue }
+                        set holds [side_conductance $structure $original $holding $node $hold $weight]
+                        foreach entry $ways {
+                            lassign $entry way way_phases
+                            if {$phase ne "*" && $phase ni $way_phases} { continue }
+                            set pulls [side_conductance $structure $original $way $node $pull $weight]
+                            if {$pulls > 0 && $holds / $pulls > [lindex $worst 0]} {
+                                set worst [list [expr {$holds / $pulls}] $phase $holding [lsort -unique $way]]
+                            }
+                        }
                     }
-                    lappend pair $ratio
+                    lappend pair [lindex $worst 0]
+                    dict set fights $value $corner [lrange $worst 1 end]
                 }
                 dict set ratios $corner $pair
             }
             set describe {{drivers} { join [lmap driver $drivers { expr {"[lindex $driver 0] ([join [lindex $driver 1] {, }])"} }] " and " }}
-            lappend out [dict create node $node loop $loop ratios $ratios \
-                forward [apply $describe $forward] feedback [apply $describe $feedback]]
+            lappend out [dict create node $node loop $loop family $kind ratios $ratios judged $judged \
+                fights $fights states $states forward [apply $describe $forward] feedback [apply $describe $feedback]]
         }
     }
     return $out
@@ -289,7 +355,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         set structure [qa::structure::find [qa::netlist::parse [lindex $argv 0] [lindex $argv 1]]]
-        set found [qa::strength::ratios $structure $weights]
+        set found [qa::strength::ratios $structure [dict create * $weights]]
     } problem]} {
         puts stderr "strength: $problem"
         exit 2

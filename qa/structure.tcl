@@ -2,7 +2,7 @@
 # controls at their inactive level, DC ties, stages, storage loops and the nets that are dynamic in
 # each clock phase. qa::structure::find returns it as a dict that the rules in qa/rules/ read.
 namespace eval qa::structure {
-    variable clock_pins {CLK GATE GATE_N}
+    variable clock_pins {CLK CLK_N GATE GATE_N}
     variable controls {RESET_B 1 SET_B 1}
     variable max_depth 8
     variable max_paths 5000
@@ -237,7 +237,6 @@ proc qa::structure::find {netlist} {
     variable ports
     variable clock_pins
     variable controls
-    variable max_roots
     set cell [dict get $netlist cell]
     set ports [dict get $netlist ports]
     foreach rail {VDD VSS} {
@@ -273,11 +272,49 @@ proc qa::structure::find {netlist} {
         if {$input ne ""} { dict set inverters $net $input }
     }
 
-    # clock pin: CLK where the cell has one (GATE is then an enable), else GATE or GATE_N
+    # clock pin: CLK where the cell has one (GATE is then an enable), else CLK_N, GATE or GATE_N
     set clock ""
     foreach pin $clock_pins {
         if {$pin in $pins} { set clock $pin; break }
     }
+    lassign [stages_of $cell $devices $gate_nets $stage_nets $inverters $clock] clocks data_nets literal roots stages passes
+    set by_name {}
+    foreach device $devices { dict set by_name [dict get $device name] $device }
+
+    set loops [storage_loops $stages $passes $by_name $clocks $clock $inputs]
+    set storage [lsort -unique [concat {*}$loops]]
+    set untraced [expr {$clock eq "" && [llength $loops] ? [gated_writes $cell $devices $gate_nets $stage_nets $inverters $inputs $storage] : {}}]
+    set loop_of {}
+    foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
+
+    # a clocked INV whose input is not on its output's loop writes the loop: a C2MOS forward stage
+    set stages [lmap stage $stages { with_controls $stage [dict get $netlist devices] $shorted $removed $classes }]
+    set stages [lmap stage $stages {
+        set output [dict get $stage output]
+        set feedback [expr {[dict exists $loop_of $output]}]
+        foreach input [expr {$feedback ? [dict get $stage inputs] : {}}] {
+            if {![dict exists $loop_of $input] || [dict get $loop_of $input] ne [dict get $loop_of $output]} {
+                if {![dict exists $controls $input]} { set feedback 0 }
+            }
+        }
+        dict set stage feedback $feedback
+        if {[dict get $stage kind] eq "clocked INV" && !$feedback} { dict set stage kind "C2MOS forward stage" }
+        set stage
+    }]
+
+    set dynamic [dynamic_nets $devices $data_nets $literal $roots $clocks $clock $inputs]
+
+    dict create cell $cell ports $ports pins $pins inputs $inputs clock $clock clocks $clocks \
+        controls [lmap {pin level} $controls { expr {$pin in $ports ? "$pin=$level" : [continue]} }] \
+        removed $removed shorted $shorted ties $ties diodes $diodes classes $classes devices $devices \
+        original [dict get $netlist devices] stages $stages passes $passes loops $loops storage $storage \
+        dynamic $dynamic literal $literal untraced $untraced
+}
+
+# Clock nets traced from CLOCK (none where it is ""), the literals of the data nets, and the stages
+# and passes of every stage net: {clocks data_nets literal roots stages passes}.
+proc qa::structure::stages_of {cell devices gate_nets stage_nets inverters clock} {
+    variable max_roots
     set clocks [expr {$clock eq "" ? {} : [trace_clocks $inverters $clock]}]
     set data_nets [lmap net [dict keys $gate_nets] { expr {[dict exists $clocks $net] || $net in {VDD VSS} ? [continue] : $net} }]
     set literal [literals $inverters $data_nets $clocks]
@@ -319,34 +356,41 @@ proc qa::structure::find {netlist} {
             lappend stages [stage $net $group $by_name $literal $clocks $clock_paths]
         }
     }
+    list $clocks $data_nets $literal $roots $stages $passes
+}
 
-    set loops [storage_loops $stages $passes $by_name $clocks $clock $inputs]
-    set storage [lsort -unique [concat {*}$loops]]
-    set loop_of {}
-    foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
-
-    # a clocked INV whose input is not on its output's loop writes the loop: a C2MOS forward stage
-    set stages [lmap stage $stages { with_controls $stage [dict get $netlist devices] $shorted $removed $classes }]
-    set stages [lmap stage $stages {
-        set output [dict get $stage output]
-        set feedback [expr {[dict exists $loop_of $output]}]
-        foreach input [expr {$feedback ? [dict get $stage inputs] : {}}] {
-            if {![dict exists $loop_of $input] || [dict get $loop_of $input] ne [dict get $loop_of $output]} {
-                if {![dict exists $controls $input]} { set feedback 0 }
-            }
+# In a cell with no clock pin traced: each input pin that, traced as a clock, gates a stage that can
+# leave a storage node undriven (a transmission gate or clocked stack) or a pass with an end on a
+# storage node. Returns {pin what devices} for each, devices as "NAME (GATE)".
+proc qa::structure::gated_writes {cell devices gate_nets stage_nets inverters inputs storage} {
+    set found {}
+    foreach pin [lsort $inputs] {
+        lassign [stages_of $cell $devices $gate_nets $stage_nets $inverters $pin] clocks - - - stages passes
+        set by_name {}
+        foreach device $devices { dict set by_name [dict get $device name] $device }
+        foreach stage $stages {
+            if {![dict get $stage clocked] || [dict get $stage output] ni $storage} { continue }
+            lappend found [list $pin "[dict get $stage kind] onto [dict get $stage output]" [clock_gated [dict get $stage paths] $by_name $clocks]]
         }
-        dict set stage feedback $feedback
-        if {[dict get $stage kind] eq "clocked INV" && !$feedback} { dict set stage kind "C2MOS forward stage" }
-        set stage
-    }]
+        foreach pass $passes {
+            lassign $pass from to chain
+            if {[string compare $from $to] > 0 || ($from ni $storage && $to ni $storage)} { continue }
+            set names [clock_gated [list $chain] $by_name $clocks]
+            if {[llength $names]} { lappend found [list $pin "pass between $from and $to" $names] }
+        }
+    }
+    return $found
+}
 
-    set dynamic [dynamic_nets $devices $data_nets $literal $roots $clocks $clock $inputs]
-
-    dict create cell $cell ports $ports pins $pins inputs $inputs clock $clock clocks $clocks \
-        controls [lmap {pin level} $controls { expr {$pin in $ports ? "$pin=$level" : [continue]} }] \
-        removed $removed shorted $shorted ties $ties diodes $diodes classes $classes devices $devices \
-        original [dict get $netlist devices] stages $stages passes $passes loops $loops storage $storage \
-        dynamic $dynamic literal $literal
+proc qa::structure::clock_gated {chains by_name clocks} {
+    set names {}
+    foreach chain $chains {
+        foreach name $chain {
+            set gate [dict get $by_name $name g]
+            if {[dict exists $clocks $gate]} { lappend names "$name ($gate)" }
+        }
+    }
+    lsort -unique $names
 }
 
 # A stage that held an asynchronous control before reduction gets it back as an input: a series

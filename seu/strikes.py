@@ -34,14 +34,14 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import spice  # noqa: E402
-from characterise import Corner, corners_from  # noqa: E402
+from characterise import corners_from  # noqa: E402
+from characterise import kit_corners as kit_corners_of  # noqa: E402
 from spice import RunError  # noqa: E402
 
 STRIKE_DECK = HERE / "strike.sp"
 CAP_DECK = HERE / "cap.sp"
 VFLIP_DECK = HERE / "vflip.sp"
 NODES = HERE / "nodes.tcl"
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # TIMING (ns): the clock starts at the holding level, opens the latch, then closes it again
 RAMP_NS = 0.15
@@ -157,21 +157,11 @@ def plan_cell(cell, netlists):
 
 
 def kit_corners(names, pdk_root):
-    """Corners of the kit's Liberty files named NAMES (typ_1p20V_25C, ...): VDD and temperature from
-    each file's nom_voltage and nom_temperature, the process from the name's first word."""
-    processes = {"typ": "tt", "slow": "ss", "fast": "ff"}
-    corners = []
-    for name in names:
-        path = Path(pdk_root) / KIT_LIBERTY.format(corner=name)
-        if not path.is_file():
-            raise StrikeError(f"there is no kit Liberty {path}")
-        head = path.read_text()[:20000]
-        values = dict(re.findall(r"^\s*(nom_voltage|nom_temperature)\s*:\s*([-0-9.eE+]+)\s*;", head, re.MULTILINE))
-        process = processes.get(name.split("_")[0])
-        if len(values) != 2 or process is None:
-            raise StrikeError(f"{path}: no nom_voltage, nom_temperature or known process for {name}")
-        corners.append(Corner(name, process, float(values["nom_voltage"]), float(values["nom_temperature"])))
-    return corners
+    """characterise.kit_corners, failing with a StrikeError."""
+    try:
+        return kit_corners_of(names, pdk_root)
+    except RunError as problem:
+        raise StrikeError(str(problem)) from None
 
 
 # DECKS

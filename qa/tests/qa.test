@@ -201,6 +201,49 @@ test review-reader {a second device of one name, and .ends naming another cell, 
     list [lindex [review p12_dup_device HVDLAT] 0] [lindex [review p24_ends_other HVDLAT] 0]
 } -result {2 2}
 
+# CLOCK PINS
+# HVDFFR's schematic with CLK renamed: the flop then captures on the rising edge of CLK_N (the falling
+# edge of the clock it stands for).
+proc renamed_dffr {name pin} {
+    set f [open [file join $::root cells HVDFFR HVDFFR.spice]]
+    set text [read $f]
+    close $f
+    write $name [regsub -all {\mCLK\M} $text $pin]
+}
+proc qa_out {file cell} {
+    catch {exec [info nameofexecutable] [file join $::root qa qa.tcl] $file $cell 2>@1} out options
+    list [expr {[dict exists $options -errorcode] ? [lindex [dict get $options -errorcode] end] : 0}] [lrange [split $out \n] 1 end]
+}
+
+test clock-clk-n {HVDFFR clocked on CLK_N: traced, with the structure, ratios and findings of HVDFFR} -body {
+    lassign [qa_out [file join $root cells HVDFFR HVDFFR.spice] HVDFFR] code lines
+    lassign [qa_out [renamed_dffr dffr_clk_n.spice CLK_N] HVDFFR] code_n lines_n
+    list $code $code_n [lindex $lines_n 0] [expr {[regsub -all {\mCLK\M} $lines CLK_N] eq $lines_n}] [lindex $lines_n end]
+} -result {0 0 {# clock CLK_N: CLK_N = CLK_N, cn = !CLK_N, cp = CLK_N} 1 {findings = 0}}
+
+test clock-untraced {HVDFFR clocked on CK: no clock traced, exit 2 naming the gated devices of each loop} -body {
+    lassign [qa_out [renamed_dffr dffr_ck.spice CK] HVDFFR] code lines
+    set text [join $lines \n]
+    list $code [string match "*no clock pin (CLK CLK_N GATE GATE_N) is traced*" $text] \
+        [lmap name {XNMT XPMT XNMC XPMC XNST XPST XNSC XPSC} { string match "*gated by CK through*$name (c*" $text }]
+} -result {2 1 {1 1 1 1 1 1 1 1}}
+
+test clock-untraced-pass {a slave written through a pass straight from the master, clocked on CK: exit 2 naming the pass} -body {
+    set f [open [file join $cases ratio master_slave_pass.spice]]
+    set text [regsub -all {\mCLK\M} [read $f] CK]
+    close $f
+    lassign [qa_out [write msp_ck.spice $text] T] code lines
+    list $code [string match "*pass between mb and s, gated by CK through X15 (cp)*" [join $lines \n]]
+} -result {2 1}
+
+test clock-keeper {a keeper with no clock pin and no gated write: judged as before, no error} -body {
+    run [case keeper]
+} -result {1 {{QA.ISOLATE SH}}}
+
+test clock-static-latch {a set-reset latch of two NAND2 with no clock pin: no gated write, no error} -body {
+    run [case sr_latch]
+} -result {0 {}}
+
 # LIMITS
 # An NMOS stack of DEPTH devices from Y to VSS on inputs A1.., with a PMOS pull-up on A1.
 proc stack_netlist {depth} {

@@ -1,6 +1,6 @@
 * Jamb latch of the write sweep (benches/write_sweep.py fills ${wfn} and ${wfp}, the widths in um of its
 * weak feedback inverter): HVDLAT's forward path with an unclocked feedback inverter in place of its
-* clocked one, every width twice HVDLAT's so that the feedback stays 0.3 um wide or more over the sweep's
+* clocked one, every width twice HVDLAT's so that the feedback stays 0.28 um wide or more over the sweep's
 * bracket, and twice HVDLAT's extracted wiring on x and xb. Both phases of GATE are pins.
 .subckt JAMB D GP GN Q VDD VSS
 * input inverter

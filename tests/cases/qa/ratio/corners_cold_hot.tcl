@@ -1,2 +1,2 @@
-set ratio_limit 0.500
-set pmos_weight {cold 0.3 hot 0.5}
+set ratio_limit {sg13_hv 0.500}
+set pmos_weight {sg13_hv {cold 0.3 hot 0.5}}

@@ -1,2 +1,2 @@
-set ratio_limit 0.500
-set pmos_weight {hot 0.5 cold 0.3}
+set ratio_limit {sg13_hv 0.500}
+set pmos_weight {sg13_hv {hot 0.5 cold 0.3}}

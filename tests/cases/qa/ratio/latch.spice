@@ -1,4 +1,5 @@
-* latch as latch_tg, its clocked feedback ${wfn} um (NMOS) and ${wfp} um (PMOS) wide, filled by qa/tests/ratio.test
+* latch as latch_tg, its clocked feedback ${wfn} um (NMOS) and ${wfp} um (PMOS) wide, its clock devices gated by
+* ${fcn} (NMOS) and ${fcp} (PMOS), filled by qa/tests/ratio.test
 .subckt T D GATE Q VDD VSS
 * GATE buffers: gn = !GATE, gp = GATE
 X1 gn GATE VSS VSS sg13_hv_nmos w=0.42u l=0.45u
@@ -15,9 +16,9 @@ X9 xb x VSS VSS sg13_hv_nmos w=0.42u l=0.45u
 X10 xb x VDD VDD sg13_hv_pmos w=0.84u l=0.4u
 X15 Q x VSS VSS sg13_hv_nmos w=0.84u l=0.45u
 X16 Q x VDD VDD sg13_hv_pmos w=1.68u l=0.4u
-* clocked feedback, on while GATE = 0
-X11 x gn nf VSS sg13_hv_nmos w=${wfn}u l=0.45u
+* clocked feedback
+X11 x ${fcn} nf VSS sg13_hv_nmos w=${wfn}u l=0.45u
 X12 nf xb VSS VSS sg13_hv_nmos w=${wfn}u l=0.45u
-X13 x gp pf VDD sg13_hv_pmos w=${wfp}u l=0.4u
+X13 x ${fcp} pf VDD sg13_hv_pmos w=${wfp}u l=0.4u
 X14 pf xb VDD VDD sg13_hv_pmos w=${wfp}u l=0.4u
 .ends T

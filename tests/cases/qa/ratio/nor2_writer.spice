@@ -18,9 +18,7 @@ X9 xb x VSS VSS sg13_hv_nmos w=0.42u l=0.45u
 X10 xb x VDD VDD sg13_hv_pmos w=0.84u l=0.4u
 X15 Q x VSS VSS sg13_hv_nmos w=0.84u l=0.45u
 X16 Q x VDD VDD sg13_hv_pmos w=1.68u l=0.4u
-* clocked feedback, on while GATE = 0: NMOS 0.6 + 0.6 squares in series, PMOS 2.4 + 2.4
-X11 x gn nf VSS sg13_hv_nmos w=0.27u l=0.45u
-X12 nf xb VSS VSS sg13_hv_nmos w=0.27u l=0.45u
-X13 x gp pf VDD sg13_hv_pmos w=0.96u l=0.4u
-X14 pf xb VDD VDD sg13_hv_pmos w=0.96u l=0.4u
+* weak feedback inverter: NMOS 0.3 squares, PMOS 1.2
+X12 x xb VSS VSS sg13_hv_nmos w=0.135u l=0.45u
+X14 x xb VDD VDD sg13_hv_pmos w=0.48u l=0.4u
 .ends T

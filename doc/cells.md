@@ -109,7 +109,10 @@ current per um (`doc/row.md`), so that a PMOS twice as wide as its NMOS gives eq
 QA.RATIO reads the same ratios the other way up, feedback over write path, with W/L and the
 PMOS weighted per square (`doc/rules.md`): 0.472 for the write of 0 and 0.529 for the write of 1
 at typ (0.428 and 0.584 at slow), that is 2.12 and 1.89 as write path over feedback, within 6% of
-the sketch. The limit is 0.888 (`qa/limits.tcl`), so `x` is written with room at both corners.
+the sketch. The feedback is off whenever the transmission gate writes, so QA.RATIO prints these
+ratios and does not judge them (DR-24). They lie under the sg13_hv limit of 0.888 (`qa/limits.tcl`)
+all the same, so `x` would be written with room at both corners even against an unclocked feedback
+of these sizes.
 
 ### Layout
 
@@ -240,8 +243,9 @@ As in HVDLAT, from a sketch of drive strengths with the hv PMOS at 0.47 times th
   1.4 for the master's write of 0, whose path has the NAND2's series pair in it (about 0.28 um
   against 0.2 um). The last is the weakest in the cell. QA.RATIO gives, as feedback over write
   path at typ, 0.708 for the master's write of 0, 0.472 for the slave's and 0.353 for a write of 1
-  (1.41, 2.12 and 2.83 the other way up), under the limit of 0.888 (`doc/rules.md`); at slow the
-  master's write of 0 is 0.642. Setup and the least low pulse of CLK, which `char/` measures on
+  (1.41, 2.12 and 2.83 the other way up), under the sg13_hv limit of 0.888 (`doc/rules.md`); at
+  slow the master's write of 0 is 0.642. Both feedbacks are clocked opposite to their transmission
+  gates, so QA.RATIO prints these ratios and does not judge them (DR-24). Setup and the least low pulse of CLK, which `char/` measures on
   the layout, include this write.
 - Clock buffers at HVINV_X1's sizes, larger than HVDLAT's, because each phase drives two
   transmission gates and two clocked stages. `cn` drives the second buffer, XNMT, XPST, XPMC and XNSC

@@ -6,30 +6,33 @@ sg13g2_stdcell whose Liberty has an `ff`, `latch` or `statetable` group. Do not 
 compared with a rebuilt copy by signoff. The rules are those of doc/rules.md, run as on our own
 cells, and every finding is listed as it is.
 
-The kit's cells are of sg13_lv devices at 1.2 V. QA.RATIO weighs their PMOS with the hv weight
-of qa/limits.tcl and judges them against the limit swept on hv devices, so its ratios and findings
-here compare the kit's sizing with ours, not with a limit of the lv devices.
+The kit's cells are of sg13_lv devices at 1.2 V. QA.RATIO weighs their PMOS with the sg13_lv weight
+of qa/limits.tcl, measured on the kit's models at the kit's corners, and judges each node against
+the limit swept on an sg13_lv jamb latch. A ratio is judged only where the feedback and the forward
+path conduct together in one clock state; a feedback clocked opposite to its writer is off once the
+clock edge is over, so its ratio is printed in parentheses and not judged. Ratios judged: 0 of
+50 (a node's write of 0 and of 1 counted apart).
 
-Findings over the 16 cells: 25.
+Findings over the 16 cells: 0.
 
 | cell | storage nodes | clocked stages | QA.RATIO, write of 0 / 1, worst corner | findings |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_dfrbp_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_dfrbpq_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_dfrbpq_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_dlhq_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint 0.24 / 1.10 | 1 |
-| sg13g2_dlhr_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint 0.28 / 1.10 | 1 |
-| sg13g2_dlhrq_1 | 2: qint qint_b | qint: C2MOS forward stage of db; qint: clocked INV of qint_b | qint 0.28 / 1.10 | 1 |
-| sg13g2_dllr_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint 0.28 / 1.10 | 1 |
-| sg13g2_dllrq_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint 0.28 / 1.10 | 1 |
-| sg13g2_lgcp_1 | 2: int_gate net1 | net1: C2MOS forward stage of GATE; net1: clocked INV of int_gate | net1 0.28 / 1.10 | 1 |
-| sg13g2_sdfbbp_1 | 4: dbblatch2 dbbtg dblatchm pre_q | dbblatch2: C2MOS forward stage of dblatchm; dbblatch2: clocked INV of pre_q; dbbtg: clocked INV of dblatchm; dbbtg: transmission gate of D, SCD, SCE, sceb | dbblatch2 0.32 / 1.31; dbbtg 0.63 / 2.59 | 2 |
-| sg13g2_sdfrbp_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, net13; net6: clocked NAND2 of RESET_B, net4 | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_sdfrbp_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_sdfrbpq_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_sdfrbpq_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 0.24 / 1.10; net6 0.63 / 1.75 | 2 |
-| sg13g2_slgcp_1 | 2: int_gate net6 | net6: clocked INV of int_gate; net6: transmission gate of GATE, SCE | net6 0.32 / 1.97 | 1 |
+| sg13g2_dfrbp_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_dfrbp_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_dfrbpq_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_dfrbpq_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: clocked NAND2 of RESET_B, net4; net6: transmission gate of D, RESET_B | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_dlhq_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint (0.32) / (0.80) | 0 |
+| sg13g2_dlhr_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint (0.37) / (0.80) | 0 |
+| sg13g2_dlhrq_1 | 2: qint qint_b | qint: C2MOS forward stage of db; qint: clocked INV of qint_b | qint (0.37) / (0.80) | 0 |
+| sg13g2_dllr_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint (0.37) / (0.80) | 0 |
+| sg13g2_dllrq_1 | 2: qint qint_b | qint: clocked INV of qint_b; qint: C2MOS forward stage of db | qint (0.37) / (0.80) | 0 |
+| sg13g2_lgcp_1 | 2: int_gate net1 | net1: C2MOS forward stage of GATE; net1: clocked INV of int_gate | net1 (0.37) / (0.80) | 0 |
+| sg13g2_sdfbbp_1 | 4: dbblatch2 dbbtg dblatchm pre_q | dbblatch2: C2MOS forward stage of dblatchm; dbblatch2: clocked INV of pre_q; dbbtg: clocked INV of dblatchm; dbbtg: transmission gate of D, SCD, SCE, sceb | dbblatch2 (0.43) / (0.95); dbbtg (0.84) / (1.87) | 0 |
+| sg13g2_sdfrbp_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, net13; net6: clocked NAND2 of RESET_B, net4 | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_sdfrbp_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_sdfrbpq_1 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_sdfrbpq_2 | 4: net2 net4 net5 net6 | net5: clocked INV of net2; net6: transmission gate of RESET_B, dbb; net6: clocked NAND2 of RESET_B, net4 | net5 (0.32) / (0.80); net6 (0.84) / (1.26) | 0 |
+| sg13g2_slgcp_1 | 2: int_gate net6 | net6: clocked INV of int_gate; net6: transmission gate of GATE, SCE | net6 (0.43) / (1.42) | 0 |
 
 ## Structure and findings of each cell
 
@@ -56,12 +59,10 @@ Findings over the 16 cells: 25.
 # stage net1: inverter (net5); output to rail: X14 (net5) | X26 (net5)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X3 (net5) | X19 (net5)
 # stage net4: inverter (net6); output to rail: X12 (net6) | X32 (net6)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-sg13g2_dfrbp_1 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_dfrbp_1 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B))
-# counts sg13g2_dfrbp_1: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
+# counts sg13g2_dfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dfrbp_2
@@ -87,12 +88,10 @@ findings = 2
 # stage net1: inverter (net5); output to rail: X18 (net5) | X37 (net5)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X1 (net5) | X6 (net5)
 # stage net4: inverter (net6); output to rail: X14 (net6) | X34 (net6)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-sg13g2_dfrbp_2 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_dfrbp_2 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B))
-# counts sg13g2_dfrbp_2: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
+# counts sg13g2_dfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dfrbpq_1
@@ -117,12 +116,10 @@ findings = 2
 # stage net1: inverter (net5); output to rail: X14 (net5) | X28 (net5)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X3 (net5) | X18 (net5)
 # stage net4: inverter (net6); output to rail: X11 (net6) | X29 (net6)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-sg13g2_dfrbpq_1 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_dfrbpq_1 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B))
-# counts sg13g2_dfrbpq_1: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
+# counts sg13g2_dfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dfrbpq_2
@@ -147,12 +144,10 @@ findings = 2
 # stage net1: inverter (net5); output to rail: X6 (net5) | X20 (net5)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X1 (net5) | X7 (net5)
 # stage net4: inverter (net6); output to rail: X15 (net6) | X31 (net6)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-sg13g2_dfrbpq_2 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_dfrbpq_2 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B))
-# counts sg13g2_dfrbpq_2: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
+# counts sg13g2_dfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dlhq_1
@@ -169,10 +164,9 @@ findings = 2
 # stage gate_b: clock buffer (); output to rail: X10 (GATE) | X12 (GATE)
 # stage gate_bb: clock buffer (); output to rail: X9 (gate_b) | X17 (gate_b)
 # stage qint_b: inverter (qint); output to rail: X5 (qint) | X11 (qint)
-# ratio qint (loop qint qint_b): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (qint_b) against C2MOS forward stage (db)
-sg13g2_dlhq_1 QA.RATIO qint write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (qint_b) against C2MOS forward stage (db))
-# counts sg13g2_dlhq_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio qint (loop qint qint_b): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
+# counts sg13g2_dlhq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dlhr_1
@@ -194,10 +188,9 @@ findings = 1
 # stage gate_bb: clock buffer (); output to rail: X19 (gate_b) | X21 (gate_b)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X16 (qint) | X23 (qint)
 # stage qintn_b: inverter (qint_b); output to rail: X2 (qint_b) | X18 (qint_b)
-# ratio qint (loop qint qint_b): write of 0 0.275 at typ_3p30V_25C, 0.250 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (qint_b) against C2MOS forward stage (db)
-sg13g2_dlhr_1 QA.RATIO qint write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (qint_b) against C2MOS forward stage (db))
-# counts sg13g2_dlhr_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
+# counts sg13g2_dlhr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dlhrq_1
@@ -217,10 +210,9 @@ findings = 1
 # stage gate_b: clock buffer (); output to rail: X13 (GATE) | X16 (GATE)
 # stage gate_bb: clock buffer (); output to rail: X9 (gate_b) | X18 (gate_b)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X2 (qint) | X3 (qint)
-# ratio qint (loop qint qint_b): write of 0 0.275 at typ_3p30V_25C, 0.250 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (qint_b) against C2MOS forward stage (db)
-sg13g2_dlhrq_1 QA.RATIO qint write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (qint_b) against C2MOS forward stage (db))
-# counts sg13g2_dlhrq_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
+# counts sg13g2_dlhrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dllr_1
@@ -242,10 +234,9 @@ findings = 1
 # stage gnbb: clock buffer (); output to rail: X20 (gnb) | X23 (gnb)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X5 (qint) | X22 (qint)
 # stage qintn_b: inverter (qint_b); output to rail: X12 (qint_b) | X16 (qint_b)
-# ratio qint (loop qint qint_b): write of 0 0.275 at typ_3p30V_25C, 0.250 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (qint_b) against C2MOS forward stage (db)
-sg13g2_dllr_1 QA.RATIO qint write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (qint_b) against C2MOS forward stage (db))
-# counts sg13g2_dllr_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE_N=1 and the forward path writes only while GATE_N=0; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
+# counts sg13g2_dllr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_dllrq_1
@@ -265,10 +256,9 @@ findings = 1
 # stage gnb: clock buffer (); output to rail: X15 (GATE_N) | X17 (GATE_N)
 # stage gnbb: clock buffer (); output to rail: X2 (gnb) | X19 (gnb)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X1 (qint) | X8 (qint)
-# ratio qint (loop qint qint_b): write of 0 0.275 at typ_3p30V_25C, 0.250 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (qint_b) against C2MOS forward stage (db)
-sg13g2_dllrq_1 QA.RATIO qint write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (qint_b) against C2MOS forward stage (db))
-# counts sg13g2_dllrq_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE_N=1 and the forward path writes only while GATE_N=0; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
+# counts sg13g2_dllrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_lgcp_1
@@ -285,10 +275,9 @@ findings = 1
 # stage clkbb: clock buffer (); output to rail: X1 (clkb) | X8 (clkb)
 # stage int_gate: inverter (net1); output to rail: X13 (net1) | X17 (net1)
 # stage net3: inverter (int_gate); output to rail: X19 (int_gate) | X9 (int_gate) X5 (CLK) | X18 (CLK)
-# ratio net1 (loop int_gate net1): write of 0 0.275 at typ_3p30V_25C, 0.250 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (int_gate) against C2MOS forward stage (GATE)
-sg13g2_lgcp_1 QA.RATIO net1 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (int_gate) against C2MOS forward stage (GATE))
-# counts sg13g2_lgcp_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio net1 (loop int_gate net1): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (int_gate) against C2MOS forward stage (GATE)
+# counts sg13g2_lgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_sdfbbp_1
@@ -315,12 +304,10 @@ findings = 1
 # stage pre_q: NAND2 (SET_B, dbblatch2); output to rail: X19 (dbblatch2) | X22 (dbblatch2)
 # stage pre_qb: inverter (pre_q); output to rail: X1 (pre_q) | X9 (pre_q)
 # stage sceb: inverter (SCE); output to rail: X3 (SCE) | X21 (SCE)
-# ratio dbblatch2 (loop dbblatch2 pre_q): write of 0 0.320 at typ_3p30V_25C, 0.291 at slow_3p00V_125C; write of 1 1.191 at typ_3p30V_25C, 1.313 at slow_3p00V_125C; limit 0.888; feedback clocked INV (pre_q) against C2MOS forward stage (dblatchm)
-# ratio dbbtg (loop dbbtg dblatchm): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 2.345 at typ_3p30V_25C, 2.586 at slow_3p00V_125C; limit 0.888; feedback clocked INV (dblatchm) against transmission gate (D, SCD, SCE, sceb)
-sg13g2_sdfbbp_1 QA.RATIO dbblatch2 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.313, over the limit 0.888 (feedback clocked INV (pre_q) against C2MOS forward stage (dblatchm))
-sg13g2_sdfbbp_1 QA.RATIO dbbtg write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 2.586, over the limit 0.888 (feedback clocked INV (dblatchm) against transmission gate (D, SCD, SCE, sceb))
-# counts sg13g2_sdfbbp_1: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio dbblatch2 (loop dbblatch2 pre_q): write of 0 0.403 at typ_1p20V_25C, 0.427 at slow_1p08V_125C, not judged; write of 1 0.948 at typ_1p20V_25C, 0.894 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (pre_q) against C2MOS forward stage (dblatchm)
+# ratio dbbtg (loop dbbtg dblatchm): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.865 at typ_1p20V_25C, 1.759 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (dblatchm) against transmission gate (D, SCD, SCE, sceb)
+# counts sg13g2_sdfbbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_sdfrbp_1
@@ -349,12 +336,10 @@ findings = 2
 # stage net2: NAND2 (RESET_B, net5); output to rail: X32 (net5) | X39 (net5)
 # stage net4: inverter (net6); output to rail: X5 (net6) | X8 (net6)
 # stage sceb: inverter (SCE); output to rail: X17 (SCE) | X19 (SCE)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, net13)
-sg13g2_sdfrbp_1 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_sdfrbp_1 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, net13))
-# counts sg13g2_sdfrbp_1: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, net13)
+# counts sg13g2_sdfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_sdfrbp_2
@@ -383,12 +368,10 @@ findings = 2
 # stage net2: NAND2 (RESET_B, net5); output to rail: X36 (net5) | X43 (net5)
 # stage net4: inverter (net6); output to rail: X6 (net6) | X9 (net6)
 # stage sceb: inverter (SCE); output to rail: X20 (SCE) | X22 (SCE)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-sg13g2_sdfrbp_2 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_sdfrbp_2 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb))
-# counts sg13g2_sdfrbp_2: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
+# counts sg13g2_sdfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_sdfrbpq_1
@@ -415,12 +398,10 @@ findings = 2
 # stage net2: NAND2 (RESET_B, net5); output to rail: X28 (net5) | X36 (net5)
 # stage net4: inverter (net6); output to rail: X5 (net6) | X8 (net6)
 # stage sceb: inverter (SCE); output to rail: X16 (SCE) | X18 (SCE)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-sg13g2_sdfrbpq_1 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_sdfrbpq_1 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb))
-# counts sg13g2_sdfrbpq_1: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
+# counts sg13g2_sdfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_sdfrbpq_2
@@ -447,12 +428,10 @@ findings = 2
 # stage net2: NAND2 (RESET_B, net5); output to rail: X28 (net5) | X37 (net5)
 # stage net4: inverter (net6); output to rail: X6 (net6) | X9 (net6)
 # stage sceb: inverter (SCE); output to rail: X16 (SCE) | X18 (SCE)
-# ratio net5 (loop net2 net5): write of 0 0.238 at typ_3p30V_25C, 0.216 at slow_3p00V_125C; write of 1 1.001 at typ_3p30V_25C, 1.103 at slow_3p00V_125C; limit 0.888; feedback clocked INV (net2) against inverter through a pass from net4 (net6)
-# ratio net6 (loop net4 net6): write of 0 0.630 at typ_3p30V_25C, 0.571 at slow_3p00V_125C; write of 1 1.588 at typ_3p30V_25C, 1.751 at slow_3p00V_125C; limit 0.888; feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-sg13g2_sdfrbpq_2 QA.RATIO net5 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.103, over the limit 0.888 (feedback clocked INV (net2) against inverter through a pass from net4 (net6))
-sg13g2_sdfrbpq_2 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.751, over the limit 0.888 (feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb))
-# counts sg13g2_sdfrbpq_2: QA.ISOLATE 0, QA.RATIO 2, QA.STACK 0, QA.STATIC 0
-findings = 2
+# ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
+# ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
+# counts sg13g2_sdfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
 ### sg13g2_slgcp_1
@@ -469,9 +448,8 @@ findings = 2
 # stage clkbb: clock buffer (); output to rail: X13 (clkb) | X14 (clkb)
 # stage int_gate: inverter (net6); output to rail: X1 (net6) | X20 (net6)
 # stage net5: inverter (int_gate); output to rail: X12 (int_gate) | X3 (int_gate) X18 (CLK) | X10 (CLK)
-# ratio net6 (loop int_gate net6): write of 0 0.320 at typ_3p30V_25C, 0.291 at slow_3p00V_125C; write of 1 1.787 at typ_3p30V_25C, 1.970 at slow_3p00V_125C; limit 0.888; feedback clocked INV (int_gate) against transmission gate (GATE, SCE)
-sg13g2_slgcp_1 QA.RATIO net6 write of 1 at slow_3p00V_125C: feedback NMOS against forward PMOS 1.970, over the limit 0.888 (feedback clocked INV (int_gate) against transmission gate (GATE, SCE))
-# counts sg13g2_slgcp_1: QA.ISOLATE 0, QA.RATIO 1, QA.STACK 0, QA.STATIC 0
-findings = 1
+# ratio net6 (loop int_gate net6): write of 0 0.403 at typ_1p20V_25C, 0.427 at slow_1p08V_125C, not judged; write of 1 1.421 at typ_1p20V_25C, 1.340 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (int_gate) against transmission gate (GATE, SCE)
+# counts sg13g2_slgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+findings = 0
 ```
 
