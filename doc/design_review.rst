@@ -210,11 +210,14 @@ is covered by its ``signoff/pending`` row, named in the last column.
        cell passed.
      - high
      - ``CLK_N`` is a clock pin. In a cell with storage loops and none of the four clock pins, each
-       input pin is traced as a clock in turn, and a stage onto a storage node that it clocks, or a
-       pass onto one that it gates, stops QA with exit 2, naming the pin and the gated devices.
+       input pin and each data root off the loops is traced as a clock in turn, and a stage onto a
+       storage node that it clocks, or a pass onto one that it gates, stops QA with exit 2, naming
+       the net and the gated devices. A latch clocked through a NAND2 clock gate in a cell with a
+       ``CLK`` pin is still judged with data-gated stages, a listed miss.
      - ``qa/tests/qa.test`` (clock-clk-n: HVDFFR's schematic on ``CLK_N`` gives HVDFFR's report;
-       clock-untraced and clock-untraced-pass: on ``CK``, exit 2; clock-keeper and
-       clock-static-latch: loops with no gated write, no error).
+       clock-untraced, clock-untraced-pass and clock-untraced-internal: exit 2; clock-keeper and
+       clock-static-latch: loops with no gated write, no error); ``tests/cases/qa/misses.tsv``
+       (``gated_clock_swapped.spice``).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high

@@ -283,7 +283,8 @@ proc qa::structure::find {netlist} {
 
     set loops [storage_loops $stages $passes $by_name $clocks $clock $inputs]
     set storage [lsort -unique [concat {*}$loops]]
-    set untraced [expr {$clock eq "" && [llength $loops] ? [gated_writes $cell $devices $gate_nets $stage_nets $inverters $inputs $storage] : {}}]
+    set candidates [lsort -unique [concat $inputs [lmap root $roots { expr {$root in $storage ? [continue] : $root} }]]]
+    set untraced [expr {$clock eq "" && [llength $loops] ? [gated_writes $cell $devices $gate_nets $stage_nets $inverters $candidates $storage] : {}}]
     set loop_of {}
     foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
 
@@ -359,12 +360,13 @@ proc qa::structure::stages_of {cell devices gate_nets stage_nets inverters clock
     list $clocks $data_nets $literal $roots $stages $passes
 }
 
-# In a cell with no clock pin traced: each input pin that, traced as a clock, gates a stage that can
+# In a cell with no clock pin traced: each of CANDIDATES (input pins and data roots off the loops, so
+# that a clock made inside the cell is tried too) that, traced as a clock, gates a stage that can
 # leave a storage node undriven (a transmission gate or clocked stack) or a pass with an end on a
-# storage node. Returns {pin what devices} for each, devices as "NAME (GATE)".
-proc qa::structure::gated_writes {cell devices gate_nets stage_nets inverters inputs storage} {
+# storage node. Returns {net what devices} for each, devices as "NAME (GATE)".
+proc qa::structure::gated_writes {cell devices gate_nets stage_nets inverters candidates storage} {
     set found {}
-    foreach pin [lsort $inputs] {
+    foreach pin $candidates {
         lassign [stages_of $cell $devices $gate_nets $stage_nets $inverters $pin] clocks - - - stages passes
         set by_name {}
         foreach device $devices { dict set by_name [dict get $device name] $device }

@@ -236,6 +236,12 @@ test clock-untraced-pass {a slave written through a pass straight from the maste
     list $code [string match "*pass between mb and s, gated by CK through X15 (cp)*" [join $lines \n]]
 } -result {2 1}
 
+test clock-untraced-internal {a latch clocked by a gated clock made in the cell, no clock pin: exit 2 naming the made clock} -body {
+    lassign [qa_out [case gated_clock] T] code lines
+    set text [join $lines \n]
+    list $code [string match "*transmission gate onto x, gated by gck through X10 (gck), X9 (gp)*" $text]
+} -result {2 1}
+
 test clock-keeper {a keeper with no clock pin and no gated write: judged as before, no error} -body {
     run [case keeper]
 } -result {1 {{QA.ISOLATE SH}}}

@@ -70,8 +70,8 @@ storage loops, and judges them by QA.STACK, QA.STATIC, QA.ISOLATE and QA.RATIO (
 QA.RATIO judges a feedback only where it conducts together with the path that writes its node, by
 the limit of its device family: 0.888 for sg13_hv and 0.774 for sg13_lv, from our own write sweep
 (`make limits`: ngspice runs of an hv jamb latch at the library's corners and of an lv one at the
-kit's, into `qa/limits.tcl`). A cell with storage loops whose clock pin QA does not know is exit 2.
-`make qa` runs QA on every own cell and
+kit's, into `qa/limits.tcl`). A cell whose storage loops are written through gated stages, but
+which has none of the clock pins that QA traces, is exit 2. `make qa` runs QA on every own cell and
 fails on any finding; `make qa-kit` runs it on the kit's 16 sequential cells into
 `reports/qa-sg13g2-stdcell.md`. The spec row `qa_clean` of `signoff/orvet.toml` (at most 0
 findings) is judged by the bench `qa_own`, and five `[[fault]]` entries patch HVDLAT and HVDFFR in

@@ -74,12 +74,15 @@ net has more than 5,000 paths, a cell has more than 16 independent data roots, o
 control joins VDD to VSS.
 
 A cell with storage loops and no clock pin of the four is checked for a clock that the finder does
-not know. Each input pin is traced as a clock in turn, and where that makes a stage onto a storage
-node clocked (a transmission gate or clocked stack) or puts a clock-gated device in a pass with an
-end on a storage node, QA stops with exit 2 and names the pin and the gated devices. Without it a
+not know. Each input pin, and each data root off the loops (a clock made inside the cell), is
+traced as a clock in turn, and where that makes a stage onto a storage node clocked (a transmission
+gate or clocked stack) or puts a clock-gated device in a pass with an end on a storage node, QA
+stops with exit 2 and names the net and the gated devices. Without it a
 flop clocked on an unknown pin has no clock phase, so QA.STACK and QA.STATIC have nothing to judge
 and the cell would pass (DR-28). A loop with no gated write, such as a keeper or a set-reset latch
-of two NAND2, is judged as before.
+of two NAND2, is judged as before. Clock nets are still traced through inverters only, so a latch
+clocked through a NAND2 clock gate in a cell that has a `CLK` pin is judged with data-gated stages
+and QA.STACK cannot see a swapped stack in it: a listed miss (`gated_clock_swapped.spice`).
 
 The node count of every own cell and every kit cell that QA reads is stated in
 `tests/cases/qa/nodes.tsv`, read from the cells' schematics, and `qa/tests/nodes.test` compares it
