@@ -323,19 +323,23 @@ def square_currents(strength, vdd, family):
     return tuple(currents)
 
 
-def unified_currents(strength, vdd, family):
-    """(NMOS current, PMOS current), each of (size, vgs, vds), by the unified model, fitted to each type's
-    idlin and idsat."""
-    currents = []
-    for kind, length in (("n", family.l_nmos_um), ("p", family.l_pmos_um)):
-        vt = strength[f"vth_{kind}"]
+def unified_fits(strength, vdd, family):
+    """{"NMOS": (k', Vdsat, Vt), "PMOS": ...} of the unified model, fitted to each type's idlin and idsat."""
+    fits = {}
+    for kind, length in (("NMOS", family.l_nmos_um), ("PMOS", family.l_pmos_um)):
+        suffix = kind[0].lower()
+        vt = strength[f"vth_{suffix}"]
         try:
-            gain, vdsat = unified_fit(strength[f"idlin_{kind}"], strength[f"idsat_{kind}"], vdd - vt, length)
+            fits[kind] = (*unified_fit(strength[f"idlin_{suffix}"], strength[f"idsat_{suffix}"], vdd - vt, length), vt)
         except SweepError as problem:
-            raise SweepError(f"{family.name} {'NMOS' if kind == 'n' else 'PMOS'}: {problem}") from None
-        currents.append(lambda size, vgs, vds, gain=gain, vdsat=vdsat, vt=vt:
-                        unified_law(gain, vdsat, size, vgs, vds, vt))
-    return tuple(currents)
+            raise SweepError(f"{family.name} {kind}: {problem}") from None
+    return fits
+
+
+def unified_currents(strength, vdd, family):
+    """(NMOS current, PMOS current), each of (size, vgs, vds), by the unified model."""
+    return tuple(lambda size, vgs, vds, gain=gain, vdsat=vdsat, vt=vt: unified_law(gain, vdsat, size, vgs, vds, vt)
+                 for gain, vdsat, vt in unified_fits(strength, vdd, family).values())
 
 
 HAND_MODELS = {"square": square_currents, "unified": unified_currents}
@@ -597,16 +601,12 @@ def main(argv=None):
                   f"idhalf_n {s['idhalf_n'] * 1e6:.1f} uA/um, idhalf_p {s['idhalf_p'] * 1e6:.1f} uA/um, "
                   f"idlin_n {s['idlin_n'] * 1e6:.2f} uA/um, idlin_p {s['idlin_p'] * 1e6:.2f} uA/um, "
                   f"vth_n {s['vth_n']:.3f} V, vth_p {s['vth_p']:.3f} V, PMOS weight per square {s['weight']:.4f}")
-            fits = []
-            for kind, length in (("n", f.l_nmos_um), ("p", f.l_pmos_um)):
-                vgt = c.vdd - s[f"vth_{kind}"]
-                try:
-                    gain, vdsat = unified_fit(s[f"idlin_{kind}"], s[f"idsat_{kind}"], vgt, length)
-                    fits.append(f"{'NMOS' if kind == 'n' else 'PMOS'} k' {gain * 1e6:.1f} uA/V^2, Vdsat {vdsat:.3f} V "
-                                f"(Vgt {vgt:.3f} V)")
-                except SweepError as problem:
-                    fits.append(f"{'NMOS' if kind == 'n' else 'PMOS'} none, {problem}")
-            print(f"{f.name} {c.name} unified fit: {'; '.join(fits)}")
+            try:
+                fits = "; ".join(f"{kind} k' {gain * 1e6:.1f} uA/V^2, Vdsat {vdsat:.3f} V (Vgt {c.vdd - vt:.3f} V)"
+                                 for kind, (gain, vdsat, vt) in unified_fits(s, c.vdd, f).items())
+            except SweepError as problem:
+                fits = f"none, {problem}"
+            print(f"{f.name} {c.name} unified fit: {fits}")
         for (name, v), (low, high, points) in sorted(results[f.name].items()):
             at_low = dict(points)[low]
             print(f"{f.name} {name} write of {v}: writes within {WINDOW_NS:g} ns up to ratio {low:.4f} "

@@ -459,8 +459,9 @@ is covered by its ``signoff/pending`` row, named in the last column.
        saturation to fit and is taken with Vdsat at Vgt. The model was chosen after the square law
        had failed; both models are printed at all eight points.
      - ``make limits`` (the hand check at each family's point fails the sweep);
-       ``benches/tests/test_write_sweep.py`` (unified fit, 9.5% and 10.5% at the lv point);
-       ``doc/rules.md``, Cross-checks.
+       ``benches/tests/test_write_sweep.py`` (unified fit, 9.5% and 10.5% at the lv point; the lv
+       write of 0 by the unified model, where a transmission-gate PMOS twice as wide helps by 4.8%
+       against the 5% that the test asks, is a listed miss); ``doc/rules.md``, Cross-checks.
    * - S-1
      - HVDLAT's ``x`` holding 0 at typ: the short-strike critical charge is 29.9 fC, 1.283 times
        C * abs(V_flip - V_old) (9.42 fF, 2.477 V), past the 25% of the cross-check. As ``x`` rises,

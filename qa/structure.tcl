@@ -277,14 +277,14 @@ proc qa::structure::find {netlist} {
     foreach pin $clock_pins {
         if {$pin in $pins} { set clock $pin; break }
     }
-    lassign [stages_of $cell $devices $gate_nets $stage_nets $inverters $clock] clocks data_nets literal roots stages passes
     set by_name {}
     foreach device $devices { dict set by_name [dict get $device name] $device }
+    lassign [stages_of $cell $devices $by_name $gate_nets $stage_nets $inverters $clock] clocks data_nets literal roots stages passes
 
     set loops [storage_loops $stages $passes $by_name $clocks $clock $inputs]
     set storage [lsort -unique [concat {*}$loops]]
     set candidates [lsort -unique [concat $inputs [lmap root $roots { expr {$root in $storage ? [continue] : $root} }]]]
-    set untraced [expr {$clock eq "" && [llength $loops] ? [gated_writes $cell $devices $gate_nets $stage_nets $inverters $candidates $storage] : {}}]
+    set untraced [expr {$clock eq "" && [llength $loops] ? [gated_writes $cell $devices $by_name $gate_nets $stage_nets $inverters $candidates $storage] : {}}]
     set loop_of {}
     foreach loop $loops { foreach net $loop { dict set loop_of $net $loop } }
 
@@ -314,15 +314,13 @@ proc qa::structure::find {netlist} {
 
 # Clock nets traced from CLOCK (none where it is ""), the literals of the data nets, and the stages
 # and passes of every stage net: {clocks data_nets literal roots stages passes}.
-proc qa::structure::stages_of {cell devices gate_nets stage_nets inverters clock} {
+proc qa::structure::stages_of {cell devices by_name gate_nets stage_nets inverters clock} {
     variable max_roots
     set clocks [expr {$clock eq "" ? {} : [trace_clocks $inverters $clock]}]
     set data_nets [lmap net [dict keys $gate_nets] { expr {[dict exists $clocks $net] || $net in {VDD VSS} ? [continue] : $net} }]
     set literal [literals $inverters $data_nets $clocks]
     set roots [lsort -unique [lmap net $data_nets { lindex [dict get $literal $net] 0 }]]
     if {[llength $roots] > $max_roots} { undecided $cell "[llength $roots] independent data nets, more than $max_roots" }
-    set by_name {}
-    foreach device $devices { dict set by_name [dict get $device name] $device }
 
     # stages: the rail paths of each output, grouped by shared devices and shared data roots
     set stages {}
@@ -364,12 +362,10 @@ proc qa::structure::stages_of {cell devices gate_nets stage_nets inverters clock
 # that a clock made inside the cell is tried too) that, traced as a clock, gates a stage that can
 # leave a storage node undriven (a transmission gate or clocked stack) or a pass with an end on a
 # storage node. Returns {net what devices} for each, devices as "NAME (GATE)".
-proc qa::structure::gated_writes {cell devices gate_nets stage_nets inverters candidates storage} {
+proc qa::structure::gated_writes {cell devices by_name gate_nets stage_nets inverters candidates storage} {
     set found {}
     foreach pin $candidates {
-        lassign [stages_of $cell $devices $gate_nets $stage_nets $inverters $pin] clocks - - - stages passes
-        set by_name {}
-        foreach device $devices { dict set by_name [dict get $device name] $device }
+        lassign [stages_of $cell $devices $by_name $gate_nets $stage_nets $inverters $pin] clocks - - - stages passes
         foreach stage $stages {
             if {![dict get $stage clocked] || [dict get $stage output] ni $storage} { continue }
             lappend found [list $pin "[dict get $stage kind] onto [dict get $stage output]" [clock_gated [dict get $stage paths] $by_name $clocks]]

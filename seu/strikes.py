@@ -34,8 +34,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import spice  # noqa: E402
-from characterise import corners_from  # noqa: E402
-from characterise import kit_corners as kit_corners_of  # noqa: E402
+from characterise import corners_from, kit_corners  # noqa: E402
 from spice import RunError  # noqa: E402
 
 STRIKE_DECK = HERE / "strike.sp"
@@ -154,14 +153,6 @@ def plan_cell(cell, netlists):
         if pin not in ports:
             raise StrikeError(f"{cell}: {pin} is not a port of its .subckt")
     return CellPlan(cell, netlist, ports, clock, inputs, controls, loops, models_of(netlist))
-
-
-def kit_corners(names, pdk_root):
-    """characterise.kit_corners, failing with a StrikeError."""
-    try:
-        return kit_corners_of(names, pdk_root)
-    except RunError as problem:
-        raise StrikeError(str(problem)) from None
 
 
 # DECKS

@@ -503,7 +503,11 @@ def test_square_currents_fitted_at_half_vdd():
 @pytest.mark.parametrize("model", ["square", "unified"])
 @pytest.mark.parametrize("family", [HV, LV], ids=["hv", "lv"])
 @pytest.mark.parametrize("value, counted, uncounted", [(0, ("XND", "XNT"), "XPT"), (1, ("XPD", "XPT"), "XNT")])
-def test_hand_ratio_wider_forward_path(family, value, counted, uncounted, model):
+def test_hand_ratio_wider_forward_path(request, family, value, counted, uncounted, model):
+    if (family, model, value) == (LV, "unified", 0):
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=(
+            "listed miss: with the lv PMOS taken at Vdsat = Vgt, XPT twice as wide helps the write of 0 by 4.8%, "
+            "under the 5% asked")))
     devices = write_sweep.circuit_devices(family.circuit.read_text(), family)
     corner = family.hand_point[0]
     strength = STRENGTHS[corner]
@@ -515,13 +519,11 @@ def test_hand_ratio_wider_forward_path(family, value, counted, uncounted, model)
         return ratio(circuit) * write_sweep.forward_strength(circuit, value, strength["weight"])
 
     base = ratio(devices)
-    # a wider device of the write's path overcomes a stronger feedback; the gate device of the other
-    # type helps the write only while x is far from its rail, so it is held to less
-    for name in counted:
+    # a wider device of the write's path overcomes a stronger feedback
+    for name in counted + (uncounted,):
         assert overcome(widened(devices, name)) > overcome(devices) * 1.05
-    assert overcome(widened(devices, uncounted)) > overcome(devices) * 1.02
     # a wider gate device of the other type is left out of the forward strength, so the ratio rises
-    assert ratio(widened(devices, uncounted)) > base * 1.02
+    assert ratio(widened(devices, uncounted)) > base * 1.05
     # every forward device twice as wide: the same ratio
     everything = devices
     for name in ("XND", "XNT", "XPD", "XPT"):

@@ -181,7 +181,7 @@ def test_kit_corner_from_its_liberty():
     import os
     corner = strikes.kit_corners(["slow_1p08V_125C"], os.environ["PDK_ROOT"])[0]
     assert (corner.process, corner.vdd, corner.temp, corner.section) == ("ss", 1.08, 125.0, "mos_ss")
-    with pytest.raises(StrikeError):
+    with pytest.raises(RunError, match="there is no kit Liberty"):
         strikes.kit_corners(["typ_9p99V_25C"], os.environ["PDK_ROOT"])
 
 
