@@ -73,7 +73,7 @@ limits: build/limits/qa_limits.tcl
 build/limits/qa_limits.tcl build/limits/write_sweep.svg build/limits/write_sweep_lv.svg &: benches/write_sweep.py \
         benches/write_sweep.sp benches/mos_strength.sp tests/cases/write_sweep/jamb_latch.spice \
         tests/cases/write_sweep/jamb_latch_lv.spice qa/strength.tcl qa/netlist.tcl qa/structure.tcl char/spice.py \
-        char/characterise.py signoff/orvet.limits.toml build/venv/done
+        char/common.py char/liberty_file.py signoff/orvet.limits.toml build/venv/done
 	@mkdir -p build/log
 	$(TIMED) $(PYTHON) benches/write_sweep.py --limits signoff/orvet.limits.toml $(CORNERS:%=--corner %) \
 		$(KIT_CORNERS:%=--kit-corner %) --work build/limits/work --out build/limits/qa_limits.tcl \
@@ -87,7 +87,7 @@ build/limits/qa_limits.tcl build/limits/write_sweep.svg build/limits/write_sweep
 STRIKE_CELLS := HVDLAT HVDFFR
 KIT_STRIKE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
 SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl \
-           char/spice.py char/characterise.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
+           char/spice.py char/common.py char/liberty_file.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
 strikes: build/seu/qcrit.csv
 build/seu/qcrit.csv build/seu/qcrit.md build/seu/qcrit.svg &: $(SEU_SRC) $(STRIKE_CELLS:%=build/extracted/%.spice) \
         $(KIT_STRIKE_CELLS:%=build/extracted/%.spice)
@@ -141,8 +141,10 @@ build/reports/qa-sg13g2-stdcell.md: $(KIT_EXTRACTED) $(QA_SRC) qa/kit_report.tcl
 	$(TIMED) tclsh qa/kit_report.tcl $(KIT_EXTRACTED) > $@
 
 # build/extracted ─ char/characterise.py (ngspice) ─▶ build/lib/orvet_hv_CORNER.lib, every corner in one job pool
+CHAR_SRC := char/characterise.py char/common.py char/arcs.py char/constraints.py char/power.py char/spice.py \
+            char/liberty_file.py
 lib: $(LIBS)
-$(LIBS) &: char/characterise.py char/spice.py char/liberty_file.py char/cells.toml $(wildcard char/templates/*.sp) \
+$(LIBS) &: $(CHAR_SRC) char/cells.toml $(wildcard char/templates/*.sp) \
            signoff/orvet_core.limits.toml $(EXTRACTED) $(ROW_CELLS:%=lef/%.lef) build/venv/done
 	@mkdir -p build/log
 	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml $(CORNERS:%=--corner %) \

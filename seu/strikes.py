@@ -34,7 +34,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import spice  # noqa: E402
-from characterise import corners_from, kit_corners  # noqa: E402
+from common import corners_from, kit_corners  # noqa: E402
 from spice import RunError  # noqa: E402
 
 STRIKE_DECK = HERE / "strike.sp"

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "char")]
 
-import characterise  # noqa: E402
+import common  # noqa: E402
 import write_sweep  # noqa: E402
 from spice import RunError  # noqa: E402
 from write_sweep import HV, LV, SweepError  # noqa: E402
@@ -288,13 +288,13 @@ def test_main_clean_threshold_writes_both(monkeypatch, outputs, devices, lv_devi
 
 # KIT CORNERS
 def kit_liberty(root, corner, text):
-    path = Path(root) / characterise.KIT_LIBERTY.format(corner=corner)
+    path = Path(root) / common.KIT_LIBERTY.format(corner=corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
 
 def test_kit_corners_from_the_kit():
-    corners = characterise.kit_corners(KIT_CORNERS, os.environ["PDK_ROOT"])
+    corners = common.kit_corners(KIT_CORNERS, os.environ["PDK_ROOT"])
     assert [(c.name, c.section, c.vdd, c.temp) for c in corners] == [
         ("typ_1p20V_25C", "mos_tt", 1.2, 25.0), ("slow_1p08V_125C", "mos_ss", 1.08, 125.0)]
 
@@ -308,13 +308,13 @@ def test_kit_corners_missing_or_garbled(tmp_path, text, match):
     if text is not None:
         kit_liberty(tmp_path, "typ_1p20V_25C", text)
     with pytest.raises(RunError, match=match):
-        characterise.kit_corners(["typ_1p20V_25C"], tmp_path)
+        common.kit_corners(["typ_1p20V_25C"], tmp_path)
 
 
 def test_kit_corner_of_unknown_process(tmp_path):
     kit_liberty(tmp_path, "odd_1p20V_25C", "  nom_voltage : 1.2;\n  nom_temperature : 25;\n")
     with pytest.raises(RunError, match="known process"):
-        characterise.kit_corners(["odd_1p20V_25C"], tmp_path)
+        common.kit_corners(["odd_1p20V_25C"], tmp_path)
 
 
 @pytest.mark.parametrize("kit, says", [("nokit", "there is no kit Liberty"), ("garbled", "no nom_voltage")])

@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 import spice
-from characterise import RunError
+from spice import RunError
 from liberty_file import text_of
 
 POINT = (0, 0)      # the first point of every search, whose bracket never widens from start_ns

@@ -1,9 +1,12 @@
 import pytest
 from liberty.parser import parse_liberty
 
+import arcs
 import characterise
+import common
 import liberty_file
-from characterise import Cell, Corner, RunError
+from common import Cell, Corner
+from spice import RunError
 
 TYP = ["--limits", "signoff/orvet_core.limits.toml", "--corner", "typ_3p30V_25C"]
 MAJORITY = "A&B | B&C | C&A"
@@ -24,28 +27,28 @@ def at_root(root, monkeypatch):
 
 def test_inverter_arc_is_negative():
     cell = Cell("HVINV_X1", ["A"], {"Y": "!A"})
-    assert characterise.arcs(cell) == [("Y", "A", "negative_unate", [{}])]
+    assert arcs.arcs(cell) == [("Y", "A", "negative_unate", [{}])]
 
 
 def test_majority_arc_has_two_side_states():
     cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
-    pin, related, sense, sides = characterise.arcs(cell)[0]
+    pin, related, sense, sides = arcs.arcs(cell)[0]
     assert (pin, related, sense) == ("Y", "A", "positive_unate")
     assert sides == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
 
 
 def test_xor_arc_is_non_unate():
     cell = Cell("X", ["A", "B"], {"Y": "A^B"})
-    assert characterise.arcs(cell)[0][2] == "non_unate"
+    assert arcs.arcs(cell)[0][2] == "non_unate"
 
 
 def test_tie_has_no_arc():
-    assert characterise.arcs(Cell("HVTIE", [], {"L_HI": "1", "L_LO": "0"})) == []
+    assert arcs.arcs(Cell("HVTIE", [], {"L_HI": "1", "L_LO": "0"})) == []
 
 
 def test_function_with_unknown_pin_fails():
     with pytest.raises(RunError, match="not decided"):
-        characterise.evaluate("A&D", {"A": 1})
+        common.evaluate("A&D", {"A": 1})
 
 
 # WORST CASES
@@ -68,15 +71,15 @@ def majority_results(first, second):
 
 def majority_tables(first, second):
     cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    leakage = {common.label(state): ("", 0.0) for state in common.states(["A", "B", "C"])}
     results = majority_results(first, second)
     # the B and C arcs are not under test: give them A's runs
     for key, value in list(results.items()):
         for other, sides in (("B", ("A0_C1", "A1_C0")), ("C", ("A0_B1", "A1_B0"))):
             side = sides[0] if key[5] == "B0_C1" else sides[1]
             results[key[:4] + (other, side) + key[6:]] = value
-    arcs, _ = characterise.tables_of(cell, CORNER, GRID, results, leakage)
-    return arcs[0]["tables"]
+    found, _ = arcs.tables_of(cell, CORNER, GRID, results, leakage)
+    return found[0]["tables"]
 
 
 @pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
@@ -92,7 +95,7 @@ def test_slew_is_that_of_the_slowest_side_state(first, second):
     """The faster side state has the slower output edge here: the table still takes the slowest
     delay's slew."""
     cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    leakage = {common.label(state): ("", 0.0) for state in common.states(["A", "B", "C"])}
     results = majority_results(first, second)
     for key, measures in results.items():
         measures["slew_a"] = 5e-10 - measures["delay_a"]
@@ -100,7 +103,7 @@ def test_slew_is_that_of_the_slowest_side_state(first, second):
         for other, sides in (("B", ("A0_C1", "A1_C0")), ("C", ("A0_B1", "A1_B0"))):
             side = sides[0] if key[5] == "B0_C1" else sides[1]
             results[key[:4] + (other, side) + key[6:]] = value
-    tables = characterise.tables_of(cell, CORNER, GRID, results, leakage)[0][0]["tables"]
+    tables = arcs.tables_of(cell, CORNER, GRID, results, leakage)[0][0]["tables"]
     assert tables["rise"]["delay"][0][0] == pytest.approx(0.3)
     assert tables["rise"]["slew"][0][0] == pytest.approx(0.2)
 
@@ -115,9 +118,9 @@ def test_output_not_settled_fails():
     results = majority_results(1e-10, 1e-10)
     results[("arc", CORNER.name, "HVMAJ3", "Y", "A", "B0_C1", 0, 0)]["settled_a"] = 3.0
     cell = Cell("HVMAJ3", ["A", "B", "C"], {"Y": MAJORITY})
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.states(["A", "B", "C"])}
+    leakage = {common.label(state): ("", 0.0) for state in common.states(["A", "B", "C"])}
     with pytest.raises(RunError, match="not settled"):
-        characterise.tables_of(cell, CORNER, GRID, results, leakage)
+        arcs.tables_of(cell, CORNER, GRID, results, leakage)
 
 
 def test_lef_without_size_fails(tmp_path):

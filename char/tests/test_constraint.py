@@ -1,8 +1,11 @@
 import pytest
 
 import characterise
+import constraints
 import spice
-from characterise import Cell, Constraint, Corner, RunError, Search, Trial
+from common import Cell, Constraint, Corner
+from constraints import Search, Trial
+from spice import RunError
 
 START, HALF_WIDTH, STEPS, WIDENINGS = 0.1, 0.2048, 12, 6
 STEP = 2 * HALF_WIDTH / 2 ** STEPS
@@ -30,7 +33,7 @@ def at_root(root, monkeypatch):
 @pytest.mark.parametrize("answer", [0.0731, -0.0207, 0.0, 0.3, -0.1])
 def test_answer_within_one_step(answer):
     calls = []
-    passing, failing = characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
     assert failing < answer <= passing
     assert passing - failing == pytest.approx(STEP)
     assert calls[:2] == [START - HALF_WIDTH, START + HALF_WIDTH]
@@ -39,7 +42,7 @@ def test_answer_within_one_step(answer):
 @pytest.mark.parametrize("answer, widened", [(1.0, 1), (-1.5, 2), (0.0731, 0)])
 def test_step_count_fixed(answer, widened):
     calls = []
-    passing, failing = characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
     assert len(calls) == 2 + widened + STEPS
     assert failing < answer <= passing
     assert passing - failing == pytest.approx(STEP * 2 ** widened)
@@ -49,17 +52,17 @@ def test_step_count_fixed(answer, widened):
 def test_bracket_without_answer_fails(answer, outcome):
     calls = []
     with pytest.raises(RunError, match=f"{outcome} from .* no answer bracketed"):
-        characterise.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+        constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
     assert len(calls) == 2 + WIDENINGS
 
 
 def test_outcome_against_the_value_fails():
     with pytest.raises(RunError, match="not monotonic"):
-        characterise.search(lambda value: value < 0.05, START, HALF_WIDTH, STEPS, WIDENINGS)
+        constraints.search(lambda value: value < 0.05, START, HALF_WIDTH, STEPS, WIDENINGS)
 
 
 def test_each_point_starts_from_its_neighbour():
-    points = characterise.snake(2, 2)
+    points = constraints.snake(2, 2)
     answers = {(0, 0): 0.0731, (0, 1): 0.25, (1, 1): -0.0319, (1, 0): 0.12}
     calls = []
 
@@ -67,7 +70,7 @@ def test_each_point_starts_from_its_neighbour():
         calls.append((point, value))
         return value >= answers[point]
 
-    found = characterise.search_table(passes_at, points, SETTINGS)
+    found = constraints.search_table(passes_at, points, SETTINGS)
     centres = [START] + [found[point][0] for point in points[:-1]]
     for point, centre in zip(points, centres):
         tried = [value for at, value in calls if at == point]
@@ -76,7 +79,7 @@ def test_each_point_starts_from_its_neighbour():
 
 
 def test_snake_walks_to_neighbours():
-    points = characterise.snake(3, 3)
+    points = constraints.snake(3, 3)
     assert sorted(points) == [(i, j) for i in range(3) for j in range(3)]
     assert all(abs(a - c) + abs(b - d) == 1 for (a, b), (c, d) in zip(points, points[1:]))
 
@@ -93,21 +96,21 @@ def measures(q_low=3.3, q_high=3.3, t_last=5e-9, q_before=0.0):
 
 @pytest.mark.parametrize("q_low, passes", [(2.97, True), (2.9699, False)])
 def test_band_edge(q_low, passes):
-    assert characterise.judge(setup_step(), measures(q_low=q_low), 3.3) is passes
+    assert constraints.judge(setup_step(), measures(q_low=q_low), 3.3) is passes
 
 
 def test_stopped_outside_the_band_fails():
-    assert characterise.judge(setup_step(), measures(q_low=1.2, t_last=3.2e-9), 3.3) is False
+    assert constraints.judge(setup_step(), measures(q_low=1.2, t_last=3.2e-9), 3.3) is False
 
 
 def test_run_ended_inside_the_band_is_an_error():
     with pytest.raises(RunError, match="ended at 4.5 ns"):
-        characterise.judge(setup_step(), measures(t_last=4.5e-9), 3.3)
+        constraints.judge(setup_step(), measures(t_last=4.5e-9), 3.3)
 
 
 def test_stored_value_missing_is_an_error():
     with pytest.raises(RunError, match="not the stored 0"):
-        characterise.judge(setup_step(), measures(q_before=0.4), 3.3)
+        constraints.judge(setup_step(), measures(q_before=0.4), 3.3)
 
 
 STOPPED_LOG = """1 : condition met: stop  when v(p_q) < 2.97 when time > 4.7n
@@ -121,8 +124,8 @@ q_high              =  5.887358e-01 at=  1.100000e-09
 
 def test_stopped_run_without_its_end_time_fails():
     with pytest.raises(RunError, match="no value for measure t_last"):
-        spice.read_measures(STOPPED_LOG, characterise.CONSTRAINT_MEASURES)
-    values = spice.read_measures(STOPPED_LOG + "t_last = 4.8e-09 at= 4.8e-09\n", characterise.CONSTRAINT_MEASURES)
+        spice.read_measures(STOPPED_LOG, constraints.CONSTRAINT_MEASURES)
+    values = spice.read_measures(STOPPED_LOG + "t_last = 4.8e-09 at= 4.8e-09\n", constraints.CONSTRAINT_MEASURES)
     assert values["t_last"] == 4.8e-9
 
 
@@ -135,17 +138,17 @@ def test_aborted_run_fails():
 
 def test_short_pulse_is_a_triangle(root):
     netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
-    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, 2.5)
+    step = constraints.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, 2.5)
     levels = [float(word) for word in step.values["enable_wave"].split()[1::2]]
     assert levels[-2] == pytest.approx(3.3 * (0.5 + 2.5 / 10))
-    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, -6.0)
+    step = constraints.trial(LATCH, CORNER, netlist, SETTINGS, "width", 1, 4.0, 0.04, -6.0)
     assert step.values["enable_wave"].split()[1::2] == ["3.3", "3.3", "0"]
 
 
 @pytest.mark.parametrize("check, value, first", [("setup", 0.3, "data"), ("hold", 0.3, "enable")])
 def test_setup_and_hold_order_the_edges(root, check, value, first):
     netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
-    step = characterise.trial(LATCH, CORNER, netlist, SETTINGS, check, 1, 0.04, 0.04, value)
+    step = constraints.trial(LATCH, CORNER, netlist, SETTINGS, check, 1, 0.04, 0.04, value)
     starts = {name: float(step.values[f"{name}_wave"].split()[2].rstrip("n")) for name in ("enable", "data")}
     assert min(starts, key=starts.get) == first
     assert abs(starts["enable"] - starts["data"]) == pytest.approx(value)
@@ -160,7 +163,7 @@ def test_width_is_the_greater_of_storing_1_and_0(rise, fall):
                for check in ("setup", "hold") for direction in ("rise", "fall")}
     results[("width", CORNER.name, "HVDLAT", "rise")] = {(0, 0): (rise, rise - STEP)}
     results[("width", CORNER.name, "HVDLAT", "fall")] = {(0, 0): (fall, fall - STEP)}
-    assert characterise.constraints_of(LATCH, CORNER, settings, results)["width"] == [0.14]
+    assert constraints.constraints_of(LATCH, CORNER, settings, results)["width"] == [0.14]
 
 
 # FAILURES IN NGSPICE

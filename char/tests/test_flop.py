@@ -1,10 +1,14 @@
 import pytest
 from liberty.parser import parse_liberty
 
-import characterise
+import arcs
+import common
+import constraints
 import liberty_file
+import power
 import spice
-from characterise import Cell, Constraint, Corner, RunError
+from common import Cell, Constraint, Corner
+from spice import RunError
 from liberty_file import text_of
 from one_point import POINT, liberty_value, under_test
 
@@ -28,7 +32,7 @@ def schematic(root):
 # STATES AND ARCS
 
 def test_twelve_leakage_states_with_the_stored_value():
-    found = [characterise.when(state) for state in characterise.leakage_states(FLOP)]
+    found = [common.when(state) for state in common.leakage_states(FLOP)]
     assert len(found) == 12
     assert "!CLK&D&!RESET_B&!Q" in found and "CLK&D&RESET_B&Q" in found
     assert not [state for state in found if "!RESET_B" in state and state.endswith("&Q")]
@@ -36,11 +40,11 @@ def test_twelve_leakage_states_with_the_stored_value():
 
 def test_leakage_state_without_its_stored_value_fails():
     with pytest.raises(KeyError):
-        characterise.flop_leakage_sources(FLOP, {"CLK": 1, "D": 0, "RESET_B": 1}, 3.3)
+        power.flop_leakage_sources(FLOP, {"CLK": 1, "D": 0, "RESET_B": 1}, 3.3)
 
 
 def test_leakage_run_stores_through_a_clock_edge():
-    sources = characterise.flop_leakage_sources(FLOP, {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}, 3.3).splitlines()
+    sources = power.flop_leakage_sources(FLOP, {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}, 3.3).splitlines()
     clock, data, clear = (line.split("pwl(")[1].rstrip(")").split() for line in sources)
     assert clock == ["0n", "0", "1n", "0", "1.05n", "3.3", "2n", "3.3", "2.05n", "0"]
     assert data == ["0n", "3.3", "3n", "3.3", "3.05n", "0"]
@@ -48,19 +52,19 @@ def test_leakage_run_stores_through_a_clock_edge():
 
 
 def test_flop_arcs():
-    assert characterise.flop_arcs(FLOP) == [
+    assert arcs.flop_arcs(FLOP) == [
         ("Q", "CLK", "rising_edge", "non_unate", [{"RESET_B": 1}]),
         ("Q_N", "CLK", "rising_edge", "non_unate", [{"RESET_B": 1}]),
         ("Q", "RESET_B", "clear", "positive_unate", [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]),
         ("Q_N", "RESET_B", "preset", "negative_unate", [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]),
     ]
-    assert characterise.arcs(FLOP) == []
+    assert arcs.arcs(FLOP) == []
 
 
 def test_arcs_of_an_output_that_is_no_stored_value_fail():
     cell = Cell("HVDFFR", FLOP.inputs, {"Q": "IQ", "Q_N": "D"}, flop=FLOP.flop)
     with pytest.raises(RunError, match="not decided"):
-        characterise.flop_arcs(cell)
+        arcs.flop_arcs(cell)
 
 
 @pytest.mark.parametrize("pin, kind, edges", [
@@ -68,12 +72,12 @@ def test_arcs_of_an_output_that_is_no_stored_value_fail():
     ("Q", "clear", ("fall", None)), ("Q_N", "preset", ("rise", None)),
 ])
 def test_flop_edges(pin, kind, edges):
-    assert characterise.flop_edges(FLOP, pin, kind) == edges
+    assert arcs.flop_edges(FLOP, pin, kind) == edges
 
 
 def test_unknown_arc_kind_fails():
     with pytest.raises(RunError, match="no flip-flop arc of kind falling_edge"):
-        characterise.flop_edges(FLOP, "Q", "falling_edge")
+        arcs.flop_edges(FLOP, "Q", "falling_edge")
 
 
 @pytest.mark.parametrize("entry, message", [
@@ -86,7 +90,7 @@ def test_flop_description_checked(tmp_path, entry, message):
     cells.write_text('[grid]\n[cell.HVDFFR]\ninputs = ["CLK", "D", "RESET_B"]\n'
                      f'outputs = {{ Q = "IQ", Q_N = "IQN" }}\n{entry}\n')
     with pytest.raises(RunError, match=message):
-        characterise.cells_from(cells)
+        common.cells_from(cells)
 
 
 def test_flop_outputs_checked(tmp_path):
@@ -94,7 +98,7 @@ def test_flop_outputs_checked(tmp_path):
     cells.write_text('[grid]\n[cell.HVDFFR]\ninputs = ["CLK", "D", "RESET_B"]\noutputs = { Q = "IQ", Q_N = "!IQ" }\n'
                      'flop = { clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }\n')
     with pytest.raises(RunError, match="functions IQ and IQN"):
-        characterise.cells_from(cells)
+        common.cells_from(cells)
 
 
 # DECKS
@@ -111,7 +115,7 @@ def crossings(text, vdd):
 
 
 def step_of(schematic, check, case, value, related=0.5, constrained=0.04):
-    return characterise.flop_trial(FLOP, CORNER, schematic, SETTINGS, check, case, related, constrained, value)
+    return constraints.flop_trial(FLOP, CORNER, schematic, SETTINGS, check, case, related, constrained, value)
 
 
 @pytest.mark.parametrize("check, value", [("setup", 0.3), ("setup", -0.2), ("hold", 0.3), ("hold", -0.2)])
@@ -158,10 +162,10 @@ def test_clear_pulse_side_state_sets_the_clock(schematic):
 
 
 def test_short_pulse_is_a_triangle():
-    points, end = characterise.pulse_points(2.0, 1.0, 5.0, 3.3, 0)
+    points, end = constraints.pulse_points(2.0, 1.0, 5.0, 3.3, 0)
     assert points[1][1] == pytest.approx(3.3 - 3.3 * (0.5 + 1.0 / 10))
     assert end == pytest.approx(5.5)
-    assert characterise.pulse_points(2.0, -6.0, 5.0, 0, 3.3) == ([], -0.5)
+    assert constraints.pulse_points(2.0, -6.0, 5.0, 0, 3.3) == ([], -0.5)
 
 
 def test_unknown_check_fails(schematic):
@@ -171,7 +175,8 @@ def test_unknown_check_fails(schematic):
 
 def test_arc_runs_store_before_their_edges(schematic, tmp_path):
     grid = {"slew_ns": [0.04], "load_pf": [0.002], "capacitance_point": [0, 0]}
-    runs = {run.key: run for run in characterise.flop_runs(FLOP, CORNER, grid, schematic, tmp_path)}
+    runs = {run.key: run for run in arcs.flop_runs(FLOP, CORNER, grid, schematic, tmp_path)
+            + power.quiet_runs(FLOP, CORNER, grid, schematic, tmp_path)}
     clock = runs[("flop", CORNER.name, "HVDFFR", "Q", "CLK", "RESET_B1", 0, 0)].values
     times = [time for time, _ in crossings(clock["clock_wave"], 3.3)]
     data = [time for time, _ in crossings(clock["data_wave"], 3.3)]
@@ -202,27 +207,27 @@ def flop_results(first, second):
     """Every run of HVDFFR on a one-point grid; the clear's side states CLK0_D1 and CLK1_D1 have delays
     first and second (s), with slews 5e-10 less the delay, so the faster state has the slower edge."""
     results = {}
-    for pin, related, kind, sense, sides in characterise.flop_arcs(FLOP):
-        out_a, _ = characterise.flop_edges(FLOP, pin, kind)
+    for pin, related, kind, sense, sides in arcs.flop_arcs(FLOP):
+        out_a, _ = arcs.flop_edges(FLOP, pin, kind)
         high_first = 3.3 * (out_a == "fall")
         for side, delay in zip(sides, (first, second) if kind != "rising_edge" else (2e-10,)):
-            results[("flop", CORNER.name, "HVDFFR", pin, related, characterise.label(side), 0, 0)] = {
+            results[("flop", CORNER.name, "HVDFFR", pin, related, common.label(side), 0, 0)] = {
                 "stored_a": high_first, "delay_a": delay, "slew_a": 5e-10 - delay, "charge_a": -1e-13,
                 "input_charge_a": -1e-14, "settled_a": 3.3 - high_first, "input_charge_fall": 1e-14,
                 "stored_b": 3.3 - high_first, "delay_b": delay, "slew_b": 1e-10, "charge_b": -1e-13,
                 "input_charge_b": 1e-14, "settled_b": high_first if kind == "rising_edge" else 3.3 - high_first}
-    for side in characterise.data_sides(FLOP):
-        results[("data", CORNER.name, "HVDFFR", "D", characterise.label(side), 0)] = {
+    for side in arcs.data_sides(FLOP):
+        results[("data", CORNER.name, "HVDFFR", "D", common.label(side), 0)] = {
             "stored_a": 0.0, "charge_a": -1e-14, "input_charge_a": -1e-14, "settled_a": 0.0, "charge_b": -1e-14,
             "input_charge_b": 1e-14, "settled_b": 0.0}
     return results
 
 
 def flop_tables(results):
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
     capacitance = {pin: {"rise": [], "fall": []} for pin in FLOP.inputs}
-    arcs = characterise.flop_tables(FLOP, CORNER, GRID, results, leakage, capacitance)
-    return {(arc["pin"], arc["related"]): arc["tables"] for arc in arcs}, capacitance
+    found = arcs.flop_tables(FLOP, CORNER, GRID, results, leakage, capacitance)
+    return {(arc["pin"], arc["related"]): arc["tables"] for arc in found}, capacitance
 
 
 @pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
@@ -254,74 +259,74 @@ def test_output_that_does_not_hold_after_the_release_fails():
 def test_data_edge_that_moves_the_output_fails():
     results = flop_results(1e-10, 1e-10)
     results[("data", CORNER.name, "HVDFFR", "D", "CLK0_RESET_B1", 0)]["settled_a"] = 3.3
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
     with pytest.raises(RunError, match="settled_a"):
-        characterise.pin_power_of(FLOP, CORNER, GRID, results, leakage)
+        power.pin_power_of(FLOP, CORNER, GRID, results, leakage)
 
 
 @pytest.mark.parametrize("low, high", [(1e-14, 1e-12), (1e-12, 1e-14)])
 def test_data_power_by_clock_level(low, high):
     results = flop_results(1e-10, 1e-10)
-    for side, energy in zip(characterise.data_sides(FLOP), (low, high)):
-        measures = results[("data", CORNER.name, "HVDFFR", "D", characterise.label(side), 0)]
+    for side, energy in zip(arcs.data_sides(FLOP), (low, high)):
+        measures = results[("data", CORNER.name, "HVDFFR", "D", common.label(side), 0)]
         measures["charge_a"] = measures["charge_b"] = -energy / 3.3
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
-    power = characterise.pin_power_of(FLOP, CORNER, GRID, results, leakage)
-    assert power["D"]["!CLK"]["rise"] == pytest.approx([low * 1e12])
-    assert power["D"]["CLK"]["fall"] == pytest.approx([high * 1e12])
-    assert list(power["RESET_B"]) == [""]
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
+    found = power.pin_power_of(FLOP, CORNER, GRID, results, leakage)
+    assert found["D"]["!CLK"]["rise"] == pytest.approx([low * 1e12])
+    assert found["D"]["CLK"]["fall"] == pytest.approx([high * 1e12])
+    assert list(found["RESET_B"]) == [""]
 
 
 def test_idle_states_name_the_stored_value_only_while_the_clear_is_released():
-    found = [characterise.idle_when(FLOP, state) for state in characterise.idle_states(FLOP)]
+    found = [power.idle_when(FLOP, state) for state in power.idle_states(FLOP)]
     assert found == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
 
 
 def idle_results(energy):
     """Idle runs of HVDFFR on a one-point grid, each edge taking energy (J) from the supply."""
     results = {}
-    for state in characterise.idle_states(FLOP):
+    for state in power.idle_states(FLOP):
         level = 3.3 * state["Q"]
-        results[("idle", CORNER.name, "HVDFFR", "CLK", characterise.label(state), 0)] = {
+        results[("idle", CORNER.name, "HVDFFR", "CLK", common.label(state), 0)] = {
             "stored_a": level, "charge_a": -energy / 3.3, "input_charge_a": -1e-14, "settled_a": level,
             "charge_b": -energy / 3.3, "input_charge_b": 1e-14, "settled_b": level}
     return results
 
 
 def test_clock_power_by_idle_state():
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
-    power = characterise.clock_power_of(FLOP, CORNER, GRID, idle_results(2e-14), leakage)
-    assert list(power) == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
-    assert power["D&RESET_B&Q"]["rise"] == pytest.approx([0.02])
-    assert power["D&!RESET_B"]["fall"] == pytest.approx([0.02])
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
+    found = power.clock_power_of(FLOP, CORNER, GRID, idle_results(2e-14), leakage)
+    assert list(found) == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
+    assert found["D&RESET_B&Q"]["rise"] == pytest.approx([0.02])
+    assert found["D&!RESET_B"]["fall"] == pytest.approx([0.02])
 
 
 def test_clock_edge_that_moves_the_output_fails():
     results = idle_results(2e-14)
     results[("idle", CORNER.name, "HVDFFR", "CLK", "D0_RESET_B1_Q0", 0)]["settled_a"] = 3.3
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
     with pytest.raises(RunError, match="settled_a"):
-        characterise.clock_power_of(FLOP, CORNER, GRID, results, leakage)
+        power.clock_power_of(FLOP, CORNER, GRID, results, leakage)
 
 
 def test_missing_idle_run_fails():
     results = idle_results(2e-14)
     del results[("idle", CORNER.name, "HVDFFR", "CLK", "D1_RESET_B0_Q0", 0)]
-    leakage = {characterise.label(state): ("", 0.0) for state in characterise.leakage_states(FLOP)}
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
     with pytest.raises(KeyError):
-        characterise.clock_power_of(FLOP, CORNER, GRID, results, leakage)
+        power.clock_power_of(FLOP, CORNER, GRID, results, leakage)
 
 
 @pytest.mark.parametrize("low, high", [(0.11, 0.14), (0.14, 0.11)])
 def test_clear_pulse_is_the_greater_of_clock_low_and_high(low, high):
     settings = Constraint(**{**SETTINGS.__dict__, "slew_ns": [0.04]})
     results = {}
-    for check, directions in characterise.FLOP_CHECKS.items():
+    for check, directions in constraints.FLOP_CHECKS.items():
         for direction in directions:
             results[(check, CORNER.name, "HVDFFR", direction)] = {(0, 0): (0.05, 0.0499)}
     results[("clear_low", CORNER.name, "HVDFFR", "clock0")] = {(0, 0): (low, low - 1e-4)}
     results[("clear_low", CORNER.name, "HVDFFR", "clock1")] = {(0, 0): (high, high - 1e-4)}
-    found = characterise.flop_constraints_of(FLOP, CORNER, settings, results)
+    found = constraints.flop_constraints_of(FLOP, CORNER, settings, results)
     assert found["clear_low"] == [0.14]
     assert found["recovery"] == {"rise": [[0.05]]}
 
@@ -397,18 +402,18 @@ def committed(root):
 
 
 def passes(root, tmp_path, netlist, check, case, value):
-    corner = characterise.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
-    settings = characterise.constraint_from(root / "char" / "cells.toml")
+    corner = common.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
+    settings = common.constraint_from(root / "char" / "cells.toml")
     related = settings.slew_ns[POINT[0]]
-    constrained = settings.slew_ns[POINT[1]] if check not in characterise.FLOP_WIDTHS else settings.slew_ns[0]
-    step = characterise.flop_trial(FLOP, corner, netlist, settings, check, case, related, constrained, value)
+    constrained = settings.slew_ns[POINT[1]] if check not in constraints.FLOP_WIDTHS else settings.slew_ns[0]
+    step = constraints.flop_trial(FLOP, corner, netlist, settings, check, case, related, constrained, value)
     folder = tmp_path / f"{check}_{case}_{value}"
-    measures, _ = spice.run(spice.fill("flop_constraint.sp", step.values), folder, characterise.CONSTRAINT_MEASURES)
-    return characterise.judge(step, measures, corner.vdd)
+    measures, _ = spice.run(spice.fill("flop_constraint.sp", step.values), folder, constraints.CONSTRAINT_MEASURES)
+    return constraints.judge(step, measures, corner.vdd)
 
 
 def one_step(root):
-    return characterise.constraint_from(root / "char" / "cells.toml").step_ns
+    return common.constraint_from(root / "char" / "cells.toml").step_ns
 
 
 @pytest.mark.parametrize("check, kind, case", [

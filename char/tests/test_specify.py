@@ -3,7 +3,7 @@ from liberty.parser import parse_liberty
 
 import liberty_file
 import specify
-from characterise import Constraint, Corner
+from common import Constraint, Corner
 from liberty_file import LibertyError, text_of
 from specify import SpecifyError
 

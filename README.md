@@ -123,7 +123,7 @@ with numpy, sympy and lark, and pytest) from PyPI into `build/venv`.
 | `cells/CELL/` | `CELL.tcl` layout, `CELL.spice` schematic written by hand, `CELL.v` model |
 | `lef/` | LEF written by Magic, committed and compared with the rebuilt one by signoff's `[[rebuilt]]` |
 | `block/` | the routed blocks: `platform/` (the ORFS overlay), `core/` (`config.mk`, Verilog) and `full/` (`config.mk`), shared `block.mk` and SDC, the one-site gap (`gap.tcl`), the timing check (`timing.tcl`), `render_png.py` |
-| `char/` | characterisation: `characterise.py` (ngspice runs, Liberty), `templates/` (decks), `cells.toml` (what each cell is simulated for), `specify.py` (Verilog `specify` blocks), `kit_compare.py`; pytest in `char/tests/` |
+| `char/` | characterisation: `characterise.py` (the command line, Liberty), `arcs.py` (delay, slew, energy and capacitance of every arc), `constraints.py` (the constraint searches), `power.py` (leakage and the power of edges that move no output), `common.py` (corners, cells, states, waveforms, the run pool), `templates/` (decks), `cells.toml` (what each cell is simulated for), `specify.py` (Verilog `specify` blocks), `kit_compare.py`; pytest in `char/tests/` |
 | `lib/` | Liberty of `char/characterise.py`, committed and compared by `[[rebuilt]]` |
 | `qa/` | Orvet QA: `netlist.tcl` (reader), `structure.tcl` (structure finder), `strength.tcl` (QA.RATIO's strength of a loop's stages), `rules/` (one file a rule), `limits.tcl` (QA.RATIO's limit), `qa.tcl` (one cell), `own.tcl` (the `qa_own` bench), `kit_report.tcl`; tcltest in `qa/tests/` |
 | `benches/` | `dffr_clear.sp` (a signoff bench); the write sweep: `write_sweep.py` (driver), `write_sweep.sp` and `mos_strength.sp` (decks); pytest in `benches/tests/` |

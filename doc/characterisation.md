@@ -9,7 +9,9 @@ devices are the kit's `cornerMOShv.lib` sections; the corners are those of the l
 | typ_3p30V_25C | `mos_tt` | 3.3 V | 25 C | `lib/orvet_hv_typ_3p30V_25C.lib` |
 | slow_3p00V_125C | `mos_ss` | 3.0 V | 125 C | `lib/orvet_hv_slow_3p00V_125C.lib` |
 
-`make lib` runs `char/characterise.py` for every corner in one pool of `nproc` workers. Each run is
+`make lib` runs `char/characterise.py` for every corner in one pool of `nproc` workers. The runs and
+tables come from `char/arcs.py` (arcs and pin capacitance), `char/constraints.py` (constraint searches)
+and `char/power.py` (leakage and pin-level power), on the definitions of `char/common.py`. Each run is
 one `ngspice -b` with one thread, in its own folder under `build/char/CORNER/CELL/`. A deck is a
 template of `char/templates/` filled for a cell, corner and table point. `char/cells.toml` says what
 each cell is simulated for: its inputs, its output functions in Liberty syntax, and the grid.
@@ -84,7 +86,7 @@ the clear asserted instead.
   between them. A power tool that adds the internal power of both outputs then counts the edge
   once.
 - Arc runs cap the time step (`tmax`) at a tenth of an output edge at the load, from 5 to 50 ps
-  (`arc_tmax()`). Against a cap of 1 ps this moved delays by under 0.1 ps and slews by under 1%.
+  (`arc_tmax()` in `char/arcs.py`). Against a cap of 1 ps this moved delays by under 0.1 ps and slews by under 1%.
   With the default cap (tstep), a run at 0.04 ns and 0.2 pF took 17 times longer for a change
   under 0.1%.
 
@@ -200,7 +202,7 @@ D rising and falling, recovery, removal, and the three pulse widths, on the comm
 `make unit`. `make check-constraints` runs the searches of HVDLAT at typ afresh into `build/check/`
 and `test_latch.py` on what they give. The `[[fault]]` `char_search_failing_end` plants a search
 that answers with the failing end of its bracket, one step short, and must be caught by that
-target. HVDFFR's searches go through the same `search()`, and are left out of that target because
+target. HVDFFR's searches go through the same `search()` of `char/constraints.py`, and are left out of that target because
 they would add about 11 CPU minutes to each run of the fault.
 
 ## Energy, capacitance, leakage
