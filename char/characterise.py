@@ -81,18 +81,25 @@ def characterise(args):
     for name, text in libraries.items():
         (out / f"orvet_hv_{name}.lib").write_text(text)
 
-    print("characterisation: ngspice runs and their CPU seconds")
+    print("characterisation: ngspice runs and their CPU minutes; constraint searches: points and runs")
     for corner in corners:
         for cell in cells:
             tasks = [task for task in searches + runs if task.key[1:3] == (corner.name, cell.name)]
             if tasks:
                 count = sum(task.simulations for task in tasks)
                 spent = sum(seconds[task.key] for task in tasks)
-                print(f"  {corner.name:18} {cell.name:10} {count:4d} runs {spent:8.1f} s")
+                own = [search for search in searches if search.key[1:3] == (corner.name, cell.name)]
+                points = sum(len(search.points) for search in own)
+                searched = sum(search.simulations for search in own)
+                line = f"  {corner.name:18} {cell.name:10} {count:5d} runs {spent / 60:7.2f} CPU min"
+                if points:
+                    line += f"; {points} search points, {searched} runs, {searched / points:.1f} a point"
+                print(line)
     for search in searches:
         found = results[search.key]
         print(f"  {' '.join(search.key[:4])}: " + ", ".join(
-            f"{i},{j} {number(passing)} (fails {number(failing)})" for (i, j), (passing, failing) in found.items()))
+            f"{i},{j} {number(passing)} (fails {number(failing)}, {search.runs[(i, j)]} runs)"
+            for (i, j), (passing, failing) in found.items()))
 
 
 def main(argv=None):

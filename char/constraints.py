@@ -1,7 +1,7 @@
 """Setup, hold, recovery, removal and minimum pulse width of latches and flip-flops: one deck per step of
 a search at each table point."""
 
-import itertools
+import math
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,36 +14,64 @@ from common import (BAND, SLEW_HIGH, SLEW_LOW, STORE, Cell, Constraint, Corner, 
 
 
 LEAD = 0.5                         # ns before the first edge of a constraint run
+PUSHOUT = 0.1                      # a constraint holds while the output's delay is at most this share over its reference
+FAR_NS = 2.0                       # a reference run's edges lie this much further apart than both ramps
+EXTRA_STEPS = 1                    # runs that a search may take past bisection's count (the ITP method's n0)
+TRUNCATION = 0.4                   # the ITP method's k1 times the first bracket's width, with its k2 at 2
 
 
-def search(passes, start, half_width, steps, widenings):
-    """Least value at which passes(value) holds, for passes that fails below some value and holds above.
+def search(evaluate, start, half_width, steps, widenings):
+    """Least value at which a run passes, for runs that fail below some value and pass above. evaluate(value)
+    gives (passes, margin): margin is the output's delay less its limit in ns (over 0 where the run fails),
+    or None where the run gives no such figure (the value was lost, or the check moves no output).
     Both ends of [start - half_width, start + half_width] are tried first. A bracket that does not hold the
-    answer is moved past its end and doubled, at most widenings times; then steps bisections.
+    answer is moved past its end and doubled, at most widenings times. Then runs narrow it until it is
+    2 ** steps times narrower, each at the point of the ITP method (An Enhancement of the Bisection Method
+    Average Performance Preserving Minmax Optimality, Oliveira and Takahashi, section 2): the regula falsi
+    point of the two ends' margins, moved toward the middle and kept within a radius of it that shrinks
+    with each run, or the middle itself where an end has no margin. That takes at most steps + EXTRA_STEPS
+    runs, and fewer where the delay changes smoothly with the value.
     Returns (passing end, failing end) of the final bracket."""
     low, high = start - half_width, start + half_width
-    low_passes, high_passes = passes(low), passes(high)
+    (low_passes, low_margin), (high_passes, high_margin) = evaluate(low), evaluate(high)
     for _ in range(widenings):
         if low_passes != high_passes:
             break
         width = high - low
         if low_passes:
-            high, low = low, low - 2 * width
-            low_passes = passes(low)
+            high, high_margin = low, low_margin
+            low = low - 2 * width
+            low_passes, low_margin = evaluate(low)
         else:
-            low, high = high, high + 2 * width
-            high_passes = passes(high)
+            low, low_margin = high, high_margin
+            high = high + 2 * width
+            high_passes, high_margin = evaluate(high)
     if low_passes and not high_passes:
         raise RunError(f"passes at {low:.6g} ns and fails at {high:.6g} ns: the outcome is not monotonic")
     if low_passes or not high_passes:
         outcome = "passes" if low_passes else "fails"
         raise RunError(f"{outcome} from {low:.6g} to {high:.6g} ns after {widenings} widenings: no answer bracketed")
-    for _ in range(steps):
+    width = high - low
+    final = width / 2 ** steps
+    for run in range(steps + EXTRA_STEPS):
+        if high - low <= final * (1 + 1e-9):
+            break
         middle = (low + high) / 2
-        if passes(middle):
-            high = middle
+        value = middle
+        if low_margin is not None and high_margin is not None and low_margin > high_margin:
+            falsi = low + (high - low) * low_margin / (low_margin - high_margin)
+            toward = 1.0 if middle >= falsi else -1.0
+            shift = TRUNCATION * (high - low) ** 2 / width
+            moved = falsi + toward * shift if shift <= abs(middle - falsi) else middle
+            radius = final / 2 * 2 ** (steps + EXTRA_STEPS - run) - (high - low) / 2
+            value = moved if abs(moved - middle) <= radius else middle - toward * radius
+        passes, margin = evaluate(value)
+        if passes:
+            high, high_margin = value, margin
         else:
-            low = middle
+            low, low_margin = value, margin
+    if high - low > final * (1 + 1e-9):
+        raise RunError(f"the bracket is {high - low:.6g} ns wide after {steps + EXTRA_STEPS} runs, not {final:.6g}")
     return high, low
 
 
@@ -66,6 +94,8 @@ class Trial:
     t_before: float
     t_from: float
     t_stop: float
+    event: str = ""     # the output's move that the check governs, rise or fall; none where it moves no output
+    t_event: float = 0.0    # the 50% point of the input edge that the output's delay is measured from
 
 
 def trial(cell, corner, netlist, settings, check, new, related_slew, constrained_slew, value):
@@ -85,6 +115,8 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
         data_points = [(0, old * vdd), (data_mid - data_ramp / 2, old * vdd), (data_mid + data_ramp / 2, new * vdd)]
         last = max(enable_mid + related_ramp / 2, data_mid + data_ramp / 2)
         t_before = LEAD
+        # setup is judged on D to Q; hold moves no output
+        event, t_event = ("rise" if new else "fall", data_mid) if check == "setup" else ("", 0.0)
         side = "before" if check == "setup" else "after"
         detail = f"data {'rises' if new else 'falls'} {number(value)} ns {side} the enable falls"
     elif check == "width":
@@ -95,6 +127,7 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
         enable_points = [(0, vdd), (LEAD, vdd), (LEAD + related_ramp, 0)] + pulse
         data_points = [(0, old * vdd), (data_at, old * vdd), (data_at + data_ramp, new * vdd)]
         last = end
+        event, t_event = "rise" if new else "fall", rise_mid
         t_before = start
         detail = f"data {'rises' if new else 'falls'}, then the enable is high for {number(value)} ns"
     else:
@@ -111,17 +144,37 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
         "data_wave": wave(data_points), "band_low": number((level - BAND) * vdd),
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(related_ramp, data_ramp) / 20.0, 0.001), 0.01)),
-        "tmax": "0.01",
+        "tmax": "0.01", "event_measures": event_lines(node(pin), event, t_event, vdd),
     }
-    return Trial(check, old, level, values, t_before, t_from, t_stop)
+    return Trial(check, old, level, values, t_before, t_from, t_stop, event, t_event)
 
 
 CONSTRAINT_MEASURES = ["q_before", "q_low", "q_high", "t_last"]
 
 
-def judge(step, measures, vdd):
-    """True when Q stays within BAND of its level from t_from to the end of the run. A run that stopped
-    early must have left the band; one whose stored value was not there before the edges fails."""
+def event_lines(pin_node, event, t_event, vdd):
+    """Control lines that print t_cross, the time at which the output first crosses 50% of VDD in the
+    direction event after t_event, or -1 where it does not cross; none for a check that moves no output."""
+    if not event:
+        return ""
+    extreme, beyond = ("max", ">") if event == "rise" else ("min", "<")
+    middle, start = number(vdd / 2), edge_time(t_event)
+    return "\n".join([f"meas tran q_extreme {extreme} v({pin_node}) from={start}n",
+                      f"if q_extreme {beyond} {middle}",
+                      f"meas tran t_cross when v({pin_node})={middle} {event}=1 from={start}n",
+                      "else", 'echo "t_cross = -1"', "end"])
+
+
+def measures_of(step):
+    return CONSTRAINT_MEASURES + (["t_cross"] if step.event else [])
+
+
+def judge(step, measures, vdd, limit=None):
+    """(passes, delay) of one run. It passes when Q stays within BAND of its level from t_from to the end of
+    the run, and, for a check that moves the output (step.event), when the output's delay from t_event to
+    its 50% crossing is at most limit (ns; None: no limit, as in a reference run). delay is that delay,
+    or None where the output did not cross or the check moves no output. A run that stopped early must
+    have left the band; one whose stored value was not there before the edges fails."""
     before = measures["q_before"]
     if abs(before - step.old * vdd) > BAND * vdd:
         raise RunError(f"Q at {before:.4g} V before the edges, not the stored {step.old}")
@@ -130,18 +183,26 @@ def judge(step, measures, vdd):
     if inside and not ended:
         raise RunError(f"the run ended at {measures['t_last'] * 1e9:.4g} ns, before {step.t_stop:.4g} ns, "
                        f"with Q still within its band")
-    return inside and ended
+    delay = None
+    if step.event:
+        crossed = measures["t_cross"]
+        if crossed >= 0:
+            delay = crossed * 1e9 - step.t_event
+    passes = inside and ended
+    if step.event and limit is not None:
+        passes = passes and delay is not None and delay <= limit
+    return passes, delay
 
 
-def search_table(passes_at, points, settings):
+def search_table(evaluate_at, points, settings):
     """search() at each point in turn, its first bracket centred on the result of the point before (the
-    first point's on start_ns); passes_at(point, value). Each value is tried as Liberty will print it.
-    Returns {point: (passing end, failing end)}."""
+    first point's on start_ns); evaluate_at(point, value) gives (passes, margin). Each value is tried as
+    Liberty will print it. Returns {point: (passing end, failing end)}."""
     found = {}
     centre = settings.start_ns
     for point in points:
         try:
-            passing, failing = search(lambda value: passes_at(point, float(number(value))), centre,
+            passing, failing = search(lambda value: evaluate_at(point, float(number(value))), centre,
                                       settings.half_width_ns, settings.steps, settings.widenings)
         except RunError as problem:
             raise RunError(f"point {point[0]},{point[1]}: {problem}") from None
@@ -150,9 +211,28 @@ def search_table(passes_at, points, settings):
     return found
 
 
+def margin_of(passes, delay, limit, reference):
+    """The margin that search() steps on: the logarithm of the push-out (delay less the reference) over the
+    push-out allowed (limit less the reference). Near the limit the push-out falls about exponentially as the
+    value grows (doc/characterisation.md, Constraint searches), so its logarithm is nearly a straight line to
+    step on. None where the run has no delay, its delay is at most the reference, or it kept its delay but
+    lost its level."""
+    if delay is None or limit is None or delay <= reference:
+        return None
+    margin = math.log((delay - reference) / (limit - reference))
+    return margin if passes == (margin <= 0) else None
+
+
+def far_value(related_slew, constrained_slew):
+    """The value of a reference run, whose edges are far apart: both ramps and FAR_NS more."""
+    return (related_slew + constrained_slew) / (SLEW_HIGH - SLEW_LOW) + FAR_NS
+
+
 @dataclass
 class Search:
-    """One constraint table, a task of the pool, whose points are searched in sequence."""
+    """One constraint table, a task of the pool, whose points are searched in sequence. Where the check
+    moves the output, each point first has a reference run at far_value(), whose delay (the reference)
+    sets the limit of that point's runs: (1 + PUSHOUT) times it."""
     key: tuple
     cell: Cell
     corner: Corner
@@ -163,35 +243,65 @@ class Search:
     points: list        # (i, j): related and constrained slew index
     folder: Path
     simulations: int = field(default=0, init=False)
+    seconds: float = field(default=0.0, init=False)
+    references: dict = field(default_factory=dict, init=False)   # point: reference delay in ns
+    limits: dict = field(default_factory=dict, init=False)       # point: limit in ns, None for no output move
+    runs: dict = field(default_factory=dict, init=False)         # point: runs of its search, the reference's too
+
+    def slews(self, point):
+        i, j = point
+        related = self.settings.slew_ns[i]
+        return related, self.settings.slew_ns[j] if self.check not in WIDTHS else self.settings.slew_ns[0]
+
+    def trial(self, point, value):
+        make = flop_trial if self.cell.flop else trial
+        return make(self.cell, self.corner, self.netlist, self.settings, self.check, self.new, *self.slews(point),
+                    value)
+
+    def simulate(self, point, value, name):
+        """(step, passes, delay) of the run at value in the point's folder name, judged on the limit of the
+        point (none for the reference run)."""
+        step = self.trial(point, value)
+        template = "flop_constraint.sp" if self.cell.flop else "constraint.sp"
+        folder = self.folder / f"{point[0]}_{point[1]}" / name
+        measures, spent = spice.run(spice.fill(template, step.values), folder, measures_of(step))
+        self.simulations += 1
+        self.seconds += spent
+        self.runs[point] = self.runs.get(point, 0) + 1
+        try:
+            passes, delay = judge(step, measures, self.corner.vdd, self.limits.get(point))
+        except RunError as problem:
+            raise RunError(f"{folder}: {problem}") from None
+        if name == "reference" and step.event and (not passes or delay is None):
+            raise RunError(f"{folder}: the reference run, its edges {number(value)} ns apart, does not take Q "
+                           f"to {step.level}")
+        return step, passes, delay
+
+    def limit(self, point):
+        """The point's limit on the output's delay in ns, from its reference run; None, with no run, where the
+        check moves no output."""
+        if point not in self.limits:
+            self.limits[point] = None
+            if self.trial(point, far_value(*self.slews(point))).event:
+                _, _, delay = self.simulate(point, far_value(*self.slews(point)), "reference")
+                self.references[point] = delay
+                self.limits[point] = (1 + PUSHOUT) * delay
+        return self.limits[point]
+
+    def evaluate(self, point, value):
+        """(passes, margin) of the run at value, as search() takes it."""
+        limit = self.limit(point)
+        _, passes, delay = self.simulate(point, value, f"step_{self.runs.get(point, 0):02d}")
+        return passes, margin_of(passes, delay, limit, self.references.get(point))
 
     def run(self):
-        seconds = 0.0
-        steps = {point: itertools.count() for point in self.points}
         if self.folder.exists():
             shutil.rmtree(self.folder)
-
-        def passes_at(point, value):
-            nonlocal seconds
-            i, j = point
-            related = self.settings.slew_ns[i]
-            constrained = self.settings.slew_ns[j] if self.check != "width" else self.settings.slew_ns[0]
-            make, template = (flop_trial, "flop_constraint.sp") if self.cell.flop else (trial, "constraint.sp")
-            step = make(self.cell, self.corner, self.netlist, self.settings, self.check, self.new,
-                        related, constrained, value)
-            folder = self.folder / f"{i}_{j}" / f"step_{next(steps[point]):02d}"
-            measures, spent = spice.run(spice.fill(template, step.values), folder, CONSTRAINT_MEASURES)
-            seconds += spent
-            self.simulations += 1
-            try:
-                return judge(step, measures, self.corner.vdd)
-            except RunError as problem:
-                raise RunError(f"{folder}: {problem}") from None
-
         try:
-            found = search_table(passes_at, self.points, self.settings)
+            found = search_table(self.evaluate, self.points, self.settings)
         except RunError as problem:
             raise RunError(f"{self.folder} {problem}") from None
-        return found, seconds
+        return found, self.seconds
 
 
 def constraint_searches(cell, corner, settings, netlist, work):
@@ -227,6 +337,7 @@ FLOP_CHECKS = {"setup": ("rise", "fall"), "hold": ("rise", "fall"), "recovery": 
 
 
 FLOP_WIDTHS = ("clock_high", "clock_low", "clear_low")
+WIDTHS = ("width",) + FLOP_WIDTHS    # checks of one slew, the pulsed pin's
 
 
 CASES = {"rise": 1, "fall": 0, "clock0": 0, "clock1": 1}
@@ -292,6 +403,8 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         data_points += [(data_mid - other_ramp / 2, (1 - case) * vdd), (data_mid + other_ramp / 2, case * vdd)]
         last = max(clock_mid + ramp / 2, data_mid + other_ramp / 2)
         t_before, level = lead, case if check == "setup" else 1 - case
+        # both are judged on clock to Q: the new level captured (setup) or the old one (hold)
+        event, t_event = {1: "rise", 0: "fall"}[level], clock_mid
         detail = f"{data} {moves} {number(value)} ns {'before' if check == 'setup' else 'after'} {clock} rises"
     elif check in ("recovery", "removal"):
         stored, constrained = 0, clear
@@ -303,6 +416,8 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         clear_points = [(0, 0), (clear_mid - other_ramp / 2, 0), (clear_mid + other_ramp / 2, vdd)]
         last = max(clock_mid + ramp / 2, clear_mid + other_ramp / 2)
         t_before, level = LEAD, 1 if check == "recovery" else 0
+        # recovery is judged on clock to Q, the first capture after the release; removal moves no output
+        event, t_event = ("rise", clock_mid) if check == "recovery" else ("", 0.0)
         detail = f"{clear} rises {number(value)} ns {'before' if check == 'recovery' else 'after'} {clock} rises"
     elif check in ("clock_high", "clock_low"):
         stored = 1 - case
@@ -316,6 +431,8 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
             pulse, last = pulse_points(middle, value, ramp, vdd, 0)
             clock_points = store_high + pulse
         t_before, level = middle - ramp / 2, case
+        # judged on clock to Q from the edge that captures: the pulse's first (high) or second (low)
+        event, t_event = {1: "rise", 0: "fall"}[case], middle if check == "clock_high" else middle + value
         detail = (f"{data} {moves}, then {clock} is high for {number(value)} ns" if check == "clock_high" else
                   f"{data} {moves} with {clock} high, then {clock} is low for {number(value)} ns")
     elif check == "clear_low":
@@ -325,6 +442,7 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         pulse, last = pulse_points(ready + ramp / 2, value, ramp, vdd, 0)
         clear_points = [(0, vdd)] + pulse
         t_before, level = ready, 0
+        event, t_event = "fall", ready + ramp / 2
         detail = f"{clear} is low for {number(value)} ns with {clock} at {case}"
     else:
         raise RunError(f"no flip-flop constraint check {check}")
@@ -340,9 +458,9 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         "clear_wave": wave(clear_points), "band_low": number((level - BAND) * vdd),
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(ramp, other_ramp) / 20.0, 0.001), 0.01)),
-        "tmax": number(CONSTRAINT_TMAX),
+        "tmax": number(CONSTRAINT_TMAX), "event_measures": event_lines(node(pin), event, t_event, vdd),
     }
-    return Trial(check, stored, level, values, t_before, t_from, t_stop)
+    return Trial(check, stored, level, values, t_before, t_from, t_stop, event, t_event)
 
 
 def flop_searches(cell, corner, settings, netlist, work):

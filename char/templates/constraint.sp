@@ -28,6 +28,7 @@ meas tran q_before find v(${pin_node}) at=${t_before}n
 meas tran q_low min v(${pin_node}) from=${t_from}n
 meas tran q_high max v(${pin_node}) from=${t_from}n
 meas tran t_last max time
+${event_measures}
 quit
 .endc
 .end

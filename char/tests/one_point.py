@@ -4,6 +4,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+import common
+import constraints
 import spice
 from spice import RunError
 from liberty_file import text_of
@@ -37,3 +39,14 @@ def liberty_value(cell, pin, kind, table, point=POINT):
     assert len(timing) == 1, f"{pin} has {len(timing)} {kind} groups"
     values = timing[0].get_group(table).get_array("values")
     return float(values[point] if values.shape[0] > 1 else values[0][point[0]])
+
+
+def point_search(root, tmp_path, cell, netlist, check, case):
+    """A search of check and case at POINT at typ, whose passes(value) runs the characteriser's own deck
+    there, judged on the limit of the point's reference run."""
+    corner = common.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
+    settings = common.constraint_from(root / "char" / "cells.toml")
+    search = constraints.Search((check, corner.name, cell.name, case), cell, corner, netlist, settings, check, case,
+                                [POINT], tmp_path / f"{check}_{case}")
+    search.passes = lambda value: search.evaluate(POINT, value)[0]
+    return search

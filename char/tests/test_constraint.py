@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import characterise
@@ -16,11 +18,24 @@ LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "dat
 
 
 def stand_in(answer, calls):
-    """Pass/fail of a cell whose least passing value is answer."""
-    def passes(value):
+    """Pass/fail of a cell whose least passing value is answer, with no margin, as a check that moves no
+    output gives."""
+    def evaluate(value):
         calls.append(value)
-        return value >= answer
-    return passes
+        return value >= answer, None
+    return evaluate
+
+
+def pushed_out(answer, calls, edge=None):
+    """A cell whose delay is pushed out exponentially as the value falls (20 ps for each e), 10% over the
+    reference at answer; below edge the value is lost and the run gives no margin."""
+    def evaluate(value):
+        calls.append(value)
+        if edge is not None and value < edge:
+            return False, None
+        margin = (answer - value) / 0.020
+        return margin <= 0, margin
+    return evaluate
 
 
 @pytest.fixture(autouse=True)
@@ -58,7 +73,49 @@ def test_bracket_without_answer_fails(answer, outcome):
 
 def test_outcome_against_the_value_fails():
     with pytest.raises(RunError, match="not monotonic"):
-        constraints.search(lambda value: value < 0.05, START, HALF_WIDTH, STEPS, WIDENINGS)
+        constraints.search(lambda value: (value < 0.05, None), START, HALF_WIDTH, STEPS, WIDENINGS)
+
+
+@pytest.mark.parametrize("answer, edge", [(0.1079, 0.082), (0.0731, None), (-0.1, -0.15), (0.25, 0.2)])
+def test_margins_save_runs(answer, edge):
+    calls = []
+    passing, failing = constraints.search(pushed_out(answer, calls, edge), START, HALF_WIDTH, STEPS, WIDENINGS)
+    assert failing < answer <= passing
+    assert passing - failing <= STEP * (1 + 1e-9)
+    assert len(calls) < 2 + STEPS
+
+
+@pytest.mark.parametrize("answer", [0.0731, -0.0207, 0.3])
+def test_margins_that_mislead_take_no_more_than_one_run_past_bisection(answer):
+    """A margin that says nothing of where the answer lies (1 on the failing side, -1 on the passing side)."""
+    calls = []
+
+    def evaluate(value):
+        calls.append(value)
+        return value >= answer, 1.0 if value < answer else -1.0
+
+    passing, failing = constraints.search(evaluate, START, HALF_WIDTH, STEPS, WIDENINGS)
+    assert failing < answer <= passing
+    assert passing - failing <= STEP * (1 + 1e-9)
+    assert len(calls) <= 2 + STEPS + constraints.EXTRA_STEPS
+
+
+@pytest.mark.parametrize("passes, delay, limit, reference, margin", [
+    (True, 0.25, 0.275, 0.25, None),            # no push-out
+    (True, 0.249, 0.275, 0.25, None),           # faster than the reference
+    (True, 0.2625, 0.275, 0.25, math.log(0.5)),
+    (False, 0.3, 0.275, 0.25, math.log(2.0)),
+    (False, 0.27, 0.275, 0.25, None),           # in time, but the level was lost
+    (False, None, 0.275, 0.25, None),           # no crossing
+    (True, 0.26, None, None, None),             # a check that moves no output
+])
+def test_margin_of(passes, delay, limit, reference, margin):
+    found = constraints.margin_of(passes, delay, limit, reference)
+    assert found == (margin if margin is None else pytest.approx(margin))
+
+
+def test_reference_run_is_far_beyond_both_ramps():
+    assert constraints.far_value(0.04, 4.0) == pytest.approx((0.04 + 4.0) / 0.8 + constraints.FAR_NS)
 
 
 def test_each_point_starts_from_its_neighbour():
@@ -68,7 +125,7 @@ def test_each_point_starts_from_its_neighbour():
 
     def passes_at(point, value):
         calls.append((point, value))
-        return value >= answers[point]
+        return value >= answers[point], None
 
     found = constraints.search_table(passes_at, points, SETTINGS)
     centres = [START] + [found[point][0] for point in points[:-1]]
@@ -86,21 +143,58 @@ def test_snake_walks_to_neighbours():
 
 # JUDGEMENT OF A RUN
 
-def setup_step(level=1):
-    return Trial("setup", 1 - level, level, {}, 0.5, 3.0, 5.0)
+def setup_step(level=1, event=""):
+    return Trial("setup", 1 - level, level, {}, 0.5, 3.0, 5.0, event, 1.0)
 
 
-def measures(q_low=3.3, q_high=3.3, t_last=5e-9, q_before=0.0):
-    return {"q_before": q_before, "q_low": q_low, "q_high": q_high, "t_last": t_last}
+def measures(q_low=3.3, q_high=3.3, t_last=5e-9, q_before=0.0, t_cross=None):
+    found = {"q_before": q_before, "q_low": q_low, "q_high": q_high, "t_last": t_last}
+    return found if t_cross is None else {**found, "t_cross": t_cross}
 
 
 @pytest.mark.parametrize("q_low, passes", [(2.97, True), (2.9699, False)])
 def test_band_edge(q_low, passes):
-    assert constraints.judge(setup_step(), measures(q_low=q_low), 3.3) is passes
+    assert constraints.judge(setup_step(), measures(q_low=q_low), 3.3) == (passes, None)
 
 
 def test_stopped_outside_the_band_fails():
-    assert constraints.judge(setup_step(), measures(q_low=1.2, t_last=3.2e-9), 3.3) is False
+    assert constraints.judge(setup_step(), measures(q_low=1.2, t_last=3.2e-9), 3.3) == (False, None)
+
+
+@pytest.mark.parametrize("t_cross, passes", [(1.2749e-9, True), (1.2751e-9, False), (-1, False)])
+def test_delay_limit_edge(t_cross, passes):
+    """The output's delay from t_event (1 ns) against a limit of 0.275 ns."""
+    found, delay = constraints.judge(setup_step(event="rise"), measures(t_cross=t_cross), 3.3, limit=0.275)
+    assert found is passes
+    assert delay == (None if t_cross < 0 else pytest.approx(t_cross * 1e9 - 1.0))
+
+
+def test_reference_run_has_no_limit():
+    assert constraints.judge(setup_step(event="rise"), measures(t_cross=1.9e-9), 3.3) == (True, pytest.approx(0.9))
+
+
+def test_delay_in_time_with_the_level_lost_fails():
+    step = setup_step(event="rise")
+    assert constraints.judge(step, measures(q_low=1.0, t_last=3.2e-9, t_cross=1.1e-9), 3.3, 0.275)[0] is False
+
+
+def test_event_measures_need_their_crossing():
+    step = setup_step(event="rise")
+    assert constraints.measures_of(step) == constraints.CONSTRAINT_MEASURES + ["t_cross"]
+    with pytest.raises(RunError, match="no value for measure t_cross"):
+        spice.read_measures("q_before = 0\nq_low = 3.3\nq_high = 3.3\nt_last = 5e-9\n", constraints.measures_of(step))
+    assert constraints.measures_of(setup_step()) == constraints.CONSTRAINT_MEASURES
+
+
+@pytest.mark.parametrize("event, words", [
+    ("rise", ["max", "> 1.65", "rise=1"]), ("fall", ["min", "< 1.65", "fall=1"]), ("", []),
+])
+def test_event_lines(event, words):
+    text = constraints.event_lines("p_q", event, 1.25, 3.3)
+    assert all(word in text for word in words)
+    assert (text == "") == (event == "")
+    if event:
+        assert 'echo "t_cross = -1"' in text and "from=1.25n" in text
 
 
 def test_run_ended_inside_the_band_is_an_error():
@@ -145,6 +239,21 @@ def test_short_pulse_is_a_triangle(root):
     assert step.values["enable_wave"].split()[1::2] == ["3.3", "3.3", "0"]
 
 
+@pytest.mark.parametrize("check, new, event", [("setup", 1, "rise"), ("setup", 0, "fall"), ("hold", 1, ""),
+                                               ("width", 0, "fall")])
+def test_latch_checks_are_judged_on_the_output_they_move(root, check, new, event):
+    netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
+    step = constraints.trial(LATCH, CORNER, netlist, SETTINGS, check, new, 0.5, 0.04, 1.0)
+    assert step.event == event
+    if check == "setup":
+        data = [float(word.rstrip("n")) for word in step.values["data_wave"].split()[0::2]]
+        assert step.t_event == pytest.approx((data[-2] + data[-1]) / 2)
+    if check == "width":
+        enable = [float(word.rstrip("n")) for word in step.values["enable_wave"].split()[0::2]]
+        assert step.t_event == pytest.approx((enable[3] + enable[4]) / 2)
+    assert ("t_cross" in step.values["event_measures"]) == bool(event)
+
+
 @pytest.mark.parametrize("check, value, first", [("setup", 0.3, "data"), ("hold", 0.3, "enable")])
 def test_setup_and_hold_order_the_edges(root, check, value, first):
     netlist = root / "cells" / "HVDLAT" / "HVDLAT.spice"
@@ -176,7 +285,14 @@ def one_point_search(root, tmp_path, folder, check, widenings=1):
 
 def test_latch_that_never_stores_fails(root, tmp_path):
     search = one_point_search(root, tmp_path, "stuck_latch", "setup")
-    with pytest.raises(RunError, match="point 0,0: fails from .* no answer bracketed"):
+    with pytest.raises(RunError, match="point 0,0: .*reference: the reference run, its edges .* does not take Q to 1"):
+        search.run()
+    assert search.simulations == 1
+
+
+def test_latch_that_never_stores_fails_its_hold_search(root, tmp_path):
+    search = one_point_search(root, tmp_path, "stuck_latch", "hold")
+    with pytest.raises(RunError, match="point 0,0: passes from .* no answer bracketed"):
         search.run()
     assert search.simulations == 3
 

@@ -6,11 +6,10 @@ import common
 import constraints
 import liberty_file
 import power
-import spice
 from common import Cell, Constraint, Corner
 from spice import RunError
 from liberty_file import text_of
-from one_point import POINT, liberty_value, under_test
+from one_point import liberty_value, point_search, under_test
 
 FLOP = Cell("HVDFFR", ["CLK", "D", "RESET_B"], {"Q": "IQ", "Q_N": "IQN"},
             flop={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
@@ -154,6 +153,25 @@ def test_pulses_are_value_wide(schematic, check, wave, edges):
     found = crossings(step.values[wave], 3.3)
     assert [edge for _, edge in found] == edges
     assert found[-1][0] - found[-2][0] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("check, case, event, wave, index", [
+    ("setup", 1, "rise", "clock_wave", -1), ("setup", 0, "fall", "clock_wave", -1),
+    ("hold", 1, "fall", "clock_wave", -1), ("hold", 0, "rise", "clock_wave", -1),
+    ("recovery", 1, "rise", "clock_wave", -1), ("removal", 1, "", None, None),
+    ("clock_high", 1, "rise", "clock_wave", 2), ("clock_low", 0, "fall", "clock_wave", -1),
+    ("clear_low", 1, "fall", "clear_wave", 0),
+])
+def test_checks_are_judged_on_the_output_they_move(schematic, check, case, event, wave, index):
+    """Clock to Q from the capturing clock edge (a low pulse's second edge), the clear's fall for its pulse;
+    removal moves no output."""
+    step = step_of(schematic, check, case, 0.7)
+    assert step.event == event
+    if event:
+        assert step.t_event == pytest.approx(crossings(step.values[wave], 3.3)[index][0], abs=1e-6)
+        assert f"{event}=1" in step.values["event_measures"]
+    else:
+        assert step.values["event_measures"] == ""
 
 
 def test_clear_pulse_side_state_sets_the_clock(schematic):
@@ -401,17 +419,6 @@ def committed(root):
     return under_test(root, "HVDFFR")
 
 
-def passes(root, tmp_path, netlist, check, case, value):
-    corner = common.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
-    settings = common.constraint_from(root / "char" / "cells.toml")
-    related = settings.slew_ns[POINT[0]]
-    constrained = settings.slew_ns[POINT[1]] if check not in constraints.FLOP_WIDTHS else settings.slew_ns[0]
-    step = constraints.flop_trial(FLOP, corner, netlist, settings, check, case, related, constrained, value)
-    folder = tmp_path / f"{check}_{case}_{value}"
-    measures, _ = spice.run(spice.fill("flop_constraint.sp", step.values), folder, constraints.CONSTRAINT_MEASURES)
-    return constraints.judge(step, measures, corner.vdd)
-
-
 def one_step(root):
     return common.constraint_from(root / "char" / "cells.toml").step_ns
 
@@ -423,16 +430,18 @@ def one_step(root):
 def test_setup_and_hold_at_one_point(root, tmp_path, committed, check, kind, case):
     cell, netlist = committed
     value = liberty_value(cell, "D", kind, "rise_constraint" if case else "fall_constraint")
-    assert passes(root, tmp_path, netlist, check, case, value)
-    assert not passes(root, tmp_path, netlist, check, case, round(value - one_step(root), 9))
+    search = point_search(root, tmp_path, FLOP, netlist, check, case)
+    assert search.passes(value)
+    assert not search.passes(round(value - one_step(root), 9))
 
 
 @pytest.mark.parametrize("check", ["recovery", "removal"])
 def test_recovery_and_removal_at_one_point(root, tmp_path, committed, check):
     cell, netlist = committed
     value = liberty_value(cell, "RESET_B", f"{check}_rising", "rise_constraint")
-    assert passes(root, tmp_path, netlist, check, 1, value)
-    assert not passes(root, tmp_path, netlist, check, 1, round(value - one_step(root), 9))
+    search = point_search(root, tmp_path, FLOP, netlist, check, 1)
+    assert search.passes(value)
+    assert not search.passes(round(value - one_step(root), 9))
 
 
 @pytest.mark.parametrize("check, pin, table", [
@@ -442,8 +451,7 @@ def test_recovery_and_removal_at_one_point(root, tmp_path, committed, check):
 def test_pulse_widths_at_one_point(root, tmp_path, committed, check, pin, table):
     cell, netlist = committed
     value = liberty_value(cell, pin, "min_pulse_width", table)
-    assert passes(root, tmp_path, netlist, check, 1, value)
-    assert passes(root, tmp_path, netlist, check, 0, value)
+    first, second = (point_search(root, tmp_path, FLOP, netlist, check, case) for case in (1, 0))
+    assert first.passes(value) and second.passes(value)
     shorter = round(value - one_step(root), 9)
-    assert not (passes(root, tmp_path, netlist, check, 1, shorter)
-                and passes(root, tmp_path, netlist, check, 0, shorter))
+    assert not (first.passes(shorter) and second.passes(shorter))

@@ -2,11 +2,9 @@ import pytest
 
 import arcs
 import common
-import constraints
-import spice
 from common import Cell
 from spice import RunError
-from one_point import POINT, liberty_value, under_test
+from one_point import liberty_value, point_search, under_test
 
 LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
 
@@ -50,17 +48,6 @@ def committed(root):
     return under_test(root, "HVDLAT")
 
 
-def passes(root, tmp_path, netlist, check, new, value):
-    corner = common.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
-    settings = common.constraint_from(root / "char" / "cells.toml")
-    related = settings.slew_ns[POINT[0]]
-    constrained = settings.slew_ns[POINT[1]] if check != "width" else settings.slew_ns[0]
-    step = constraints.trial(LATCH, corner, netlist, settings, check, new, related, constrained, value)
-    folder = tmp_path / f"{check}_{new}_{value}"
-    measures, _ = spice.run(spice.fill("constraint.sp", step.values), folder, constraints.CONSTRAINT_MEASURES)
-    return constraints.judge(step, measures, corner.vdd)
-
-
 @pytest.mark.parametrize("check, kind, new", [
     ("setup", "setup_falling", 1), ("setup", "setup_falling", 0),
     ("hold", "hold_falling", 1), ("hold", "hold_falling", 0),
@@ -69,15 +56,16 @@ def test_setup_and_hold_at_one_point(root, tmp_path, committed, check, kind, new
     cell, netlist = committed
     step = common.constraint_from(root / "char" / "cells.toml").step_ns
     value = liberty_value(cell, "D", kind, "rise_constraint" if new else "fall_constraint")
-    assert passes(root, tmp_path, netlist, check, new, value)
-    assert not passes(root, tmp_path, netlist, check, new, round(value - step, 9))
+    search = point_search(root, tmp_path, LATCH, netlist, check, new)
+    assert search.passes(value)
+    assert not search.passes(round(value - step, 9))
 
 
 def test_pulse_width_at_one_point(root, tmp_path, committed):
     cell, netlist = committed
     step = common.constraint_from(root / "char" / "cells.toml").step_ns
     value = liberty_value(cell, "GATE", "min_pulse_width", "rise_constraint")
-    assert passes(root, tmp_path, netlist, "width", 1, value)
-    assert passes(root, tmp_path, netlist, "width", 0, value)
+    rise, fall = (point_search(root, tmp_path, LATCH, netlist, "width", new) for new in (1, 0))
+    assert rise.passes(value) and fall.passes(value)
     shorter = round(value - step, 9)
-    assert not (passes(root, tmp_path, netlist, "width", 1, shorter) and passes(root, tmp_path, netlist, "width", 0, shorter))
+    assert not (rise.passes(shorter) and fall.passes(shorter))

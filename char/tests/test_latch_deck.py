@@ -45,7 +45,9 @@ def kept(cases, tmp_path, netlist, check, new, value):
     return (level - 0.1) * VDD <= measures["q_low"] and measures["q_high"] <= (level + 0.1) * VDD
 
 
-@pytest.mark.parametrize("check, new", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
+# The setup of D rising is limited by D-to-Q push-out, not by the value kept, at this entry: it is
+# judged by char/tests/test_pushout_deck.py.
+@pytest.mark.parametrize("check, new", [("setup", 0), ("hold", 1), ("hold", 0)])
 def test_constraint_holds_in_a_deck_of_its_own(cases, tmp_path, netlist, constraints, check, new):
     value = constraints[(check, new)]
     assert kept(cases, tmp_path, netlist, check, new, value + MARGIN_NS)

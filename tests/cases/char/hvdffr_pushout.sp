@@ -16,7 +16,7 @@ Cq q 0 2f
 
 .control
 set num_threads=1
-foreach extra 1 10 20 30 50 250
+foreach extra 1 5 10 15 20 25 30 40 50 250
   alterparam extra = $extra
   reset
   tran 1p 9n 0 5p
