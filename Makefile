@@ -21,7 +21,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -152,6 +152,16 @@ $(LIBS) &: $(CHAR_SRC) char/cells.toml $(wildcard char/templates/*.sp) \
 		|| { tail -30 build/log/characterise.log; exit 1; }
 	@cat build/log/characterise.log
 
+# build/extracted and lib/ (committed) ─ char/characterise.py ─▶ build/lib/orvet_hv_CORNER.lib: lib/'s Liberty
+# with the cells of CELLS (make lib-cells CELLS="HVINV_X1 ...") characterised afresh, every other cell as committed
+lib-cells: $(EXTRACTED) build/venv/done
+	@test -n "$(CELLS)" || { echo "lib-cells: name the cells to characterise, CELLS=..."; exit 1; }
+	@mkdir -p build/log
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml $(CORNERS:%=--corner %) \
+		$(CELLS:%=--cell %) --into lib --netlists build/extracted --lef lef --work build/char --out build/lib \
+		--jobs $(JOBS) > build/log/characterise.log 2>&1 || { tail -30 build/log/characterise.log; exit 1; }
+	@cat build/log/characterise.log
+
 # lib/ (committed) ─ char/specify.py ─▶ build/verilog/CELL.v, the model of cells/CELL/CELL.v with its specify block
 verilog: $(VERILOG)
 build/verilog/%.v: cells/$$*/$$*.v lib/orvet_hv_typ_3p30V_25C.lib char/specify.py char/cells.toml build/venv/done
@@ -228,16 +238,17 @@ unit: build/venv/done $(EXTRACTED) $(KIT_EXTRACTED) $(PLATFORM)/done
 	$(TIMED) tclsh tests/all.tcl
 	$(TIMED) $(PYTHON) -m pytest -q -p no:cacheprovider char/tests benches/tests seu/tests
 
-# HVDLAT's constraint searches at typ, made afresh into build/check and checked by ngspice at one grid
-# point (char/tests/test_latch.py); the test of [[fault]] char_search_failing_end. HVDFFR's searches
-# use the same search() and are checked on the committed Liberty by char/tests/test_flop.py in unit;
-# searching them afresh here would add about 11 CPU minutes to each run of the fault.
+# The constraint searches of HVDLAT and HVDFFR at typ on their first grid point (tests/cases/char/one_point.toml),
+# made afresh into build/check and checked by ngspice there (the one-point tests of char/tests/test_latch.py and
+# test_flop.py): the test of [[fault]] char_search_failing_end.
 check-constraints: $(EXTRACTED) build/venv/done
 	rm -rf build/check && mkdir -p build/log
-	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
-		--netlists build/extracted --lef lef --work build/check/work --out build/check/lib --jobs $(JOBS) \
-		> build/log/check_constraints.log 2>&1 || { tail -20 build/log/check_constraints.log; exit 1; }
-	CHAR_LATCH_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider char/tests/test_latch.py
+	$(TIMED) $(PYTHON) char/characterise.py --limits signoff/orvet_core.limits.toml --corner typ_3p30V_25C \
+		--cells-file tests/cases/char/one_point.toml --netlists build/extracted --lef lef --work build/check/work \
+		--out build/check/lib --jobs $(JOBS) > build/log/check_constraints.log 2>&1 \
+		|| { tail -20 build/log/check_constraints.log; exit 1; }
+	$(TIMED) env CHAR_LIB=build/check/lib/orvet_hv_typ_3p30V_25C.lib $(PYTHON) -m pytest -q -p no:cacheprovider \
+		char/tests/test_latch.py char/tests/test_flop.py -k at_one_point
 
 # make qa and both sign-off configurations, each run whole; make test fails if any fails.
 signoff-core: views lib verilog report block

@@ -16,12 +16,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 import liberty_file
 from arcs import arc_runs, enable_runs, flop_runs, tables_of
 from common import HERE, cells_from, constraint_from, corners_from, execute, roles
 from constraints import constraint_searches, constraints_of, flop_constraints_of, flop_searches
-from liberty_file import number
-from power import clock_power_of, leakage_of, leakage_runs, pin_power_of, quiet_runs
+from liberty_file import number, text_of
+from power import clock_power_of, latch_pin_power_of, leakage_of, leakage_runs, pin_power_of, quiet_runs
 from spice import RunError
 
 
@@ -31,6 +33,26 @@ def area_from_lef(path):
         if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
             return float(words[1]) * float(words[3])
     raise RunError(f"{path} has no SIZE line")
+
+
+def merged(text, path):
+    """The Liberty library of path with each cell of the library text in place of its own, the rest as it is."""
+    if not path.is_file():
+        raise RunError(f"there is no Liberty {path} to characterise into")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as problem:
+        raise RunError(f"{path} is no Liberty the parser reads: {str(problem).splitlines()[0]}") from None
+    fresh = {text_of(group.args[0]): group for group in parse_liberty(text).get_groups("cell")}
+    found = set()
+    for index, group in enumerate(library.groups):
+        name = text_of(group.args[0]) if group.group_name == "cell" else None
+        if name in fresh:
+            library.groups[index] = fresh[name]
+            found.add(name)
+    if found != set(fresh):
+        raise RunError(f"{path} has no cell {', '.join(sorted(set(fresh) - found))}")
+    return str(library) + "\n"
 
 
 def characterise(args):
@@ -48,6 +70,7 @@ def characterise(args):
             runs += arc_runs(cell, corner, grid, netlist, work)
             if cell.latch:
                 runs += enable_runs(cell, corner, grid, netlist, work)
+                runs += quiet_runs(cell, corner, grid, netlist, work)
                 searches += constraint_searches(cell, corner, settings, netlist, work)
             if cell.flop:
                 runs += flop_runs(cell, corner, grid, netlist, work)
@@ -68,6 +91,7 @@ def characterise(args):
             if cell.latch:
                 entry["latch"] = cell.latch
                 entry["constraints"] = constraints_of(cell, corner, settings, results)
+                entry["pin_power"] = latch_pin_power_of(cell, corner, grid, results, entry["leakage"])
             if cell.flop:
                 entry["flop"] = cell.flop
                 entry["constraints"] = flop_constraints_of(cell, corner, settings, results)
@@ -76,6 +100,9 @@ def characterise(args):
             entries.append(entry)
         libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries, settings)
 
+    if args.into:
+        libraries = {name: merged(text, Path(args.into) / f"orvet_hv_{name}.lib")
+                     for name, text in libraries.items()}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in libraries.items():
@@ -112,8 +139,12 @@ def main(argv=None):
     parser.add_argument("--lef", required=True, help="folder of CELL.lef, for the areas")
     parser.add_argument("--work", required=True, help="run folders go under it")
     parser.add_argument("--out", required=True, help="folder of the Liberty files")
+    parser.add_argument("--into", help="folder of Liberty files into which the cells of --cell are written, in "
+                        "place of their own; every other cell is kept as it is there")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
+    if args.into and not args.cell:
+        parser.error("--into needs --cell")
     try:
         characterise(args)
     except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as problem:

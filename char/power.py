@@ -91,31 +91,57 @@ def idle_when(cell, state):
     return when(state if state[clear] else {name: level for name, level in state.items() if name != state_pin(cell)})
 
 
+def quiet_states(cell):
+    """(kind, related pin, state) of the runs whose input edges move no output. A flip-flop's data with the
+    clock low and high (data_sides()) and its clock in idle_states(); a latch's data with the enable low and
+    either stored value, and its enable with data equal to the stored value."""
+    if cell.flop:
+        clock, data, _ = roles(cell)
+        return ([("data", data, side) for side in data_sides(cell)] +
+                [("idle", clock, state) for state in idle_states(cell)])
+    enable, data, pin = cell.latch["enable"], cell.latch["data_in"], state_pin(cell)
+    return ([("data", data, {enable: 0, pin: level}) for level in (0, 1)] +
+            [("idle", enable, {data: level, pin: level}) for level in (1, 0)])
+
+
 def quiet_runs(cell, corner, grid, netlist, work):
-    """Runs of a flip-flop's data edges and of its clock's edges that move no output, on one deck."""
-    clock, data, clear = roles(cell)
+    """Runs of the input edges that move no output (quiet_states()), each rising at t_a and falling at t_b on
+    one deck. The clock (a latch's enable) first pulses on the first slew of the grid, which stores data, and
+    then takes its side level; a latch's data that stored 1 falls to 0 before t_a."""
     vdd = corner.vdd
     quick = grid["slew_ns"][0]
-    common = flop_values(cell, corner, netlist)
-    runs = []
     pin = state_pin(cell)
+    if cell.flop:
+        clock, data, clear = roles(cell)
+        common = flop_values(cell, corner, netlist)
+    else:
+        clock, data, clear = cell.latch["enable"], cell.latch["data_in"], ""
+        common = {"cell": cell.name, "corner": corner.name, "section": corner.section,
+                  "netlist": Path(netlist).resolve(), "temp": number(corner.temp), "vdd": number(vdd),
+                  "ports": ports_line(cell, netlist), "clock": clock, "data": data}
     load = grid["load_pf"][grid["capacitance_point"][1]]
-    quiet = [("data", data, side) for side in data_sides(cell)]
-    quiet += [("idle", clock, state) for state in idle_states(cell)]
-    for kind, related, state in quiet:
+    runs = []
+    for kind, related, state in quiet_states(cell):
         for i, slew in enumerate(grid["slew_ns"]):
             times = side_timing(slew, load, quick)
-            ramp = times["ramp"]
+            ramp, quick_ramp = times["ramp"], times["quick"]
             edges = [(times["t_a"], 0), (times["t_a"] + ramp, vdd), (times["t_b"], vdd), (times["t_b"] + ramp, 0)]
             if related == clock:
                 waves = {clock: stored_by_clock(times, 0, vdd) + edges, data: [(0, vdd * state[data])]}
-            else:
+            elif cell.flop:
                 waves = {clock: stored_by_clock(times, state[clock], vdd), data: [(0, 0)] + edges}
+            else:
+                closed = times["t_open"] + quick_ramp + 0.25
+                stored = [(0, vdd), (closed, vdd), (closed + quick_ramp, 0)] if state[pin] else [(0, 0)]
+                waves = {clock: stored_by_clock(times, 0, vdd), data: stored + edges}
+            sources = [f"Vclock {node(clock)} 0 pwl({wave(waves[clock])})",
+                       f"Vdata {node(data)} 0 pwl({wave(waves[data])})"]
+            if clear:
+                sources.append(f"Vclear {node(clear)} 0 pwl({wave([(0, vdd * state[clear])])})")
             values = {**common, "related": related, "related_node": node(related), "pin": pin, "pin_node": node(pin),
                       "related_source": "vclock" if related == clock else "vdata", "side": when(state),
                       "slew": number(slew), "load": number(load), "tmax": edge_time(arc_tmax(load)),
-                      "clock_wave": wave(waves[clock]), "data_wave": wave(waves[data]),
-                      "clear_wave": wave([(0, vdd * state[clear])])}
+                      "unless": f" unless {clear} is low" if clear else "", "sources": "\n".join(sources)}
             values.update({key: edge_time(value) for key, value in times.items()})
             key = (kind, corner.name, cell.name, related, label(state), i)
             folder = work / corner.name / cell.name / f"{kind}_{label(state)}_{i}"
@@ -190,4 +216,34 @@ def clock_power_of(cell, corner, grid, results, leakage):
             for direction, energy in found.items():
                 energies[direction].append(energy)
         power[idle_when(cell, state)] = energies
+    return power
+
+
+def latch_pin_power_of(cell, corner, grid, results, leakage):
+    """{pin: {when: {rise, fall}}}: internal energy (pJ) of a latch's input edges that move no output, over
+    the input's slew: data with the enable low ("!GATE&Q", "!GATE&!Q"), the enable with data equal to the
+    stored value ("D&Q", "!D&!Q"). An enable rise with data unlike the stored value matches neither, and its
+    energy is in the enable arc; a data edge with the enable high is in the arc from data."""
+    vdd = corner.vdd
+    pin = state_pin(cell)
+    slews = grid["slew_ns"]
+    load = grid["load_pf"][grid["capacitance_point"][1]]
+    power = {cell.latch["data_in"]: {}, cell.latch["enable"]: {}}
+    for kind, related, state in quiet_states(cell):
+        energies = {"rise": [], "fall": []}
+        for i, slew in enumerate(slews):
+            times = side_timing(slew, load, slews[0])
+            measures = results[(kind, corner.name, cell.name, related, label(state), i)]
+            where = f"{cell.name} {corner.name} {related} {label(state)} slew {i}"
+            for name in ("stored_a", "settled_a", "settled_b"):
+                check_level(where, pin, measures, name, state[pin], vdd, 0.01)
+            if kind == "idle":
+                levels = {**state, cell.latch["enable"]: 0}
+            else:
+                levels = {**state, cell.latch["data_in"]: 0}
+            found = quiet_energies(measures, times, vdd,
+                                   lambda level: leakage[flop_label(cell, {**levels, related: level})][1])
+            for direction, energy in found.items():
+                energies[direction].append(energy)
+        power[related][when(state)] = energies
     return power

@@ -8,16 +8,18 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
+was built, C-7 and C-8 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
 study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
-cells of another library. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
+cells of another library, DR-25, DR-29, DR-33 and DR-34 its review of characterisation and of CI's
+budget. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
 requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1, DR-4, DR-16,
 DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
 
-Runs named here are of 2026-12-19, and those of W-1 to W-6, S-1 to S-4, DR-24 and DR-28 of 2026-12-20. A part that is not built
+Runs named here are of 2026-12-19, and those of W-1 to W-6, S-1 to S-4, C-7, C-8 and DR-24 to DR-34
+of 2026-12-20. A part that is not built
 is covered by its ``signoff/pending`` row, named in the last column.
 
 .. list-table::
@@ -218,6 +220,59 @@ is covered by its ``signoff/pending`` row, named in the last column.
        clock-untraced, clock-untraced-pass and clock-untraced-internal: exit 2; clock-keeper and
        clock-static-latch: loops with no gated write, no error); ``tests/cases/qa/misses.tsv``
        (``gated_clock_swapped.spice``).
+   * - DR-25
+     - HVDFFR's setup in Liberty was the captured edge: at setup + 1 ps CLK to Q was 452 ps against
+       252 ps (C-5), so a block timed with the Liberty met setup while the flop's delay was 200 ps
+       longer.
+     - high
+     - Setup, hold, recovery and pulse widths are taken where the output's delay is at most 10% over
+       its reference, a run with the edges 2 ns beyond both ramps apart (``char/constraints.py``,
+       ``doc/characterisation.md``). HVDFFR's setup of D rising at its first entry went from 81.1 to
+       107.9 ps at typ and from 135.4 to 179.7 ps at slow, its hold of D rising from -80.6 to
+       -74.9 ps at typ.
+     - ``char/tests/test_pushout_deck.py`` (decks written apart from the characteriser, slow corner,
+       first entry): HVDFFR 412.19 ps at the setup against 411.38 ps, 1.1 times its 373.98 ps
+       reference, within the 1 ps allowed, and 414.49 ps 2 ps shorter; the one-point tests of
+       ``char/tests/test_flop.py``.
+   * - DR-29
+     - CI on a clean clone of 854c54a took 35.5 min wall: characterisation 48.0 CPU min and signoff
+       154 CPU min, most of it two fault copies that each characterised every cell again. HVTMRDFF
+       characterised the same way would add two to three times HVDFFR's time in CI and in each copy.
+     - high
+     - ``char_rise_fall_swapped`` builds with ``make lib-cells CELLS=HVINV_X1``: HVINV_X1 is
+       characterised afresh into the committed Liberty (``characterise.py --into lib``) and every other
+       cell is kept byte for byte, so ``arcs`` fails on that cell for the swap alone.
+       ``make check-constraints`` searches HVDLAT and HVDFFR on their first grid point only. CI
+       prints each signoff run's faults group time.
+     - ``make lib-cells CELLS=HVINV_X1``: 0.37 CPU min, both Liberty files byte-identical to ``lib/``;
+       ``make check-constraints``: 3.9 CPU min, runs of 2026-12-20;
+       ``char/tests/test_characterise.py`` (into-tests); CI's printed faults group time and wall
+       time.
+   * - DR-33
+     - Push-out taken on clock-to-output for every constraint: HVDLAT's setup with D far from the
+       closing edge has Q following D long before GATE falls, so a GATE-to-Q measure fails; HVDLAT's
+       hold and HVDFFR's removal move no output at all.
+     - high
+     - Each check is judged on the output event it governs (``Trial.event``, ``t_event``): CLK to Q for
+       the flop's setup, hold and recovery and its clock pulses, RESET_B to Q for its clear pulse, D
+       to Q for the latch's setup, GATE to Q for its pulse. A latch's hold and a flop's removal are
+       judged on the level alone (within 10% of VDD). A reference run that does not reach its level
+       stops the characterisation.
+     - ``char/tests/test_constraint.py`` and ``test_flop.py`` (checks-are-judged-on-the-output-they-move,
+       the delay-limit edge, the stuck latch's reference); ``char/tests/test_pushout_deck.py``: HVDLAT
+       227.49 ps at its slow setup against 227.69 ps, 1.1 times its 206.99 ps reference, and
+       228.96 ps 2 ps shorter.
+   * - DR-34
+     - Budgets: HVTMRDFF's runs take about 2.8 times HVDFFR's, about 40 CPU min at both corners,
+       past a ceiling of 60 shared with ten other cells. Neighbouring table points differ by 34 to
+       280 ps, so a narrow starting bracket rarely holds.
+     - medium
+     - The search keeps its wide first bracket and places each run by the ITP method on the
+       logarithm of the push-out, at most one run past bisection. CI prints runs, CPU minutes and
+       search runs a point for each cell. The characterisation ceiling is 90 CPU min.
+     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-20 on 8 cores, alone: 52.3 CPU min,
+       13.5 to 14.2 runs a search point with the reference runs, against 14.2 before
+       (``doc/characterisation.md``, CPU time).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -376,8 +431,13 @@ is covered by its ``signoff/pending`` row, named in the last column.
        buffers, which no table holds, so a block's clock power is under-counted. The kit's
        ``sg13g2_dlhq_1`` has such power on its GATE and D pins.
      - medium
-     - None yet: pin internal power by state comes with the next characterisation issue.
-     - Pending ``plan:part:latch_pin_power``.
+     - Pin-level power of GATE with D equal to the stored value (``D&Q``, ``!D&!Q``) and of D with
+       GATE = 0 (``!GATE&!Q``, ``!GATE&Q``), from the same ``quiet_edges.sp`` runs as HVDFFR's. At
+       typ, 0.04 ns, GATE's rise and fall with D = Q = 1 take 163.2 fJ (signoff arcs, run of
+       2026-12-20).
+     - ``char/tests/test_latch.py`` (quiet states, runs, power by state in both orders, an enable
+       edge that moves Q fails, the committed Liberty read back); signoff ``arcs``
+       ``HVDLAT/*/energy/GATE`` and ``energy/D``.
    * - C-5
      - HVDFFR's setup and hold (and recovery and removal) are found as the edge of the captured value,
        judged 2 to 4 ns after the last edge, so hold is about minus setup and the window in which D
@@ -387,10 +447,12 @@ is covered by its ``signoff/pending`` row, named in the last column.
        setup slack of 0 therefore sees a clock-to-Q up to 200 ps longer than the table. The kit's
        ``sg13g2_dfrbp_1`` has setup plus hold of about 57 ps at the same kind of point.
      - medium
-     - None yet: a push-out limit (the setup at which clock-to-Q grows by 10%, about 27 ps more at
-       that point) needs a reference delay in each search; HVDLAT's definitions are the same.
-     - ``tests/cases/char/hvdffr_pushout.sp`` (``make cases``); pending
-       ``plan:part:constraint_pushout``.
+     - Constraints at 10% push-out over a reference run at each table point (DR-25, DR-33). At that
+       point setup is now 107.9 ps and hold -74.9 ps. The setup of D falling moved most, from 3.4 to
+       130.6 ps at the first entry and by up to 436 ps at typ, because CLK to Q of a captured 0 keeps
+       a long tail while the master's write of 0 finishes (C-6).
+     - ``tests/cases/char/hvdffr_pushout.sp`` (``make cases``); ``char/tests/test_pushout_deck.py``;
+       the one-point tests of ``char/tests/test_flop.py``.
    * - C-6
      - In the clock overlap at CLK's fall, HVDFFR's master writes a 0 through its input NAND2's two
        series NMOS and the transmission gate against the clocked NAND2's PMOS pair, a drive ratio of
@@ -400,6 +462,22 @@ is covered by its ``signoff/pending`` row, named in the last column.
        under the swept limit of 0.888, so the cell is kept as it is. The least CLK low pulse and the
        setup of D falling, measured on the layout, include this write.
      - ``make qa`` (``build/qa/HVDFFR.txt``, ``# ratio m``); ``char/`` (setup and CLK low pulse).
+   * - C-7
+     - The flip-flop's constraint runs cap the time step at 50 ps. At HVDFFR's slow setup of D rising
+       (first entry) this puts the reference 1.8 ps above a run capped at 5, 2 or 1 ps (373.99 ps),
+       so the setup found is about 0.7 ps too short: the deck written apart gives 412.19 ps at it
+       against 411.38 ps.
+     - low
+     - None: the cross-check allows 1 ps of model noise and is met by 0.19 ps; a cap of 5 ps would
+       make HVDFFR's searches several times longer.
+     - ``char/tests/test_pushout_deck.py``.
+   * - C-8
+     - The latch's constraint runs cap the time step at 10 ps. Capped at 50 ps, as the flip-flop's
+       are, HVDLAT's searches took half the CPU time but 84 values moved by a median of 1.9 ps and
+       up to 11.7 ps (hold of D falling at typ, GATE 0.5 ns, D 4.0 ns).
+     - low
+     - The latch keeps its 10 ps cap.
+     - HVDLAT characterised at both corners with each cap, run of 2026-12-20.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

@@ -8,11 +8,9 @@
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 
-* INPUTS: ${clock} pulses at 0.1 ns, which stores ${data} unless ${clear} is low, and takes its side level
-* at ${t_open} ns. ${related} rises at ${t_a} ns and falls at ${t_b} ns.
-Vclock ${clock_node} 0 pwl(${clock_wave})
-Vdata ${data_node} 0 pwl(${data_wave})
-Vclear ${clear_node} 0 pwl(${clear_wave})
+* INPUTS: ${clock} pulses at 0.1 ns, which stores ${data}${unless}, and takes its side level at ${t_open} ns.
+* ${related} rises at ${t_a} ns and falls at ${t_b} ns.
+${sources}
 
 * CELL AND LOAD
 Xdut ${ports} ${cell}

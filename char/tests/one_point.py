@@ -15,9 +15,9 @@ POINT = (0, 0)      # the first point of every search, whose bracket never widen
 
 def under_test(root, name):
     """NAME's group in the Liberty under test and its netlist: the committed typical library and the
-    extracted netlist, or others named by CHAR_LATCH_LIB and CHAR_LATCH_NETLISTS."""
-    lib = Path(os.environ.get("CHAR_LATCH_LIB", root / "lib" / "orvet_hv_typ_3p30V_25C.lib"))
-    netlist = Path(os.environ.get("CHAR_LATCH_NETLISTS", root / "build" / "extracted")) / f"{name}.spice"
+    extracted netlist, or others named by CHAR_LIB and CHAR_NETLISTS."""
+    lib = Path(os.environ.get("CHAR_LIB", root / "lib" / "orvet_hv_typ_3p30V_25C.lib"))
+    netlist = Path(os.environ.get("CHAR_NETLISTS", root / "build" / "extracted")) / f"{name}.spice"
     for path in (lib, netlist):
         if not path.is_file():
             pytest.fail(f"{path} is missing")

@@ -175,3 +175,50 @@ def test_unknown_corner_fails(root, cases, tmp_path):
     argv = args(root, cases, tmp_path, root / "build" / "extracted")
     argv[argv.index("typ_3p30V_25C")] = "nokit_corner"
     assert characterise.main(argv) == 1
+
+
+# CHARACTERISING INTO A LIBRARY
+
+def test_into_replaces_only_the_cells_made_afresh(root, tmp_path):
+    committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    inverter = next(group for group in parse_liberty(committed).get_groups("cell")
+                    if liberty_file.text_of(group.args[0]) == "HVINV_X1")
+    inverter["area"] = "99"
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    into.write_text(committed)
+    text = characterise.merged(str(liberty_file.group("library", ["fresh"], [], [inverter])) + "\n", into)
+
+    def cells(library):
+        return {liberty_file.text_of(group.args[0]): str(group) for group in parse_liberty(library).get_groups("cell")}
+
+    made, kept = cells(text), cells(committed)
+    assert list(made) == list(kept)
+    assert "area : 99;" in made.pop("HVINV_X1") and "area : 99;" not in kept.pop("HVINV_X1")
+    assert made == kept
+
+
+def test_into_a_library_without_the_cell_fails(root, tmp_path):
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    into.write_text(str(liberty_file.group("library", ["empty"], [], [])) + "\n")
+    fresh = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    with pytest.raises(RunError, match="has no cell HVDFFR"):
+        characterise.merged(fresh, into)
+
+
+@pytest.mark.parametrize("text", [None, "library (x) { cell (A) { area : 1; }"])
+def test_into_a_missing_or_garbled_library_fails(root, tmp_path, text):
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    if text is not None:
+        into.write_text(text)
+    fresh = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    with pytest.raises(RunError, match="no Liberty"):
+        characterise.merged(fresh, into)
+
+
+def test_into_needs_its_cells(capsys):
+    with pytest.raises(SystemExit) as stop:
+        characterise.main(["--limits", "x", "--corner", "typ_3p30V_25C", "--netlists", "x", "--lef", "x",
+                           "--work", "x", "--out", "x", "--into", "lib"])
+    assert stop.value.code == 2
+    assert "--into needs --cell" in capsys.readouterr().err
+

@@ -113,6 +113,11 @@ def crossings(text, vdd):
     return found
 
 
+def sources_of(text):
+    """The pwl arguments of a deck's source lines, in order."""
+    return [line.split("pwl(")[1].rstrip(")") for line in text.splitlines()]
+
+
 def step_of(schematic, check, case, value, related=0.5, constrained=0.04):
     return constraints.flop_trial(FLOP, CORNER, schematic, SETTINGS, check, case, related, constrained, value)
 
@@ -207,13 +212,15 @@ def test_arc_runs_store_before_their_edges(schematic, tmp_path):
         assert clear["data_level"] == "3.3"
     assert len(runs) == 2 * 1 + 2 * 2 + 2 + 4
     idle = runs[("idle", CORNER.name, "HVDFFR", "CLK", "D1_RESET_B1_Q1", 0)].values
-    edges = crossings(idle["clock_wave"], 3.3)
+    clock, data, clear = sources_of(idle["sources"])
+    edges = crossings(clock, 3.3)
     assert [edge for _, edge in edges] == ["rise", "fall", "rise", "fall"]
     assert edges[1][0] < float(idle["t_a"]) < edges[2][0] < float(idle["t_b"]) < edges[3][0]
-    assert (idle["data_wave"], idle["clear_wave"], idle["related_source"]) == ("0n 3.3", "0n 3.3", "vclock")
-    data = runs[("data", CORNER.name, "HVDFFR", "D", "CLK0_RESET_B1", 0)].values
-    assert [edge for _, edge in crossings(data["data_wave"], 3.3)] == ["rise", "fall"]
-    assert (data["clear_wave"], data["related_source"]) == ("0n 3.3", "vdata")
+    assert (data, clear, idle["related_source"]) == ("0n 3.3", "0n 3.3", "vclock")
+    moved = runs[("data", CORNER.name, "HVDFFR", "D", "CLK0_RESET_B1", 0)].values
+    clock, data, clear = sources_of(moved["sources"])
+    assert [edge for _, edge in crossings(data, 3.3)] == ["rise", "fall"]
+    assert (clear, moved["related_source"]) == ("0n 3.3", "vdata")
 
 
 # WORST CASES

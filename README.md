@@ -25,13 +25,14 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVTAP | 4 | 12.10 | NWell and substrate ties | |
 | HVFILL | 1 | 3.02 | row slice, no device | |
 
-HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -22.9 ps (D rising) and
-77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.23 ns at 0.5 ns GATE
-transition. HVDFFR at typ, each pin at 0.15 ns: setup of D against CLK rising 90.2 ps (D rising)
-and 7.6 ps (D falling), hold -89.4 and 3.7 ps, recovery of RESET_B 90.0 ps, removal -89.9 ps;
-least CLK high and low pulses 0.23 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. Definitions are in
-`doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops); both take a constraint as the
-edge of the captured value, with no clock-to-Q push-out margin (`doc/design_review.rst`, C-5).
+HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -14.1 ps (D rising) and
+77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.25 ns at 0.5 ns GATE
+transition. HVDFFR at typ, each pin at 0.15 ns: setup of D against CLK rising 113.8 ps (D rising)
+and 139.2 ps (D falling), hold -83.6 and 7.6 ps, recovery of RESET_B 113.9 ps, removal -89.9 ps;
+least CLK high and low pulses 0.24 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. Definitions are in
+`doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops): a constraint holds where the
+value is kept and the output's delay is at most 10% over that of a run with the edges far apart;
+where no output moves (a latch's hold, a flip-flop's removal), where the value is kept.
 
 Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-20), interpolated by
 `char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in
@@ -114,6 +115,9 @@ with numpy, sympy and lark, and pytest) from PyPI into `build/venv`.
 `make test` runs `make qa` and both sign-off configurations whole, and fails if any of them fails. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in
 `signoff/pending`, and nothing is released while a row stands there.
+
+`make lib-cells CELLS="HVINV_X1 ..."` characterises only the cells named and writes them into copies
+of the committed Liberty in `build/lib/`, every other cell as committed.
 
 ## Layout of the repository
 

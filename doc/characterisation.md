@@ -53,7 +53,15 @@ group, and its output the function `IQ`:
 - `setup_falling` and `hold_falling` of the data input against the enable, with rise and fall
   constraints, on 3 x 3 tables over the enable's and the data input's transition (0.04, 0.5 and
   4.0 ns; `[constraint]` in `char/cells.toml`), and a `min_pulse_width` of the enable's high time
-  over its transition. The definitions are in `doc/cells.md` (HVDLAT).
+  over its transition. The definitions are in `doc/cells.md` (HVDLAT). Setup and the pulse width
+  are judged on the output's delay (D to Q, and GATE to Q) as well as on the stored value.
+- Pin-level power of the edges that move no output, from `quiet_edges.sp` as for the flip-flop
+  below (5 slews x 4 states): D rises and falls with GATE = 0 and either stored value (`when`
+  `!GATE&!Q`, `!GATE&Q`), and GATE rises and falls with D equal to the stored value (`D&Q`,
+  `!D&!Q`). A GATE rise with D unlike Q matches neither and its energy is in the arc from GATE, and
+  a D edge with GATE = 1 is in the arc from D, so a power tool counts every edge once. Each run
+  first stores its value with a GATE pulse; where 1 is stored, D then falls before its measured
+  edges.
 
 ## Flip-flops
 
@@ -112,8 +120,7 @@ the clear asserted instead.
   RESET_B = 0; each is a pin-level `internal_power` of CLK with its `when` (`D&RESET_B&Q`,
   `!D&RESET_B&!Q`, `!D&!RESET_B`, `D&!RESET_B`). A CLK rise with D unlike Q matches none of them,
   and its energy is in the arcs to Q and Q_N, so a power tool counts every edge once. A CLK fall
-  always finds D = Q or RESET_B = 0 unless D moved while CLK was high. HVDLAT's GATE has no such
-  power yet (`plan:part:latch_pin_power`).
+  always finds D = Q or RESET_B = 0 unless D moved while CLK was high.
 
 ### Leakage
 
@@ -127,29 +134,30 @@ through a clock edge at 1 ns with RESET_B = 1, then takes CLK at 2 ns, D at 3 ns
 Each is a search as in the next section, on `char/templates/flop_constraint.sp`, at every point of
 the 3 x 3 table (related slew x constrained slew) or for each slew of the pulsed pin. Times are
 between 50% points. "Ends at" means Q within 10% of VDD of that level from 2 to 4 ns after the
-last edge (`settle_ns`).
+last edge (`settle_ns`). "In time" means that Q's first 50% crossing toward that level comes at most
+10% later after the edge named than in the point's reference run, which is the same run with the two
+edges 2 ns more than both ramps apart (the pulse that much wider).
 
 | check | Liberty | the run passes when |
 |---|---|---|
-| setup | D, `setup_rising` against CLK, `rise_constraint` (D rises) and `fall_constraint` | Q holds the old level, D moves to the new one `value` ns before CLK rises, and Q ends at the new level |
-| hold | D, `hold_rising` | Q holds the new level, D moves to the old one with CLK low, CLK rises, and D moves back to the new level `value` ns after CLK rises; Q ends at the old level, so the edge captured it |
-| recovery | RESET_B, `recovery_rising` against CLK, `rise_constraint` | Q = 0 held by RESET_B = 0 from the start, D = 1, RESET_B rises `value` ns before CLK rises, and Q ends at 1 |
+| setup | D, `setup_rising` against CLK, `rise_constraint` (D rises) and `fall_constraint` | Q holds the old level, D moves to the new one `value` ns before CLK rises, and Q ends at the new level, in time after CLK's rise |
+| hold | D, `hold_rising` | Q holds the new level, D moves to the old one with CLK low, CLK rises, and D moves back to the new level `value` ns after CLK rises; Q ends at the old level, in time after CLK's rise |
+| recovery | RESET_B, `recovery_rising` against CLK, `rise_constraint` | Q = 0 held by RESET_B = 0 from the start, D = 1, RESET_B rises `value` ns before CLK rises, and Q ends at 1, in time after CLK's rise |
 | removal | RESET_B, `removal_rising`, `rise_constraint` | the same, RESET_B rising `value` ns after CLK rises, and Q stays within 10% of 0 from before the edges to the end (the edge did not capture) |
-| CLK high pulse | CLK, `min_pulse_width`, `rise_constraint` | Q holds the old level, D moves to the new one with CLK low, CLK is high for `value` ns, and Q ends at the new level |
-| CLK low pulse | CLK, `min_pulse_width`, `fall_constraint` | Q holds the old level with CLK high, D moves to the new one while the master is opaque, CLK is low for `value` ns and rises, and Q ends at the new level |
-| RESET_B low pulse | RESET_B, `min_pulse_width`, `fall_constraint` | Q holds 1 with D = 1 and CLK at 0 or 1, RESET_B is low for `value` ns, and Q ends at 0 |
+| CLK high pulse | CLK, `min_pulse_width`, `rise_constraint` | Q holds the old level, D moves to the new one with CLK low, CLK is high for `value` ns, and Q ends at the new level, in time after CLK's rise |
+| CLK low pulse | CLK, `min_pulse_width`, `fall_constraint` | Q holds the old level with CLK high, D moves to the new one while the master is opaque, CLK is low for `value` ns and rises, and Q ends at the new level, in time after that rise |
+| RESET_B low pulse | RESET_B, `min_pulse_width`, `fall_constraint` | Q holds 1 with D = 1 and CLK at 0 or 1, RESET_B is low for `value` ns, and Q ends at 0, in time after RESET_B's fall |
 
 - Setup and hold are searched for D rising and D falling, each point of a 3 x 3 table over CLK's
   and D's transition; recovery and removal over CLK's and RESET_B's transition.
 - Each pulse width is searched for both cases, new level 1 and 0 (RESET_B: CLK = 0 and CLK = 1),
-  and the table takes the greater. For RESET_B, CLK = 0 needs the longer pulse at every slew and
-  corner (typ, 0.04 ns: 284.9 ps against 193.5 ps with CLK = 1), although CLK = 1 gives the
-  slower clear delay.
-- A hold and a setup of the same D edge judge the same captured level from the two sides, so
-  hold is about the negative of setup (setup 81.1 ps, hold -80.6 ps at the first point of D
-  rising at typ). The same holds for recovery and removal. The window in which D must be stable
-  is one search step wide by these definitions, and push-out of the clock-to-Q delay near the
-  limit is not counted.
+  and the table takes the greater.
+- Removal moves no output, so it is judged on Q's level alone.
+- Near the captured edge the clock-to-Q delay grows steeply. A table of the captured edge alone
+  made hold about the negative of setup (setup 81.1 ps, hold -80.6 ps at the first point of D rising
+  at typ), so a block timed with it met setup where the flop's delay was up to 200 ps longer (the
+  review table, C-5). With the 10% bound, CLK to Q at the setup is at most 10% over its reference,
+  and the setup and hold of one D edge leave a window in which D must be still.
 - Constraint runs cap the time step at 50 ps. At the first point of five of the searches this
   moved the answer by at most 0.3 ps against the latch's 10 ps, in half the time; at 4 ns slews it
   moved the hold of D falling by 4 ps.
@@ -167,13 +175,16 @@ last edge (`settle_ns`).
 | recovery, removal | 2 x 9 points |
 | pulse widths | 3 pins' pulses x 2 cases x 3 slews |
 
-Each search point takes 14 runs without widening, so the searches are about 1000 runs of the
-roughly 1220.
+Each search point takes one reference run, where the check moves Q, and at most 16 runs without
+widening: the bracket's two ends and 14 more. The counts of the last run are under CPU time below.
 
 ## Constraint searches
 
-Each point is found by bisection on one deck, `char/templates/constraint.sp` (flip-flops:
-`flop_constraint.sp`), which passes or fails by the definition:
+Each point is found by a search on one deck, `char/templates/constraint.sp` (flip-flops:
+`flop_constraint.sp`), which passes or fails by the definition. Where the check moves Q, the deck
+also prints the time of Q's first 50% crossing toward the level it must reach (`t_cross`, or -1
+where Q never crosses), and the point's reference run sets its limit: 1.1 times the reference's
+delay. A reference run that does not reach its level stops the characterisation.
 
 - The first bracket is centred on the result of the neighbouring point (the first point of a table
   on 0.1 ns) with a half-width of 0.2048 ns, and the points of a table are taken in an order where
@@ -181,29 +192,64 @@ Each point is found by bisection on one deck, `char/templates/constraint.sp` (fl
 - Both ends are simulated first. If they do not bracket the answer, the bracket is moved past its
   end and doubled, at most 6 times. A search that still has no passing and failing end, or that
   passes below and fails above, stops the whole characterisation, and no Liberty is written.
-- Then 12 bisections. Without widening, the final bracket is 0.1 ps wide, well under the 30% margin
-  at which signoff's arcs check expects the cell to be disturbed. The passing end is written, as
-  Liberty prints it, and is the value that was simulated.
+- Then runs narrow the bracket until it is 2^12 times narrower, 0.1 ps without widening. Each run
+  is placed by the ITP method (An Enhancement of the Bisection Method Average Performance Preserving
+  Minmax Optimality, Oliveira and Takahashi, section 2) with its n0 at 1: a regula falsi point moved
+  toward the middle and kept within a radius of it that shrinks with each run. That takes at most 13
+  runs, one more than bisection. The regula falsi point is taken on the margin of each end, the
+  logarithm of its push-out (delay less the reference) over the push-out allowed, which falls about
+  in a straight line with the value near the limit (HVDFFR, setup of D rising at typ, 0.04 ns: the
+  push-out falls 1.26 to 1.35 times for each 5 ps from 10 to 50 ps past the captured edge, in
+  `tests/cases/char/hvdffr_pushout.sp` of `make cases`, run of 2026-12-20). Where an end has no
+  margin (Q lost its value, or its delay is no longer than the reference's, or the check moves no
+  output), the run is the middle, as in bisection.
+- The passing end is written, as Liberty prints it, and is the value that was simulated. It lies
+  at most 0.1 ps above the failing end, well under the 30% margin at which signoff's arcs check
+  expects the cell to be disturbed.
 - A deck stops (`stop when`) once Q leaves its band after the judging time, because that outcome is
   final. A deck that ends early with Q still in its band is an error.
 
-`char/tests/test_constraint.py` tests the search on a stand-in function (answer within one step, a
-fixed number of steps, no bracket, a non-monotonic outcome) and on decks that never store or stick
-at half VDD. `char/tests/test_latch.py` runs ngspice at one grid point on the extracted netlist: at
-the committed setup, hold and pulse width the cell passes by the definition, and one search step
-shorter it fails. That test builds its decks with the characteriser's own code, so
-`char/tests/test_latch_deck.py` checks the same first entry (GATE and D at 0.04 ns, typ) with a deck
-written apart from it, `tests/cases/char/hvdlat_setup_hold.sp`: D's move 2 ps longer than each setup
-and hold keeps the latch's value as the definition says, and 2 ps shorter does not (pytest in
-`make unit`, run of 2026-12-19). At that entry setup is -13.5 ps (D rising) and 69.6 ps (D falling),
-hold 32.2 and 13.3 ps, so a swapped edge or a factor of 2 fails it. `char/tests/test_flop.py` does
-the same for HVDFFR at its first entry (CLK and the constrained pin at 0.04 ns): setup and hold of
-D rising and falling, recovery, removal, and the three pulse widths, on the committed Liberty in
-`make unit`. `make check-constraints` runs the searches of HVDLAT at typ afresh into `build/check/`
-and `test_latch.py` on what they give. The `[[fault]]` `char_search_failing_end` plants a search
-that answers with the failing end of its bracket, one step short, and must be caught by that
-target. HVDFFR's searches go through the same `search()` of `char/constraints.py`, and are left out of that target because
-they would add about 11 CPU minutes to each run of the fault.
+Where the stored value fails before the delay does, the bound changes nothing: HVDLAT's D falling
+and HVDFFR's RESET_B low pulse with CLK = 0 reach Q's 50% point on time and then lose the value.
+
+`char/tests/test_constraint.py` tests the search on stand-in functions (answer within one step, a
+fixed number of steps without margins, fewer with an exponential push-out, no more than one run past
+bisection with margins that mislead, no bracket, a non-monotonic outcome), the judgement of a run
+just inside and past its limit, and decks that never store or stick at half VDD.
+`char/tests/test_latch.py` runs ngspice at one grid point on the extracted netlist: at the committed
+setup, hold and pulse width the cell passes by the definition, with the point's own reference run,
+and one search step shorter it fails. `char/tests/test_flop.py` does the same for HVDFFR at its
+first entry (CLK and the constrained pin at 0.04 ns): setup and hold of D rising and falling,
+recovery, removal, and the three pulse widths, on the committed Liberty in `make unit`. Those tests
+build their decks with the characteriser's own code, so two checks use decks written apart from it:
+
+- `char/tests/test_pushout_deck.py` (`tests/cases/char/hvdffr_setup_pushout.sp`,
+  `hvdlat_setup_pushout.sp`): the setup of D rising at the first entry of the slow Liberty, HVDFFR
+  on CLK to Q and HVDLAT on D to Q. At the setup the delay is within 10% of the deck's own
+  reference, with 1 ps allowed for model noise, and 2 ps shorter it is past 10% or the value is
+  lost. Run of 2026-12-20 (pytest in `make unit`), slow_3p00V_125C:
+
+  | cell | setup in Liberty | reference | at the setup | 2 ps shorter | 1.1 x reference |
+  |---|---|---|---|---|---|
+  | HVDFFR, CLK to Q | 179.672 ps | 373.98 ps | 412.19 ps | 414.49 ps | 411.38 ps |
+  | HVDLAT, D to Q | -9.040 ps | 206.99 ps | 227.49 ps | 228.96 ps | 227.69 ps |
+
+  HVDFFR is within its limit only by the 1 ps allowed, because the characteriser caps the
+  flip-flop's time step at 50 ps (the review table, C-7). A swapped edge or a factor of 2 in the
+  push-out fails both rows.
+- `char/tests/test_latch_deck.py` (`tests/cases/char/hvdlat_setup_hold.sp`): HVDLAT's hold of D
+  rising and falling and its setup of D falling, which the stored value limits, at the first entry
+  at typ. D's move 2 ps longer keeps the latch's value as the definition says, and 2 ps shorter
+  does not. At that entry the setup of D falling is 69.6 ps and the holds are 32.2 ps (D rising)
+  and 13.3 ps (D falling), so a swapped edge or a factor of 2 fails it (pytest in `make unit`, run
+  of 2026-12-20).
+
+`make check-constraints` searches HVDLAT and HVDFFR afresh at typ on their first grid point
+(`tests/cases/char/one_point.toml`) into `build/check/`, and runs the one-point tests of
+`test_latch.py` and `test_flop.py` on what it gives. The `[[fault]]` `char_search_failing_end`
+plants a search that answers with the failing end of its bracket, up to one step short, and must be
+caught by that target. The target took 3.9 CPU min, and with the fault planted all 14 of its tests
+failed (runs of 2026-12-20).
 
 ## Energy, capacitance, leakage
 
@@ -290,37 +336,33 @@ leakage states differ by 2.3 times, so a swapped state fails the check.
 
 ## CPU time
 
-`.ci/run` on a clean clone of 2026-12-19, 8 cores (ngspice CPU seconds as `char/characterise.py`
-prints them):
+`make lib` on 8 cores with nothing else running, 2026-12-20, the code of this page (ngspice CPU
+minutes as `char/characterise.py` prints them; CI prints the same table):
 
-| corner | cell | runs | CPU s |
-|---|---|---|---|
-| typ_3p30V_25C | HVINV_X1 | 27 | 5.1 |
-| typ_3p30V_25C | HVTIE | 1 | 0.1 |
-| slow_3p00V_125C | HVINV_X1 | 27 | 5.3 |
-| slow_3p00V_125C | HVTIE | 1 | 0.1 |
+| corner | cell | runs | CPU min | search points | search runs | a point |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | HVINV_X1 | 27 | 0.14 | | | |
+| typ_3p30V_25C | HVDLAT | 654 | 7.09 | 42 | 578 | 13.8 |
+| typ_3p30V_25C | HVMAJ3 | 158 | 3.08 | | | |
+| typ_3p30V_25C | HVDFFR | 1164 | 15.99 | 72 | 972 | 13.5 |
+| typ_3p30V_25C | HVTIE | 1 | 0.00 | | | |
+| slow_3p00V_125C | HVINV_X1 | 27 | 0.15 | | | |
+| slow_3p00V_125C | HVDLAT | 671 | 7.20 | 42 | 595 | 14.2 |
+| slow_3p00V_125C | HVMAJ3 | 158 | 3.26 | | | |
+| slow_3p00V_125C | HVDFFR | 1170 | 15.10 | 72 | 978 | 13.6 |
+| slow_3p00V_125C | HVTIE | 1 | 0.00 | | | |
 
-With the Python driver, `make lib` took 0.20 CPU minutes, against the ceiling of 60 for the
-whole library in architecture section 9.
+`make lib` took 52.3 CPU minutes in all (user and system time, Python included). Search runs count
+the reference runs. Before the 10% bound, each search point took 14.2 runs (HVDFFR at typ: 1024
+runs for its 72 points, CI on a clean clone of c7093b3), and the same machine, busy with a test run
+at the start, took 54.2 CPU minutes for the split characteriser of d472f80, whose Liberty is
+byte-identical to that of c7093b3. A search whose value the delay limits takes as few as 8 runs
+with its reference; where the ends' margins mislead the regula falsi point it takes up to 16
+without widening (the reference, two ends and 13), and a search limited by the stored value is a
+bisection of 14 runs as before (HVDLAT's hold, HVDFFR's removal). On average the reference runs about
+cancel the saving. The same work took 40.5 CPU minutes in CI on c7093b3,
+with the machine shared among all of `make test`'s jobs, so CPU minutes are only compared within
+one kind of run.
 
-HVDLAT, HVMAJ3 and HVDFFR came later. `.ci/run` on a clean clone of 2026-12-20, 8 cores, shared
-with the blocks' ORFS runs:
-
-| corner | cell | runs | CPU s |
-|---|---|---|---|
-| typ_3p30V_25C | HVINV_X1 | 27 | 8.3 |
-| typ_3p30V_25C | HVDLAT | 654 | 386.6 |
-| typ_3p30V_25C | HVMAJ3 | 158 | 181.4 |
-| typ_3p30V_25C | HVDFFR | 1216 | 892.1 |
-| typ_3p30V_25C | HVTIE | 1 | 0.1 |
-| slow_3p00V_125C | HVINV_X1 | 27 | 7.8 |
-| slow_3p00V_125C | HVDLAT | 659 | 370.6 |
-| slow_3p00V_125C | HVMAJ3 | 158 | 176.9 |
-| slow_3p00V_125C | HVDFFR | 1229 | 877.4 |
-| slow_3p00V_125C | HVTIE | 1 | 0.1 |
-
-`make lib` took 48.6 CPU minutes in all (user and system time, Python included), of which HVDFFR's
-ngspice runs are 29.5. Of HVDFFR's time at typ, a sample of one run in six from an earlier run put
-about 560 s in the 1026 search runs (0.4 to 0.7 s each) and the rest mostly in the 150 arc runs.
-The cells of the first set leave 11 CPU minutes of the ceiling of 60 (architecture section 9) for
-the cells still to come. HVTMRDFF, characterised as HVDFFR is, would not fit in them.
+The characterisation ceiling of architecture section 9 is 90 CPU minutes for eleven cells, about 40
+of them HVTMRDFF's at both corners.
