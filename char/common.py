@@ -75,10 +75,11 @@ class Constraint:
     widenings: int
     settle_ns: float
     specify_point: list
+    predicted_half_width_ns: float = 0.0    # 0: each point's bracket is centred on the point before
 
     @property
     def step_ns(self):
-        """Final bracket of a search that did not widen."""
+        """Final bracket of every search: the first bracket, 2 ** steps times narrower."""
         return 2 * self.half_width_ns / 2 ** self.steps
 
 
@@ -184,6 +185,11 @@ def constraint_from(path):
         raise RunError(f"{path}: [constraint]: {problem}") from None
     if settings.steps < 1 or settings.widenings < 0 or settings.half_width_ns <= 0:
         raise RunError(f"{path}: [constraint] needs steps >= 1, widenings >= 0 and half_width_ns > 0")
+    if not 0 <= settings.predicted_half_width_ns <= settings.half_width_ns:
+        raise RunError(f"{path}: [constraint] needs predicted_half_width_ns from 0 to half_width_ns")
+    if settings.predicted_half_width_ns and settings.predicted_half_width_ns < settings.step_ns:
+        raise RunError(f"{path}: [constraint] predicted_half_width_ns is under the final bracket "
+                       f"{settings.step_ns:.6g}")
     return settings
 
 

@@ -14,23 +14,23 @@ from common import (BAND, SLEW_HIGH, SLEW_LOW, STORE, Cell, Constraint, Corner, 
 
 
 LEAD = 0.5                         # ns before the first edge of a constraint run
-PUSHOUT = 0.1                      # a constraint holds while the output's delay is at most this share over its reference
-FAR_NS = 2.0                       # a reference run's edges lie this much further apart than both ramps
+PUSHOUT = 0.1                      # the output's delay may be this share over its reference
+FAR_NS = 2.0                       # ns from one edge of a reference run to the next
 EXTRA_STEPS = 1                    # runs that a search may take past bisection's count (the ITP method's n0)
 TRUNCATION = 0.4                   # the ITP method's k1 times the first bracket's width, with its k2 at 2
 
 
-def search(evaluate, start, half_width, steps, widenings):
+def search(evaluate, start, half_width, final, widenings):
     """Least value at which a run passes, for runs that fail below some value and pass above. evaluate(value)
     gives (passes, margin): margin is the output's delay less its limit in ns (over 0 where the run fails),
     or None where the run gives no such figure (the value was lost, or the check moves no output).
     Both ends of [start - half_width, start + half_width] are tried first. A bracket that does not hold the
-    answer is moved past its end and doubled, at most widenings times. Then runs narrow it until it is
-    2 ** steps times narrower, each at the point of the ITP method (An Enhancement of the Bisection Method
-    Average Performance Preserving Minmax Optimality, Oliveira and Takahashi, section 2): the regula falsi
-    point of the two ends' margins, moved toward the middle and kept within a radius of it that shrinks
-    with each run, or the middle itself where an end has no margin. That takes at most steps + EXTRA_STEPS
-    runs, and fewer where the delay changes smoothly with the value.
+    answer is moved past its end and doubled, at most widenings times. Then runs narrow it to final, each
+    at the point of the ITP method (An Enhancement of the Bisection Method Average Performance Preserving
+    Minmax Optimality, Oliveira and Takahashi, section 2): the regula falsi point of the two ends' margins,
+    moved toward the middle and kept within a radius of it that shrinks with each run, or the middle itself
+    where an end has no margin. That takes at most EXTRA_STEPS runs more than bisection, and fewer where
+    the delay changes smoothly with the value.
     Returns (passing end, failing end) of the final bracket."""
     low, high = start - half_width, start + half_width
     (low_passes, low_margin), (high_passes, high_margin) = evaluate(low), evaluate(high)
@@ -52,8 +52,8 @@ def search(evaluate, start, half_width, steps, widenings):
         outcome = "passes" if low_passes else "fails"
         raise RunError(f"{outcome} from {low:.6g} to {high:.6g} ns after {widenings} widenings: no answer bracketed")
     width = high - low
-    final = width / 2 ** steps
-    for run in range(steps + EXTRA_STEPS):
+    steps = max(0, math.ceil(math.log2(width / final) - 1e-9)) + EXTRA_STEPS
+    for run in range(steps):
         if high - low <= final * (1 + 1e-9):
             break
         middle = (low + high) / 2
@@ -63,7 +63,7 @@ def search(evaluate, start, half_width, steps, widenings):
             toward = 1.0 if middle >= falsi else -1.0
             shift = TRUNCATION * (high - low) ** 2 / width
             moved = falsi + toward * shift if shift <= abs(middle - falsi) else middle
-            radius = final / 2 * 2 ** (steps + EXTRA_STEPS - run) - (high - low) / 2
+            radius = final / 2 * 2 ** (steps - run) - (high - low) / 2
             value = moved if abs(moved - middle) <= radius else middle - toward * radius
         passes, margin = evaluate(value)
         if passes:
@@ -71,8 +71,20 @@ def search(evaluate, start, half_width, steps, widenings):
         else:
             low, low_margin = value, margin
     if high - low > final * (1 + 1e-9):
-        raise RunError(f"the bracket is {high - low:.6g} ns wide after {steps + EXTRA_STEPS} runs, not {final:.6g}")
+        raise RunError(f"the bracket is {high - low:.6g} ns wide after {steps} runs, not {final:.6g}")
     return high, low
+
+
+def predicted(point, found):
+    """The value at point (i, j) from three neighbours already found around one corner of it, as if the
+    related and the constrained slew acted apart: found[(a, j)] + found[(i, b)] - found[(a, b)]; None
+    where no such three are found."""
+    i, j = point
+    for a in (i - 1, i + 1):
+        for b in (j - 1, j + 1):
+            if (a, j) in found and (i, b) in found and (a, b) in found:
+                return found[(a, j)][0] + found[(i, b)][0] - found[(a, b)][0]
+    return None
 
 
 def snake(rows, columns):
@@ -145,6 +157,7 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(related_ramp, data_ramp) / 20.0, 0.001), 0.01)),
         "tmax": "0.01", "event_measures": event_lines(node(pin), event, t_event, vdd),
+        **deadline_values(node(pin), None, t_from),
     }
     return Trial(check, old, level, values, t_before, t_from, t_stop, event, t_event)
 
@@ -165,8 +178,33 @@ def event_lines(pin_node, event, t_event, vdd):
                       "else", 'echo "t_cross = -1"', "end"])
 
 
+def deadline_values(pin_node, step, t_from, limit=None, vdd=None):
+    """Template values that stop a run at the deadline, t_event plus limit, where Q has not crossed 50% of
+    VDD toward its level by then: that run fails on its delay, so it goes on only until Q crosses (the
+    delay is the search's margin) and prints late = 1, with no level measures. Every other run goes on
+    as it was, with its level measures and late = 0. Without a limit, or with a deadline past t_from,
+    no deadline."""
+    level = "\n".join([f"meas tran q_low min v({pin_node}) from={edge_time(t_from)}n",
+                       f"meas tran q_high max v({pin_node}) from={edge_time(t_from)}n"])
+    if limit is None or step.t_event + limit >= t_from:
+        return {"deadline_stop": "", "deadline_check": "", "level_measures": level}
+    deadline, start, middle = edge_time(step.t_event + limit), edge_time(step.t_event), number(vdd / 2)
+    extreme, short, beyond = ("max", "<", ">") if step.event == "rise" else ("min", ">", "<")
+    values = step.values
+    bands = [f"stop when v({pin_node}) < {values['band_low']} when time > {values['t_from']}n",
+             f"stop when v({pin_node}) > {values['band_high']} when time > {values['t_from']}n"]
+    check = [f"meas tran q_reached {extreme} v({pin_node}) from={start}n to={deadline}n", "delete all", "let late = 0",
+             f"if q_reached {short} {middle}", "let late = 1", f"stop when v({pin_node}) {beyond} {middle}", "end",
+             *bands, "resume", "print late"]
+    return {"deadline_stop": f"stop when time > {deadline}n", "deadline_check": "\n".join(check),
+            "level_measures": "\n".join(["if late < 0.5", level, "end"])}
+
+
 def measures_of(step):
-    return CONSTRAINT_MEASURES + (["t_cross"] if step.event else [])
+    return CONSTRAINT_MEASURES + (["t_cross", "late"] if step.event else [])
+
+
+OPTIONAL_MEASURES = ("q_low", "q_high", "late")    # a run stopped at its deadline has no level measures
 
 
 def judge(step, measures, vdd, limit=None):
@@ -178,6 +216,12 @@ def judge(step, measures, vdd, limit=None):
     before = measures["q_before"]
     if abs(before - step.old * vdd) > BAND * vdd:
         raise RunError(f"Q at {before:.4g} V before the edges, not the stored {step.old}")
+    if measures.get("late", 0) > 0.5:
+        crossed = measures["t_cross"]
+        return False, crossed * 1e9 - step.t_event if crossed >= 0 else None
+    missing = [name for name in ("q_low", "q_high") if name not in measures]
+    if missing:
+        raise RunError(f"no value for measure {', '.join(missing)}")
     inside = (step.level - BAND) * vdd <= measures["q_low"] and measures["q_high"] <= (step.level + BAND) * vdd
     ended = measures["t_last"] >= (step.t_stop - 1e-3) * 1e-9
     if inside and not ended:
@@ -196,14 +240,19 @@ def judge(step, measures, vdd, limit=None):
 
 def search_table(evaluate_at, points, settings):
     """search() at each point in turn, its first bracket centred on the result of the point before (the
-    first point's on start_ns); evaluate_at(point, value) gives (passes, margin). Each value is tried as
-    Liberty will print it. Returns {point: (passing end, failing end)}."""
+    first point's on start_ns), or, with predicted_half_width_ns, on the value predicted() from three
+    points found; evaluate_at(point, value) gives (passes, margin). Each value is tried as Liberty will
+    print it. Returns {point: (passing end, failing end)}."""
     found = {}
     centre = settings.start_ns
     for point in points:
+        half_width = settings.half_width_ns
+        guess = predicted(point, found) if settings.predicted_half_width_ns else None
+        if guess is not None:
+            centre, half_width = guess, settings.predicted_half_width_ns
         try:
             passing, failing = search(lambda value: evaluate_at(point, float(number(value))), centre,
-                                      settings.half_width_ns, settings.steps, settings.widenings)
+                                      half_width, settings.step_ns, settings.widenings)
         except RunError as problem:
             raise RunError(f"point {point[0]},{point[1]}: {problem}") from None
         found[point] = (float(number(passing)), float(number(failing)))
@@ -223,9 +272,13 @@ def margin_of(passes, delay, limit, reference):
     return margin if passes == (margin <= 0) else None
 
 
-def far_value(related_slew, constrained_slew):
-    """The value of a reference run, whose edges are far apart: both ramps and FAR_NS more."""
-    return (related_slew + constrained_slew) / (SLEW_HIGH - SLEW_LOW) + FAR_NS
+def far_value(check, related_slew, constrained_slew):
+    """The value of a reference run, whose edges are far apart: FAR_NS from the end of one edge to the start
+    of the other, or a pulse whose top lasts FAR_NS."""
+    related_ramp = related_slew / (SLEW_HIGH - SLEW_LOW)
+    if check in WIDTHS:
+        return related_ramp + FAR_NS
+    return (related_ramp + constrained_slew / (SLEW_HIGH - SLEW_LOW)) / 2 + FAR_NS
 
 
 @dataclass
@@ -262,9 +315,12 @@ class Search:
         """(step, passes, delay) of the run at value in the point's folder name, judged on the limit of the
         point (none for the reference run)."""
         step = self.trial(point, value)
+        limit = self.limits.get(point)
+        if limit is not None:
+            step.values.update(deadline_values(step.values["pin_node"], step, step.t_from, limit, self.corner.vdd))
         template = "flop_constraint.sp" if self.cell.flop else "constraint.sp"
         folder = self.folder / f"{point[0]}_{point[1]}" / name
-        measures, spent = spice.run(spice.fill(template, step.values), folder, measures_of(step))
+        measures, spent = spice.run(spice.fill(template, step.values), folder, measures_of(step), OPTIONAL_MEASURES)
         self.simulations += 1
         self.seconds += spent
         self.runs[point] = self.runs.get(point, 0) + 1
@@ -282,8 +338,9 @@ class Search:
         check moves no output."""
         if point not in self.limits:
             self.limits[point] = None
-            if self.trial(point, far_value(*self.slews(point))).event:
-                _, _, delay = self.simulate(point, far_value(*self.slews(point)), "reference")
+            far = far_value(self.check, *self.slews(point))
+            if self.trial(point, far).event:
+                _, _, delay = self.simulate(point, far, "reference")
                 self.references[point] = delay
                 self.limits[point] = (1 + PUSHOUT) * delay
         return self.limits[point]
@@ -459,6 +516,7 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(ramp, other_ramp) / 20.0, 0.001), 0.01)),
         "tmax": number(CONSTRAINT_TMAX), "event_measures": event_lines(node(pin), event, t_event, vdd),
+        **deadline_values(node(pin), None, t_from),
     }
     return Trial(check, stored, level, values, t_before, t_from, t_stop, event, t_event)
 

@@ -45,9 +45,9 @@ def subckt_ports(netlist, cell):
     raise RunError(f"{netlist} has no .subckt {cell}")
 
 
-def read_measures(log, names):
-    """Values of the measures named, from an ngspice log. A measure that is missing, printed twice,
-    reported as failed or not a finite number is an error, as is any ngspice error line."""
+def read_measures(log, names, optional=()):
+    """Values of the measures named, from an ngspice log. A measure that is missing (unless optional),
+    printed twice, reported as failed or not a finite number is an error, as is any ngspice error line."""
     values = {}
     for line in log.splitlines():
         text = line.strip()
@@ -66,15 +66,16 @@ def read_measures(log, names):
         if not math.isfinite(value):
             raise RunError(f"measure {name} is {word}")
         values[name] = value
-    missing = [name for name in names if name not in values]
+    missing = [name for name in names if name not in values and name not in optional]
     if missing:
         raise RunError(f"no value for measure {', '.join(missing)}")
     return values
 
 
-def run(deck, folder, names):
+def run(deck, folder, names, optional=()):
     """Run deck (text) with ngspice -b, one thread, in folder, which is emptied first.
-    Returns ({measure: value} for names, CPU seconds); anything short of every measure is a RunError."""
+    Returns ({measure: value} for names, CPU seconds); anything short of every measure but the optional
+    ones is a RunError."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -93,6 +94,6 @@ def run(deck, folder, names):
     if process.returncode != 0:
         raise RunError(f"{folder}: ngspice exit status {process.returncode}")
     try:
-        return read_measures(text, names), seconds
+        return read_measures(text, names, optional), seconds
     except RunError as problem:
         raise RunError(f"{folder}: {problem}") from None

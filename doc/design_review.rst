@@ -8,7 +8,7 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, C-7 and C-8 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
+was built, C-7 to C-9 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
 study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
@@ -18,8 +18,8 @@ requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1
 DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
 
-Runs named here are of 2026-12-19, and those of W-1 to W-6, S-1 to S-4, C-7, C-8 and DR-24 to DR-34
-of 2026-12-20. A part that is not built
+Runs named here are of 2026-12-19, and those of W-1 to W-6, S-1 to S-4, C-7 to C-9 and DR-24 to
+DR-34 of 2026-12-20. A part that is not built
 is covered by its ``signoff/pending`` row, named in the last column.
 
 .. list-table::
@@ -226,13 +226,13 @@ is covered by its ``signoff/pending`` row, named in the last column.
        longer.
      - high
      - Setup, hold, recovery and pulse widths are taken where the output's delay is at most 10% over
-       its reference, a run with the edges 2 ns beyond both ramps apart (``char/constraints.py``,
+       its reference, a run with 2 ns between its edges (``char/constraints.py``,
        ``doc/characterisation.md``). HVDFFR's setup of D rising at its first entry went from 81.1 to
-       107.9 ps at typ and from 135.4 to 179.7 ps at slow, its hold of D rising from -80.6 to
-       -74.9 ps at typ.
+       108.0 ps at typ and from 135.4 to 179.9 ps at slow, its hold of D rising from -80.6 to
+       -74.8 ps at typ.
      - ``char/tests/test_pushout_deck.py`` (decks written apart from the characteriser, slow corner,
-       first entry): HVDFFR 412.19 ps at the setup against 411.38 ps, 1.1 times its 373.98 ps
-       reference, within the 1 ps allowed, and 414.49 ps 2 ps shorter; the one-point tests of
+       first entry): HVDFFR 411.93 ps at the setup against 411.38 ps, 1.1 times its 373.98 ps
+       reference, within the 1 ps allowed, and 414.22 ps 2 ps shorter; the one-point tests of
        ``char/tests/test_flop.py``.
    * - DR-29
      - CI on a clean clone of 854c54a took 35.5 min wall: characterisation 48.0 CPU min and signoff
@@ -260,18 +260,21 @@ is covered by its ``signoff/pending`` row, named in the last column.
        stops the characterisation.
      - ``char/tests/test_constraint.py`` and ``test_flop.py`` (checks-are-judged-on-the-output-they-move,
        the delay-limit edge, the stuck latch's reference); ``char/tests/test_pushout_deck.py``: HVDLAT
-       227.49 ps at its slow setup against 227.69 ps, 1.1 times its 206.99 ps reference, and
-       228.96 ps 2 ps shorter.
+       227.52 ps at its slow setup against 227.69 ps, 1.1 times its 206.99 ps reference, and
+       229.00 ps 2 ps shorter.
    * - DR-34
      - Budgets: HVTMRDFF's runs take about 2.8 times HVDFFR's, about 40 CPU min at both corners,
        past a ceiling of 60 shared with ten other cells. Neighbouring table points differ by 34 to
        280 ps, so a narrow starting bracket rarely holds.
      - medium
-     - The search keeps its wide first bracket and places each run by the ITP method on the
-       logarithm of the push-out, at most one run past bisection. CI prints runs, CPU minutes and
-       search runs a point for each cell. The characterisation ceiling is 90 CPU min.
-     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-20 on 8 cores, alone: 52.3 CPU min,
-       13.5 to 14.2 runs a search point with the reference runs, against 14.2 before
+     - Each run is placed by the ITP method on the logarithm of the push-out, at most one run past
+       bisection. A point with three neighbours found around one corner starts from the value they
+       predict with a half-width of 12.8 ps, widening as before (their error: median 9.6 ps, 90% under
+       36 ps). A run whose output has not crossed by its deadline stops when it crosses. CI prints
+       runs, CPU minutes and search runs a point for each cell. The characterisation ceiling is 90
+       CPU min.
+     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-20 on 8 cores, alone: 48.35 CPU min,
+       12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
@@ -448,8 +451,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
        ``sg13g2_dfrbp_1`` has setup plus hold of about 57 ps at the same kind of point.
      - medium
      - Constraints at 10% push-out over a reference run at each table point (DR-25, DR-33). At that
-       point setup is now 107.9 ps and hold -74.9 ps. The setup of D falling moved most, from 3.4 to
-       130.6 ps at the first entry and by up to 436 ps at typ, because CLK to Q of a captured 0 keeps
+       point setup is now 108.0 ps and hold -74.8 ps. The setup of D falling moved most, from 3.4 to
+       130.7 ps at the first entry and by up to 438 ps at typ, because CLK to Q of a captured 0 keeps
        a long tail while the master's write of 0 finishes (C-6).
      - ``tests/cases/char/hvdffr_pushout.sp`` (``make cases``); ``char/tests/test_pushout_deck.py``;
        the one-point tests of ``char/tests/test_flop.py``.
@@ -465,10 +468,10 @@ is covered by its ``signoff/pending`` row, named in the last column.
    * - C-7
      - The flip-flop's constraint runs cap the time step at 50 ps. At HVDFFR's slow setup of D rising
        (first entry) this puts the reference 1.8 ps above a run capped at 5, 2 or 1 ps (373.99 ps),
-       so the setup found is about 0.7 ps too short: the deck written apart gives 412.19 ps at it
+       so the setup found is about 0.5 ps too short: the deck written apart gives 411.93 ps at it
        against 411.38 ps.
      - low
-     - None: the cross-check allows 1 ps of model noise and is met by 0.19 ps; a cap of 5 ps would
+     - None: the cross-check allows 1 ps of model noise and is met by 0.45 ps; a cap of 5 ps would
        make HVDFFR's searches several times longer.
      - ``char/tests/test_pushout_deck.py``.
    * - C-8
@@ -478,6 +481,15 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - low
      - The latch keeps its 10 ps cap.
      - HVDLAT characterised at both corners with each cap, run of 2026-12-20.
+   * - C-9
+     - HVDFFR's setup of D falling lies on the long tail of CLK to Q (C-5), so it moves with the
+       reference run: at CLK and D 4.0 ns, a reference with 2 ns between its edges, in place of one
+       with 2 ns more than both ramps (7 ns and 12 ns of data-to-clock time), moved it by 4.9 ps at
+       typ and 5.1 ps at slow.
+     - low
+     - None: the reference has 2 ns from the end of one edge to the start of the other at every
+       point, and the table says so.
+     - ``make lib`` of 2026-12-20, before and after the change of the reference.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

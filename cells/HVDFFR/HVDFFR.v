@@ -60,11 +60,11 @@ module HVDFFR (Q, Q_N, CLK, D, RESET_B);
 		(negedge RESET_B => (Q +: 1'b0)) = 0.474;
 		(posedge CLK => (Q_N -: D)) = (0.387, 0.420);
 		(negedge RESET_B => (Q_N -: 1'b0)) = 0.596;
-		$setuphold(posedge CLK, posedge D, 0.129776, -0.110543, notifier,,, delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, 0.165036, -0.00132, notifier,,, delayed_CLK, delayed_D);
-		$recrem(posedge RESET_B, posedge CLK, 0.11028, -0.0978, notifier,,, delayed_RESET_B, delayed_CLK);
-		$width(posedge CLK, 0.240667, 0, notifier);
-		$width(negedge CLK, 0.296449, 0, notifier);
+		$setuphold(posedge CLK, posedge D, 0.129859, -0.110452, notifier,,, delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.165011, -0.000700178, notifier,,, delayed_CLK, delayed_D);
+		$recrem(posedge RESET_B, posedge CLK, 0.110288, -0.0978, notifier,,, delayed_RESET_B, delayed_CLK);
+		$width(posedge CLK, 0.241087, 0, notifier);
+		$width(negedge CLK, 0.296451, 0, notifier);
 		$width(negedge RESET_B, 0.3989, 0, notifier);
 	endspecify
 endmodule

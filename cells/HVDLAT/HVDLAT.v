@@ -49,9 +49,9 @@ module HVDLAT (Q, D, GATE);
 	specify
 		(D => Q) = (0.196, 0.200);
 		(posedge GATE => (Q +: D)) = (0.322, 0.267);
-		$setuphold(negedge GATE, posedge D, -0.0580797, 0.0873, notifier,,, delayed_GATE, delayed_D);
-		$setuphold(negedge GATE, negedge D, 0.0996, 0.0081, notifier,,, delayed_GATE, delayed_D);
-		$width(posedge GATE, 0.247286, 0, notifier);
+		$setuphold(negedge GATE, posedge D, -0.0580873, 0.0873, notifier,,, delayed_GATE, delayed_D);
+		$setuphold(negedge GATE, negedge D, 0.0995, 0.0081, notifier,,, delayed_GATE, delayed_D);
+		$width(posedge GATE, 0.247356, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

@@ -24,10 +24,11 @@ Cload ${pin_node} 0 ${load}p
 set num_threads=1
 stop when v(${pin_node}) < ${band_low} when time > ${t_from}n
 stop when v(${pin_node}) > ${band_high} when time > ${t_from}n
+${deadline_stop}
 run
+${deadline_check}
 meas tran q_before find v(${pin_node}) at=${t_before}n
-meas tran q_low min v(${pin_node}) from=${t_from}n
-meas tran q_high max v(${pin_node}) from=${t_from}n
+${level_measures}
 meas tran t_last max time
 ${event_measures}
 quit

@@ -3,6 +3,7 @@ import math
 import pytest
 
 import characterise
+import common
 import constraints
 import spice
 from common import Cell, Constraint, Corner
@@ -48,7 +49,7 @@ def at_root(root, monkeypatch):
 @pytest.mark.parametrize("answer", [0.0731, -0.0207, 0.0, 0.3, -0.1])
 def test_answer_within_one_step(answer):
     calls = []
-    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEP, WIDENINGS)
     assert failing < answer <= passing
     assert passing - failing == pytest.approx(STEP)
     assert calls[:2] == [START - HALF_WIDTH, START + HALF_WIDTH]
@@ -56,30 +57,31 @@ def test_answer_within_one_step(answer):
 
 @pytest.mark.parametrize("answer, widened", [(1.0, 1), (-1.5, 2), (0.0731, 0)])
 def test_step_count_fixed(answer, widened):
+    """Each widening costs its own run and one more bisection, so the final bracket stays one step."""
     calls = []
-    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
-    assert len(calls) == 2 + widened + STEPS
+    passing, failing = constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEP, WIDENINGS)
+    assert len(calls) == 2 + widened + STEPS + widened
     assert failing < answer <= passing
-    assert passing - failing == pytest.approx(STEP * 2 ** widened)
+    assert passing - failing == pytest.approx(STEP)
 
 
 @pytest.mark.parametrize("answer, outcome", [(100.0, "fails"), (-100.0, "passes")])
 def test_bracket_without_answer_fails(answer, outcome):
     calls = []
     with pytest.raises(RunError, match=f"{outcome} from .* no answer bracketed"):
-        constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEPS, WIDENINGS)
+        constraints.search(stand_in(answer, calls), START, HALF_WIDTH, STEP, WIDENINGS)
     assert len(calls) == 2 + WIDENINGS
 
 
 def test_outcome_against_the_value_fails():
     with pytest.raises(RunError, match="not monotonic"):
-        constraints.search(lambda value: (value < 0.05, None), START, HALF_WIDTH, STEPS, WIDENINGS)
+        constraints.search(lambda value: (value < 0.05, None), START, HALF_WIDTH, STEP, WIDENINGS)
 
 
 @pytest.mark.parametrize("answer, edge", [(0.1079, 0.082), (0.0731, None), (-0.1, -0.15), (0.25, 0.2)])
 def test_margins_save_runs(answer, edge):
     calls = []
-    passing, failing = constraints.search(pushed_out(answer, calls, edge), START, HALF_WIDTH, STEPS, WIDENINGS)
+    passing, failing = constraints.search(pushed_out(answer, calls, edge), START, HALF_WIDTH, STEP, WIDENINGS)
     assert failing < answer <= passing
     assert passing - failing <= STEP * (1 + 1e-9)
     assert len(calls) < 2 + STEPS
@@ -94,7 +96,7 @@ def test_margins_that_mislead_take_no_more_than_one_run_past_bisection(answer):
         calls.append(value)
         return value >= answer, 1.0 if value < answer else -1.0
 
-    passing, failing = constraints.search(evaluate, START, HALF_WIDTH, STEPS, WIDENINGS)
+    passing, failing = constraints.search(evaluate, START, HALF_WIDTH, STEP, WIDENINGS)
     assert failing < answer <= passing
     assert passing - failing <= STEP * (1 + 1e-9)
     assert len(calls) <= 2 + STEPS + constraints.EXTRA_STEPS
@@ -114,8 +116,10 @@ def test_margin_of(passes, delay, limit, reference, margin):
     assert found == (margin if margin is None else pytest.approx(margin))
 
 
-def test_reference_run_is_far_beyond_both_ramps():
-    assert constraints.far_value(0.04, 4.0) == pytest.approx((0.04 + 4.0) / 0.8 + constraints.FAR_NS)
+@pytest.mark.parametrize("check, far", [("setup", (0.05 + 5.0) / 2 + 2.0), ("hold", (0.05 + 5.0) / 2 + 2.0),
+                                        ("width", 0.05 + 2.0), ("clear_low", 0.05 + 2.0)])
+def test_reference_run_has_its_edges_far_apart(check, far):
+    assert constraints.far_value(check, 0.04, 4.0) == pytest.approx(far)
 
 
 def test_each_point_starts_from_its_neighbour():
@@ -133,6 +137,41 @@ def test_each_point_starts_from_its_neighbour():
         tried = [value for at, value in calls if at == point]
         assert tried[:2] == [pytest.approx(centre - HALF_WIDTH), pytest.approx(centre + HALF_WIDTH)]
         assert found[point][1] < answers[point] <= found[point][0]
+
+
+def test_prediction_needs_three_neighbours_around_a_corner():
+    found = {(0, 1): (0.20, 0.1999), (1, 2): (0.35, 0.3499), (0, 2): (0.42, 0.4199)}
+    assert constraints.predicted((1, 1), found) == pytest.approx(0.20 + 0.35 - 0.42)
+    assert constraints.predicted((1, 0), found) is None
+    assert constraints.predicted((0, 0), {}) is None
+
+
+def test_predicted_points_start_narrow():
+    settings = Constraint(**{**SETTINGS.__dict__, "predicted_half_width_ns": 0.0128})
+    answers = {(0, 0): 0.10, (0, 1): 0.18, (1, 1): 0.13, (1, 0): 0.06}
+    calls = []
+
+    def passes_at(point, value):
+        calls.append((point, value))
+        return value >= answers[point], None
+
+    found = constraints.search_table(passes_at, constraints.snake(2, 2), settings)
+    # (1, 0) has (0, 0), (1, 1) and (0, 1) about it: 0.10 + 0.13 - 0.18
+    tried = [value for at, value in calls if at == (1, 0)]
+    assert tried[:2] == [pytest.approx(0.05 - 0.0128, abs=1e-6), pytest.approx(0.05 + 0.0128, abs=1e-6)]
+    assert found[(1, 0)][1] < 0.06 <= found[(1, 0)][0]
+    assert found[(1, 0)][0] - found[(1, 0)][1] <= STEP * (1 + 1e-6)
+    assert len(tried) < 2 + STEPS
+
+
+@pytest.mark.parametrize("half_width, message", [(0.3, "from 0 to half_width_ns"),
+                                                 (0.00001, "under the final bracket")])
+def test_predicted_half_width_checked(tmp_path, half_width, message):
+    cells = tmp_path / "cells.toml"
+    entries = {**SETTINGS.__dict__, "predicted_half_width_ns": half_width}
+    cells.write_text("[constraint]\n" + "\n".join(f"{key} = {value}" for key, value in entries.items()) + "\n")
+    with pytest.raises(RunError, match=message):
+        common.constraint_from(cells)
 
 
 def test_snake_walks_to_neighbours():
@@ -180,10 +219,51 @@ def test_delay_in_time_with_the_level_lost_fails():
 
 def test_event_measures_need_their_crossing():
     step = setup_step(event="rise")
-    assert constraints.measures_of(step) == constraints.CONSTRAINT_MEASURES + ["t_cross"]
+    assert constraints.measures_of(step) == constraints.CONSTRAINT_MEASURES + ["t_cross", "late"]
     with pytest.raises(RunError, match="no value for measure t_cross"):
         spice.read_measures("q_before = 0\nq_low = 3.3\nq_high = 3.3\nt_last = 5e-9\n", constraints.measures_of(step))
     assert constraints.measures_of(setup_step()) == constraints.CONSTRAINT_MEASURES
+
+
+def test_run_stopped_at_its_deadline_fails_on_its_delay():
+    found = {"q_before": 0.0, "t_last": 1.31e-9, "t_cross": 1.3e-9, "late": 1.0}
+    assert constraints.judge(setup_step(event="rise"), found, 3.3, 0.275) == (False, pytest.approx(0.3))
+    assert constraints.judge(setup_step(event="rise"), {**found, "t_cross": -1}, 3.3, 0.275) == (False, None)
+
+
+def test_run_in_time_needs_its_level_measures():
+    found = {"q_before": 0.0, "q_high": 3.3, "t_last": 5e-9, "t_cross": 1.1e-9, "late": 0.0}
+    with pytest.raises(RunError, match="no value for measure q_low"):
+        constraints.judge(setup_step(event="rise"), found, 3.3, 0.275)
+
+
+def test_optional_measures_may_be_missing():
+    log = "q_before = 0\nt_last = 5e-9\n"
+    assert spice.read_measures(log, ["q_before", "t_last", "late"], ("late",)) == {"q_before": 0.0, "t_last": 5e-9}
+    with pytest.raises(RunError, match="no value for measure late"):
+        spice.read_measures(log, ["q_before", "t_last", "late"])
+
+
+def deadline_step():
+    values = {"band_low": "2.97", "band_high": "3.63", "t_from": "3"}
+    return Trial("setup", 0, 1, values, 0.5, 3.0, 5.0, "rise", 1.0)
+
+
+@pytest.mark.parametrize("limit, active", [(None, False), (0.3, True), (1.99, True), (2.0, False)])
+def test_deadline_only_before_the_level_is_judged(limit, active):
+    found = constraints.deadline_values("p_q", deadline_step(), 3.0, limit, 3.3)
+    assert bool(found["deadline_stop"]) is active and bool(found["deadline_check"]) is active
+    assert "meas tran q_low min v(p_q) from=3n" in found["level_measures"]
+    assert found["level_measures"].startswith("if late < 0.5") is active
+
+
+def test_deadline_check_keeps_the_level_stops():
+    found = constraints.deadline_values("p_q", deadline_step(), 3.0, 0.3, 3.3)
+    assert found["deadline_stop"] == "stop when time > 1.3n"
+    lines = found["deadline_check"].splitlines()
+    assert lines[0] == "meas tran q_reached max v(p_q) from=1n to=1.3n"
+    assert lines.index("delete all") < lines.index("stop when v(p_q) < 2.97 when time > 3n") < lines.index("resume")
+    assert "if q_reached < 1.65" in lines and "stop when v(p_q) > 1.65" in lines
 
 
 @pytest.mark.parametrize("event, words", [

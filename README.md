@@ -25,10 +25,10 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVTAP | 4 | 12.10 | NWell and substrate ties | |
 | HVFILL | 1 | 3.02 | row slice, no device | |
 
-HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -14.1 ps (D rising) and
+HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -14.2 ps (D rising) and
 77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.25 ns at 0.5 ns GATE
 transition. HVDFFR at typ, each pin at 0.15 ns: setup of D against CLK rising 113.8 ps (D rising)
-and 139.2 ps (D falling), hold -83.6 and 7.6 ps, recovery of RESET_B 113.9 ps, removal -89.9 ps;
+and 139.4 ps (D falling), hold -83.6 and 7.7 ps, recovery of RESET_B 113.9 ps, removal -89.9 ps;
 least CLK high and low pulses 0.24 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. Definitions are in
 `doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops): a constraint holds where the
 value is kept and the output's delay is at most 10% over that of a run with the edges far apart;

@@ -149,7 +149,7 @@ at one grid point with ngspice:
 
 - **setup_falling** of D against GATE: the least time from D's 50% crossing to GATE's falling 50%
   crossing at which the latch, holding the opposite value, stores the new D, and D to Q is at most
-  10% longer than with D's edge far from GATE's (2 ns more than both ramps before it), at the same
+  10% longer than with D's edge far from GATE's (ending 2 ns before GATE starts to fall), at the same
   slews and load. Stored means that Q lies within 10% of VDD of the new level from 2 ns to 4 ns after
   the end of the later of the two edges. D to Q runs from D's 50% crossing to Q's first 50% crossing
   after it.
@@ -157,12 +157,12 @@ at one grid point with ngspice:
   when D may move first) at which the old value is kept: Q never leaves 10% of VDD of the old level,
   from the first edge until 4 ns after the last. No output moves, so no delay is judged.
 - **Pulse width** (`min_pulse_width` on GATE): the least high time of GATE, 50% to 50%, that stores a
-  D set 1 ns before GATE rises, judged as for setup on GATE to Q against a pulse 2 ns longer than the
-  ramps; the greater of storing 1 and storing 0.
+  D set 1 ns before GATE rises, judged as for setup on GATE to Q against a pulse whose top lasts
+  2 ns; the greater of storing 1 and storing 0.
 
 Where D rises, D to Q binds before the stored value does: at GATE and D 0.04 ns, typ, the value is
 still stored with D 13.5 ps after GATE falls (the Liberty of c7093b3), while D to Q stays within 10%
-only up to 3.8 ps after it (`make lib` of 2026-12-20).
+only up to 4.0 ps after it (`make lib` of 2026-12-20).
 Where D falls, Q reaches its 50% point on time and then returns when D is too late, so the stored
 value binds.
 

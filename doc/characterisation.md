@@ -135,8 +135,8 @@ Each is a search as in the next section, on `char/templates/flop_constraint.sp`,
 the 3 x 3 table (related slew x constrained slew) or for each slew of the pulsed pin. Times are
 between 50% points. "Ends at" means Q within 10% of VDD of that level from 2 to 4 ns after the
 last edge (`settle_ns`). "In time" means that Q's first 50% crossing toward that level comes at most
-10% later after the edge named than in the point's reference run, which is the same run with the two
-edges 2 ns more than both ramps apart (the pulse that much wider).
+10% later after the edge named than in the point's reference run: the same run with 2 ns from the
+end of one edge to the start of the other, or a pulse whose top lasts 2 ns.
 
 | check | Liberty | the run passes when |
 |---|---|---|
@@ -175,8 +175,9 @@ edges 2 ns more than both ramps apart (the pulse that much wider).
 | recovery, removal | 2 x 9 points |
 | pulse widths | 3 pins' pulses x 2 cases x 3 slews |
 
-Each search point takes one reference run, where the check moves Q, and at most 16 runs without
-widening: the bracket's two ends and 14 more. The counts of the last run are under CPU time below.
+Each search point takes one reference run where the check moves Q, the bracket's two ends, and at
+most 13 more runs without widening (9 from a predicted centre). The counts of the last run are under
+CPU time below.
 
 ## Constraint searches
 
@@ -188,15 +189,20 @@ delay. A reference run that does not reach its level stops the characterisation.
 
 - The first bracket is centred on the result of the neighbouring point (the first point of a table
   on 0.1 ns) with a half-width of 0.2048 ns, and the points of a table are taken in an order where
-  each neighbours the one before.
+  each neighbours the one before. Where three points found lie around one corner of the point (four
+  of the nine of a 3 x 3 table), the bracket is centred instead on the value they predict as if the
+  two slews acted apart (a + b - c), with a half-width of 12.8 ps. Over the 80 such points of
+  `make lib` of 2026-12-20, the prediction from the final values missed by a median of 9.6 ps and
+  by under 36 ps at 90% of them, while neighbouring points differ by a median of 100 ps.
 - Both ends are simulated first. If they do not bracket the answer, the bracket is moved past its
   end and doubled, at most 6 times. A search that still has no passing and failing end, or that
   passes below and fails above, stops the whole characterisation, and no Liberty is written.
-- Then runs narrow the bracket until it is 2^12 times narrower, 0.1 ps without widening. Each run
-  is placed by the ITP method (An Enhancement of the Bisection Method Average Performance Preserving
-  Minmax Optimality, Oliveira and Takahashi, section 2) with its n0 at 1: a regula falsi point moved
-  toward the middle and kept within a radius of it that shrinks with each run. That takes at most 13
-  runs, one more than bisection. The regula falsi point is taken on the margin of each end, the
+- Then runs narrow the bracket to 0.1 ps (2 x 0.2048 ns over 2^12), each widening costing one run
+  more. Each run is placed by the ITP method (An Enhancement of the Bisection Method Average
+  Performance Preserving Minmax Optimality, Oliveira and Takahashi, section 2) with its n0 at 1: a
+  regula falsi point moved toward the middle and kept within a radius of it that shrinks with each
+  run. That takes at most one run more than bisection (13 from a bracket of 0.4096 ns, 9 from one of
+  25.6 ps). The regula falsi point is taken on the margin of each end, the
   logarithm of its push-out (delay less the reference) over the push-out allowed, which falls about
   in a straight line with the value near the limit (HVDFFR, setup of D rising at typ, 0.04 ns: the
   push-out falls 1.26 to 1.35 times for each 5 ps from 10 to 50 ps past the captured edge, in
@@ -208,6 +214,10 @@ delay. A reference run that does not reach its level stops the characterisation.
   expects the cell to be disturbed.
 - A deck stops (`stop when`) once Q leaves its band after the judging time, because that outcome is
   final. A deck that ends early with Q still in its band is an error.
+- Where the check moves Q, a run also pauses at its deadline, the edge named plus the point's limit,
+  when that comes before the judging time. If Q has not crossed 50% toward its level by then, the run
+  has failed: it goes on only until Q crosses, so that its delay still gives the margin, and prints
+  `late = 1` with no level measures. Otherwise it goes on to the end as before.
 
 Where the stored value fails before the delay does, the bound changes nothing: HVDLAT's D falling
 and HVDFFR's RESET_B low pulse with CLK = 0 reach Q's 50% point on time and then lose the value.
@@ -231,8 +241,8 @@ build their decks with the characteriser's own code, so two checks use decks wri
 
   | cell | setup in Liberty | reference | at the setup | 2 ps shorter | 1.1 x reference |
   |---|---|---|---|---|---|
-  | HVDFFR, CLK to Q | 179.672 ps | 373.98 ps | 412.19 ps | 414.49 ps | 411.38 ps |
-  | HVDLAT, D to Q | -9.040 ps | 206.99 ps | 227.49 ps | 228.96 ps | 227.69 ps |
+  | HVDFFR, CLK to Q | 179.900 ps | 373.98 ps | 411.93 ps | 414.22 ps | 411.38 ps |
+  | HVDLAT, D to Q | -9.086 ps | 206.99 ps | 227.52 ps | 229.00 ps | 227.69 ps |
 
   HVDFFR is within its limit only by the 1 ps allowed, because the characteriser caps the
   flip-flop's time step at 50 ps (the review table, C-7). A swapped edge or a factor of 2 in the
@@ -240,7 +250,7 @@ build their decks with the characteriser's own code, so two checks use decks wri
 - `char/tests/test_latch_deck.py` (`tests/cases/char/hvdlat_setup_hold.sp`): HVDLAT's hold of D
   rising and falling and its setup of D falling, which the stored value limits, at the first entry
   at typ. D's move 2 ps longer keeps the latch's value as the definition says, and 2 ps shorter
-  does not. At that entry the setup of D falling is 69.6 ps and the holds are 32.2 ps (D rising)
+  does not. At that entry the setup of D falling is 69.7 ps and the holds are 32.2 ps (D rising)
   and 13.3 ps (D falling), so a swapped edge or a factor of 2 fails it (pytest in `make unit`, run
   of 2026-12-20).
 
@@ -341,28 +351,30 @@ minutes as `char/characterise.py` prints them; CI prints the same table):
 
 | corner | cell | runs | CPU min | search points | search runs | a point |
 |---|---|---|---|---|---|---|
-| typ_3p30V_25C | HVINV_X1 | 27 | 0.14 | | | |
-| typ_3p30V_25C | HVDLAT | 654 | 7.09 | 42 | 578 | 13.8 |
-| typ_3p30V_25C | HVMAJ3 | 158 | 3.08 | | | |
-| typ_3p30V_25C | HVDFFR | 1164 | 15.99 | 72 | 972 | 13.5 |
-| typ_3p30V_25C | HVTIE | 1 | 0.00 | | | |
-| slow_3p00V_125C | HVINV_X1 | 27 | 0.15 | | | |
-| slow_3p00V_125C | HVDLAT | 671 | 7.20 | 42 | 595 | 14.2 |
-| slow_3p00V_125C | HVMAJ3 | 158 | 3.26 | | | |
-| slow_3p00V_125C | HVDFFR | 1170 | 15.10 | 72 | 978 | 13.6 |
-| slow_3p00V_125C | HVTIE | 1 | 0.00 | | | |
+| typ_3p30V_25C | HVINV_X1 | 27 | 0.14 |  |  |  |
+| typ_3p30V_25C | HVDLAT | 620 | 6.88 | 42 | 544 | 13.0 |
+| typ_3p30V_25C | HVMAJ3 | 158 | 3.33 |  |  |  |
+| typ_3p30V_25C | HVDFFR | 1074 | 14.31 | 72 | 882 | 12.2 |
+| typ_3p30V_25C | HVTIE | 1 | 0.00 |  |  |  |
+| slow_3p00V_125C | HVINV_X1 | 27 | 0.15 |  |  |  |
+| slow_3p00V_125C | HVDLAT | 615 | 6.42 | 42 | 539 | 12.8 |
+| slow_3p00V_125C | HVMAJ3 | 158 | 3.31 |  |  |  |
+| slow_3p00V_125C | HVDFFR | 1083 | 13.53 | 72 | 891 | 12.4 |
+| slow_3p00V_125C | HVTIE | 1 | 0.00 |  |  |  |
 
-`make lib` took 52.3 CPU minutes in all (user and system time, Python included). Search runs count
-the reference runs. Before the 10% bound, each search point took 14.2 runs (HVDFFR at typ: 1024
-runs for its 72 points, CI on a clean clone of c7093b3), and the same machine, busy with a test run
-at the start, took 54.2 CPU minutes for the split characteriser of d472f80, whose Liberty is
-byte-identical to that of c7093b3. A search whose value the delay limits takes as few as 8 runs
-with its reference; where the ends' margins mislead the regula falsi point it takes up to 16
-without widening (the reference, two ends and 13), and a search limited by the stored value is a
-bisection of 14 runs as before (HVDLAT's hold, HVDFFR's removal). On average the reference runs about
-cancel the saving. The same work took 40.5 CPU minutes in CI on c7093b3,
-with the machine shared among all of `make test`'s jobs, so CPU minutes are only compared within
-one kind of run.
+`make lib` took 48.35 CPU minutes in all (user and system time, Python included). Search runs
+count the reference runs. Before the 10% bound, each search point took 14.2 runs (HVDFFR at typ:
+1024 runs for its 72 points, CI on a clean clone of c7093b3). On the same machine and also alone,
+the first version of the 10% bound, with every bracket centred on the point before and every run
+to its end, took 52.3 CPU minutes and 13.5 to 14.2 runs a point; the split characteriser of
+d472f80, whose Liberty is byte-identical to that of c7093b3, took 54.2 with a test run beside it
+at the start. A search whose value the delay limits takes as few as 8 runs with its reference;
+where the ends' margins mislead the regula falsi point it takes up to one run more than bisection,
+and a search limited by the stored value is a bisection (HVDLAT's hold, HVDFFR's removal: 14 runs
+from an unpredicted centre). The same work took 40.5 CPU minutes in CI on c7093b3, and this page's
+first version 55.6 in CI on c45ab55, where the unchanged arcs of HVMAJ3 took 17% longer than on
+c7093b3. The machine is shared among all of `make test`'s jobs there, so CPU minutes are only
+compared within one kind of run.
 
 The characterisation ceiling of architecture section 9 is 90 CPU minutes for eleven cells, about 40
 of them HVTMRDFF's at both corners.

@@ -16,12 +16,12 @@ The flip-flops' setup and hold are those of D, and recovery and removal those of
 
 | latch | VDD (V) | area (um2) | D to Q rise / fall (ps) | GATE to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | energy per transition from D, from GATE, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|
-| HVDLAT | 3.3 | 51.41 | 196.4 / 200.5 | 322.3 / 267.3 | -14.1 / 77.5 | 44.2 / 12.7 | 142.59, 183.24 | 2.7 / 3.86 |
+| HVDLAT | 3.3 | 51.41 | 196.4 / 200.5 | 322.3 / 267.3 | -14.2 / 77.5 | 44.2 / 12.7 | 142.59, 183.24 | 2.7 / 3.86 |
 | sg13g2_dlhq_1 | 1.2 | 30.84 | 235.4 / 211.4 | 209.5 / 217.2 | 120.6 / 44.4 | -110.6 / -35.4 | 14.94, 12.99 | 369 / 417 |
 
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| HVDFFR | 3.3 | 105.84 | 306.1 / 263.6 | 113.8 / 139.2 | -83.6 / 7.6 | 113.9 / -89.9 | 289.55 | 302.70 | 4.95 / 6.7 |
+| HVDFFR | 3.3 | 105.84 | 306.1 / 263.6 | 113.8 / 139.4 | -83.6 / 7.7 | 113.9 / -89.9 | 289.55 | 302.70 | 4.95 / 6.7 |
 | sg13g2_dfrbp_1 | 1.2 | 52.62 | 251.5 / 231.4 | 128.4 / 124.9 | -71.3 / -42.6 | 134.9 / -118.6 | 70.69 | 25.95 | 567 / 652 |
 
 ## slow_3p00V_125C beside the kit's slow_1p08V_125C
@@ -34,10 +34,10 @@ The flip-flops' setup and hold are those of D, and recovery and removal those of
 
 | latch | VDD (V) | area (um2) | D to Q rise / fall (ps) | GATE to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | energy per transition from D, from GATE, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|
-| HVDLAT | 3 | 51.41 | 285.1 / 293.1 | 477.2 / 390.6 | -16.3 / 119.1 | 62.2 / 3.2 | 111.97, 146.71 | 326 / 466 |
+| HVDLAT | 3 | 51.41 | 285.1 / 293.1 | 477.2 / 390.6 | -16.4 / 119.1 | 62.2 / 3.2 | 111.97, 146.71 | 326 / 466 |
 | sg13g2_dlhq_1 | 1.08 | 30.84 | 352.1 / 315.7 | 311.9 / 327.2 | 183.0 / 73.9 | -167.4 / -60.0 | 11.67, 9.82 | 1.7e+03 / 2.12e+03 |
 
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| HVDFFR | 3 | 105.84 | 448.4 / 384.9 | 183.1 / 207.3 | -134.3 / 9.1 | 185.8 / -146.7 | 230.88 | 241.78 | 592 / 857 |
+| HVDFFR | 3 | 105.84 | 448.4 / 384.9 | 183.3 / 208.3 | -134.1 / 9.1 | 185.4 / -146.7 | 230.88 | 241.78 | 592 / 857 |
 | sg13g2_dfrbp_1 | 1.08 | 52.62 | 373.1 / 347.2 | 208.6 / 192.9 | -112.3 / -57.1 | 219.6 / -190.6 | 56.29 | 21.31 | 2.63e+03 / 3.18e+03 |
