@@ -8,7 +8,7 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, C-7 to C-9 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
+was built, C-7 to C-10 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
 study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
@@ -19,7 +19,7 @@ DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlist
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
 
 Runs named here are of 2026-12-19, and those of W-1 to W-6, S-1 to S-4, C-7 to C-9 and DR-24 to
-DR-34 of 2026-12-20. A part that is not built
+DR-34 of 2026-12-20 unless they name their day. A part that is not built
 is covered by its ``signoff/pending`` row, named in the last column.
 
 .. list-table::
@@ -275,7 +275,9 @@ is covered by its ``signoff/pending`` row, named in the last column.
        CPU min.
      - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-20 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
-       (``doc/characterisation.md``, CPU time).
+       (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past
+       the 48 measured on 854c54a, with HVMAJ3's unchanged arcs 16% slower than in c7093b3's CI;
+       22.7 min wall.
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -490,6 +492,15 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - None: the reference has 2 ns from the end of one edge to the start of the other at every
        point, and the table says so.
      - ``make lib`` of 2026-12-20, before and after the change of the reference.
+   * - C-10
+     - Most of a constraint run's CPU time comes before its analysis: of 0.43 s for one HVDFFR step at
+       typ, 0.19 s is ngspice reading the models and the netlist and setting up the devices (0.08 s
+       of it the model library), the operating point 0.02 s. Each of the 12 to 14 runs of a search
+       point pays it again, so fewer runs save less than their share.
+     - medium
+     - None yet: one ngspice process kept for each search, its sources altered between runs, would
+       pay the set-up once; HVTMRDFF's budget (DR-34) needs it more than HVDFFR's.
+     - ``ngspice -b`` on one step's deck with and without its analysis, run of 2026-12-21.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

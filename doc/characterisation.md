@@ -372,9 +372,14 @@ at the start. A search whose value the delay limits takes as few as 8 runs with 
 where the ends' margins mislead the regula falsi point it takes up to one run more than bisection,
 and a search limited by the stored value is a bisection (HVDLAT's hold, HVDFFR's removal: 14 runs
 from an unpredicted centre). The same work took 40.5 CPU minutes in CI on c7093b3, and this page's
-first version 55.6 in CI on c45ab55, where the unchanged arcs of HVMAJ3 took 17% longer than on
+first version 55.6 in CI on c45ab55, where the unchanged arcs of HVMAJ3 took 18% longer than on
 c7093b3. The machine is shared among all of `make test`'s jobs there, so CPU minutes are only
 compared within one kind of run.
+
+`.ci/run` on a clean clone of 07b3516 printed the same table with 50.34 CPU minutes in all, past
+the 48 measured on 854c54a; HVMAJ3's arcs, which did not change, took 16% longer there than in CI on
+c7093b3. Of one constraint run of HVDFFR (0.43 CPU s), 0.19 s is ngspice's set-up before the analysis
+(the review table, C-10).
 
 The characterisation ceiling of architecture section 9 is 90 CPU minutes for eleven cells, about 40
 of them HVTMRDFF's at both corners.
