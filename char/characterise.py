@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import ExceptionWithLineNum, parse_liberty
 
 import liberty_file
 from arcs import arc_runs, enable_runs, flop_runs, tables_of
@@ -41,7 +41,7 @@ def merged(text, path):
         raise RunError(f"there is no Liberty {path} to characterise into")
     try:
         library = parse_liberty(path.read_text())
-    except Exception as problem:
+    except ExceptionWithLineNum as problem:
         raise RunError(f"{path} is no Liberty the parser reads: {str(problem).splitlines()[0]}") from None
     fresh = {text_of(group.args[0]): group for group in parse_liberty(text).get_groups("cell")}
     found = set()

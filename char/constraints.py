@@ -22,8 +22,9 @@ TRUNCATION = 0.4                   # the ITP method's k1 times the first bracket
 
 def search(evaluate, start, half_width, final, widenings):
     """Least value at which a run passes, for runs that fail below some value and pass above. evaluate(value)
-    gives (passes, margin): margin is the output's delay less its limit in ns (over 0 where the run fails),
-    or None where the run gives no such figure (the value was lost, or the check moves no output).
+    gives (passes, margin): margin falls as the value grows and is over 0 where the run fails on its delay
+    (margin_of()), or None where the run gives no such figure (the value was lost, or the check moves no
+    output).
     Both ends of [start - half_width, start + half_width] are tried first. A bracket that does not hold the
     answer is moved past its end and doubled, at most widenings times. Then runs narrow it to final, each
     at the point of the ITP method (An Enhancement of the Bisection Method Average Performance Preserving
@@ -157,7 +158,7 @@ def trial(cell, corner, netlist, settings, check, new, related_slew, constrained
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(related_ramp, data_ramp) / 20.0, 0.001), 0.01)),
         "tmax": "0.01", "event_measures": event_lines(node(pin), event, t_event, vdd),
-        **deadline_values(node(pin), None, t_from),
+        "deadline_stop": "", "deadline_check": "", "level_measures": level_lines(node(pin), t_from),
     }
     return Trial(check, old, level, values, t_before, t_from, t_stop, event, t_event)
 
@@ -178,26 +179,30 @@ def event_lines(pin_node, event, t_event, vdd):
                       "else", 'echo "t_cross = -1"', "end"])
 
 
-def deadline_values(pin_node, step, t_from, limit=None, vdd=None):
+def level_lines(pin_node, t_from):
+    """Control lines that measure Q's lowest and highest level from t_from to the end."""
+    return "\n".join([f"meas tran q_low min v({pin_node}) from={edge_time(t_from)}n",
+                      f"meas tran q_high max v({pin_node}) from={edge_time(t_from)}n"])
+
+
+def deadline_values(step, limit, vdd):
     """Template values that stop a run at the deadline, t_event plus limit, where Q has not crossed 50% of
     VDD toward its level by then: that run fails on its delay, so it goes on only until Q crosses (the
     delay is the search's margin) and prints late = 1, with no level measures. Every other run goes on
-    as it was, with its level measures and late = 0. Without a limit, or with a deadline past t_from,
-    no deadline."""
-    level = "\n".join([f"meas tran q_low min v({pin_node}) from={edge_time(t_from)}n",
-                       f"meas tran q_high max v({pin_node}) from={edge_time(t_from)}n"])
-    if limit is None or step.t_event + limit >= t_from:
-        return {"deadline_stop": "", "deadline_check": "", "level_measures": level}
+    as it was, with its level measures and late = 0. With a deadline past t_from, no deadline."""
+    values = step.values
+    pin_node = values["pin_node"]
+    if step.t_event + limit >= step.t_from:
+        return {}
     deadline, start, middle = edge_time(step.t_event + limit), edge_time(step.t_event), number(vdd / 2)
     extreme, short, beyond = ("max", "<", ">") if step.event == "rise" else ("min", ">", "<")
-    values = step.values
     bands = [f"stop when v({pin_node}) < {values['band_low']} when time > {values['t_from']}n",
              f"stop when v({pin_node}) > {values['band_high']} when time > {values['t_from']}n"]
     check = [f"meas tran q_reached {extreme} v({pin_node}) from={start}n to={deadline}n", "delete all", "let late = 0",
              f"if q_reached {short} {middle}", "let late = 1", f"stop when v({pin_node}) {beyond} {middle}", "end",
              *bands, "resume", "print late"]
     return {"deadline_stop": f"stop when time > {deadline}n", "deadline_check": "\n".join(check),
-            "level_measures": "\n".join(["if late < 0.5", level, "end"])}
+            "level_measures": "\n".join(["if late < 0.5", values["level_measures"], "end"])}
 
 
 def measures_of(step):
@@ -216,9 +221,11 @@ def judge(step, measures, vdd, limit=None):
     before = measures["q_before"]
     if abs(before - step.old * vdd) > BAND * vdd:
         raise RunError(f"Q at {before:.4g} V before the edges, not the stored {step.old}")
+    delay = None
+    if step.event and measures["t_cross"] >= 0:
+        delay = measures["t_cross"] * 1e9 - step.t_event
     if measures.get("late", 0) > 0.5:
-        crossed = measures["t_cross"]
-        return False, crossed * 1e9 - step.t_event if crossed >= 0 else None
+        return False, delay
     missing = [name for name in ("q_low", "q_high") if name not in measures]
     if missing:
         raise RunError(f"no value for measure {', '.join(missing)}")
@@ -227,11 +234,6 @@ def judge(step, measures, vdd, limit=None):
     if inside and not ended:
         raise RunError(f"the run ended at {measures['t_last'] * 1e9:.4g} ns, before {step.t_stop:.4g} ns, "
                        f"with Q still within its band")
-    delay = None
-    if step.event:
-        crossed = measures["t_cross"]
-        if crossed >= 0:
-            delay = crossed * 1e9 - step.t_event
     passes = inside and ended
     if step.event and limit is not None:
         passes = passes and delay is not None and delay <= limit
@@ -317,7 +319,7 @@ class Search:
         step = self.trial(point, value)
         limit = self.limits.get(point)
         if limit is not None:
-            step.values.update(deadline_values(step.values["pin_node"], step, step.t_from, limit, self.corner.vdd))
+            step.values.update(deadline_values(step, limit, self.corner.vdd))
         template = "flop_constraint.sp" if self.cell.flop else "constraint.sp"
         folder = self.folder / f"{point[0]}_{point[1]}" / name
         measures, spent = spice.run(spice.fill(template, step.values), folder, measures_of(step), OPTIONAL_MEASURES)
@@ -325,7 +327,7 @@ class Search:
         self.seconds += spent
         self.runs[point] = self.runs.get(point, 0) + 1
         try:
-            passes, delay = judge(step, measures, self.corner.vdd, self.limits.get(point))
+            passes, delay = judge(step, measures, self.corner.vdd, limit)
         except RunError as problem:
             raise RunError(f"{folder}: {problem}") from None
         if name == "reference" and step.event and (not passes or delay is None):
@@ -516,7 +518,7 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
         "band_high": number((level + BAND) * vdd), "t_before": edge_time(t_before), "t_from": edge_time(t_from),
         "t_stop": edge_time(t_stop), "tstep": edge_time(min(max(min(ramp, other_ramp) / 20.0, 0.001), 0.01)),
         "tmax": number(CONSTRAINT_TMAX), "event_measures": event_lines(node(pin), event, t_event, vdd),
-        **deadline_values(node(pin), None, t_from),
+        "deadline_stop": "", "deadline_check": "", "level_measures": level_lines(node(pin), t_from),
     }
     return Trial(check, stored, level, values, t_before, t_from, t_stop, event, t_event)
 

@@ -229,11 +229,11 @@ is covered by its ``signoff/pending`` row, named in the last column.
        its reference, a run with 2 ns between its edges (``char/constraints.py``,
        ``doc/characterisation.md``). HVDFFR's setup of D rising at its first entry went from 81.1 to
        108.0 ps at typ and from 135.4 to 179.9 ps at slow, its hold of D rising from -80.6 to
-       -74.8 ps at typ.
+       -74.8 ps at typ (``make lib`` of 2026-12-21).
      - ``char/tests/test_pushout_deck.py`` (decks written apart from the characteriser, slow corner,
        first entry): HVDFFR 411.93 ps at the setup against 411.38 ps, 1.1 times its 373.98 ps
-       reference, within the 1 ps allowed, and 414.22 ps 2 ps shorter; the one-point tests of
-       ``char/tests/test_flop.py``.
+       reference, within the 1 ps allowed, and 414.22 ps 2 ps shorter (run of 2026-12-21); the
+       one-point tests of ``char/tests/test_flop.py``.
    * - DR-29
      - CI on a clean clone of 854c54a took 35.5 min wall: characterisation 48.0 CPU min and signoff
        154 CPU min, most of it two fault copies that each characterised every cell again. HVTMRDFF
@@ -244,8 +244,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
        cell is kept byte for byte, so ``arcs`` fails on that cell for the swap alone.
        ``make check-constraints`` searches HVDLAT and HVDFFR on their first grid point only. CI
        prints each signoff run's faults group time.
-     - ``make lib-cells CELLS=HVINV_X1``: 0.37 CPU min, both Liberty files byte-identical to ``lib/``;
-       ``make check-constraints``: 3.9 CPU min, runs of 2026-12-20;
+     - ``make lib-cells CELLS=HVINV_X1``: 0.37 CPU min, both Liberty files byte-identical to ``lib/``
+       (2026-12-20); ``make check-constraints``: 3.55 CPU min (2026-12-21);
        ``char/tests/test_characterise.py`` (into-tests); CI's printed faults group time and wall
        time.
    * - DR-33
@@ -261,7 +261,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - ``char/tests/test_constraint.py`` and ``test_flop.py`` (checks-are-judged-on-the-output-they-move,
        the delay-limit edge, the stuck latch's reference); ``char/tests/test_pushout_deck.py``: HVDLAT
        227.52 ps at its slow setup against 227.69 ps, 1.1 times its 206.99 ps reference, and
-       229.00 ps 2 ps shorter.
+       229.00 ps 2 ps shorter (run of 2026-12-21).
    * - DR-34
      - Budgets: HVTMRDFF's runs take about 2.8 times HVDFFR's, about 40 CPU min at both corners,
        past a ceiling of 60 shared with ten other cells. Neighbouring table points differ by 34 to
@@ -273,7 +273,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
        36 ps). A run whose output has not crossed by its deadline stops when it crosses. CI prints
        runs, CPU minutes and search runs a point for each cell. The characterisation ceiling is 90
        CPU min.
-     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-20 on 8 cores, alone: 48.35 CPU min,
+     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past
        the 48 measured on 854c54a, with HVMAJ3's unchanged arcs 16% slower than in c7093b3's CI;
@@ -454,8 +454,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - medium
      - Constraints at 10% push-out over a reference run at each table point (DR-25, DR-33). At that
        point setup is now 108.0 ps and hold -74.8 ps. The setup of D falling moved most, from 3.4 to
-       130.7 ps at the first entry and by up to 438 ps at typ, because CLK to Q of a captured 0 keeps
-       a long tail while the master's write of 0 finishes (C-6).
+       130.7 ps at the first entry and by up to 438 ps at typ (``make lib`` of 2026-12-21), because
+       CLK to Q of a captured 0 keeps a long tail while the master's write of 0 finishes (C-6).
      - ``tests/cases/char/hvdffr_pushout.sp`` (``make cases``); ``char/tests/test_pushout_deck.py``;
        the one-point tests of ``char/tests/test_flop.py``.
    * - C-6
@@ -471,7 +471,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - The flip-flop's constraint runs cap the time step at 50 ps. At HVDFFR's slow setup of D rising
        (first entry) this puts the reference 1.8 ps above a run capped at 5, 2 or 1 ps (373.99 ps),
        so the setup found is about 0.5 ps too short: the deck written apart gives 411.93 ps at it
-       against 411.38 ps.
+       against 411.38 ps (run of 2026-12-21).
      - low
      - None: the cross-check allows 1 ps of model noise and is met by 0.45 ps; a cap of 5 ps would
        make HVDFFR's searches several times longer.
@@ -491,7 +491,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - low
      - None: the reference has 2 ns from the end of one edge to the start of the other at every
        point, and the table says so.
-     - ``make lib`` of 2026-12-20, before and after the change of the reference.
+     - ``make lib`` of 2026-12-20 before the change of the reference and of 2026-12-21 after it.
    * - C-10
      - Most of a constraint run's CPU time comes before its analysis: of 0.43 s for one HVDFFR step at
        typ, 0.19 s is ngspice reading the models and the netlist and setting up the devices (0.08 s

@@ -42,11 +42,13 @@ def liberty_value(cell, pin, kind, table, point=POINT):
 
 
 def point_search(root, tmp_path, cell, netlist, check, case):
-    """A search of check and case at POINT at typ, whose passes(value) runs the characteriser's own deck
-    there, judged on the limit of the point's reference run."""
+    """A search of check and case at POINT at typ, whose runs are the characteriser's own decks there,
+    judged on the limit of the point's reference run."""
     corner = common.corners_from(root / "signoff" / "orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
     settings = common.constraint_from(root / "char" / "cells.toml")
-    search = constraints.Search((check, corner.name, cell.name, case), cell, corner, netlist, settings, check, case,
-                                [POINT], tmp_path / f"{check}_{case}")
-    search.passes = lambda value: search.evaluate(POINT, value)[0]
-    return search
+    return constraints.Search((check, corner.name, cell.name, case), cell, corner, netlist, settings, check, case,
+                              [POINT], tmp_path / f"{check}_{case}")
+
+
+def passes(search, value):
+    return search.evaluate(POINT, value)[0]

@@ -245,20 +245,23 @@ def test_optional_measures_may_be_missing():
 
 
 def deadline_step():
-    values = {"band_low": "2.97", "band_high": "3.63", "t_from": "3"}
+    values = {"band_low": "2.97", "band_high": "3.63", "t_from": "3", "pin_node": "p_q",
+              "level_measures": constraints.level_lines("p_q", 3.0)}
     return Trial("setup", 0, 1, values, 0.5, 3.0, 5.0, "rise", 1.0)
 
 
-@pytest.mark.parametrize("limit, active", [(None, False), (0.3, True), (1.99, True), (2.0, False)])
+@pytest.mark.parametrize("limit, active", [(0.3, True), (1.99, True), (2.0, False)])
 def test_deadline_only_before_the_level_is_judged(limit, active):
-    found = constraints.deadline_values("p_q", deadline_step(), 3.0, limit, 3.3)
-    assert bool(found["deadline_stop"]) is active and bool(found["deadline_check"]) is active
-    assert "meas tran q_low min v(p_q) from=3n" in found["level_measures"]
-    assert found["level_measures"].startswith("if late < 0.5") is active
+    found = constraints.deadline_values(deadline_step(), limit, 3.3)
+    assert bool(found) is active
+    if active:
+        assert found["deadline_stop"] and found["deadline_check"]
+        assert found["level_measures"].startswith("if late < 0.5")
+        assert "meas tran q_low min v(p_q) from=3n" in found["level_measures"]
 
 
 def test_deadline_check_keeps_the_level_stops():
-    found = constraints.deadline_values("p_q", deadline_step(), 3.0, 0.3, 3.3)
+    found = constraints.deadline_values(deadline_step(), 0.3, 3.3)
     assert found["deadline_stop"] == "stop when time > 1.3n"
     lines = found["deadline_check"].splitlines()
     assert lines[0] == "meas tran q_reached max v(p_q) from=1n to=1.3n"

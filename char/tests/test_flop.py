@@ -9,7 +9,7 @@ import power
 from common import Cell, Constraint, Corner
 from spice import RunError
 from liberty_file import text_of
-from one_point import liberty_value, point_search, under_test
+from one_point import liberty_value, passes, point_search, under_test
 
 FLOP = Cell("HVDFFR", ["CLK", "D", "RESET_B"], {"Q": "IQ", "Q_N": "IQN"},
             flop={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
@@ -438,8 +438,8 @@ def test_setup_and_hold_at_one_point(root, tmp_path, committed, check, kind, cas
     cell, netlist = committed
     value = liberty_value(cell, "D", kind, "rise_constraint" if case else "fall_constraint")
     search = point_search(root, tmp_path, FLOP, netlist, check, case)
-    assert search.passes(value)
-    assert not search.passes(round(value - one_step(root), 9))
+    assert passes(search, value)
+    assert not passes(search, round(value - one_step(root), 9))
 
 
 @pytest.mark.parametrize("check", ["recovery", "removal"])
@@ -447,8 +447,8 @@ def test_recovery_and_removal_at_one_point(root, tmp_path, committed, check):
     cell, netlist = committed
     value = liberty_value(cell, "RESET_B", f"{check}_rising", "rise_constraint")
     search = point_search(root, tmp_path, FLOP, netlist, check, 1)
-    assert search.passes(value)
-    assert not search.passes(round(value - one_step(root), 9))
+    assert passes(search, value)
+    assert not passes(search, round(value - one_step(root), 9))
 
 
 @pytest.mark.parametrize("check, pin, table", [
@@ -459,6 +459,6 @@ def test_pulse_widths_at_one_point(root, tmp_path, committed, check, pin, table)
     cell, netlist = committed
     value = liberty_value(cell, pin, "min_pulse_width", table)
     first, second = (point_search(root, tmp_path, FLOP, netlist, check, case) for case in (1, 0))
-    assert first.passes(value) and second.passes(value)
+    assert passes(first, value) and passes(second, value)
     shorter = round(value - one_step(root), 9)
-    assert not (first.passes(shorter) and second.passes(shorter))
+    assert not (passes(first, shorter) and passes(second, shorter))

@@ -6,7 +6,7 @@ import power
 from common import Cell
 from spice import RunError
 from liberty_file import text_of
-from one_point import liberty_value, point_search, under_test
+from one_point import liberty_value, passes, point_search, under_test
 
 LATCH = Cell("HVDLAT", ["D", "GATE"], {"Q": "IQ"}, latch={"enable": "GATE", "data_in": "D"})
 
@@ -134,8 +134,8 @@ def test_setup_and_hold_at_one_point(root, tmp_path, committed, check, kind, new
     step = common.constraint_from(root / "char" / "cells.toml").step_ns
     value = liberty_value(cell, "D", kind, "rise_constraint" if new else "fall_constraint")
     search = point_search(root, tmp_path, LATCH, netlist, check, new)
-    assert search.passes(value)
-    assert not search.passes(round(value - step, 9))
+    assert passes(search, value)
+    assert not passes(search, round(value - step, 9))
 
 
 def test_pulse_width_at_one_point(root, tmp_path, committed):
@@ -143,6 +143,6 @@ def test_pulse_width_at_one_point(root, tmp_path, committed):
     step = common.constraint_from(root / "char" / "cells.toml").step_ns
     value = liberty_value(cell, "GATE", "min_pulse_width", "rise_constraint")
     rise, fall = (point_search(root, tmp_path, LATCH, netlist, "width", new) for new in (1, 0))
-    assert rise.passes(value) and fall.passes(value)
+    assert passes(rise, value) and passes(fall, value)
     shorter = round(value - step, 9)
-    assert not (rise.passes(shorter) and fall.passes(shorter))
+    assert not (passes(rise, shorter) and passes(fall, shorter))

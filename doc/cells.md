@@ -162,7 +162,7 @@ at one grid point with ngspice:
 
 Where D rises, D to Q binds before the stored value does: at GATE and D 0.04 ns, typ, the value is
 still stored with D 13.5 ps after GATE falls (the Liberty of c7093b3), while D to Q stays within 10%
-only up to 4.0 ps after it (`make lib` of 2026-12-20).
+only up to 4.0 ps after it (`make lib` of 2026-12-21).
 Where D falls, Q reaches its 50% point on time and then returns when D is too late, so the stored
 value binds.
 

@@ -237,7 +237,7 @@ build their decks with the characteriser's own code, so two checks use decks wri
   `hvdlat_setup_pushout.sp`): the setup of D rising at the first entry of the slow Liberty, HVDFFR
   on CLK to Q and HVDLAT on D to Q. At the setup the delay is within 10% of the deck's own
   reference, with 1 ps allowed for model noise, and 2 ps shorter it is past 10% or the value is
-  lost. Run of 2026-12-20 (pytest in `make unit`), slow_3p00V_125C:
+  lost. Run of 2026-12-21 (the test's own functions on the committed Liberty), slow_3p00V_125C:
 
   | cell | setup in Liberty | reference | at the setup | 2 ps shorter | 1.1 x reference |
   |---|---|---|---|---|---|
@@ -252,14 +252,14 @@ build their decks with the characteriser's own code, so two checks use decks wri
   at typ. D's move 2 ps longer keeps the latch's value as the definition says, and 2 ps shorter
   does not. At that entry the setup of D falling is 69.7 ps and the holds are 32.2 ps (D rising)
   and 13.3 ps (D falling), so a swapped edge or a factor of 2 fails it (pytest in `make unit`, run
-  of 2026-12-20).
+  of 2026-12-21).
 
 `make check-constraints` searches HVDLAT and HVDFFR afresh at typ on their first grid point
 (`tests/cases/char/one_point.toml`) into `build/check/`, and runs the one-point tests of
 `test_latch.py` and `test_flop.py` on what it gives. The `[[fault]]` `char_search_failing_end`
 plants a search that answers with the failing end of its bracket, up to one step short, and must be
-caught by that target. The target took 3.9 CPU min, and with the fault planted all 14 of its tests
-failed (runs of 2026-12-20).
+caught by that target. The target took 3.55 CPU min, and with the fault planted all 14 of its tests
+failed (runs of 2026-12-21).
 
 ## Energy, capacitance, leakage
 
@@ -346,7 +346,7 @@ leakage states differ by 2.3 times, so a swapped state fails the check.
 
 ## CPU time
 
-`make lib` on 8 cores with nothing else running, 2026-12-20, the code of this page (ngspice CPU
+`make lib` on 8 cores with nothing else running, 2026-12-21, the code of this page (ngspice CPU
 minutes as `char/characterise.py` prints them; CI prints the same table):
 
 | corner | cell | runs | CPU min | search points | search runs | a point |
