@@ -7,7 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # each recipe adds "target user_s system_s wall_s" to build/cpu.tsv
 TIMED = mkdir -p $(CURDIR)/build && /usr/bin/time -a -o $(CURDIR)/build/cpu.tsv -f "$@ %U %S %e"
 
-ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3 HVDFFR
+ROW_CELLS := HVINV_X1 HVTAP HVFILL HVTIE HVDLAT HVMAJ3 HVDFFR HVTMRDFF
+# cells of signoff/orvet.toml alone, extracted with it
+FULL_CELLS := HVTMRDFF
 TECH := tech/row.tcl tech/rowcheck.tcl tech/draw.tcl tech/build_cell.tcl
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -35,6 +37,17 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(TECH)
 	@mkdir -p build/log
 	$(TIMED) env ORVET_CELL=$* $(MAGIC) tech/build_cell.tcl > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 
+# HVDFFR's and HVMAJ3's drawings ─▶ build/mag/HVTMRDFF_COPY.mag and HVTMRDFF_VOTE.mag, HVTMRDFF's subcells
+build/gds/HVTMRDFF.gds build/lef/HVTMRDFF.lef: build/mag/HVTMRDFF_COPY.mag build/mag/HVTMRDFF_VOTE.mag
+build/mag/HVTMRDFF_COPY.mag: cells/HVDFFR/HVDFFR.tcl $(TECH)
+	@mkdir -p build/log
+	$(TIMED) env ORVET_CELL=HVDFFR ORVET_AS=HVTMRDFF_COPY $(MAGIC) tech/build_cell.tcl > build/log/HVTMRDFF_COPY.magic.log 2>&1 \
+		|| { tail -20 build/log/HVTMRDFF_COPY.magic.log; exit 1; }
+build/mag/HVTMRDFF_VOTE.mag: cells/HVMAJ3/HVMAJ3.tcl $(TECH)
+	@mkdir -p build/log
+	$(TIMED) env ORVET_CELL=HVMAJ3 ORVET_AS=HVTMRDFF_VOTE $(MAGIC) tech/build_cell.tcl > build/log/HVTMRDFF_VOTE.magic.log 2>&1 \
+		|| { tail -20 build/log/HVTMRDFF_VOTE.magic.log; exit 1; }
+
 # tech/row.tcl ─▶ site LEF and ORFS tracks (DR-14)
 build/lef/orvet_hv_site.lef: tech/site_lef.tcl tech/row.tcl
 	@mkdir -p $(@D)
@@ -54,9 +67,10 @@ build/venv/done: char/requirements.txt
 
 # build/gds/CELL.gds ─ signoff extract ─▶ build/extracted/CELL.spice (the netlist signoff simulates)
 extracted: $(EXTRACTED)
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/orvet_core.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/orvet_core.toml signoff/orvet.toml
 	@mkdir -p build/log
-	$(TIMED) signoff extract signoff/orvet_core.toml $* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
+	$(TIMED) signoff extract signoff/$(if $(filter $*,$(FULL_CELLS)),orvet,orvet_core).toml $* > build/log/$*.extract.log 2>&1 \
+		|| { cat build/log/$*.extract.log; exit 1; }
 
 # the kit's GDS ─ signoff extract ─▶ build/extracted/sg13g2_CELL.spice, the sequential cells that QA reads
 KIT_SEQUENTIAL := dfrbp_1 dfrbp_2 dfrbpq_1 dfrbpq_2 dlhq_1 dlhr_1 dlhrq_1 dllr_1 dllrq_1 lgcp_1 \

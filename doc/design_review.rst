@@ -87,8 +87,10 @@ is covered by its ``signoff/pending`` row, named in the last column.
    * - DR-7
      - HVTMRDFF's middle copy lies over 20 um from a tie (LU.a, LU.b).
      - high
-     - Ties between the copies.
-     - Pending ``orvet:drc:HVTMRDFF``.
+     - Ties at both ends and between the copies; every Activ lies within 13.10 um of a tie inside the
+       cell (``doc/cells.md``, HVTMRDFF).
+     - ``signoff run signoff/orvet.toml --only drawn`` of 2026-12-21: HVTMRDFF's drc item (the cell
+       between taps) passed.
    * - DR-8
      - With every cell listed, a real DRC error in the first-set block reads SIGNOFF OPEN.
      - high
@@ -278,6 +280,17 @@ is covered by its ``signoff/pending`` row, named in the last column.
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past
        the 48 measured on 854c54a, with HVMAJ3's unchanged arcs 16% slower than in c7093b3's CI;
        22.7 min wall.
+   * - DR-26
+     - Three copies sharing one pair of clock-phase buffers: a strike on the shared ``cp`` node
+       clocks all three at once, and with D unlike Q all three take D, so Q changes though no
+       storage node was struck.
+     - high
+     - Each copy is HVDFFR's circuit whole, with its own clock buffers and input NAND2; the copies
+       share only the pins and the rails, and each voter input is a different copy's Q
+       (``doc/cells.md``, HVTMRDFF).
+     - ``make qa``: ``build/qa/HVTMRDFF.txt`` prints six clock nets, ``x1_cn`` to ``x3_cp``, and
+       twelve storage nodes, each copy's four on its own two loops; ``qa/tests/nodes.test`` holds
+       them (``tests/cases/qa/nodes.tsv``).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -501,6 +514,25 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - None yet: one ngspice process kept for each search, its sources altered between runs, would
        pay the set-up once; HVTMRDFF's budget (DR-34) needs it more than HVDFFR's.
      - ``ngspice -b`` on one step's deck with and without its analysis, run of 2026-12-21.
+   * - C-11
+     - HVTMRDFF's LEF written as the other cells' are (``lef write -toplayer``) gave CLK, D and
+       RESET_B a PORT of their Metal3 fan-out track alone: the Metal1 bars on the row's tracks were
+       obstructions, so a router had to reach the pin on Metal3.
+     - medium
+     - The cell script clears ``lef_toplayer``, and its LEF PORT holds every copy's Metal1 bar, the
+       Metal2 risers and the Metal3 track. The other cells keep ``-toplayer`` and their LEF is
+       unchanged.
+     - ``signoff run signoff/orvet.toml --only drawn`` (lef) of 2026-12-21; the committed
+       ``lef/*.lef`` against the rebuilt ones (``[[rebuilt]]``).
+   * - C-12
+     - A transient on one of HVTMRDFF's pins reaches all three copies: a glitch on RESET_B from the
+       cell that drives it clears them all, and a glitch on CLK while D differs from Q loads D into
+       all three, so Q changes with no storage node struck.
+     - medium
+     - None in the cell. Inside HVTMRDFF the pins reach gates only, so no strike in the cell makes
+       such a glitch; the drivers of CLK and RESET_B are the block's to harden. ``doc/cells.md``
+       (HVTMRDFF) says so.
+     - None: no bench strikes the cells that drive a pin.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

@@ -42,6 +42,7 @@ namespace eval orvet::draw {
     # full-width ThickGateOx and pSD hints that every row cell carries (DR-6).
     proc begin {name sites {class CORE}} {
         variable cell $name
+        variable lef_toplayer 1
         variable width [expr {$sites * [orvet::row::get site_width]}]
         variable ports 0
         load $name
@@ -210,6 +211,26 @@ namespace eval orvet::draw {
         return $text
     }
 
+    # Write the cell as the subcell NAME of a larger cell: NAME.mag into MAG, and no GDS or LEF.
+    proc finish_subcell {mag name} {
+        variable cell
+        rails
+        cellname rename $cell $name
+        save [file join $mag $name]
+        fill_hints [file join $mag $name.mag]
+    }
+
+    # Fill the MASKHINTS lines of the .mag at PATH (with_hints).
+    proc fill_hints {path} {
+        variable hints
+        set f [open $path]
+        set text [read $f]
+        close $f
+        set f [open $path w]
+        puts -nonewline $f [with_hints $text $hints]
+        close $f
+    }
+
     # Write the cell: .mag into MAG, GDS into GDS, LEF into LEF (folders).
     proc finish {mag gds lef} {
         variable cell
@@ -217,15 +238,9 @@ namespace eval orvet::draw {
         select top cell
         gds write [file join $gds $cell.gds]
         fixed_dates [file join $gds $cell.gds]
-        lef write [file join $lef $cell.lef] -toplayer
+        variable lef_toplayer
+        lef write [file join $lef $cell.lef] {*}[expr {$lef_toplayer ? "-toplayer" : ""}]
         save [file join $mag $cell]
-        variable hints
-        set path [file join $mag $cell.mag]
-        set f [open $path]
-        set text [read $f]
-        close $f
-        set f [open $path w]
-        puts -nonewline $f [with_hints $text $hints]
-        close $f
+        fill_hints [file join $mag $cell.mag]
     }
 }

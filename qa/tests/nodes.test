@@ -11,9 +11,9 @@ set f [open [file join $root tests cases qa nodes.tsv]]
 set rows [lmap line [split [read $f] \n] { expr {[string match #* $line] || [string trim $line] eq "" ? [continue] : $line} }]
 close $f
 
-test nodes-table {the table has a header and a row for each of the 7 own and 16 kit cells} -body {
+test nodes-table {the table has a header and a row for each of the 8 own and 16 kit cells} -body {
     list [lindex $rows 0] [llength [lrange $rows 1 end]]
-} -result [list "cell\tcount\tnodes\tloops" 23]
+} -result [list "cell\tcount\tnodes\tloops" 24]
 
 foreach row [lrange $rows 1 end] {
     lassign [split $row \t] cell count nodes

@@ -13,7 +13,7 @@ All cells run at VDD = 3.3 V with thick-oxide devices only (`sg13_hv_nmos`, L 0.
 | HVDLAT | 17 (8.16 um) | positive latch: input inverter, transmission gate, storage node, output inverter, clocked-inverter feedback (clock devices next to the storage node), GATE buffered inside | drawn |
 | HVDFFR | 35 (16.80 um) | rising-edge master-slave of two such latches with clocked-NAND2 feedbacks; asynchronous active-low clear, see below | drawn |
 | HVMAJ3 | 12 (5.76 um) | Y = AB + BC + CA: inverting mirror majority stage and output inverter, NMOS W 0.84 um, PMOS W 1.68 um | drawn |
-| HVTMRDFF | | three copies of HVDFFR's circuit, ties between them, one majority stage on Q | planned |
+| HVTMRDFF | 143 (68.64 um) | three copies of HVDFFR's circuit, ties at both ends and between them, one majority stage on Q, see below | drawn |
 | HVSETF | | delay element and guard gate | planned |
 
 ## HVTIE
@@ -332,3 +332,110 @@ again, in schematic and layout, and must fail `dffr_clear_q_peak`.
 
 With the plain input inverter, Q reaches the supply (and overshoots it by about 1%) while the clear
 is held.
+
+## HVTMRDFF
+
+A triplicated rising-edge flip-flop with asynchronous active-low clear. Three copies of HVDFFR's
+circuit hold the state and one majority stage of HVMAJ3's circuit drives Q, so an upset of one copy
+does not reach Q. The pins are CLK, D, RESET_B and Q. There is no Q_N, because an inverse taken from
+one copy would bypass the vote. The schematic (`cells/HVTMRDFF/HVTMRDFF.spice`) instantiates HVDFFR
+three times (X1, X2, X3) and HVMAJ3 once (XV), 114 devices in all:
+
+| instance | circuit | inputs | output |
+|---|---|---|---|
+| X1, X2, X3 | HVDFFR | CLK, D, RESET_B | `q1`, `q2`, `q3` (each copy's Q); Q_N of each copy (`qn1`, `qn2`, `qn3`) is left unconnected |
+| XV | HVMAJ3 | `q1`, `q2`, `q3` on A, B, C | Q |
+
+With RESET_B = 0 every copy holds 0 and Q = 0. With RESET_B = 1 every copy takes D at the rising
+edge of CLK, and Q follows the majority of the three.
+
+### No node shared between copies
+
+The copies share only the pins CLK, D and RESET_B and the rails. Each copy buffers CLK into its own
+`cn` and `cp` and has its own input NAND2 (`dn`), so a strike on any node inside a copy, clock phases
+included, disturbs that copy alone. With one pair of clock buffers for all three, a strike on `cp`
+would clock the three copies at once, and with D unlike Q all three would take D and Q would change
+though no storage node was struck (DR-26). QA reads the extracted netlist as six separate clock nets
+(`x1_cn` to `x3_cp`) and twelve storage nodes, four a copy (`make qa`, `build/qa/HVTMRDFF.txt`;
+`tests/cases/qa/nodes.tsv`). Each voter input is a different copy's Q.
+
+The vote does not cover a transient on the pins themselves. A glitch on RESET_B from the cell that
+drives it clears all three copies, and a glitch on CLK while D differs from Q loads D into all three.
+Inside HVTMRDFF these nets reach gates only, so no strike in the cell can make such a glitch. The
+nets that drive them, and the clock tree in particular, are the block's to harden. A strike on the
+voter (`xv_yb`, Q) gives a transient on Q while the copies keep the state.
+
+Each copy keeps HVDFFR's Q_N inverter with its output unconnected. The copy is then HVDFFR as drawn,
+with the same loads on `sb`, so that HVDFFR's critical charges (`reports/qcrit.md`) hold for it.
+
+### Layout
+
+`cells/HVTMRDFF/HVTMRDFF.tcl` places three instances of one copy subcell, `HVTMRDFF_COPY`, and one
+voter subcell, `HVTMRDFF_VOTE`, in one row. The subcells are the drawings of `cells/HVDFFR/HVDFFR.tcl`
+and `cells/HVMAJ3/HVMAJ3.tcl` written under these names (`ORVET_AS` in `tech/build_cell.tcl`), so that
+HVDFFR's GDS structure does not appear twice in a block. In `build/gds/HVTMRDFF.gds`,
+`HVTMRDFF_COPY` equals `HVDFFR` and `HVTMRDFF_VOTE` equals `HVMAJ3` on every layer (a one-off
+comparison in KLayout, 2026-12-21). 143 sites, 68.64 um:
+
+| part | sites | x (um) |
+|---|---|---|
+| tie | 0 to 4 | 0 to 1.92 |
+| copy X1 | 4 to 39 | 1.92 to 18.72 |
+| tie | 39 to 43 | 18.72 to 20.64 |
+| voter XV | 43 to 55 | 20.64 to 26.40 |
+| copy X2 | 55 to 90 | 26.40 to 43.20 |
+| gap, tie at sites 95 to 99 | 90 to 104 | 43.20 to 49.92 (tie 45.60 to 47.52) |
+| copy X3 | 104 to 139 | 49.92 to 66.72 |
+| tie | 139 to 143 | 66.72 to 68.64 |
+
+The copy gap is one parameter of the script, `copy_spacing`, the least distance from the Activ of
+one copy to the Activ of another: 6.60 um. A copy's Activ lies at least 0.12 um inside its edges
+(0.12 at the left, 0.14 at the right), so the copies stand at least 14 sites (6.72 um) apart, which
+gives 6.98 um between X2 and X3. The first gap holds a tie and the voter, 16 sites, and gives
+7.94 um between X1 and X2. The value 6.60 um is the
+plan's figure for `copy_spacing_um` (Orvet architecture, section 4). None of the project's
+references gives a charge-collection distance for SG13G2, so the figure is not derived here. The
+spacing study (Orvet architecture, section 6.6, not built yet) will derive the limit from a cited
+collection model and the least critical charge; the script then takes that value and the gaps follow.
+
+Ties: each tie column is HVTAP's pair, the substrate tie on Activ 0.30 to 0.70 um and the NWell tie
+on 5.55 to 5.95 um, x 0.62 to 1.30 um inside its four sites. They stand at both ends and between the
+copies, so every Activ of the cell has a tie inside the cell within LU.a and LU.b (20 um). Spans
+read from `build/gds/HVTMRDFF.gds` in KLayout (2026-12-21):
+
+| Activ | span (um) | nearest ties (um) | greatest distance to a tie (um) |
+|---|---|---|---|
+| copy X1 | 2.04 to 18.58 | 0.62 to 1.30, 19.34 to 20.02 | 9.02 |
+| voter XV | 20.88 to 26.16 | 19.34 to 20.02 | 6.14 |
+| copy X2 | 26.52 to 43.06 | 19.34 to 20.02, 46.22 to 46.90 | 13.10 |
+| copy X3 | 50.04 to 66.58 | 46.22 to 46.90, 67.34 to 68.02 | 10.22 |
+
+Fan-out: each net joins its pin bars on a Metal3 track. A bar takes Via1 on the right one of its two
+Metal2 tracks and a Metal2 riser to the track, where Via2 lands. The left Metal2 track of every bar
+stays free.
+
+| net | Metal3 y (um) | joins |
+|---|---|---|
+| CLK | 0.84 | CLK of X1, X2, X3 |
+| D | 1.26 | D of X1, X2, X3 |
+| `q3` | 3.36 | Q of X3, C of XV |
+| RESET_B | 3.78 | RESET_B of X1, X2, X3 |
+| `q1`, `q2` | 4.20 | Q of X1 and A of XV; B of XV and Q of X2 (no overlap) |
+
+Pins are labelled on copy X2's bars and on the voter's Y bar:
+
+| pin | Metal1 track y (um) | Metal2 tracks x (um) |
+|---|---|---|
+| CLK | 2.10 | 27.12, 27.60 (riser) |
+| D | 2.10 | 29.52, 30.00 (riser) |
+| RESET_B | 2.94 | 38.64, 39.12 (riser) |
+| Q | 2.52 | 25.68, 26.16 |
+
+The LEF is written without `-toplayer`, so the PORT of CLK, D and RESET_B holds the bars of all three
+copies with their risers and Metal3 track, and a router may join any of them. With `-toplayer` the
+PORT would be the Metal3 track alone. `q1` to `q3` are obstructions.
+
+Extracted wiring capacitance (`signoff extract`): 103.2 fF in all, against 71.6 fF for three HVDFFR
+and one HVMAJ3 alone (3 x 21.7 + 6.5); the difference is mostly the three 48 um tracks of CLK, D and
+RESET_B. `signoff run signoff/orvet.toml --only drawn` of 2026-12-21 passed HVTMRDFF's drc (between
+taps), abutment, lvs, pex, lef and original items.

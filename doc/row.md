@@ -99,6 +99,12 @@ ngspice 45, `mos_tt`, 25 C, |VGS| = |VDS| = 3.3 V, W 1 um, L 0.40 and 0.45 um: 2
 run of 2026-12-19), could not be made twice as wide as an NMOS of 1 um. The row is therefore
 15 tracks, 6.30 um.
 
+HVTMRDFF (68.64 um) is wider than the tap pitch, so it carries its own ties, HVTAP's pair at both
+ends and between its copies (`doc/cells.md`, HVTMRDFF). Every Activ in it lies within 13.10 um of one
+of them, and the Activ of its outer copies within 9.02 um (X1) and 10.22 um (X3). Its end ties lie
+0.62 um inside its edges, as HVTAP's do, so for the cells beside it HVTMRDFF ends like an HVTAP. In a block HVTMRDFF is placed and fixed before the tap step, which leaves its span free of
+HVTAP (`doc/block.md`).
+
 ## What checks the row
 
 - `make unit` (`tests/row.test`): the numbers against the kit's rules, each rule just at and one
