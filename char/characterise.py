@@ -35,23 +35,37 @@ def area_from_lef(path):
     raise RunError(f"{path} has no SIZE line")
 
 
-def merged(text, path):
-    """The Liberty library of path with each cell of the library text in place of its own, the rest as it is."""
+def merged(text, path, order):
+    """The Liberty library of path with each cell of the library text in place of its own, the rest as it is.
+    A cell that path lacks goes before the first of its cells that follows it in order (cell names, as in
+    char/cells.toml), or after its last cell. Every template of the text must be in path as it is."""
     if not path.is_file():
         raise RunError(f"there is no Liberty {path} to characterise into")
     try:
         library = parse_liberty(path.read_text())
     except ExceptionWithLineNum as problem:
         raise RunError(f"{path} is no Liberty the parser reads: {str(problem).splitlines()[0]}") from None
-    fresh = {text_of(group.args[0]): group for group in parse_liberty(text).get_groups("cell")}
-    found = set()
+    made = parse_liberty(text)
+    kept = {str(group) for group in library.groups}
+    for group in made.groups:
+        if group.group_name.endswith("_template") and str(group) not in kept:
+            raise RunError(f"{path} has no {group.group_name} {text_of(group.args[0])} as the cells made need it")
+    fresh = {text_of(group.args[0]): group for group in made.get_groups("cell")}
     for index, group in enumerate(library.groups):
         name = text_of(group.args[0]) if group.group_name == "cell" else None
         if name in fresh:
-            library.groups[index] = fresh[name]
-            found.add(name)
-    if found != set(fresh):
-        raise RunError(f"{path} has no cell {', '.join(sorted(set(fresh) - found))}")
+            library.groups[index] = fresh.pop(name)
+
+    # new cells
+    rank = {name: index for index, name in enumerate(order)}
+    for name, group in fresh.items():
+        if name not in rank:
+            raise RunError(f"{path} has no cell {name}, and the cell order does not place it")
+        cells = [(index, text_of(other.args[0])) for index, other in enumerate(library.groups)
+                 if other.group_name == "cell"]
+        later = [index for index, other in cells if rank.get(other, -1) > rank[name]]
+        at = later[0] if later else cells[-1][0] + 1 if cells else len(library.groups)
+        library.groups.insert(at, group)
     return str(library) + "\n"
 
 
@@ -101,7 +115,8 @@ def characterise(args):
         libraries[corner.name] = liberty_file.library(f"orvet_hv_{corner.name}", corner, grid, entries, settings)
 
     if args.into:
-        libraries = {name: merged(text, Path(args.into) / f"orvet_hv_{name}.lib")
+        order = [cell.name for cell in cells_from(args.cells_file)[1]]
+        libraries = {name: merged(text, Path(args.into) / f"orvet_hv_{name}.lib", order)
                      for name, text in libraries.items()}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -140,7 +155,8 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="run folders go under it")
     parser.add_argument("--out", required=True, help="folder of the Liberty files")
     parser.add_argument("--into", help="folder of Liberty files into which the cells of --cell are written, in "
-                        "place of their own; every other cell is kept as it is there")
+                        "place of their own or, for a cell they lack, in the order of --cells-file; every other "
+                        "cell is kept as it is there")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     if args.into and not args.cell:

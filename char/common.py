@@ -171,7 +171,7 @@ def check_flop(path, cell):
     if sorted(cell.inputs) != sorted(roles(cell)):
         raise RunError(f"{path}: inputs of flop {cell.name} must be its clocked_on, next_state and clear pins")
     if sorted(cell.outputs.values()) not in (["IQ"], ["IQ", "IQN"]):
-        raise RunError(f"{path}: outputs of flop {cell.name} must have the functions IQ and IQN")
+        raise RunError(f"{path}: outputs of flop {cell.name} must have the function IQ, or the functions IQ and IQN")
 
 
 def constraint_from(path):

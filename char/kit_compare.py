@@ -26,6 +26,8 @@ ALONE = [("HVMAJ3", ["A", "B", "C"], "Y")]
 LATCHES = [("HVDLAT", "sg13g2_dlhq_1")]
 # our flip-flop, the kit's nearest flip-flop
 FLOPS = [("HVDFFR", "sg13g2_dfrbp_1")]
+# our triplicated flip-flop, the flip-flop of each copy, and the majority cell of the vote with its inputs
+TRIPLED = [("HVTMRDFF", "HVDFFR", "HVMAJ3", ["A", "B", "C"], "Y")]
 # our corner: the kit's corner at the same process and temperature
 KIT_CORNERS = {"typ_3p30V_25C": "typ_1p20V_25C", "slow_3p00V_125C": "slow_1p08V_125C"}
 SLEW_NS = 0.15       # input ramp, 10-90%
@@ -85,7 +87,7 @@ def only(groups, what):
 
 def arc(cell, name, related, pin, slew):
     """Delay rise, fall and internal energy (mean of rise and fall power) of related to pin, in ns and pJ."""
-    output = cell.get_group("pin", pin)
+    output = only(cell.get_groups("pin", pin), f"pins {pin} of {name}")
     timing = only([t for t in output.get_groups("timing") if text_of(t["related_pin"]) == related],
                   f"timing groups of {name} from {related} to {pin}")
     power = only([p for p in output.get_groups("internal_power") if text_of(p["related_pin"]) == related],
@@ -117,10 +119,10 @@ def holds(condition, levels):
     return bool(value)
 
 
-def clock_idle_energy(cell, name, clock, states, slew):
-    """Rise plus fall internal energy of the clock pin in pJ, the mean over states {pin: level} that leave the
-    outputs as they are, from the clock pin's own internal_power."""
-    groups = cell.get_group("pin", clock).get_groups("internal_power")
+def clock_idle_energy(cell, name, clock, states, slew, edges=("rise", "fall")):
+    """Internal energy of the clock pin's edges (rise plus fall) in pJ, the mean over states {pin: level} that
+    leave the outputs as they are, from the clock pin's own internal_power."""
+    groups = only(cell.get_groups("pin", clock), f"pins {clock} of {name}").get_groups("internal_power")
     if not groups:
         raise CompareError(f"{name} has no internal power on {clock} for edges that leave its outputs as they are")
     energies = []
@@ -130,7 +132,7 @@ def clock_idle_energy(cell, name, clock, states, slew):
         if not found:
             found = [group for group in groups if group.get("when") is None]
         found = only(found, f"internal_power groups of {name} {clock} for {levels}")
-        energies.append(line(found.get_group("rise_power"), slew) + line(found.get_group("fall_power"), slew))
+        energies.append(sum(line(found.get_group(f"{edge}_power"), slew) for edge in edges))
     return sum(energies) / len(energies)
 
 
@@ -174,7 +176,8 @@ def constraint_figures(library, cell, name, related, checks, slew):
     the timing_type's first word (setup, hold, recovery, removal)."""
     out = {}
     for pin, kind, edges in checks:
-        timing = only([t for t in cell.get_group("pin", pin).get_groups("timing")
+        constrained = only(cell.get_groups("pin", pin), f"pins {pin} of {name}")
+        timing = only([t for t in constrained.get_groups("timing")
                        if text_of(t["related_pin"]) == related and text_of(t.get("timing_type")) == kind],
                       f"{kind} groups of {name}")
         for edge in edges:
@@ -183,24 +186,54 @@ def constraint_figures(library, cell, name, related, checks, slew):
     return out
 
 
+def clock_outputs(cell):
+    """The output pins that a rising_edge arc of CLK drives."""
+    return [text_of(pin.args[0]) for pin in cell.get_groups("pin")
+            if any(text_of(timing.get("related_pin")) == "CLK" and text_of(timing.get("timing_type")) == "rising_edge"
+                   for timing in pin.get_groups("timing"))]
+
+
 def flop_figures(library, name, ramp_ns):
     """CLK to Q delays, setup and hold of D and recovery and removal of RESET_B against CLK rising (CLK and
     the constrained pin on the same ramp), the internal energy of a CLK rise that switches Q (the CLK arcs of
-    Q and Q_N, each the mean of rise and fall), the clock pin's energy per cycle that leaves Q as it is, and
-    leakage."""
+    every output, each the mean of rise and fall), of a CLK cycle that switches Q (that rise, and the fall
+    of the clock pin with D = Q), of a CLK cycle that leaves Q as it is, and leakage."""
     cell = cell_of(library, name)
     slew = ramp_ns * ramp_share(library)
     mean, worst = leakage(cell, name)
-    rise, fall, q_energy = arc(cell, name, "CLK", "Q", slew)
-    _, _, q_n_energy = arc(cell, name, "CLK", "Q_N", slew)
+    rise, fall, _ = arc(cell, name, "CLK", "Q", slew)
+    switch = sum(arc(cell, name, "CLK", pin, slew)[2] for pin in clock_outputs(cell))
     out = {"vdd": float(library["nom_voltage"]), "area": float(cell["area"]), "rise": rise * 1e3,
-           "fall": fall * 1e3, "switch": (q_energy + q_n_energy) * 1e3, "leak_mean": mean, "leak_worst": worst}
+           "fall": fall * 1e3, "switch": switch * 1e3, "leak_mean": mean, "leak_worst": worst}
     out.update(constraint_figures(library, cell, name, "CLK", [
         ("D", "setup_rising", ("rise", "fall")), ("D", "hold_rising", ("rise", "fall")),
         ("RESET_B", "recovery_rising", ("rise",)), ("RESET_B", "removal_rising", ("rise",))], slew))
     idle = [{"D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0}, {"D": 0, "RESET_B": 1, "Q": 0, "Q_N": 1}]
     out["idle"] = clock_idle_energy(cell, name, "CLK", idle, slew) * 1e3
+    out["cycle"] = out["switch"] + clock_idle_energy(cell, name, "CLK", idle, slew, ("fall",)) * 1e3
     return out
+
+
+def redundancy(library, name, flop, vote, inputs, pin, ramp_ns):
+    """Area and internal energy of a CLK cycle (switching Q, and leaving it) of the triplicated flip-flop name,
+    of three flop and one vote beside each other, and of one flop. The three's cycle that switches Q adds the
+    vote's energy per transition (the greatest over inputs) and C V^2 / 2 for each vote input that a copy's Q
+    moves; the vote's input edges that leave its output as it is have no power in its Liberty."""
+    tripled, single = flop_figures(library, name, ramp_ns), flop_figures(library, flop, ramp_ns)
+    majority = figures(library, vote, inputs, pin, ramp_ns)
+    voting = cell_of(library, vote)
+    loads = []
+    for related in inputs:
+        capacitance = only(voting.get_groups("pin", related), f"pins {related} of {vote}").get("capacitance")
+        if capacitance is None:
+            raise CompareError(f"{vote} pin {related} has no capacitance")
+        loads.append(float(capacitance))
+    vdd = single["vdd"]
+    parts = {"area": 3 * single["area"] + majority["area"],
+             "cycle": 3 * single["cycle"] + majority["internal"] + sum(loads) * vdd ** 2 / 2 * 1e3,
+             "idle": 3 * single["idle"]}
+    return {"tripled": {key: tripled[key] for key in parts}, "parts": parts,
+            "single": {key: single[key] for key in parts}}
 
 
 def report(ours, kit_dir):
@@ -223,9 +256,17 @@ def report(ours, kit_dir):
         "",
         "The flip-flops' setup and hold are those of D, and recovery and removal those of RESET_B, against "
         "CLK rising, both pins on the same ramp. The energy of a CLK rise that switches Q is the internal "
-        "energy of the CLK arcs of Q and Q_N together, each the mean of rise_power and fall_power; the loads "
-        "come on top. The energy of a CLK cycle that leaves Q as it is (D = Q, RESET_B = 1) is the rise "
-        "plus fall internal power of the CLK pin itself, the mean of D = Q = 1 and D = Q = 0.",
+        "energy of the CLK arcs of every output together (Q and Q_N; HVTMRDFF has Q alone), each the mean of "
+        "rise_power and fall_power; the loads come on top. The energy of a CLK cycle that switches Q adds the "
+        "fall_power of the CLK pin with D = Q. The energy of a CLK cycle that leaves Q as it is (D = Q, "
+        "RESET_B = 1) is the rise plus fall internal power of the CLK pin itself. Both take the mean of "
+        "D = Q = 1 and D = Q = 0.",
+        "",
+        "HVTMRDFF is three copies of HVDFFR's circuit and one HVMAJ3 stage in one cell. Its redundancy is "
+        "given against three HVDFFR and one HVMAJ3 placed apart, and against one HVDFFR. The energy of the "
+        "three apart, in a cycle that switches Q, adds HVMAJ3's energy per transition (the greatest over "
+        "A, B and C) and C V^2 / 2 for each HVMAJ3 input that a copy's Q moves. HVMAJ3's input edges that "
+        "leave Y as it is have no power in its Liberty, so they are left out.",
         "",
     ]
     for corner, text in ours.items():
@@ -261,16 +302,28 @@ def report(ours, kit_dir):
                              f"{f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
         lines += ["", "| flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | "
                   "hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, "
-                  "internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | "
-                  "leakage mean / worst state (pW) |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
-        for pair in FLOPS:
-            for cell_name, source in ((pair[0], library), (pair[1], kit)):
+                  "internal (fJ) | energy of a CLK cycle that switches Q, internal (fJ) | "
+                  "energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for ours_name, kit_name in FLOPS:
+            rows = [(ours_name, library)] + [(entry[0], library) for entry in TRIPLED if entry[1] == ours_name]
+            for cell_name, source in rows + [(kit_name, kit)]:
                 f = flop_figures(source, cell_name, ramp)
                 lines.append(f"| {cell_name} | {f['vdd']:g} | {f['area']:.2f} | {f['rise']:.1f} / {f['fall']:.1f} | "
                              f"{f['setup_rise']:.1f} / {f['setup_fall']:.1f} | {f['hold_rise']:.1f} / {f['hold_fall']:.1f} | "
-                             f"{f['recovery_rise']:.1f} / {f['removal_rise']:.1f} | {f['switch']:.2f} | {f['idle']:.2f} | "
-                             f"{f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
+                             f"{f['recovery_rise']:.1f} / {f['removal_rise']:.1f} | {f['switch']:.2f} | "
+                             f"{f['cycle']:.2f} | {f['idle']:.2f} | {f['leak_mean']:.3g} / {f['leak_worst']:.3g} |")
+        for name, flop, vote, inputs, pin in TRIPLED:
+            found = redundancy(library, name, flop, vote, inputs, pin, ramp)
+            apart = f"3 x {flop} + {vote}"
+            lines += ["", f"| {name} against | area (um2) | energy of a CLK cycle that switches Q, internal (fJ) | "
+                      "energy of a CLK cycle with Q unchanged, internal (fJ) |", "|---|---|---|---|"]
+            for label, figures_of in ((name, found["tripled"]), (apart, found["parts"]), (flop, found["single"])):
+                lines.append(f"| {label} | {figures_of['area']:.2f} | {figures_of['cycle']:.2f} | "
+                             f"{figures_of['idle']:.2f} |")
+            for label, base in ((f"({apart})", found["parts"]), (flop, found["single"])):
+                lines.append(f"| {name} / {label} | " + " | ".join(
+                    f"{found['tripled'][key] / base[key]:.2f}" for key in ("area", "cycle", "idle")) + " |")
         lines.append("")
     return "\n".join(lines)
 

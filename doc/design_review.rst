@@ -511,9 +511,15 @@ is covered by its ``signoff/pending`` row, named in the last column.
        of it the model library), the operating point 0.02 s. Each of the 12 to 14 runs of a search
        point pays it again, so fewer runs save less than their share.
      - medium
-     - None yet: one ngspice process kept for each search, its sources altered between runs, would
-       pay the set-up once; HVTMRDFF's budget (DR-34) needs it more than HVDFFR's.
-     - ``ngspice -b`` on one step's deck with and without its analysis, run of 2026-12-21.
+     - None. One ngspice process kept for each search, its sources altered between runs, would pay
+       the reading once but not the device set-up and operating point of each ``tran``: on
+       HVTMRDFF's setup deck (typ, D rising at 0.04 ns, run to its end) five ``tran`` runs in one
+       process took 5.35 to 5.48 CPU s against 1.23 s for one, so about 15% a run is saved. Half of
+       a constraint run's transient is the first pulse that stores the flip-flop's value (394 of
+       815 iterations before 2.2 ns on the same deck).
+     - ``ngspice -b`` on one step's deck with and without its analysis, run of 2026-12-21; the same
+       deck with five ``alter``-and-``tran`` passes and stopped at 2.2 ns (``rusage all``), run of
+       2026-12-21.
    * - C-11
      - HVTMRDFF's LEF written as the other cells' are (``lef write -toplayer``) gave CLK, D and
        RESET_B a PORT of their Metal3 fan-out track alone: the Metal1 bars on the row's tracks were

@@ -179,6 +179,19 @@ def test_unknown_corner_fails(root, cases, tmp_path):
 
 # CHARACTERISING INTO A LIBRARY
 
+def cell_order(root):
+    return [cell.name for cell in common.cells_from(root / "char" / "cells.toml")[1]]
+
+
+def without(text, names):
+    """The library text less the cells names, and those cells, as a library of their own."""
+    library = parse_liberty(text)
+    taken = [group for group in library.groups if group.group_name == "cell" and
+             liberty_file.text_of(group.args[0]) in names]
+    library.groups = [group for group in library.groups if group not in taken]
+    return str(library) + "\n", str(liberty_file.group("library", ["fresh"], [], taken)) + "\n"
+
+
 def test_into_replaces_only_the_cells_made_afresh(root, tmp_path):
     committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
     inverter = next(group for group in parse_liberty(committed).get_groups("cell")
@@ -186,7 +199,8 @@ def test_into_replaces_only_the_cells_made_afresh(root, tmp_path):
     inverter["area"] = "99"
     into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
     into.write_text(committed)
-    text = characterise.merged(str(liberty_file.group("library", ["fresh"], [], [inverter])) + "\n", into)
+    text = characterise.merged(str(liberty_file.group("library", ["fresh"], [], [inverter])) + "\n", into,
+                               cell_order(root))
 
     def cells(library):
         return {liberty_file.text_of(group.args[0]): str(group) for group in parse_liberty(library).get_groups("cell")}
@@ -197,12 +211,47 @@ def test_into_replaces_only_the_cells_made_afresh(root, tmp_path):
     assert made == kept
 
 
-def test_into_a_library_without_the_cell_fails(root, tmp_path):
+@pytest.mark.parametrize("names", [["HVINV_X1"], ["HVDFFR"], ["HVFILL"], ["HVINV_X1", "HVDFFR", "HVFILL"]])
+def test_new_cell_goes_in_the_order_of_the_cells_file(root, tmp_path, names):
+    """The first, a middle and the last cell of the committed library, taken out and made afresh, go back
+    where they were, byte for byte."""
+    committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    rest, fresh = without(committed, names)
     into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
-    into.write_text(str(liberty_file.group("library", ["empty"], [], [])) + "\n")
-    fresh = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
-    with pytest.raises(RunError, match="has no cell HVDFFR"):
-        characterise.merged(fresh, into)
+    into.write_text(rest)
+    assert characterise.merged(fresh, into, cell_order(root)) == committed
+
+
+@pytest.mark.parametrize("order, first", [(["HVINV_X1", "HVDFFR", "HVTIE"], "HVINV_X1"),
+                                          (["HVDFFR", "HVINV_X1", "HVTIE"], "HVDFFR")])
+def test_new_cell_follows_the_order_given(root, tmp_path, order, first):
+    committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    rest, fresh = without(committed, ["HVDFFR"])
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    into.write_text(rest)
+    cells = parse_liberty(characterise.merged(fresh, into, order)).get_groups("cell")
+    assert liberty_file.text_of(cells[0].args[0]) == first
+
+
+def test_new_cell_that_the_order_does_not_place_fails(root, tmp_path):
+    committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    rest, fresh = without(committed, ["HVDFFR"])
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    into.write_text(rest)
+    with pytest.raises(RunError, match="has no cell HVDFFR, and the cell order does not place it"):
+        characterise.merged(fresh, into, [name for name in cell_order(root) if name != "HVDFFR"])
+
+
+def test_into_a_library_without_a_template_the_cells_need_fails(root, tmp_path):
+    committed = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
+    library = parse_liberty(committed)
+    library.groups = [group for group in library.groups
+                      if not (group.group_name == "lu_table_template" and
+                              liberty_file.text_of(group.args[0]) == liberty_file.CONSTRAINT_TEMPLATE)]
+    into = tmp_path / "orvet_hv_typ_3p30V_25C.lib"
+    into.write_text(str(library) + "\n")
+    with pytest.raises(RunError, match="no lu_table_template constraint_3x3"):
+        characterise.merged(committed, into, cell_order(root))
 
 
 @pytest.mark.parametrize("text", [None, "library (x) { cell (A) { area : 1; }"])
@@ -212,7 +261,7 @@ def test_into_a_missing_or_garbled_library_fails(root, tmp_path, text):
         into.write_text(text)
     fresh = (root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text()
     with pytest.raises(RunError, match="no Liberty"):
-        characterise.merged(fresh, into)
+        characterise.merged(fresh, into, cell_order(root))
 
 
 def test_into_needs_its_cells(capsys):

@@ -100,6 +100,19 @@ def test_flop_outputs_checked(tmp_path):
         common.cells_from(cells)
 
 
+@pytest.mark.parametrize("outputs, names", [('{ Q = "IQ" }', ["Q"]), ('{ Q_N = "IQN" }', None),
+                                            ('{ Q = "IQN" }', None), ('{ Q = "IQ", Q_N = "IQ" }', None)])
+def test_flop_with_q_alone_is_described(tmp_path, outputs, names):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'[grid]\n[cell.HVTMRDFF]\ninputs = ["CLK", "D", "RESET_B"]\noutputs = {outputs}\n'
+                     'flop = { clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }\n')
+    if names is None:
+        with pytest.raises(RunError, match="must have the function IQ, or the functions IQ and IQN"):
+            common.cells_from(cells)
+    else:
+        assert list(common.cells_from(cells)[1][0].outputs) == names
+
+
 # DECKS
 
 def crossings(text, vdd):
@@ -228,30 +241,30 @@ def test_arc_runs_store_before_their_edges(schematic, tmp_path):
 GRID = {"slew_ns": [0.1], "load_pf": [0.01], "capacitance_point": [0, 0]}
 
 
-def flop_results(first, second):
-    """Every run of HVDFFR on a one-point grid; the clear's side states CLK0_D1 and CLK1_D1 have delays
+def flop_results(first, second, cell=FLOP):
+    """Every run of cell (HVDFFR) on a one-point grid; the clear's side states CLK0_D1 and CLK1_D1 have delays
     first and second (s), with slews 5e-10 less the delay, so the faster state has the slower edge."""
     results = {}
-    for pin, related, kind, sense, sides in arcs.flop_arcs(FLOP):
-        out_a, _ = arcs.flop_edges(FLOP, pin, kind)
+    for pin, related, kind, sense, sides in arcs.flop_arcs(cell):
+        out_a, _ = arcs.flop_edges(cell, pin, kind)
         high_first = 3.3 * (out_a == "fall")
         for side, delay in zip(sides, (first, second) if kind != "rising_edge" else (2e-10,)):
-            results[("flop", CORNER.name, "HVDFFR", pin, related, common.label(side), 0, 0)] = {
+            results[("flop", CORNER.name, cell.name, pin, related, common.label(side), 0, 0)] = {
                 "stored_a": high_first, "delay_a": delay, "slew_a": 5e-10 - delay, "charge_a": -1e-13,
                 "input_charge_a": -1e-14, "settled_a": 3.3 - high_first, "input_charge_fall": 1e-14,
                 "stored_b": 3.3 - high_first, "delay_b": delay, "slew_b": 1e-10, "charge_b": -1e-13,
                 "input_charge_b": 1e-14, "settled_b": high_first if kind == "rising_edge" else 3.3 - high_first}
-    for side in arcs.data_sides(FLOP):
-        results[("data", CORNER.name, "HVDFFR", "D", common.label(side), 0)] = {
+    for side in arcs.data_sides(cell):
+        results[("data", CORNER.name, cell.name, "D", common.label(side), 0)] = {
             "stored_a": 0.0, "charge_a": -1e-14, "input_charge_a": -1e-14, "settled_a": 0.0, "charge_b": -1e-14,
             "input_charge_b": 1e-14, "settled_b": 0.0}
     return results
 
 
-def flop_tables(results):
-    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(FLOP)}
-    capacitance = {pin: {"rise": [], "fall": []} for pin in FLOP.inputs}
-    found = arcs.flop_tables(FLOP, CORNER, GRID, results, leakage, capacitance)
+def flop_tables(results, cell=FLOP):
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(cell)}
+    capacitance = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    found = arcs.flop_tables(cell, CORNER, GRID, results, leakage, capacitance)
     return {(arc["pin"], arc["related"]): arc["tables"] for arc in found}, capacitance
 
 
@@ -307,12 +320,12 @@ def test_idle_states_name_the_stored_value_only_while_the_clear_is_released():
     assert found == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
 
 
-def idle_results(energy):
-    """Idle runs of HVDFFR on a one-point grid, each edge taking energy (J) from the supply."""
+def idle_results(energy, cell=FLOP):
+    """Idle runs of cell (HVDFFR) on a one-point grid, each edge taking energy (J) from the supply."""
     results = {}
-    for state in power.idle_states(FLOP):
+    for state in power.idle_states(cell):
         level = 3.3 * state["Q"]
-        results[("idle", CORNER.name, "HVDFFR", "CLK", common.label(state), 0)] = {
+        results[("idle", CORNER.name, cell.name, "CLK", common.label(state), 0)] = {
             "stored_a": level, "charge_a": -energy / 3.3, "input_charge_a": -1e-14, "settled_a": level,
             "charge_b": -energy / 3.3, "input_charge_b": 1e-14, "settled_b": level}
     return results
@@ -356,15 +369,96 @@ def test_clear_pulse_is_the_greater_of_clock_low_and_high(low, high):
     assert found["recovery"] == {"rise": [[0.05]]}
 
 
+# A FLIP-FLOP WITH Q ALONE
+
+TRIPLED = Cell("HVTMRDFF", ["CLK", "D", "RESET_B"], {"Q": "IQ"}, flop=FLOP.flop)
+
+
+def test_flop_with_q_alone_has_the_arcs_of_q():
+    assert arcs.flop_arcs(TRIPLED) == [
+        ("Q", "CLK", "rising_edge", "non_unate", [{"RESET_B": 1}]),
+        ("Q", "RESET_B", "clear", "positive_unate", [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]),
+    ]
+
+
+def test_flop_with_q_alone_takes_the_whole_energy():
+    tables, capacitance = flop_tables(flop_results(1e-10, 1e-10, TRIPLED), TRIPLED)
+    assert set(tables) == {("Q", "CLK"), ("Q", "RESET_B")}
+    # 0.1 pC from 3.3 V, all of it Q's; Q rises less its load's 0.01 pF x 3.3 V squared
+    assert tables[("Q", "CLK")]["fall"]["energy"][0][0] == pytest.approx(0.33)
+    assert tables[("Q", "CLK")]["rise"]["energy"][0][0] == pytest.approx(0.33 - 0.1089)
+    assert tables[("Q", "RESET_B")]["fall"]["energy"][0][0] == pytest.approx(0.33)
+    assert all(found["rise"] and found["fall"] for found in capacitance.values())
+
+
+@pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
+def test_flop_with_q_alone_takes_the_slowest_clear(first, second):
+    tables, _ = flop_tables(flop_results(first, second, TRIPLED), TRIPLED)
+    assert tables[("Q", "RESET_B")]["fall"]["delay"][0][0] == pytest.approx(0.3)
+    assert tables[("Q", "RESET_B")]["fall"]["slew"][0][0] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("low, high", [(1e-14, 3e-14), (3e-14, 1e-14)])
+def test_clear_release_of_a_flop_with_q_alone_is_the_mean_of_its_runs(low, high):
+    results = flop_results(1e-10, 1e-10, TRIPLED)
+    for side, energy in (("CLK0_D1", low), ("CLK1_D1", high)):
+        results[("flop", CORNER.name, "HVTMRDFF", "Q", "RESET_B", side, 0, 0)]["charge_b"] = -energy / 3.3
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(TRIPLED)}
+    found = power.pin_power_of(TRIPLED, CORNER, GRID, results, leakage)
+    assert found["RESET_B"][""]["rise"] == pytest.approx([(low + high) / 2 * 1e12])
+
+
+def test_missing_clear_run_of_a_flop_with_q_alone_fails():
+    results = flop_results(1e-10, 1e-10, TRIPLED)
+    del results[("flop", CORNER.name, "HVTMRDFF", "Q", "RESET_B", "CLK1_D1", 0, 0)]
+    with pytest.raises(KeyError):
+        flop_tables(results, TRIPLED)
+
+
+def test_clock_power_of_a_flop_with_q_alone():
+    leakage = {common.label(state): ("", 0.0) for state in common.leakage_states(TRIPLED)}
+    found = power.clock_power_of(TRIPLED, CORNER, GRID, idle_results(2e-14, TRIPLED), leakage)
+    assert list(found) == ["D&RESET_B&Q", "!D&RESET_B&!Q", "!D&!RESET_B", "D&!RESET_B"]
+
+
+@pytest.mark.parametrize("level, message", [(3.3, None), (0.2, "Q at 0.2 V")])
+def test_leakage_of_a_flop_with_q_alone_checks_q(level, message):
+    results = {}
+    for state in common.leakage_states(TRIPLED):
+        results[("leakage", CORNER.name, "HVTMRDFF", common.label(state))] = {
+            "supply_current": -1e-12, "level_q": 3.3 * state["Q"]}
+    results[("leakage", CORNER.name, "HVTMRDFF", "CLK1_D1_RESET_B1_Q1")]["level_q"] = level
+    if message:
+        with pytest.raises(RunError, match=message):
+            power.leakage_of(TRIPLED, CORNER, results)
+    else:
+        assert len(power.leakage_of(TRIPLED, CORNER, results)) == 12
+
+
+def test_plan_of_a_flop_with_q_alone(root, extracted, tmp_path):
+    """The runs of HVTMRDFF at one corner on the grid of char/cells.toml: 12 leakage states, the clock arc
+    (25) and the clear arc with its two side states (50) of Q, and 30 quiet edges; 72 search points."""
+    grid, (cell,) = common.cells_from(root / "char" / "cells.toml", ["HVTMRDFF"])
+    netlist = extracted("HVTMRDFF")
+    runs = (power.leakage_runs(cell, CORNER, netlist, tmp_path) + arcs.flop_runs(cell, CORNER, grid, netlist, tmp_path)
+            + power.quiet_runs(cell, CORNER, grid, netlist, tmp_path))
+    assert len(runs) == 117
+    assert {run.values["ports"] for run in runs} == {"p_clk p_d p_reset_b p_q vdd vss"}
+    settings = common.constraint_from(root / "char" / "cells.toml")
+    searches = constraints.flop_searches(cell, CORNER, settings, netlist, tmp_path)
+    assert sum(len(search.points) for search in searches) == 72
+
+
 # LIBERTY
 
-def flop_library():
+def flop_library(outputs=FLOP.outputs):
+    """A one-cell library FF with the given outputs of FLOP's."""
     grid = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02]}
     delays = [[1 + i + j / 10 for j in range(2)] for i in range(2)]
     both = {direction: {"delay": delays, "slew": delays, "energy": delays} for direction in ("rise", "fall")}
     table = [[0.1 * (i - j) for j in range(3)] for i in range(3)]
     entry = {
-        "name": "FF", "area": 10.0, "physical": "", "inputs": FLOP.inputs, "outputs": FLOP.outputs,
+        "name": "FF", "area": 10.0, "physical": "", "inputs": FLOP.inputs, "outputs": outputs,
         "leakage": {"x": ("!CLK&!D&!RESET_B&!Q", 1e-12)},
         "capacitance": {pin: {"rise": 0.002, "fall": 0.002} for pin in FLOP.inputs},
         "arcs": [{"pin": "Q", "related": "CLK", "sense": "non_unate", "kind": "rising_edge", "tables": both},
@@ -383,6 +477,7 @@ def flop_library():
                       "CLK": {"D&RESET_B&Q": {"rise": [0.07, 0.08], "fall": [0.09, 0.1]},
                               "!D&!RESET_B": {"rise": [0.11, 0.12], "fall": [0.13, 0.14]}}},
     }
+    entry["arcs"] = [arc for arc in entry["arcs"] if arc["pin"] in outputs]
     return parse_liberty(liberty_file.library("test", CORNER, grid, [entry], SETTINGS))
 
 
@@ -412,6 +507,13 @@ def test_flop_liberty_reads_back():
     clock = cell.get_group("pin", "CLK").get_groups("internal_power")
     assert [text_of(group["when"]) for group in clock] == ["D&RESET_B&Q", "!D&!RESET_B"]
     assert list(clock[1].get_group("fall_power").get_array("values")[0]) == [0.13, 0.14]
+
+
+def test_flop_liberty_with_q_alone_reads_back():
+    cell = flop_library({"Q": "IQ"}).get_group("cell", "FF")
+    assert [text_of(pin.args[0]) for pin in cell.get_groups("pin")] == ["CLK", "D", "RESET_B", "Q"]
+    assert kinds(cell.get_group("pin", "Q")) == ["rising_edge", "clear"]
+    assert [text_of(arg) for arg in cell.get_group("ff").args] == ["IQ", "IQN"]
 
 
 def test_flop_without_its_constraints_fails():

@@ -5,8 +5,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 import kit_compare
+import liberty_file
+from common import Constraint, Corner
 from kit_compare import CompareError
-from liberty_file import LibertyError
+from liberty_file import LibertyError, text_of
 
 TABLE = """cell_rise (t) {
   index_1 ("0.1, 0.3");
@@ -232,3 +234,145 @@ def test_one_index_table_outside_fails():
     assert kit_compare.line(table, 0.2) == pytest.approx(2.0)
     with pytest.raises(CompareError, match="outside"):
         kit_compare.line(table, 0.5)
+
+
+# TRIPLICATED FLIP-FLOP
+
+GRID = {"slew_ns": [0.1, 0.2], "load_pf": [0.002, 0.01]}
+SETTINGS = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=0.1, half_width_ns=0.2048, steps=12,
+                      widenings=6, settle_ns=2.0, specify_point=[1, 1])
+CORNER = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+CLOCK_POWER = {"D&RESET_B&Q": {"rise": [0.07, 0.07], "fall": [0.09, 0.09]},
+               "!D&RESET_B&!Q": {"rise": [0.05, 0.05], "fall": [0.03, 0.03]}}
+
+
+def flat(value):
+    return [[value] * 2 for _ in range(2)]
+
+
+def tables(rise, fall, directions=("rise", "fall")):
+    """Delay 0.3 ns, slew 0.1 ns, and energy rise and fall (pJ) at every point, in each direction named."""
+    energy = {"rise": rise, "fall": fall}
+    return {direction: {"delay": flat(0.3), "slew": flat(0.1), "energy": flat(energy[direction])}
+            for direction in directions}
+
+
+def flop_entry(name, outputs, area):
+    """A flip-flop whose CLK arc to each output takes 0.2 pJ (Q rising) and 0.1 pJ (Q falling)."""
+    inputs = ["CLK", "D", "RESET_B"]
+    arcs = [{"pin": pin, "related": "CLK", "sense": "non_unate", "kind": "rising_edge", "tables": tables(0.2, 0.1)}
+            for pin in outputs]
+    arcs += [{"pin": "Q", "related": "RESET_B", "sense": "positive_unate", "kind": "clear",
+              "tables": tables(0.2, 0.1, ("fall",))}]
+    table = [[0.1] * 3 for _ in range(3)]
+    return {"name": name, "area": area, "physical": "", "inputs": inputs, "outputs": outputs, "arcs": arcs,
+            "leakage": {"x": ("!CLK&!D&!RESET_B&!Q", 1e-12), "y": ("CLK&D&RESET_B&Q", 3e-12)},
+            "capacitance": {pin: {"rise": 0.002, "fall": 0.002} for pin in inputs},
+            "flop": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+            "constraints": {"setup": {"rise": table, "fall": table}, "hold": {"rise": table, "fall": table},
+                            "recovery": {"rise": table}, "removal": {"rise": table},
+                            "clock_high": [0.2] * 3, "clock_low": [0.2] * 3, "clear_low": [0.3] * 3},
+            "pin_power": {"CLK": CLOCK_POWER}}
+
+
+def vote_entry(energies):
+    """A majority cell whose arc from each input takes energies[input] (pJ) at both edges; inputs 4 fF."""
+    inputs = ["A", "B", "C"]
+    return {"name": "MAJ", "area": 36.0, "physical": "", "inputs": inputs, "outputs": {"Y": "A&B | B&C | C&A"},
+            "leakage": {"x": ("!A&!B&!C", 1e-12)},
+            "capacitance": {pin: {"rise": 0.003, "fall": 0.005} for pin in inputs},
+            "arcs": [{"pin": "Y", "related": pin, "sense": "positive_unate",
+                      "tables": tables(energies[pin], energies[pin])} for pin in inputs]}
+
+
+def small_library(energies=None, drop=()):
+    entries = [flop_entry("FF", {"Q": "IQ", "Q_N": "IQN"}, 10.0), flop_entry("TMR", {"Q": "IQ"}, 40.0),
+               vote_entry(energies or {"A": 0.05, "B": 0.05, "C": 0.05})]
+    return parse_liberty(liberty_file.library("small", CORNER, GRID, [entry for entry in entries
+                                                                      if entry["name"] not in drop], SETTINGS))
+
+
+def test_flop_with_q_alone_takes_the_energy_of_its_one_output():
+    library = small_library()
+    both, alone = (kit_compare.flop_figures(library, name, 0.1875) for name in ("FF", "TMR"))
+    assert both["switch"] == pytest.approx(300.0) and alone["switch"] == pytest.approx(150.0)
+    # a cycle that switches Q adds the clock's fall with D = Q, the mean of 0.09 and 0.03 pJ
+    assert both["cycle"] == pytest.approx(360.0) and alone["cycle"] == pytest.approx(210.0)
+    assert alone["idle"] == pytest.approx(120.0)
+    assert (alone["rise"], alone["fall"]) == (pytest.approx(300.0), pytest.approx(300.0))
+
+
+def test_flop_without_q_fails():
+    library = small_library()
+    cell = library.get_group("cell", "TMR")
+    cell.groups = [group for group in cell.groups if not (group.group_name == "pin" and text_of(group.args[0]) == "Q")]
+    with pytest.raises(CompareError, match="0 pins Q of TMR"):
+        kit_compare.flop_figures(library, "TMR", 0.1875)
+
+
+@pytest.mark.parametrize("energies", [{"A": 0.05, "B": 0.08, "C": 0.02}, {"A": 0.08, "B": 0.05, "C": 0.02}])
+def test_redundancy_against_three_flops_and_the_vote(energies):
+    found = kit_compare.redundancy(small_library(energies), "TMR", "FF", "MAJ", ["A", "B", "C"], "Y", 0.1875)
+    assert found["tripled"] == pytest.approx({"area": 40.0, "cycle": 210.0, "idle": 120.0})
+    assert found["single"] == pytest.approx({"area": 10.0, "cycle": 360.0, "idle": 120.0})
+    # the vote's greatest energy per transition, 80 fJ, and 3 inputs of 4 fF, each moved once
+    assert found["parts"] == pytest.approx({"area": 66.0, "cycle": 3 * 360.0 + 80.0 + 3 * 0.004 * 3.3 ** 2 / 2 * 1e3,
+                                            "idle": 360.0})
+
+
+@pytest.mark.parametrize("drop, error, message", [("MAJ", LibertyError, "0 cells MAJ"),
+                                                   ("FF", LibertyError, "0 cells FF"),
+                                                   ("TMR", LibertyError, "0 cells TMR")])
+def test_redundancy_without_a_cell_fails(drop, error, message):
+    with pytest.raises(error, match=message):
+        kit_compare.redundancy(small_library(drop=[drop]), "TMR", "FF", "MAJ", ["A", "B", "C"], "Y", 0.1875)
+
+
+def test_vote_input_without_capacitance_fails():
+    library = small_library()
+    pin = library.get_group("cell", "MAJ").get_group("pin", "B")
+    pin.attributes = [attribute for attribute in pin.attributes if attribute.name != "capacitance"]
+    with pytest.raises(CompareError, match="MAJ pin B has no capacitance"):
+        kit_compare.redundancy(library, "TMR", "FF", "MAJ", ["A", "B", "C"], "Y", 0.1875)
+
+
+def test_vote_without_an_input_pin_fails():
+    library = small_library()
+    cell = library.get_group("cell", "MAJ")
+    cell.groups = [group for group in cell.groups if not (group.group_name == "pin" and text_of(group.args[0]) == "C")]
+    with pytest.raises(CompareError, match="0 pins C of MAJ"):
+        kit_compare.redundancy(library, "TMR", "FF", "MAJ", ["A", "B", "C"], "Y", 0.1875)
+
+
+def committed_with(root, corner, stand_in):
+    """The committed Liberty of corner less any HVTMRDFF; with stand_in, HVDFFR's group less Q_N as HVTMRDFF."""
+    library = parse_liberty((root / "lib" / f"orvet_hv_{corner}.lib").read_text())
+    library.groups = [group for group in library.groups
+                      if not (group.group_name == "cell" and text_of(group.args[0]) == "HVTMRDFF")]
+    if stand_in:
+        copy = parse_liberty(f"library (copy) {{\n{library.get_group('cell', 'HVDFFR')}\n}}\n")
+        flop = copy.get_group("cell", "HVDFFR")
+        flop.args = ["HVTMRDFF"]
+        flop.groups = [group for group in flop.groups
+                       if not (group.group_name == "pin" and text_of(group.args[0]) == "Q_N")]
+        flop["area"] = "432.432"
+        library.groups.append(flop)
+    return str(library)
+
+
+def kit_dir():
+    return kit_typ().parent
+
+
+def test_report_sets_the_tripled_flop_beside_its_parts(root):
+    text = kit_compare.report({"typ_3p30V_25C": committed_with(root, "typ_3p30V_25C", True)}, kit_dir())
+    rows = [line for line in text.splitlines() if line.startswith("| HVTMRDFF")]
+    assert [row.split(" | ")[0] for row in rows] == ["| HVTMRDFF", "| HVTMRDFF against", "| HVTMRDFF",
+                                                     "| HVTMRDFF / (3 x HVDFFR + HVMAJ3)", "| HVTMRDFF / HVDFFR"]
+    # 432.432 um2 against 3 x 105.84 + 36.288 and 105.84
+    assert rows[3].split(" | ")[1] == "1.22" and rows[4].split(" | ")[1] == "4.09"
+
+
+def test_report_without_the_tripled_flop_fails(root):
+    with pytest.raises(LibertyError, match="0 cells HVTMRDFF"):
+        kit_compare.report({"typ_3p30V_25C": committed_with(root, "typ_3p30V_25C", False)}, kit_dir())

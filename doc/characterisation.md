@@ -16,6 +16,12 @@ one `ngspice -b` with one thread, in its own folder under `build/char/CORNER/CEL
 template of `char/templates/` filled for a cell, corner and table point. `char/cells.toml` says what
 each cell is simulated for: its inputs, its output functions in Liberty syntax, and the grid.
 
+`make lib-cells CELLS="..."` characterises the cells named into the committed Liberty of `lib/`
+(`--into lib`) and writes the result to `build/lib/`. Each cell made replaces its own group. A cell
+that `lib/` lacks goes before the first of its cells that follows it in `char/cells.toml` (after
+its last cell if none does), which is where `make lib` puts it. Every other group is kept byte for
+byte, and a template that the cells made need must already be in `lib/` as it is.
+
 ## Tables
 
 | index | values |
@@ -67,7 +73,9 @@ group, and its output the function `IQ`:
 
 A cell of `char/cells.toml` with a `flop` entry (`clocked_on`, `next_state`, and `clear` as `!PIN`)
 gets an `ff (IQ, IQN)` group with `next_state`, `clocked_on` and `clear`; its outputs have the
-functions `IQ` and `IQN`. HVDFFR is the one so far. Every run first stores a value through a clock
+functions `IQ` and `IQN`, or `IQ` alone. HVDFFR has Q and Q_N, and HVTMRDFF (three copies of
+HVDFFR's circuit and HVMAJ3's majority stage driving Q) has Q alone, so every run, table and state
+below that names Q_N is not made for it. Every run first stores a value through a clock
 pulse (1 ns high) on the first slew of the grid, 0.04 ns, and waits 1 ns after it, and an arc run
 150 ns per pF of load more, before its first measured edge. Recovery and removal runs start with
 the clear asserted instead.
@@ -92,11 +100,16 @@ the clear asserted instead.
   clear's release has no time for the load, since no output moves.
 - Q and Q_N switch together at every edge, so each run's internal energy is shared equally
   between them. A power tool that adds the internal power of both outputs then counts the edge
-  once.
+  once. HVTMRDFF's Q takes the whole energy of its runs.
 - Arc runs cap the time step (`tmax`) at a tenth of an output edge at the load, from 5 to 50 ps
   (`arc_tmax()` in `char/arcs.py`). Against a cap of 1 ps this moved delays by under 0.1 ps and slews by under 1%.
   With the default cap (tstep), a run at 0.04 ns and 0.2 pF took 17 times longer for a change
   under 0.1%.
+- The cap follows HVDFFR's output inverter. HVTMRDFF's Q is driven by HVMAJ3's output stage, whose
+  edges at 0.04 ns and 2 fF are 47 ps (rise) and 42 ps (fall) against HVDFFR's 64 ps and 60 ps, so
+  its cap of 5.5 ps there is 12% and 13% of the edge. Against a cap of 1 ps it moved HVTMRDFF's
+  delays by 0.19 ps (rise) and 0.08 ps (fall), its slews by 0.8% and 1.3%, and its energy by under
+  0.03% (its clock-arc deck at that point at typ, run twice in `build/trial_char`, 2026-12-21).
 
 ### Input pins
 
@@ -112,7 +125,7 @@ the clear asserted instead.
   `energy_5`), because D's edge drives the whole open master while CLK = 0 and only the input NAND2
   while CLK = 1 (about 100 times less at 0.04 ns, as signoff's energy item of D shows).
 - RESET_B's rise moves no output either. Its energy is the second edge of the clear runs at the
-  load of `capacitance_point` (2 fF), the mean of both outputs' runs and both clock levels.
+  load of `capacitance_point` (2 fF), the mean of the runs of every output and both clock levels.
 - Capacitance is taken at 0.15 ns (and 2 fF), the greatest of the runs that give it.
 - CLK's edges that move no output have their own runs (`quiet_edges.sp`, 5 slews x 4 states): a
   clock pulse stores D, then CLK rises and falls with D and RESET_B held, and Q must stay within 1%
@@ -164,16 +177,21 @@ end of one edge to the start of the other, or a pulse whose top lasts 2 ns.
 
 ### Run counts
 
-| runs per corner | count |
-|---|---|
-| clock arcs | 2 outputs x 25 |
-| clear arcs | 2 outputs x 2 side states x 25 |
-| data runs | 2 side states x 5 |
-| clock runs that move no output | 4 states x 5 |
-| leakage | 12 |
-| setup, hold | 2 checks x 2 edges x 9 points |
-| recovery, removal | 2 x 9 points |
-| pulse widths | 3 pins' pulses x 2 cases x 3 slews |
+| runs per corner | HVDFFR | HVTMRDFF |
+|---|---|---|
+| clock arcs | 2 outputs x 25 | 25 |
+| clear arcs | 2 outputs x 2 side states x 25 | 2 side states x 25 |
+| data runs | 2 side states x 5 | same |
+| clock runs that move no output | 4 states x 5 | same |
+| leakage | 12 | 12 |
+| runs besides the searches | 192 | 117 |
+| setup, hold | 2 checks x 2 edges x 9 points | same |
+| recovery, removal | 2 x 9 points | same |
+| pulse widths | 3 pins' pulses x 2 cases x 3 slews | same |
+| search points | 72 | 72 |
+
+`test_plan_of_a_flop_with_q_alone` in `char/tests/test_flop.py` counts HVTMRDFF's from the
+characteriser's own plan.
 
 Each search point takes one reference run where the check moves Q, the bracket's two ends, and at
 most 13 more runs without widening (9 from a predicted centre). The counts of the last run are under
@@ -313,9 +331,18 @@ these signals so that a negative setup or hold (HVDLAT's setup of D rising is -5
 honoured, and any change of the notifier makes the stored value x. HVDFFR's clear is a level row of
 its UDP, so Q stays 0 while RESET_B = 0 even when the notifier changes.
 
-`char/tests/test_verilog_model.py` compiles both models with Icarus Verilog 13 (`iverilog
--gspecify`). A capture with D changed exactly the Liberty's setup before the edge gives D (HVDFFR,
-D rising and falling; HVDLAT, D falling), and a change of the notifier gives x. Icarus 13 runs no
+HVTMRDFF.v stores through the same `orvet_dff_r`, defined in both files under the guard
+`ORVET_DFF_R`, so the two models compile together. One flop stands for the three copies and the
+vote, so the model shows no upset of a copy. Note that the delayed signals are driven only through
+the timing checks: a model without its generated block leaves the UDP's inputs undriven, and Q is x.
+HVTMRDFF's block is made from its Liberty like the others.
+
+`char/tests/test_verilog_model.py` compiles the models with Icarus Verilog 13 (`iverilog
+-gspecify`). A capture with D changed exactly the Liberty's setup before the edge gives D (HVDFFR
+and HVTMRDFF, D rising and falling; HVDLAT, D falling), the stored value is there before a change
+of the notifier, and that change gives x. With RESET_B low, a clock edge with D = 1 leaves Q at 0
+(HVDFFR, HVTMRDFF). HVDFFR.v and HVTMRDFF.v compile together without a second definition of
+`orvet_dff_r`. Icarus 13 runs no
 timing checks ("Timing checks are not supported. Delayed reference and data signals become copies
 of the original reference and data signals"), so that test changes the notifier itself, as a check
 would on a violation, and no test here shows that a violation raises it. For the same reason
@@ -383,3 +410,100 @@ c7093b3. Of one constraint run of HVDFFR (0.43 CPU s), 0.19 s is ngspice's set-u
 
 The characterisation ceiling of architecture section 9 is 90 CPU minutes for eleven cells, about 40
 of them HVTMRDFF's at both corners.
+
+### HVTMRDFF's budget
+
+HVTMRDFF must stay within 45 CPU minutes at both corners together, and every cell together within
+the ceiling of 90 (the other cells took 41.7 in the last CI). We counted its runs from the
+characteriser's plan and measured the time of a run before its full characterisation.
+
+Runs per corner: 117 besides the searches (run counts above) and 72 search points. At HVDFFR's
+12.2 (typ) and 12.4 (slow) runs a point of `make lib` of 2026-12-21, the searches take 882 and
+891 runs, so 999 and 1008 runs in all.
+
+Time per run: the characteriser's own decks of both cells (`flop_runs()`, `quiet_runs()`,
+`leakage_runs()`, and `Search.trial()` with the limit of the point's reference run), each run 3
+times with one thread, two at a time, on 2026-12-21, by a scratch script in `build/trial_char`
+that is not in the repository. The machine was shared with other work. The decks are the clock
+arc at slew and load indices (0, 0), (2, 2) and (4, 4), the clear arc with CLK = 1 at (2, 2),
+CLK's idle edges at 0.04 ns and 0.5 ns, D with CLK = 0 at 0.5 ns, one leakage state, and 10
+constraint runs: the reference and 20 ps either side of HVDFFR's typical value for the setup of D
+rising at (0, 0) and the hold of D falling at (1, 1), and the reference and HVDFFR's value for the
+CLK high pulse at 0.5 ns and the recovery at (2, 2). A kind's time is the mean over its decks of
+the median of the three runs.
+
+| kind | runs per corner | typ: HVDFFR, HVTMRDFF (CPU s) | ratio | slow: HVDFFR, HVTMRDFF (CPU s) | ratio |
+|---|---|---|---|---|---|
+| clock arc | 25 | 1.99, 6.32 | 3.17 | 1.88, 6.45 | 3.43 |
+| clear arc | 50 | 0.92, 2.98 | 3.26 | 0.65, 2.65 | 4.09 |
+| quiet edges | 30 | 1.63, 5.05 | 3.10 | 1.55, 5.92 | 3.82 |
+| leakage | 12 | 0.97, 2.55 | 2.64 | 0.99, 3.56 | 3.62 |
+| constraint | 882, 891 | 0.56, 1.70 | 3.06 | 0.52, 1.54 | 2.99 |
+
+On HVTMRDFF's mix of runs a run takes 3.08 (typ) and 3.16 (slow) times HVDFFR's, against the 2.8
+the plan expected. The budget, runs x measured time per run:
+
+| corner | runs | CPU s a run | CPU min |
+|---|---|---|---|
+| typ_3p30V_25C | 999 | 1.99 | 33.2 |
+| slow_3p00V_125C | 1008 | 1.87 | 31.5 |
+| both | 2007 | | 64.7 |
+
+The same measurement gives HVDFFR 12.4 and 11.3 CPU minutes against the 14.31 and 13.53 of
+`make lib` on 2026-12-21, so it reads low. Scaled by that ratio (27.84 / 23.65), HVTMRDFF's budget
+is 76 CPU minutes. Either figure is past 45, and with the other cells' 41.7 past the ceiling of 90.
+No cut that we found brings it under 45 (below), so HVTMRDFF was characterised as it is and the
+excess stands in `signoff/pending` (`plan:budget:characterisation`).
+
+The full run, `make lib-cells CELLS=HVTMRDFF JOBS=6` on 2026-12-21 (8 cores, an ORFS run of two
+cores beside it), took 76.7 CPU minutes (4533 s user, 70 s system) in 13.1 minutes wall, and the
+other cells of both Liberty files came out byte for byte as committed:
+
+| corner | cell | runs | CPU min | search points | search runs | a point |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | HVTMRDFF | 1012 | 38.97 | 72 | 895 | 12.4 |
+| slow_3p00V_125C | HVTMRDFF | 961 | 37.59 | 72 | 844 | 11.7 |
+
+That is 2.75 times HVDFFR's 27.84 CPU minutes of `make lib` alone, and with the other cells the
+library comes to about 118 CPU minutes.
+
+A trial at typ on one grid point (0.04 ns, 2 fF, and a `[constraint]` table of that slew), with
+`char/characterise.py --jobs 2` on a cells file like `tests/cases/char/one_point.toml` holding
+HVTMRDFF, on 2026-12-21, ran every part of the characteriser for a flip-flop with Q alone:
+174 runs in 5.20 CPU minutes (2.6 minutes wall), and 153 runs for its 12 search points, 12.8 a
+point from unpredicted centres. Its Liberty read back, and `char/specify.py` made a block from it.
+Its first entries beside HVDFFR's committed ones:
+
+| figure at 0.04 ns, 2 fF, typ | HVDFFR | HVTMRDFF (trial) |
+|---|---|---|
+| CLK to Q rise / fall | 252.2 / 208.7 ps | 409.4 / 379.6 ps |
+| setup of D rising / falling | 108.0 / 130.7 ps | 98.8 / 101.2 ps |
+| hold of D rising / falling | -74.8 / 11.3 ps | -75.7 / 10.6 ps |
+| recovery / removal | 114.9 / -87.1 ps | 104.9 / -87.8 ps |
+| CLK high / low pulse | 161.5 / 224.7 ps | 165.9 / 196.9 ps |
+| RESET_B low pulse | 284.9 ps | 399.6 ps (CLK = 0) |
+| worst leakage state | 6.70 pW | 21.25 pW |
+
+Of one constraint reference run of HVTMRDFF (1.46 CPU s at typ), 0.56 s is ngspice's set-up and
+operating point (the same deck stopped after one time step, 2 decks x 3 runs, 2026-12-21), against
+0.20 s of HVDFFR's 0.51 s. One ngspice process for a whole search saves less than that, because
+each `tran` sets up the devices and solves the operating point again: on HVTMRDFF's setup deck
+(typ, D rising at 0.04 ns, run to its end) five `alter`-and-`tran` passes in one process took 5.35
+and 5.48 CPU s against 1.23 s for one pass, about 15% a run (2026-12-21, the review table, C-10).
+Half of that deck's transient is the first clock pulse, which stores the flip-flop's value: 394 of
+its 815 Newton iterations come before 2.2 ns (`rusage all`). What could bring the budget down,
+estimated from the measured times (scaled by 1.18 in brackets), at both corners:
+
+| change | CPU min |
+|---|---|
+| none | 64.7 (76); measured 76.7 |
+| HVTMRDFF's searches ended on a 0.8 ps bracket (`steps` 9), 3 runs a point fewer | 53.0 (62) |
+| each search in one ngspice process, the sources altered between runs (15% of a search run) | about 58 (68) |
+| the stored value set by the operating point (`.nodeset` on the storage nodes) in place of the first clock pulse, in constraint runs (about a third of each) | about 48 (57) |
+
+HVDFFR's final values as the centres of HVTMRDFF's brackets, with the predicted half-width, would
+save runs at the 5 of every 9 points that no three neighbours predict and at every pulse width;
+that saving was not measured. A looser `reltol` (1e-3) ran HVTMRDFF's setup deck in 1.18 CPU s
+against 1.73 s, but Q at the deadline moved by 0.13 V, several ps of its edge, so it was not
+taken. Only the three changes together come near 45. None of them has been made: each changes the
+runs of every sequential cell and its committed Liberty.
