@@ -215,7 +215,9 @@ $(PLATFORM)/done: $(PLATFORM_SRC) tech/row.tcl tech/make_tracks.tcl lef/orvet_hv
 BLOCKS := core full
 ORFS_CORES ?= 2
 BLOCK_SRC := block/block.mk block/block.sdc block/gap.tcl block/place_gap.tcl block/check_gap.tcl \
-             block/timing.tcl block/check_timing.tcl block/core/slice.v block/core/top.v
+             block/timing.tcl block/check_timing.tcl block/core/slice.v block/core/top.v \
+             block/tmr.tcl block/place_tmr.tcl block/check_tmr.tcl block/full/slice.v block/full/top.v \
+             tech/rowcheck.tcl
 block: $(BLOCKS:%=build/block/%/6_final.odb)
 # the GDS is also an input of png; make must not remove it as an intermediate
 .PRECIOUS: build/block/%/6_final.odb build/block/%/6_final.gds

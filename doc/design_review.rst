@@ -8,12 +8,12 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, C-7 to C-10 while the constraints were moved to 10% push-out, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
+was built, C-7 to C-10 while the constraints were moved to 10% push-out, C-11 and C-12 while HVTMRDFF was built, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
 study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
 cells of another library, DR-25, DR-29, DR-33 and DR-34 its review of characterisation and of CI's
-budget. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
+budget, DR-26 and DR-31 its review of the triplicated flip-flop. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
 requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1, DR-4, DR-16,
 DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
@@ -274,8 +274,14 @@ is covered by its ``signoff/pending`` row, named in the last column.
        predict with a half-width of 12.8 ps, widening as before (their error: median 9.6 ps, 90% under
        36 ps). A run whose output has not crossed by its deadline stops when it crosses. CI prints
        runs, CPU minutes and search runs a point for each cell. The characterisation ceiling is 90
-       CPU min.
-     - CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
+       CPU min. HVTMRDFF's budget, stated before its first full run: 999 and 1008 runs at 1.99 and
+       1.87 CPU s a run (3.08 and 3.16 times HVDFFR's), 64.7 CPU min, 76 scaled to ``make lib``'s
+       load. Not met: its run took 76.7 CPU min against the 45 asked, and the library about 118
+       against 90 (``plan:budget:characterisation`` in ``signoff/pending``; the cuts weighed are in
+       ``doc/characterisation.md``).
+     - ``make lib-cells CELLS=HVTMRDFF`` of 2026-12-21: 1012 and 961 runs, 38.97 and 37.59 CPU min,
+       12.4 and 11.7 runs a search point.
+       CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past
        the 48 measured on 854c54a, with HVMAJ3's unchanged arcs 16% slower than in c7093b3's CI;
@@ -291,6 +297,18 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - ``make qa``: ``build/qa/HVTMRDFF.txt`` prints six clock nets, ``x1_cn`` to ``x3_cp``, and
        twelve storage nodes, each copy's four on its own two loops; ``qa/tests/nodes.test`` holds
        them (``tests/cases/qa/nodes.tsv``).
+   * - DR-31
+     - HVTMRDFF in ``block/full``: the tap step puts an HVTAP every 36.00 um in every row, and three
+       copies, two gaps and the voter need about 69 um, so no row has a legal span for it.
+     - high
+     - HVTMRDFF is self-tied and is placed FIRM before tapcell (``block/place_tmr.tcl``,
+       ``PRE_TAPCELL_TCL``); OpenROAD's tapcell leaves the span of a fixed instance free and moves a
+       tap across its edge to abut it. ``block/check_tmr.tcl`` stops the flow unless the instance
+       is still in place with no HVTAP over it and every row's Activ lies within LU.a of a tie.
+     - ``tests/tmr.test``; ``make -j2 build/block/full/6_final.odb`` of 2026-12-21: HVTMRDFF FIRM at
+       (24.00, 18.90) um, the farthest Activ 13.10 um from a tie in its row, routed with no
+       violation; ``signoff run signoff/orvet.toml --only routed`` of 2026-12-21: DRC (LU.a
+       included) and LVS pass, HVTMRDFF used.
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -522,14 +540,18 @@ is covered by its ``signoff/pending`` row, named in the last column.
        2026-12-21.
    * - C-11
      - HVTMRDFF's LEF written as the other cells' are (``lef write -toplayer``) gave CLK, D and
-       RESET_B a PORT of their Metal3 fan-out track alone: the Metal1 bars on the row's tracks were
-       obstructions, so a router had to reach the pin on Metal3.
-     - medium
-     - The cell script clears ``lef_toplayer``, and its LEF PORT holds every copy's Metal1 bar, the
-       Metal2 risers and the Metal3 track. The other cells keep ``-toplayer`` and their LEF is
-       unchanged.
-     - ``signoff run signoff/orvet.toml --only drawn`` (lef) of 2026-12-21; the committed
-       ``lef/*.lef`` against the rebuilt ones (``[[rebuilt]]``).
+       RESET_B a PORT of their Metal3 fan-out track alone, and written without ``-toplayer`` a PORT
+       of every layer. With Metal2 or Metal3 in those PORTs, OpenROAD's pin access in block/full's
+       global routing did not end: stopped after 30 min 55 s and 29 min 39 s, and ``pin_access``
+       alone had not ended after 90 to 240 s.
+     - high
+     - Magic writes the LEF without ``-toplayer`` and ``port_layers`` (``tech/draw.tcl``) moves every
+       PORT shape that is not GatPoly or Metal1 into OBS, so the PORT holds the gates and Metal1
+       bars of all three copies: ``pin_access`` 8.5 s. The other cells keep ``-toplayer`` and their
+       LEF is unchanged.
+     - ``tests/lef_ports.test``; ``make -j2 build/block/full/6_final.odb`` of 2026-12-21: 79 s wall,
+       routed with no violation (``doc/block.md``); ``signoff run signoff/orvet.toml --only
+       drawn`` (lef) of 2026-12-21.
    * - C-12
      - A transient on one of HVTMRDFF's pins reaches all three copies: a glitch on RESET_B from the
        cell that drives it clears them all, and a glitch on CLK while D differs from Q loads D into

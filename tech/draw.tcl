@@ -43,6 +43,7 @@ namespace eval orvet::draw {
     proc begin {name sites {class CORE}} {
         variable cell $name
         variable lef_toplayer 1
+        variable lef_port_layers {}
         variable width [expr {$sites * [orvet::row::get site_width]}]
         variable ports 0
         load $name
@@ -211,6 +212,61 @@ namespace eval orvet::draw {
         return $text
     }
 
+    # The LEF text with every LAYER of a PIN's PORT that is not in KEEP moved into OBS, so that a pin's
+    # PORT holds only the layers a router reaches it on. A line that is not understood is an error.
+    proc port_layers {text keep} {
+        set out {}
+        set moved {}
+        set state macro
+        set keeping 1
+        set kept 0
+        foreach line [split $text \n] {
+            switch $state {
+                macro {
+                    if {[regexp {^\s*PIN\s+(\S+)\s*$} $line - pin]} {
+                        set state pin
+                    } elseif {[regexp {^\s*OBS\s*$} $line]} {
+                        lappend out $line {*}$moved
+                        set moved {}
+                        continue
+                    } elseif {[regexp {^END\s+(\S+)\s*$} $line - name] && $name ne "LIBRARY" && [llength $moved]} {
+                        lappend out "  OBS" {*}$moved "  END"
+                        set moved {}
+                    }
+                }
+                pin {
+                    if {[regexp {^\s*PORT\s*$} $line]} {
+                        set state port
+                        set kept 0
+                    } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line - name] && $name eq $pin} {
+                        set state macro
+                    }
+                }
+                port {
+                    if {[regexp {^\s*LAYER\s+(\S+)\s*;\s*$} $line - layer]} {
+                        set keeping [expr {$layer in $keep}]
+                    } elseif {[regexp {^\s*END\s*$} $line]} {
+                        if {!$kept} { error "PIN $pin keeps no shape on [join $keep {, }]" }
+                        set state pin
+                        set keeping 1
+                    } elseif {[regexp {^\s*RECT\s} $line]} {
+                        if {$keeping} { incr kept }
+                    } else {
+                        error "PIN $pin: a PORT line that is not LAYER, RECT or END: [string trim $line]"
+                    }
+                    if {!$keeping} {
+                        lappend moved $line
+                        continue
+                    }
+                }
+            }
+            lappend out $line
+        }
+        if {$state ne "macro"} { error "the LEF ends inside PIN $pin" }
+        if {[llength $moved]} { error "the LEF has no END of its macro to put the moved shapes before" }
+        return [join $out \n]
+    }
+
     # Write the cell as the subcell NAME of a larger cell: NAME.mag into MAG, and no GDS or LEF.
     proc finish_subcell {mag name} {
         variable cell
@@ -239,7 +295,17 @@ namespace eval orvet::draw {
         gds write [file join $gds $cell.gds]
         fixed_dates [file join $gds $cell.gds]
         variable lef_toplayer
-        lef write [file join $lef $cell.lef] {*}[expr {$lef_toplayer ? "-toplayer" : ""}]
+        variable lef_port_layers
+        set path [file join $lef $cell.lef]
+        lef write $path {*}[expr {$lef_toplayer ? "-toplayer" : ""}]
+        if {[llength $lef_port_layers]} {
+            set f [open $path]
+            set text [read $f]
+            close $f
+            set f [open $path w]
+            puts -nonewline $f [port_layers $text $lef_port_layers]
+            close $f
+        }
         save [file join $mag $cell]
         fill_hints [file join $mag $cell.mag]
     }

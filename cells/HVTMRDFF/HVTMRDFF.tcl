@@ -113,9 +113,11 @@ namespace eval orvet::draw {
 
     # PINS
     # copy 2's input bars and the voter's output bar, in the schematic's port order. The LEF PORT of an
-    # input holds its bars on every copy with their risers and track; with -toplayer it would be the
-    # Metal3 track alone.
+    # input holds its gates and Metal1 bars on every copy, and its risers and Metal3 track are OBS:
+    # -toplayer would leave the Metal3 track alone in it, and with Metal2 or Metal3 in the PORT
+    # OpenROAD's pin access did not end.
     set lef_toplayer 0
+    set lef_port_layers {GatPoly Metal1}
     foreach {name direction from pin} {CLK input X2 CLK D input X2 D RESET_B input X2 RESET_B Q output XV Y} {
         set box [bar $from $pin]
         rect metal1 {*}$box

@@ -21,6 +21,7 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVDLAT | 17 | 51.41 | latch, `Q = D` while `GATE = 1` | GATE to Q: 322.3 / 267.3 ps; D to Q: 196.4 / 200.5 ps |
 | HVMAJ3 | 12 | 36.29 | `Y = AB + BC + CA` | slowest input to Y: 188.0 / 209.9 ps |
 | HVDFFR | 35 | 105.84 | flip-flop, `Q = D` at CLK rising, `Q = 0` while `RESET_B = 0` | CLK to Q: 306.1 / 263.6 ps; CLK to Q_N: 387.3 / 420.2 ps |
+| HVTMRDFF | 143 | 432.43 | triplicated flip-flop: three copies of HVDFFR's circuit, `Q` their majority; `Q = 0` while `RESET_B = 0` | CLK to Q: 460.0 / 429.0 ps |
 | HVTIE | 5 | 15.12 | `L_HI = 1`, `L_LO = 0` | |
 | HVTAP | 4 | 12.10 | NWell and substrate ties | |
 | HVFILL | 1 | 3.02 | row slice, no device | |
@@ -34,7 +35,15 @@ least CLK high and low pulses 0.24 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. 
 value is kept and the output's delay is at most 10% over that of a run with the edges far apart;
 where no output moves (a latch's hold, a flip-flop's removal), where the value is kept.
 
-Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-20), interpolated by
+HVTMRDFF at typ, each pin at 0.15 ns: setup of D 106.1 ps (D rising) and 108.1 ps (D falling), hold
+-84.4 and 7.2 ps, recovery 105.7 ps, removal -90.5 ps. Against three HVDFFR and one HVMAJ3 placed
+apart it takes 1.22 times the area (ties and copy gaps) and 1.05 times the internal energy of a CLK
+cycle that switches Q; against one HVDFFR, 4.09 times the area and 3.64 times that energy, and
+154 / 165 ps more CLK to Q (the vote). Its layout and why no node is shared between its copies are in
+`doc/cells.md` (HVTMRDFF).
+
+Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21 for 07b3516; HVTMRDFF's from
+`make lib-cells CELLS=HVTMRDFF`, run of 2026-12-21), interpolated by
 `char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in
 `reports/kit-compare.md`. Every other cell, check, study and fault of the plan stands in
 `signoff/pending`.

@@ -431,9 +431,12 @@ Pins are labelled on copy X2's bars and on the voter's Y bar:
 | RESET_B | 2.94 | 38.64, 39.12 (riser) |
 | Q | 2.52 | 25.68, 26.16 |
 
-The LEF is written without `-toplayer`, so the PORT of CLK, D and RESET_B holds the bars of all three
-copies with their risers and Metal3 track, and a router may join any of them. With `-toplayer` the
-PORT would be the Metal3 track alone. `q1` to `q3` are obstructions.
+The LEF PORT of CLK, D and RESET_B holds their gates and Metal1 bars on all three copies, so a
+router may join any bar, and their risers and Metal3 tracks are obstructions, as are `q1` to `q3`.
+Magic writes the LEF without `-toplayer`, which would leave the Metal3 track alone in the PORT, and
+`port_layers` in `tech/draw.tcl` then moves every PORT shape that is not GatPoly or Metal1 into OBS.
+With Metal2 or Metal3 in these PORTs, OpenROAD's pin access did not end in block/full
+(`doc/block.md`, HVTMRDFF's pin access).
 
 Extracted wiring capacitance (`signoff extract`): 103.2 fF in all, against 71.6 fF for three HVDFFR
 and one HVMAJ3 alone (3 x 21.7 + 6.5); the difference is mostly the three 48 um tracks of CLK, D and
