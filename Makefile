@@ -23,7 +23,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib lib-cells verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -176,6 +176,14 @@ lib-cells: $(EXTRACTED) build/venv/done
 		--jobs $(JOBS) > build/log/characterise.log 2>&1 || { tail -30 build/log/characterise.log; exit 1; }
 	@cat build/log/characterise.log
 
+# lib/ (committed) ─ char/subset.py ─▶ build/lib_core/orvet_hv_CORNER.lib: the Liberty of signoff/orvet_core.toml,
+# its cells alone, since its liberty check judges every cell of the Liberty it is given
+CORE_CELLS := $(filter-out $(FULL_CELLS),$(ROW_CELLS))
+CORE_LIBS := $(CORNERS:%=build/lib_core/orvet_hv_%.lib)
+core-lib: $(CORE_LIBS)
+build/lib_core/orvet_hv_%.lib: lib/orvet_hv_%.lib char/subset.py char/liberty_file.py build/venv/done
+	$(TIMED) $(PYTHON) char/subset.py $< $@ $(CORE_CELLS)
+
 # lib/ (committed) ─ char/specify.py ─▶ build/verilog/CELL.v, the model of cells/CELL/CELL.v with its specify block
 verilog: $(VERILOG)
 build/verilog/%.v: cells/$$*/$$*.v lib/orvet_hv_typ_3p30V_25C.lib char/specify.py char/cells.toml build/venv/done
@@ -267,7 +275,7 @@ check-constraints: $(EXTRACTED) build/venv/done
 		char/tests/test_latch.py char/tests/test_flop.py -k at_one_point
 
 # make qa and both sign-off configurations, each run whole; make test fails if any fails.
-signoff-core: views lib verilog report block
+signoff-core: views lib core-lib verilog report block
 	$(TIMED) signoff run signoff/orvet_core.toml
 
 signoff-full: views lib verilog report limits strikes qa-kit block

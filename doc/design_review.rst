@@ -8,7 +8,7 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 1.2 V cells in place of registers that orvet_hv does not have yet) and ran no ``signoff``.
 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
-was built, C-7 to C-10 while the constraints were moved to 10% push-out, C-11 and C-12 while HVTMRDFF was built, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
+was built, C-7 to C-10 while the constraints were moved to 10% push-out, C-11 to C-13 while HVTMRDFF was built, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
 study was built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
@@ -243,13 +243,17 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - high
      - ``char_rise_fall_swapped`` builds with ``make lib-cells CELLS=HVINV_X1``: HVINV_X1 is
        characterised afresh into the committed Liberty (``characterise.py --into lib``) and every other
-       cell is kept byte for byte, so ``arcs`` fails on that cell for the swap alone.
+       cell is kept byte for byte, so ``arcs`` fails on that cell for the swap alone. Its ``fails``
+       names ``arcs:HVINV_X1/*``, so the copy runs HVINV_X1's arcs items alone: with the whole
+       check, the copy took 564 s of orvet's 679 s faults group in CI on a clean clone of da1228f
+       (the arcs of every cell, HVTMRDFF's included, on one thread, 548 s).
        ``make check-constraints`` searches HVDLAT and HVDFFR on their first grid point only. CI
        prints each signoff run's faults group time.
      - ``make lib-cells CELLS=HVINV_X1``: 0.37 CPU min, both Liberty files byte-identical to ``lib/``
        (2026-12-20); ``make check-constraints``: 3.55 CPU min (2026-12-21);
        ``char/tests/test_characterise.py`` (into-tests); CI's printed faults group time and wall
-       time.
+       time; a one-fault run of ``char_rise_fall_swapped`` in ``signoff/orvet.toml`` on 2026-12-21:
+       caught, its arcs run 3 s for 18 items.
    * - DR-33
      - Push-out taken on clock-to-output for every constraint: HVDLAT's setup with D far from the
        closing edge has Q following D long before GATE falls, so a GATE-to-Q measure fails; HVDLAT's
@@ -561,6 +565,17 @@ is covered by its ``signoff/pending`` row, named in the last column.
        such a glitch; the drivers of CLK and RESET_B are the block's to harden. ``doc/cells.md``
        (HVTMRDFF) says so.
      - None: no bench strikes the cells that drive a pin.
+   * - C-13
+     - With HVTMRDFF in ``lib/``, the liberty check of ``signoff/orvet_core.toml`` failed at both
+       corners: "1 cells of the lib are not in library.cells, and so are unchecked: HVTMRDFF", so
+       ``orvet_core`` was no longer SIGNOFF PASS.
+     - high
+     - ``signoff/orvet_core.toml`` reads ``build/lib_core/`` (``make core-lib``, ``char/subset.py``):
+       ``lib/`` less HVTMRDFF. The fault ``char_rise_fall_swapped`` of that configuration makes it
+       again after copying its Liberty.
+     - ``char/tests/test_subset.py``; on 2026-12-21 ``build/lib_core/`` was byte-identical to
+       ``lib/`` of 1a0a4d4, and ``signoff run signoff/orvet_core.toml --only liberty`` passed 74 of
+       74 items.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

@@ -22,6 +22,12 @@ that `lib/` lacks goes before the first of its cells that follows it in `char/ce
 its last cell if none does), which is where `make lib` puts it. Every other group is kept byte for
 byte, and a template that the cells made need must already be in `lib/` as it is.
 
+`lib/` holds every cell of `signoff/orvet.toml`. The liberty check of `signoff/orvet_core.toml`
+judges every cell of the Liberty it is given and fails on a cell outside its list, so that
+configuration reads `build/lib_core/`, made by `make core-lib` (`char/subset.py`): `lib/` less the
+cells of `orvet.toml` alone (HVTMRDFF). On 2026-12-21 both files were byte-identical to `lib/` as
+committed before HVTMRDFF (1a0a4d4).
+
 ## Tables
 
 | index | values |
