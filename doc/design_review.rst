@@ -284,7 +284,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
        against 90 (``plan:budget:characterisation`` in ``signoff/pending``; the cuts weighed are in
        ``doc/characterisation.md``).
      - ``make lib-cells CELLS=HVTMRDFF`` of 2026-12-21: 1012 and 961 runs, 38.97 and 37.59 CPU min,
-       12.4 and 11.7 runs a search point.
+       12.4 and 11.7 runs a search point. CI on clean clones of da1228f and ce8d66c: HVTMRDFF 77.4
+       and 63.0 CPU min, characterisation 123.5 and 99.7, wall 2397 s and 1750 s.
        CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past

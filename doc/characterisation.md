@@ -471,7 +471,15 @@ other cells of both Liberty files came out byte for byte as committed:
 | slow_3p00V_125C | HVTMRDFF | 961 | 37.59 | 72 | 844 | 11.7 |
 
 That is 2.75 times HVDFFR's 27.84 CPU minutes of `make lib` alone, and with the other cells the
-library comes to about 118 CPU minutes.
+library comes to about 118 CPU minutes. `.ci/run` on clean clones printed:
+
+| CI on | HVTMRDFF typ | HVTMRDFF slow | HVDFFR, both corners | characterisation in all | CI wall |
+|---|---|---|---|---|---|
+| da1228f | 39.65 | 37.76 | 27.08 | 123.53 | 2397 s |
+| ce8d66c | 30.50 | 32.52 | 20.62 | 99.66 | 1750 s |
+
+The two runs did the same work (the same runs a cell). One-fault signoff runs in the working tree
+shared the machine with the first; the second ran alone, and every cell took about a quarter less.
 
 A trial at typ on one grid point (0.04 ns, 2 fF, and a `[constraint]` table of that slew), with
 `char/characterise.py --jobs 2` on a cells file like `tests/cases/char/one_point.toml` holding
