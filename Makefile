@@ -38,15 +38,13 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(TECH)
 	$(TIMED) env ORVET_CELL=$* $(MAGIC) tech/build_cell.tcl > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 
 # HVDFFR's and HVMAJ3's drawings ─▶ build/mag/HVTMRDFF_COPY.mag and HVTMRDFF_VOTE.mag, HVTMRDFF's subcells
+DRAWN_AS_HVTMRDFF_COPY := HVDFFR
+DRAWN_AS_HVTMRDFF_VOTE := HVMAJ3
 build/gds/HVTMRDFF.gds build/lef/HVTMRDFF.lef: build/mag/HVTMRDFF_COPY.mag build/mag/HVTMRDFF_VOTE.mag
-build/mag/HVTMRDFF_COPY.mag: cells/HVDFFR/HVDFFR.tcl $(TECH)
+build/mag/HVTMRDFF_%.mag: cells/$$(DRAWN_AS_HVTMRDFF_$$*)/$$(DRAWN_AS_HVTMRDFF_$$*).tcl $(TECH)
 	@mkdir -p build/log
-	$(TIMED) env ORVET_CELL=HVDFFR ORVET_AS=HVTMRDFF_COPY $(MAGIC) tech/build_cell.tcl > build/log/HVTMRDFF_COPY.magic.log 2>&1 \
-		|| { tail -20 build/log/HVTMRDFF_COPY.magic.log; exit 1; }
-build/mag/HVTMRDFF_VOTE.mag: cells/HVMAJ3/HVMAJ3.tcl $(TECH)
-	@mkdir -p build/log
-	$(TIMED) env ORVET_CELL=HVMAJ3 ORVET_AS=HVTMRDFF_VOTE $(MAGIC) tech/build_cell.tcl > build/log/HVTMRDFF_VOTE.magic.log 2>&1 \
-		|| { tail -20 build/log/HVTMRDFF_VOTE.magic.log; exit 1; }
+	$(TIMED) env ORVET_CELL=$(DRAWN_AS_HVTMRDFF_$*) ORVET_AS=HVTMRDFF_$* $(MAGIC) tech/build_cell.tcl \
+		> build/log/HVTMRDFF_$*.magic.log 2>&1 || { tail -20 build/log/HVTMRDFF_$*.magic.log; exit 1; }
 
 # tech/row.tcl ─▶ site LEF and ORFS tracks (DR-14)
 build/lef/orvet_hv_site.lef: tech/site_lef.tcl tech/row.tcl
@@ -224,7 +222,7 @@ BLOCKS := core full
 ORFS_CORES ?= 2
 BLOCK_SRC := block/block.mk block/block.sdc block/gap.tcl block/place_gap.tcl block/check_gap.tcl \
              block/timing.tcl block/check_timing.tcl block/core/slice.v block/core/top.v \
-             block/tmr.tcl block/place_tmr.tcl block/check_tmr.tcl block/full/slice.v block/full/top.v \
+             block/tmr.tcl block/place_tmr.tcl block/check_tmr.tcl block/full/top.v \
              tech/rowcheck.tcl
 block: $(BLOCKS:%=build/block/%/6_final.odb)
 # the GDS is also an input of png; make must not remove it as an intermediate

@@ -554,7 +554,7 @@ is covered by its ``signoff/pending`` row, named in the last column.
        PORT shape that is not GatPoly or Metal1 into OBS, so the PORT holds the gates and Metal1
        bars of all three copies: ``pin_access`` 8.5 s. The other cells keep ``-toplayer`` and their
        LEF is unchanged.
-     - ``tests/lef_ports.test``; ``make -j2 build/block/full/6_final.odb`` of 2026-12-21: 79 s wall,
+     - ``tests/lef_ports.test``; ``make -j2 build/block/full/6_final.odb`` of 2026-12-21: 64 s wall,
        routed with no violation (``doc/block.md``); ``signoff run signoff/orvet.toml --only
        drawn`` (lef) of 2026-12-21.
    * - C-12

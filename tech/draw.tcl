@@ -271,19 +271,19 @@ namespace eval orvet::draw {
     proc finish_subcell {mag name} {
         variable cell
         rails
+        variable hints
         cellname rename $cell $name
         save [file join $mag $name]
-        fill_hints [file join $mag $name.mag]
+        rewrite [file join $mag $name.mag] with_hints $hints
     }
 
-    # Fill the MASKHINTS lines of the .mag at PATH (with_hints).
-    proc fill_hints {path} {
-        variable hints
+    # The file at PATH rewritten as [PROC its_text ARGS...].
+    proc rewrite {path proc args} {
         set f [open $path]
         set text [read $f]
         close $f
         set f [open $path w]
-        puts -nonewline $f [with_hints $text $hints]
+        puts -nonewline $f [$proc $text {*}$args]
         close $f
     }
 
@@ -296,17 +296,13 @@ namespace eval orvet::draw {
         fixed_dates [file join $gds $cell.gds]
         variable lef_toplayer
         variable lef_port_layers
+        variable hints
         set path [file join $lef $cell.lef]
         lef write $path {*}[expr {$lef_toplayer ? "-toplayer" : ""}]
         if {[llength $lef_port_layers]} {
-            set f [open $path]
-            set text [read $f]
-            close $f
-            set f [open $path w]
-            puts -nonewline $f [port_layers $text $lef_port_layers]
-            close $f
+            rewrite $path port_layers $lef_port_layers
         }
         save [file join $mag $cell]
-        fill_hints [file join $mag $cell.mag]
+        rewrite [file join $mag $cell.mag] with_hints $hints
     }
 }

@@ -1,12 +1,11 @@
 ORVET_DESIGN := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-ORVET_PLATFORM ?= $(ORVET_DESIGN)/../../build/platform/orvet_hv
-include $(ORVET_PLATFORM)/orvet_hv.mk
+include $(ORVET_DESIGN)/../../build/platform/orvet_hv/orvet_hv.mk
 
 export DESIGN_NAME = orvet_full_block
 export DESIGN_NICKNAME = full
 
 # Netlists of row cells: ORFS's synthesis step only copies them.
-export SYNTH_NETLIST_FILES = $(ORVET_DESIGN)/../core/slice.v $(ORVET_DESIGN)/slice.v $(ORVET_DESIGN)/top.v
+export SYNTH_NETLIST_FILES = $(ORVET_DESIGN)/../core/slice.v $(ORVET_DESIGN)/top.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 
 include $(ORVET_DESIGN)/../block.mk
@@ -15,11 +14,11 @@ include $(ORVET_DESIGN)/../block.mk
 export DIE_AREA = 0 0 110.40 44.10
 export CORE_AREA = 4.80 6.30 105.60 37.80
 
-export ORVET_GAP_LEFT = u_slice/u_core/u_gap_l
-export ORVET_GAP_RIGHT = u_slice/u_core/u_gap_r
+export ORVET_GAP_LEFT = u_core/u_gap_l
+export ORVET_GAP_RIGHT = u_core/u_gap_r
 
 # HVTMRDFF, FIRM in the middle row before tapcell, so that tapcell leaves its span free
-export ORVET_TMR_INST = u_slice/u_alarm_tmr
+export ORVET_TMR_INST = u_alarm_tmr
 export ORVET_TMR_ROW = 2
 export ORVET_TMR_SITE = 40
 # its NWell and substrate ties, um from its left edge (cells/HVTMRDFF/HVTMRDFF.tcl)

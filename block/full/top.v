@@ -1,4 +1,4 @@
-// Top of block/full: the housekeeping slice with its triplicated alarm bit.
+// Top of block/full: block/core's housekeeping slice and a triplicated alarm bit.
 `timescale 1ns / 1ps
 
 module orvet_full_block (
@@ -16,13 +16,15 @@ module orvet_full_block (
     input  wire       rst_n,
     output wire       alarm_reg,
     output wire       alarm_reg_n,
-    output wire       alarm_tmr
+    output wire       alarm_tmr     // alarm_voted one clk edge later, held in three voted copies
 );
-    orvet_full_slice u_slice (
+    orvet_core_slice u_core (
         .status(status), .alarm(alarm), .status_n(status_n),
         .alarm_n(alarm_n), .alarm_q(alarm_q), .id(id), .capture(capture),
         .status_held(status_held), .alarm_vote(alarm_vote), .alarm_voted(alarm_voted),
-        .clk(clk), .rst_n(rst_n), .alarm_reg(alarm_reg), .alarm_reg_n(alarm_reg_n),
-        .alarm_tmr(alarm_tmr)
+        .clk(clk), .rst_n(rst_n), .alarm_reg(alarm_reg), .alarm_reg_n(alarm_reg_n)
     );
+
+    // placed FIRM before tapcell by block/place_tmr.tcl
+    HVTMRDFF u_alarm_tmr (.CLK(clk), .D(alarm_voted), .RESET_B(rst_n), .Q(alarm_tmr));
 endmodule

@@ -79,9 +79,8 @@ alarm inputs, and a two-stage alarm register of two HVDFFR on `clk` that takes t
 is cleared by the slice's reset `rst_n` on both stages' RESET_B. ORFS's synthesis step only copies
 the netlists (`SYNTH_NETLIST_FILES`).
 
-`block/full` has its own top, `orvet_full_block` (`block/full/top.v`), over `orvet_full_slice`
-(`block/full/slice.v`). That slice holds block/core's slice whole as `u_slice/u_core`, and one
-HVTMRDFF, `u_slice/u_alarm_tmr`, which takes the voted alarm on `clk`, is cleared by `rst_n` and
+`block/full` has its own top, `orvet_full_block` (`block/full/top.v`). It holds block/core's slice
+whole as `u_core`, and one HVTMRDFF, `u_alarm_tmr`, which takes the voted alarm on `clk`, is cleared by `rst_n` and
 drives the new output `alarm_tmr`. The SDC is the same file, so `alarm_tmr` gets the output delay
 and load of every output.
 
@@ -116,7 +115,7 @@ an instance already placed (`block/tmr.tcl`).
 
 | variable | block/full |
 |---|---|
-| `ORVET_TMR_INST` | `u_slice/u_alarm_tmr` |
+| `ORVET_TMR_INST` | `u_alarm_tmr` |
 | `ORVET_TMR_ROW` | 2, the middle row (R0) |
 | `ORVET_TMR_SITE` | 40: x = 24.00 to 92.64 um |
 | `ORVET_TMR_TIES` | HVTMRDFF's ties, um from its left edge: 0.62 to 1.30, 19.34 to 20.02, 46.22 to 46.90, 67.34 to 68.02 |
@@ -240,7 +239,7 @@ and Liberty, and `signoff run signoff/orvet.toml --only routed` on its result:
 | slack at typ | setup 9.98 ns, hold 0.23 ns; no slew, capacitance or fanout violation (`block/check_timing.tcl`) |
 | fill gap | one HVFILL between `u_gap_l` and `u_gap_r` (`block/check_gap.tcl`) |
 | signoff routed | DRC (the kit's KLayout deck, its extra rules with LU.a, LU.c and LU.d included; its log names no LU.b): no violation; LVS: 291 devices match uniquely (netgen); every drawn cell used, HVTMRDFF included. The three items of HVBUF_X2, HVINV_X4 and HVSETF fail, as they are not drawn yet |
-| ORFS wall time | 79 s, 2 cores (78.5 s user and 13.0 s system CPU) |
+| ORFS wall time | 64 s, 2 cores (62.7 s user and 10.9 s system CPU); 79 s before the slice was folded into the top, with the same cells, wire and slack |
 
 #### HVTMRDFF's pin access
 
