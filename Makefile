@@ -23,7 +23,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -95,17 +95,20 @@ build/limits/qa_limits.tcl build/limits/write_sweep.svg build/limits/write_sweep
 
 # build/extracted ─ seu/strikes.py (ngspice) ─▶ build/seu/qcrit.csv, and build/seu/qcrit.md with its picture
 # build/seu/qcrit.svg, committed in reports/: the critical charge of every storage node of HVDLAT and HVDFFR at
-# the library's corners, and of two kit cells at the kit's Liberty corners
+# the library's corners, and of two kit cells at the kit's Liberty corners; one node of HVTMRDFF's copy X2 at
+# the library's corners against HVDFFR's (DR-23, DR-34); the design charge checked against them all
 STRIKE_CELLS := HVDLAT HVDFFR
 KIT_STRIKE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
+INSIDE := HVTMRDFF:x2_m:0=HVDFFR:m
 SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl \
            char/spice.py char/common.py char/liberty_file.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
 strikes: build/seu/qcrit.csv
 build/seu/qcrit.csv build/seu/qcrit.md build/seu/qcrit.svg &: $(SEU_SRC) $(STRIKE_CELLS:%=build/extracted/%.spice) \
-        $(KIT_STRIKE_CELLS:%=build/extracted/%.spice)
+        $(KIT_STRIKE_CELLS:%=build/extracted/%.spice) build/extracted/HVTMRDFF.spice
 	rm -rf build/seu/work && mkdir -p build/log
 	$(TIMED) $(PYTHON) seu/strikes.py --limits signoff/orvet.limits.toml $(CORNERS:%=--corner %) $(STRIKE_CELLS:%=--cell %) \
 		$(KIT_CORNERS:%=--kit-corner %) $(KIT_STRIKE_CELLS:%=--kit-cell %) --crosscheck HVDLAT --misses tests/cases/seu/misses.tsv \
+		$(INSIDE:%=--inside %) \
 		--netlists build/extracted --work build/seu/work --csv build/seu/qcrit.csv --report build/seu/qcrit.md \
 		--picture build/seu/qcrit.svg --jobs $(JOBS) > build/log/strikes.log 2>&1 || { tail -30 build/log/strikes.log; exit 1; }
 	@cat build/log/strikes.log
@@ -116,12 +119,21 @@ strike-check: build/extracted/HVDLAT.spice $(SEU_SRC)
 	$(TIMED) $(PYTHON) seu/strikes.py --limits signoff/orvet.limits.toml --corner typ_3p30V_25C --cell HVDLAT \
 		--netlists build/extracted --work build/strike-check/work --csv build/strike-check/qcrit.csv --jobs $(JOBS)
 
+# The tmr_strike bench of signoff/orvet.toml at one corner: a strike of the design charge at every storage node
+# of HVTMRDFF's copies, on the netlist ($$SIGNOFF_NETLIST) and corner ($$SIGNOFF_HEADER, _CORNER, ...) that signoff
+# gives, in its run folder ($$SIGNOFF_DIR); the design charge is checked against build/seu/qcrit.csv.
+tmr-strike: build/venv/done
+	@[ -n "$(SIGNOFF_NETLIST)" ] && [ -n "$(SIGNOFF_HEADER)" ] && [ -n "$(SIGNOFF_DIR)" ] || { echo "tmr-strike: run by signoff's tmr_strike bench"; exit 2; }
+	@$(TIMED) $(PYTHON) seu/tmr_strike.py --cell HVTMRDFF --netlist $(SIGNOFF_NETLIST) --header $(SIGNOFF_HEADER) \
+		--corner $(SIGNOFF_CORNER) --process $(SIGNOFF_PROCESS) --vdd $(SIGNOFF_VDD) --temp $(SIGNOFF_TEMP) \
+		--qcrit build/seu/qcrit.csv --work $(SIGNOFF_DIR)/runs --jobs $(JOBS)
+
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.
 QA_SRC := qa/qa.tcl qa/netlist.tcl qa/structure.tcl qa/strength.tcl qa/limits.tcl $(wildcard qa/rules/*.tcl)
 QA_REPORTS := $(ROW_CELLS:%=build/qa/%.txt)
 qa: $(QA_REPORTS)
-	@for report in $(QA_REPORTS); do grep -E '^# (storage nodes|clocked stage|ratio)|^[A-Za-z0-9_]+ QA\.' $$report \
+	@for report in $(QA_REPORTS); do grep -E '^# (storage nodes|copy|voter|clocked stage|ratio)|^[A-Za-z0-9_]+ QA\.' $$report \
 		| sed "s|^# |$$(basename $$report .txt) |"; done
 	@bad=$$(grep -L '^findings = 0$$' $(QA_REPORTS)); [ -z "$$bad" ] || { echo "QA findings in $$bad"; exit 1; }
 	@echo "QA: no finding in $(words $(ROW_CELLS)) cells"

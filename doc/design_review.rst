@@ -10,10 +10,10 @@ worked in a copy of the repository with small ORFS designs of its own (RB-3 and 
 C-1 to C-4 were found while HVDLAT and HVMAJ3 were built and signed off, C-5 and C-6 while HVDFFR
 was built, C-7 to C-10 while the constraints were moved to 10% push-out, C-11 to C-13 while HVTMRDFF was built, W-1 to W-5 while QA.RATIO and the write sweep were built, W-6 while the sg13_lv sweep was
 built, S-1 to S-4 while the strike
-study was built. DR-19 to DR-23 are the plan's
+study was built, C-14 and V-1 to V-3 while QA.VOTER and the ``tmr_strike`` bench were built. DR-19 to DR-23 are the plan's
 review of the QA and strike work, DR-24 and DR-28 its review of QA run over the kit's cells and over
 cells of another library, DR-25, DR-29, DR-33 and DR-34 its review of characterisation and of CI's
-budget, DR-26 and DR-31 its review of the triplicated flip-flop. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
+budget, DR-26, DR-27, DR-30 and DR-31 its review of the triplicated flip-flop. RQ-1 to RQ-10 come from one reviewer of ``qa/``, who was given the
 requirements of that issue, sections 6.1, 6.2 and 6.7 of the plan, the rows DR-1, DR-4, DR-16,
 DR-19, DR-20 and DR-22, and ``doc/rules.md``, ran ``qa/qa.tcl`` on small netlists of its own and
 did not read the source; its netlists are in ``tests/cases/qa/review/``.
@@ -48,7 +48,12 @@ is covered by its ``signoff/pending`` row, named in the last column.
        first; ``> Qmax`` fails and an upset at Qmin is an error.
      - The ``[[fault]]`` ``strike_cannot_flip`` (``make strike-check`` fails with ``> Qmax``);
        ``seu/tests/test_strikes.py`` (bisect-simulates-both-ends-first, flip-at-qmin,
-       no-flip-at-qmax); ``make strikes`` (``doc/studies.md``).
+       no-flip-at-qmax); ``make strikes`` (``doc/studies.md``). The ``tmr_strike`` bench strikes
+       each HVTMRDFF node 1 ns after the edge that closes its loop and prints ``voted_flips``,
+       ``copies_not_flipped`` and ``others_flipped``: 0, 0 and 0 at both corners in
+       ``signoff sim signoff/orvet.toml tmr_strike`` of 2026-12-21. The same patch as the
+       ``[[fault]]`` ``tmr_strike_cannot_flip`` fails ``tmr_strikes_landed`` with 24 strikes a corner
+       (``signoff run --only faults`` of 2026-12-21, that fault alone).
    * - DR-3
      - The redundancy DRC exits 0 with markers, and Yosys merges a triplicated register written in
        RTL into one flop, which reads as clean.
@@ -122,8 +127,12 @@ is covered by its ``signoff/pending`` row, named in the last column.
    * - DR-13
      - HVTMRDFF strikes from scratch, and the survival test run twice.
      - medium
-     - Survival only as the ``tmr_strike`` bench; searches start from HVDFFR's.
-     - Pending ``orvet:spec:tmr_*``.
+     - Survival only as the ``tmr_strike`` bench (``seu/tmr_strike.py``), 24 strikes a corner and
+       4 runs without a strike; no HVTMRDFF search but one node a corner, on HVDFFR's bracket
+       (DR-23, DR-34).
+     - ``signoff sim signoff/orvet.toml tmr_strike`` of 2026-12-21: 28 ngspice runs a corner, 1.66
+       and 1.60 CPU min (``build/cpu.tsv``, ``tmr-strike``); ``make strikes`` of 2026-12-21: 15 runs
+       a corner in HVTMRDFF, 0.65 and 0.67 CPU min, the study 9.87 CPU min in all.
    * - DR-14
      - The kit platform's ``make_tracks.tcl`` swaps the Metal1 and Metal2 pitches of the pin grid.
      - high
@@ -193,8 +202,11 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - high
      - An upset is judged at the struck latch's own output.
      - ``seu/nodes.tcl`` judges HVDFFR's master at ``s``, where it writes the slave, and the
-       slave at Q (``seu/tests/nodes.test``, flop); HVTMRDFF's searches are pending
-       (``orvet:*:HVTMRDFF``).
+       slave at Q (``seu/tests/nodes.test``, flop). ``make strikes`` of 2026-12-21 searches
+       HVTMRDFF's ``x2_m`` holding 0, judged at ``x2_s``: 78.98 fC at typ and 53.69 fC at slow against
+       HVDFFR's ``m``, 78.98 and 53.29 fC (ratios 1.000 and 1.007, within the 5% of
+       ``seu/strikes.py``; ``reports/qcrit.md``); ``seu/tests/test_tmr_strike.py`` (inside just
+       inside and past the tolerance).
    * - DR-24
      - ``sg13g2_dlhq_1``, write of 1: QA.RATIO set the forward C2MOS PMOS X1 (gate ``gate_b``)
        against the feedback NMOS X0 (gate ``gate_b``) and flagged 1.103 over 0.888. One net gates
@@ -286,6 +298,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - ``make lib-cells CELLS=HVTMRDFF`` of 2026-12-21: 1012 and 961 runs, 38.97 and 37.59 CPU min,
        12.4 and 11.7 runs a search point. CI on clean clones of da1228f and ce8d66c: HVTMRDFF 77.4
        and 63.0 CPU min, characterisation 123.5 and 99.7, wall 2397 s and 1750 s.
+       HVTMRDFF's critical charge: one node a corner (DR-23), 0.65 and 0.67 CPU min in ``make
+       strikes``; the ``tmr_strike`` bench 1.66 and 1.60 CPU min. CI prints both (``.ci/run``).
        CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past
@@ -314,6 +328,29 @@ is covered by its ``signoff/pending`` row, named in the last column.
        (24.00, 18.90) um, the farthest Activ 13.10 um from a tie in its row, routed with no
        violation; ``signoff run signoff/orvet.toml --only routed`` of 2026-12-21: DRC (LU.a
        included) and LVS pass, HVTMRDFF used.
+   * - DR-27
+     - QA.VOTER as "two inputs traced to one storage loop": inputs from copy 1's master (through an
+       inverter) and copy 1's slave reach two loops and pass, though a strike on copy 1 moves both.
+     - high
+     - A copy is the set of loops joined by a clocked stage or clock-gated pass that carries one
+       loop's value into another; positions must reach three distinct copies
+       (``qa/structure.tcl``, ``copies_of``; ``doc/rules.md``, QA.VOTER).
+     - ``qa/tests/voter.test`` (voter-master-and-slave, voter-one-slave-two-nets); the copies of
+       every own and kit cell in ``tests/cases/qa/nodes.tsv`` (``qa/tests/nodes.test``): one a
+       flip-flop or latch, three in HVTMRDFF.
+   * - DR-30
+     - The brief's voter fault, input B moved from copy 2's Q to copy 1's: with a majority stage
+       found only when three distinct nets drive it, the voter became a static gate that no rule
+       read. B on copy 1's Q_N fails the same way. No functional simulation helps, since
+       MAJ(a, a, c) = a.
+     - high
+     - The majority stage is recognised by its devices, each position traced on its own; a cell of
+       two or more copies with no majority stage is a finding.
+     - The ``[[fault]]`` ``tmr_voter_input`` (``make cell-check CELL=HVTMRDFF``, ``fails =
+       "spec:qa_clean"``); on the patched copy ``signoff run --only drc,lvs`` passed HVTMRDFF and QA
+       gave ``QA.VOTER xv_yb positions q1 (at x1_s) and q1 (at x1_s) reach one copy``.
+       ``qa/tests/voter.test`` (voter-one-net, voter-one-net-other-order, voter-q-and-qn,
+       voter-tied, voter-not-majority).
    * - RB-1
      - ``make -j2 block`` stops: ORFS's sub-make joins the job server and is not safe in parallel.
      - high
@@ -577,6 +614,17 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - ``char/tests/test_subset.py``; on 2026-12-21 ``build/lib_core/`` was byte-identical to
        ``lib/`` of 1a0a4d4, and ``signoff run signoff/orvet_core.toml --only liberty`` passed 74 of
        74 items.
+   * - C-14
+     - HVTMRDFF's script put ``build/mag`` on Magic's search path before ``begin``, so ``load``
+       read the cell's last build and drew over it: in a copy built once with the voter fault and
+       once without, the clean build kept the fault's Metal3 between the voter's A and B risers,
+       joining q1 and q2, and ``signoff extract`` failed on it. In CI's clean clone no old build
+       exists, so nothing showed.
+     - high
+     - ``begin`` (``tech/draw.tcl``) stops where the cell's ``.mag`` is on the search path;
+       HVTMRDFF adds ``build/mag`` after ``begin``.
+     - ``make cell-check CELL=HVTMRDFF`` in a copy of 2026-12-21, with the fault patch applied and
+       taken out again: extraction passes each time, and every LEF of the build equals ``lef/``.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached
@@ -667,3 +715,25 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - A loop is judged at the output of a stage fed from it or at the far end of a pass from it,
        unclocked stages first, then pins, then by name: ``s`` and ``net5``.
      - ``seu/tests/nodes.test`` (flop, output-pin-first, output-by-name).
+   * - V-1
+     - A majority stage recognised with parallel devices on one gate merged as fingers misses the
+       brief's fault: with A and B both on q1, the parallel pair of the mirror circuit becomes one
+       device and the side no longer has three positions.
+     - high
+     - Parallel devices are not merged; a finger falls into the position of its twin.
+     - ``qa/tests/voter.test`` (voter-one-net, voter-fingers).
+   * - V-2
+     - QA.VOTER judges the positions of each majority stage, not that every copy is voted on: a
+       cell of four copies with a vote on three of them is clean, and so is one whose fourth copy
+       drives an output pin.
+     - low
+     - None: no cell of the library has more copies than its vote.
+     - A listed miss, ``tests/cases/qa/tmr_four_copies.spice`` (``make qa-misses``).
+   * - V-3
+     - The ``tmr_strike`` bench judges the other copies' outputs at the end of the run only: a
+       strike that moved another copy's output past 10% of VDD and back would not count.
+     - low
+     - The spec row counts strikes that flipped another copy; the voted Q, which the user reads, is
+       judged over the whole run from the strike, and the bench prints its greatest excursion
+       (at most 6 mV at typ and 9 mV at slow).
+     - ``signoff sim signoff/orvet.toml tmr_strike`` of 2026-12-21 (its command logs).

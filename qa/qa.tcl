@@ -133,6 +133,18 @@ proc qa::check {file cell {limits ""}} {
     }
     lappend lines "# storage nodes [llength [dict get $structure storage]]: [join [dict get $structure storage] { }]"
     foreach loop [dict get $structure loops] { lappend lines "# loop: [join $loop { }]" }
+    set copies [dict get $structure copies]
+    lappend lines "# copies [llength $copies]"
+    set k 0
+    foreach copy $copies { lappend lines "# copy [incr k]: [join $copy { }]" }
+    foreach voter [dict get $structure voters] {
+        set traced [lmap position [dict get $voter positions] {
+            set route "[join [dict get $position route] { to }] ([join [dict get $position devices] { }])"
+            expr {[dict get $position copy] ? "$route, copy [dict get $position copy]" : "$route, no storage loop"}
+        }]
+        if {![llength $copies]} { lappend traced "not judged: the cell holds no storage loop" }
+        lappend lines "# voter [dict get $voter output]: [join $traced {; }]"
+    }
     foreach stage [dict get $structure stages] {
         if {[dict get $stage clocked]} { lappend lines "# clocked stage [format_stage $stage $by_name $clock]" }
     }

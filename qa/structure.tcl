@@ -7,6 +7,8 @@ namespace eval qa::structure {
     variable max_depth 8
     variable max_paths 5000
     variable max_roots 16
+    # devices on one side of a stage that is tried as a majority stage (3 ** 8 assignments at most)
+    variable max_majority 8
 }
 
 proc qa::structure::undecided {cell message} {
@@ -304,12 +306,14 @@ proc qa::structure::find {netlist} {
     }]
 
     set dynamic [dynamic_nets $devices $data_nets $literal $roots $clocks $clock $inputs]
+    set copies [copies_of $loops $stages $passes $by_name $clocks $inverters $storage]
+    set voters [voters_of $stages $inverters $storage $copies]
 
     dict create cell $cell ports $ports pins $pins inputs $inputs clock $clock clocks $clocks \
         controls [lmap {pin level} $controls { expr {$pin in $ports ? "$pin=$level" : [continue]} }] \
         removed $removed shorted $shorted ties $ties diodes $diodes classes $classes devices $devices \
         original [dict get $netlist devices] stages $stages passes $passes loops $loops storage $storage \
-        dynamic $dynamic literal $literal untraced $untraced
+        dynamic $dynamic literal $literal untraced $untraced copies $copies voters $voters
 }
 
 # Clock nets traced from CLOCK (none where it is ""), the literals of the data nets, and the stages
@@ -497,16 +501,19 @@ proc qa::structure::stage {output paths by_name literal clocks {helpers {}}} {
     }
     set clocked [expr {[llength $off_phases] > 0 && [llength $roots] > 0}]
     set pass [pass_pair [lmap path $paths { lindex $path 0 }] $by_name $clocks]
+    set positions {}
     if {![llength $roots]} {
         set kind "clock buffer"
     } elseif {!$clocked} {
-        set kind [switch [llength $roots] { 1 { expr {"inverter"} } 3 { expr {[majority $paths $by_name $literal] ? "majority stage" : "static gate"} } default { expr {"static gate"} }}]
+        set positions [majority_positions $paths $by_name]
+        set kind [expr {[llength $positions] ? "majority stage" : [llength $roots] == 1 ? "inverter" : "static gate"}]
     } elseif {$pass} {
         set kind "transmission gate"
     } else {
         set kind [switch [llength $roots] { 1 { expr {"clocked INV"} } 2 { clocked_gate $paths $by_name $clocks } default { expr {"clocked stage"} }}]
     }
-    dict create output $output kind $kind inputs $inputs roots $roots paths $paths off_phases $off_phases clocked $clocked
+    dict create output $output kind $kind inputs $inputs roots $roots paths $paths off_phases $off_phases clocked $clocked \
+        positions $positions
 }
 
 # Every device of PATH conducts in clock PHASE with the data roots at VALUE (a dict root -> 0/1);
@@ -607,13 +614,91 @@ proc qa::structure::clocked_gate {paths by_name clocks} {
     return "clocked stage"
 }
 
-# Three inputs, every path holding two of them: the majority (mirror) stage.
-proc qa::structure::majority {paths by_name literal} {
+# The positions of a majority stage, recognised by its devices whatever nets drive them (DR-30): on
+# each side (NMOS paths to VSS, PMOS paths to VDD) the devices fall into three positions, the devices
+# of a position on one gate net, so that the side conducts exactly when two or more positions are on:
+# the mirror circuit, or three series pairs. Fingers are not merged: two positions on one net are
+# parallel devices on one gate too, and a finger joins the position of its twin. Both sides give each
+# position the same gate net. Returns three
+# {net devices} entries, sorted, or {} where the stage is no majority stage. Two or three positions may
+# be on one net.
+proc qa::structure::majority_positions {paths by_name} {
+    variable max_majority
+    set sides {n {} p {}}
     foreach path $paths {
-        set roots [lsort -unique [lmap name $path { lindex [dict get $literal [dict get $by_name $name g]] 0 }]]
-        if {[llength $roots] != 2} { return 0 }
+        set types [lsort -unique [lmap name $path { dict get $by_name $name type }]]
+        if {[llength $types] != 1} { return {} }
+        dict lappend sides $types [lsort -unique $path]
     }
-    return 1
+    set found {}
+    foreach type {n p} {
+        set side_paths [lsort -unique [dict get $sides $type]]
+        set names [lsort -unique [concat {*}$side_paths]]
+        if {[llength $names] < 3 || [llength $names] > $max_majority} { return {} }
+        set assignment [majority_side $side_paths $names $by_name]
+        if {![llength $assignment]} { return {} }
+        dict set found $type $assignment
+    }
+    # the positions of the two sides paired by gate net; a finger's twins join its position
+    set pull [dict get $found p]
+    if {[lsort [lmap entry [dict get $found n] { lindex $entry 0 }]] ne [lsort [lmap entry $pull { lindex $entry 0 }]]} { return {} }
+    set positions {}
+    foreach entry [dict get $found n] {
+        lassign $entry net devices
+        set k [lsearch -index 0 -exact $pull $net]
+        lappend devices {*}[lindex $pull $k 1]
+        set pull [lreplace $pull $k $k]
+        lappend positions [list $net [lsort $devices]]
+    }
+    lsort $positions
+}
+
+# One side of a majority stage: the first assignment of NAMES (devices on one side) to three
+# positions, each position's devices on one gate net, under which some path of PATHS conducts exactly
+# when two or more positions are on. Returns {{net devices} x 3}, or {} where there is none.
+proc qa::structure::majority_side {paths names by_name} {
+    set count [llength $names]
+    set gates [lmap name $names { dict get $by_name $name g }]
+    set indices {}
+    foreach path $paths { lappend indices [lmap name $path { lsearch -exact $names $name }] }
+    for {set code 0} {$code < 3 ** $count} {incr code} {
+        # labels in order of first use (0, then 1, then 2), each used, so each assignment is met once
+        set labels {}
+        set next 0
+        set valid 1
+        for {set i 0; set rest $code} {$i < $count} {incr i; set rest [expr {$rest / 3}]} {
+            set label [expr {$rest % 3}]
+            if {$label > $next} { set valid 0; break }
+            if {$label == $next} { incr next }
+            lappend labels $label
+        }
+        if {!$valid || $next != 3} { continue }
+        set net_of {}
+        foreach label $labels gate $gates {
+            if {[dict exists $net_of $label] && [dict get $net_of $label] ne $gate} { set valid 0; break }
+            dict set net_of $label $gate
+        }
+        if {!$valid} { continue }
+        for {set value 0} {$value < 8 && $valid} {incr value} {
+            set on [expr {($value & 1) + (($value >> 1) & 1) + (($value >> 2) & 1)}]
+            set conducts 0
+            foreach path $indices {
+                set all 1
+                foreach i $path { if {!(($value >> [lindex $labels $i]) & 1)} { set all 0; break } }
+                if {$all} { set conducts 1; break }
+            }
+            if {$conducts != ($on >= 2)} { set valid 0 }
+        }
+        if {!$valid} { continue }
+        set positions {}
+        foreach label {0 1 2} {
+            set devices {}
+            foreach name $names l $labels { if {$l == $label} { lappend devices $name } }
+            lappend positions [list [dict get $net_of $label] $devices]
+        }
+        return $positions
+    }
+    return {}
 }
 
 # Strongly connected components of a directed graph given as {node {successors}} (Tarjan).
@@ -662,6 +747,90 @@ proc qa::structure::connect {node edges} {
     }
 }
 
+# COPIES AND VOTERS
+# The storage node that NET reaches back through inverters (a buffer is two), as {node route}, or
+# {"" route} where the trace ends on a net that is no inverter's output; ROUTE lists the nets passed.
+proc qa::structure::trace_back {net inverters storage} {
+    set route [list $net]
+    while {$net ni $storage} {
+        if {![dict exists $inverters $net]} { return [list "" $route] }
+        set net [dict get $inverters $net]
+        if {$net in $route} { return [list "" $route] }
+        lappend route $net
+    }
+    list $net $route
+}
+
+# Copies: the storage loops, joined where a clocked stage or a clock-gated pass carries a value from
+# one loop into another, traced back through inverters (a master and the slave it writes, DR-27).
+# Each copy is a sorted list of its storage nodes; the copies in order of their first node.
+proc qa::structure::copies_of {loops stages passes by_name clocks inverters storage} {
+    set edges {}
+    foreach loop $loops {
+        foreach a [lrange $loop 0 end-1] b [lrange $loop 1 end] { lappend edges $a $b }
+    }
+    foreach stage $stages {
+        if {![dict get $stage clocked] || [dict get $stage output] ni $storage} { continue }
+        foreach input [dict get $stage inputs] {
+            set node [lindex [trace_back $input $inverters $storage] 0]
+            if {$node ne ""} { lappend edges [dict get $stage output] $node }
+        }
+    }
+    foreach pass $passes {
+        lassign $pass from to chain
+        if {![llength [clock_gated [list $chain] $by_name $clocks]]} { continue }
+        set a [lindex [trace_back $from $inverters $storage] 0]
+        set b [lindex [trace_back $to $inverters $storage] 0]
+        if {$a ne "" && $b ne ""} { lappend edges $a $b }
+    }
+    set label {}
+    foreach node $storage { dict set label $node $node }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach {a b} $edges {
+            set la [dict get $label $a]
+            set lb [dict get $label $b]
+            if {$la eq $lb} { continue }
+            lassign [lsort [list $la $lb]] keep drop
+            dict for {node l} $label { if {$l eq $drop} { dict set label $node $keep } }
+            set changed 1
+        }
+    }
+    set groups {}
+    dict for {node l} $label { dict lappend groups $l $node }
+    lsort [lmap group [dict values $groups] { lsort $group }]
+}
+
+# The number (from 1) of the copy that holds NODE.
+proc qa::structure::copy_number {copies node} {
+    set k 0
+    foreach copy $copies {
+        incr k
+        if {$node in $copy} { return $k }
+    }
+    error "$node is in no copy"
+}
+
+# Each majority stage with its positions, each position traced back on its own: {output positions},
+# a position as a dict of net, devices, node (the storage node reached, or ""), route and copy (its
+# number, 0 where no loop is reached).
+proc qa::structure::voters_of {stages inverters storage copies} {
+    set voters {}
+    foreach stage $stages {
+        if {[dict get $stage kind] ne "majority stage"} { continue }
+        set entries {}
+        foreach position [dict get $stage positions] {
+            lassign $position net devices
+            lassign [trace_back $net $inverters $storage] node route
+            set copy [expr {$node eq "" ? 0 : [copy_number $copies $node]}]
+            lappend entries [dict create net $net devices $devices node $node route $route copy $copy]
+        }
+        lappend voters [dict create output [dict get $stage output] positions $entries]
+    }
+    return $voters
+}
+
 # DYNAMIC NETS
 # For each clock phase and each value of the data roots, the devices that conduct join nets; a gate
 # net whose class holds no rail and no input pin is dynamic there. Returns {net {phase example ...}}.
@@ -701,4 +870,14 @@ proc qa::structure::dynamic_nets {devices data_nets literal roots clocks clock i
     }
     set parent $saved
     return $dynamic
+}
+
+# What NET is, for a report: a pin, a rail, or the output of a stage of some kind.
+proc qa::structure::what_net {structure net} {
+    if {$net in {VDD VSS}} { return "the rail $net" }
+    if {$net in [dict get $structure pins]} { return "the pin $net" }
+    foreach stage [dict get $structure stages] {
+        if {[dict get $stage output] eq $net} { return "the output of a [dict get $stage kind]" }
+    }
+    return "driven by no stage"
 }

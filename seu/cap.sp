@@ -1,7 +1,6 @@
 * Capacitance of ${node} of ${cell} holding ${value}, ${corner}: Im(Y)/omega of a small-signal current at ${freq} Hz, ${clock} held at ${hold}
-.lib ${models} ${section}
+${setup}
 .include ${netlist}
-.temp ${temp}
 .option reltol=1e-4
 
 * SUPPLY AND INPUTS

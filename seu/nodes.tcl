@@ -3,7 +3,10 @@
 # prints "clock PIN", "input PIN" for each input pin, "control PIN LEVEL" for each asynchronous
 # control at its inactive level, and for each loop
 # "loop NODE ... hold LEVEL output NET": the clock pin's level at which the loop holds, and the net
-# at which its stored value is judged. Exit 2 where the cell cannot be read or a loop not decided.
+# at which its stored value is judged. A cell with a majority stage adds, for each of its positions,
+# "copy NODE ... output NET": the storage nodes of the copy that the position reaches and the
+# position's net, the copy's output before the vote. Exit 2 where the cell cannot be read, a loop not
+# decided, or the majority stage does not vote on three distinct copies.
 set seu_dir [file dirname [file normalize [info script]]]
 set qa_dir [file join [file dirname $seu_dir] qa]
 source [file join $qa_dir netlist.tcl]
@@ -78,6 +81,22 @@ proc seu::loops {file cell} {
     set clock [dict get $structure clock]
     if {$clock eq ""} { undecided $cell "no clock pin traced, so no phase in which a latch holds" }
     if {![llength [dict get $structure loops]]} { undecided $cell "no storage loop" }
+    # the copies that a majority stage votes on, each with the net of its position
+    set copy_lines {}
+    set copies [dict get $structure copies]
+    set voters [dict get $structure voters]
+    if {[llength $voters] > 1} { undecided $cell "[llength $voters] majority stages, not one" }
+    foreach voter $voters {
+        set seen {}
+        foreach position [dict get $voter positions] {
+            set copy [dict get $position copy]
+            if {$copy == 0 || $copy in $seen} {
+                undecided $cell "the majority stage [dict get $voter output] does not vote on three distinct copies (QA.VOTER)"
+            }
+            lappend seen $copy
+            lappend copy_lines "copy [join [lindex $copies [expr {$copy - 1}]] { }] output [dict get $position net]"
+        }
+    }
     set lines [list "clock $clock"]
     foreach pin [dict get $structure inputs] { lappend lines "input $pin" }
     foreach control [dict get $structure controls] { lappend lines "control [string map {= { }} $control]" }
@@ -90,7 +109,7 @@ proc seu::loops {file cell} {
         if {$output eq ""} { undecided $cell "loop [join $loop { }] drives no net off the loop" }
         lappend lines "loop [join $loop { }] hold [lindex $levels 0] output $output"
     }
-    return $lines
+    concat $lines $copy_lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

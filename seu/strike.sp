@@ -1,7 +1,6 @@
 * Strike on ${node} of ${cell} holding ${value}, ${corner}: double-exponential current of ${charge} fC (tau1 ${tau1} ps, tau2 ${tau2} ps) at ${t_strike} ns; ${clock} at ${hold} after its edge at ${t_close_mid} ns
-.lib ${models} ${section}
+${setup}
 .include ${netlist}
-.temp ${temp}
 .option reltol=1e-4
 
 * SUPPLY AND INPUTS: the clock opens the latch from ${t_open} ns and closes it from ${t_close} ns

@@ -26,7 +26,7 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -70,6 +70,15 @@ SHORT = Pulse(1.0, 5.0, 0.001, 1.5, 1.0, 200.0)
 STEPS = 10                # bisection steps on the charge's logarithm: the study's bracket ends 0.75% apart
 INTEG_TOLERANCE = 0.01    # injected charge by .meas integ against Q
 CROSS_TOLERANCE = 0.25    # short-strike critical charge against C * |V_flip - V_old|
+INSIDE_TOLERANCE = 0.05   # a node searched inside HVTMRDFF against the same node of HVDFFR (DR-23, DR-34)
+
+# The charge of the tmr_strike bench and of the spacing study (the design charge, architecture 6.4):
+# above every critical charge that this study finds, for every cell at every corner, so that a strike
+# of it flips any storage node it lands on. 250 fC is 1.26 times the greatest critical charge of the
+# committed reports/qcrit.md (make strikes), 198.3 fC at sg13g2_dfrbp_1's net4 holding 0 at
+# typ_1p20V_25C, and 1.54 times HVDFFR's greatest, 162.3 fC at sb holding 0 at typ_3p30V_25C.
+# design_charge() fails where a critical charge reaches it.
+DESIGN_CHARGE_FC = 250.0
 CAP_FREQ_HZ = 1e8
 VFLIP_STEPS = 12
 VFLIP_CHECK_POINTS = 5    # start voltages spread over the swing, whose outcomes must be monotonic
@@ -89,6 +98,12 @@ class Loop:
 
 
 @dataclass
+class Copy:
+    nodes: list
+    output: str           # the copy's output before the vote: the net of its position in the majority stage
+
+
+@dataclass
 class CellPlan:
     name: str
     netlist: Path
@@ -98,6 +113,8 @@ class CellPlan:
     controls: dict
     loops: list
     models: str           # cornerMOShv.lib or cornerMOSlv.lib
+    copies: list = field(default_factory=list)
+    header: Path = None   # a corner's models, temperature and options (signoff's $SIGNOFF_HEADER) in place of models
 
     @property
     def outputs(self):
@@ -109,8 +126,8 @@ class CellPlan:
 
 
 def parse_nodes(text, cell):
-    """(clock, inputs, controls, loops) from the lines of seu/nodes.tcl; any other line is an error."""
-    clock, inputs, controls, loops = None, [], {}, []
+    """(clock, inputs, controls, loops, copies) from the lines of seu/nodes.tcl; any other line is an error."""
+    clock, inputs, controls, loops, copies = None, [], {}, [], []
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0] == "clock" and clock is None:
@@ -122,13 +139,19 @@ def parse_nodes(text, cell):
         elif (len(words) >= 7 and words[0] == "loop" and words[-4] == "hold" and words[-3] in ("0", "1")
               and words[-2] == "output"):
             loops.append(Loop(words[1:-4], int(words[-3]), words[-1]))
+        elif len(words) >= 4 and words[0] == "copy" and words[-2] == "output":
+            copies.append(Copy(words[1:-2], words[-1]))
         else:
             raise StrikeError(f"{cell}: seu/nodes.tcl printed an unexpected line {line!r}")
     if clock is None or not loops:
         raise StrikeError(f"{cell}: seu/nodes.tcl gave no clock or no loop")
     if clock not in inputs:
         raise StrikeError(f"{cell}: the clock {clock} is not an input pin")
-    return clock, inputs, controls, loops
+    stored = [node for loop in loops for node in loop.nodes]
+    for copy in copies:
+        if any(node not in stored for node in copy.nodes):
+            raise StrikeError(f"{cell}: copy {' '.join(copy.nodes)} holds a node on no loop")
+    return clock, inputs, controls, loops, copies
 
 
 def models_of(netlist):
@@ -140,19 +163,27 @@ def models_of(netlist):
 
 
 def plan_cell(cell, netlists):
-    netlist = Path(netlists) / f"{cell}.spice"
+    return plan_netlist(cell, Path(netlists) / f"{cell}.spice")
+
+
+def plan_netlist(cell, netlist, header=None):
+    """The plan of CELL in NETLIST; with HEADER, the decks include it in place of the models and temperature."""
+    netlist = Path(netlist)
+    if header is not None and not Path(header).is_file():
+        raise StrikeError(f"there is no header {header}")
     ports = spice.subckt_ports(netlist, cell)
     result = subprocess.run(["tclsh", str(NODES), str(netlist), cell], capture_output=True, text=True)
     if result.returncode != 0:
         raise StrikeError(f"seu/nodes.tcl {netlist} {cell}: exit {result.returncode}: {result.stderr.strip()}")
-    clock, inputs, controls, loops = parse_nodes(result.stdout, cell)
+    clock, inputs, controls, loops, copies = parse_nodes(result.stdout, cell)
     for pin in inputs:
         if pin not in (clock, "D"):
             raise StrikeError(f"{cell}: no drive for input pin {pin}")
     for pin in list(inputs) + list(controls):
         if pin not in ports:
             raise StrikeError(f"{cell}: {pin} is not a port of its .subckt")
-    return CellPlan(cell, netlist, ports, clock, inputs, controls, loops, models_of(netlist))
+    return CellPlan(cell, netlist, ports, clock, inputs, controls, loops, models_of(netlist), copies,
+                    Path(header).resolve() if header is not None else None)
 
 
 # DECKS
@@ -177,8 +208,10 @@ def circuit_values(plan, corner, d, clock_wave):
         sources.append(f"V{pin} {pin.lower()} 0 {vdd * level:g}")
     ports = [{"VDD": "vdd", "VSS": "0"}.get(p, p.lower()) for p in plan.ports]
     loads = [f"C{p} {p.lower()} 0 {LOAD_FF:g}f" for p in plan.outputs]
-    return {"cell": plan.name, "netlist": plan.netlist.resolve(), "models": plan.models, "section": corner.section,
-            "corner": corner.name, "temp": f"{corner.temp:g}", "vdd": f"{vdd:g}", "sources": "\n".join(sources),
+    setup = (f".include {plan.header}" if plan.header is not None
+             else f".lib {plan.models} {corner.section}\n.temp {corner.temp:g}")
+    return {"cell": plan.name, "netlist": plan.netlist.resolve(), "setup": setup,
+            "corner": corner.name, "vdd": f"{vdd:g}", "sources": "\n".join(sources),
             "ports": " ".join(ports), "loads": "\n".join(loads), "clock": plan.clock}
 
 
@@ -189,14 +222,17 @@ def clock_pwl(hold, vdd):
             f"{t_close:g}n {open_:g} {t_close + RAMP_NS:g}n {held:g})")
 
 
-def strike_deck(plan, corner, loop, d, node, value, charge_fc, pulse):
-    """The strike deck; NODE None or CHARGE_FC 0 gives a run without a strike current."""
+def strike_deck(plan, corner, loop, d, node, value, charge_fc, pulse, extra=()):
+    """The strike deck; NODE None or CHARGE_FC 0 gives a run without a strike current. EXTRA: more
+    measure lines, with $t_strike, $t_judge and $t_stop for the strike's start, the judging time and the end."""
     t_open, t_close, close_mid, t_strike = edges()
     t_stop = t_strike + pulse.after_ns
     values = circuit_values(plan, corner, d, clock_pwl(loop.hold, corner.vdd))
     struck = probe(node or loop.nodes[0], plan)
     peak = charge_fc * 1e-15 / ((pulse.tau2_ps - pulse.tau1_ps) * 1e-12)
     measures = [f"meas tran at_{n.lower()} find v({probe(n, plan)}) at={t_strike:g}n" for n in plan.storage]
+    times = {"t_strike": f"{t_strike:g}n", "t_judge": f"{t_stop - JUDGE_BEFORE_NS:g}n", "t_stop": f"{t_stop:g}n"}
+    measures += [string.Template(line).substitute(times) for line in extra]
     values.update({
         "node": node or "no node", "value": value, "charge": f"{charge_fc:.6g}", "tau1": f"{pulse.tau1_ps:g}",
         "tau2": f"{pulse.tau2_ps:g}", "t_strike": f"{t_strike:g}", "hold": loop.hold, "t_close_mid": f"{close_mid:g}",
@@ -399,16 +435,46 @@ def least(results):
     return min(results, key=lambda r: (r.qcrit_fc, r.cell, r.corner, r.node, r.value))
 
 
+def design_charge(results):
+    """DESIGN_CHARGE_FC, which must exceed the critical charge of every result."""
+    if not results:
+        raise StrikeError("no critical charge to set the design charge above")
+    greatest = max(results, key=lambda r: (r.flipped_fc, r.cell, r.corner, r.node, r.value))
+    if not DESIGN_CHARGE_FC > greatest.flipped_fc:
+        raise StrikeError(f"the design charge {DESIGN_CHARGE_FC:g} fC is not above the critical charge of {greatest.cell} "
+                          f"{greatest.corner} {greatest.node} holding {greatest.value} (flips at {greatest.flipped_fc:.2f} fC)")
+    return DESIGN_CHARGE_FC, greatest
+
+
+def read_results(path):
+    """Results from a qcrit.csv that this script wrote; a missing file or a garbled row is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"there is no {path}: make strikes writes it")
+    rows = list(csv.reader(io.StringIO(path.read_text())))
+    header = ["cell", "corner", "node", "stored_value", "qcrit_fc", "flipped_fc", "cap_ff"]
+    if not rows or rows[0] != header:
+        raise StrikeError(f"{path}: the header is not {','.join(header)}")
+    results = []
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            cell, corner, node, value, qcrit, flipped, cap = row
+            results.append(Result(cell, corner, node, int(value), float(qcrit), float(flipped), float(cap)))
+        except ValueError:
+            raise StrikeError(f"{path}:{number}: not a row of {','.join(header)}: {row}") from None
+    return results
+
+
 def csv_text(results):
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["cell", "corner", "node", "stored_value", "qcrit_fc", "cap_ff"])
+    writer.writerow(["cell", "corner", "node", "stored_value", "qcrit_fc", "flipped_fc", "cap_ff"])
     for r in results:
-        writer.writerow([r.cell, r.corner, r.node, r.value, f"{r.qcrit_fc:.2f}", f"{r.cap_ff:.2f}"])
+        writer.writerow([r.cell, r.corner, r.node, r.value, f"{r.qcrit_fc:.2f}", f"{r.flipped_fc:.2f}", f"{r.cap_ff:.2f}"])
     return out.getvalue()
 
 
-def report_text(results, plans, corners_of, checks, integ, picture_name, misses):
+def report_text(results, plans, corners_of, checks, integ, picture_name, misses, inside=(), greatest=None):
     """reports/qcrit.md: one table a cell with both corners side by side, the least per cell, the cross-checks."""
     lines = ["# Critical charge of the storage nodes",
              "",
@@ -454,6 +520,26 @@ def report_text(results, plans, corners_of, checks, integ, picture_name, misses)
     lines.append("")
     lines.append(f"![critical charge per node]({picture_name})")
     lines.append("")
+    if inside:
+        lines.append("## One node inside a copy")
+        lines.append("")
+        lines.append("A copy's node searched inside the cell that holds the copy, its upset judged at the copy's own output "
+                     f"before the vote, against the same node of the cell alone (within {100 * INSIDE_TOLERANCE:g}%; DR-23, DR-34).")
+        lines.append("")
+        lines.append("| cell | node | stored | corner | Qcrit (fC) | C (fF) | alone | node | Qcrit alone (fC) | ratio |")
+        lines.append("|---|---|---|---|---|---|---|---|---|---|")
+        for result, reference in inside:
+            ratio, _ = judge_inside(result, reference)
+            lines.append(f"| {result.cell} | {result.node} | {result.value} | {result.corner} | {result.qcrit_fc:.1f} | "
+                         f"{result.cap_ff:.2f} | {reference.cell} | {reference.node} | {reference.qcrit_fc:.1f} | {ratio:.3f} |")
+        lines.append("")
+    if greatest is not None:
+        lines.append("## Design charge")
+        lines.append("")
+        lines.append(f"The charge of the `tmr_strike` bench and of the spacing study: {DESIGN_CHARGE_FC:g} fC, above the greatest "
+                     f"critical charge found here, {greatest.qcrit_fc:.1f} fC at {greatest.cell}'s {greatest.node} holding "
+                     f"{greatest.value}, {greatest.corner} (ratio {DESIGN_CHARGE_FC / greatest.qcrit_fc:.2f}).")
+        lines.append("")
     lines.append("## Cross-checks")
     lines.append("")
     lines.append(f"Injected charge by `.meas integ` against Q, every strike run: largest error "
@@ -579,6 +665,54 @@ def judge_crosscheck(key, check, misses):
     return holds, None
 
 
+@dataclass(frozen=True)
+class Inside:
+    """A node searched inside a cell, against the same node of the cell whose copy it is (DR-23, DR-34)."""
+    cell: str
+    node: str
+    value: int
+    ref_cell: str
+    ref_node: str
+
+
+def parse_inside(text):
+    """CELL:NODE:VALUE=REF_CELL:REF_NODE, as HVTMRDFF:x2_m:0=HVDFFR:m."""
+    match = re.fullmatch(r"(\w+):(\w+):([01])=(\w+):(\w+)", text)
+    if not match:
+        raise StrikeError(f"--inside {text!r} is not CELL:NODE:VALUE=REF_CELL:REF_NODE")
+    cell, node, value, ref_cell, ref_node = match.groups()
+    return Inside(cell, node, int(value), ref_cell, ref_node)
+
+
+def search_inside(runner, plan, corner, inside, errors):
+    """The critical charge of INSIDE's node at its stored value, with the study's pulse and bracket, the
+    upset judged at its own loop's output (a copy's net before the vote, DR-23); D is the value of the
+    first held run that gives the node that value. Returns a Result."""
+    loops = [loop for loop in plan.loops if inside.node in loop.nodes]
+    if not loops:
+        raise StrikeError(f"{plan.name}: {inside.node} is on no storage loop")
+    loop = loops[0]
+    for d in (0, 1):
+        state, out_level = held_state(runner, plan, corner, loop, d)
+        if state[inside.node] == inside.value:
+            break
+    else:
+        raise StrikeError(f"{plan.name} {corner.name}: neither value of D leaves {inside.node} holding {inside.value}")
+    low, high = search(runner, plan, corner, loop, d, inside.node, inside.value, out_level, STUDY, "inside", errors)
+    cap = node_cap(runner, plan, corner, loop, d, inside.node, inside.value, state)
+    return Result(plan.name, corner.name, inside.node, inside.value, low, high, cap)
+
+
+def judge_inside(result, reference):
+    """(ratio, problem or None): the node inside against the same node of the reference cell."""
+    ratio = result.qcrit_fc / reference.qcrit_fc
+    if abs(ratio - 1) > INSIDE_TOLERANCE:
+        return ratio, (f"{result.cell} {result.corner} {result.node} holding {result.value}: {result.qcrit_fc:.2f} fC is "
+                       f"{ratio:.3f} times {reference.cell}'s {reference.node}, {reference.qcrit_fc:.2f} fC, more than "
+                       f"{100 * INSIDE_TOLERANCE:g}% apart")
+    return ratio, None
+
+
 def run_study(args, runner):
     """(plans, corners_of, results, checks, integ): every search, capacitance and cross-check."""
     if not args.cell and not args.kit_cell:
@@ -592,6 +726,13 @@ def run_study(args, runner):
         plans.append(plan_cell(name, args.netlists))
         corners_of[name] = cell_corners
     by_name = {plan.name: plan for plan in plans}
+    insides = [parse_inside(text) for text in args.inside]
+    for inside in insides:
+        if inside.ref_cell not in args.cell:
+            raise StrikeError(f"--inside: the reference cell {inside.ref_cell} is not a --cell of this study")
+        if inside.ref_node not in by_name[inside.ref_cell].storage:
+            raise StrikeError(f"--inside: {inside.ref_node} is no storage node of {inside.ref_cell}")
+    inside_plans = {inside.cell: plan_cell(inside.cell, args.netlists) for inside in insides}
     if args.crosscheck and args.crosscheck not in by_name:
         raise StrikeError(f"the cross-check cell {args.crosscheck} is not studied")
     errors = {}
@@ -608,6 +749,12 @@ def run_study(args, runner):
                                             STUDY, "strike", run_errors)
                 caps[key] = (pool.submit(node_cap, runner, plan, corner, loop, d, node, value, state),
                              (plan, corner, loop, d, node, value, out_level, state))
+        inside_futures = {}
+        for inside in insides:
+            for corner in corners:
+                run_errors = errors.setdefault(corner.name, [])
+                inside_futures[(inside, corner.name)] = pool.submit(search_inside, runner, inside_plans[inside.cell], corner,
+                                                                    inside, run_errors)
         checks = {}
         if args.crosscheck:
             plan = by_name[args.crosscheck]
@@ -621,6 +768,7 @@ def run_study(args, runner):
             low, high = future.result()
             results.append(Result(*key, low, high, caps[key][0].result()))
         checks = {key: future.result() for key, future in checks.items()}
+        inside_results = {key: future.result() for key, future in inside_futures.items()}
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise
@@ -632,7 +780,12 @@ def run_study(args, runner):
         if not run_errors:
             raise StrikeError(f"no strike run at {corner_name}")
         integ[corner_name] = max(run_errors, key=abs)
-    return plans, corners_of, results, checks, integ
+    inside = []
+    for (spec, corner_name), result in inside_results.items():
+        reference = [r for r in results if (r.cell, r.corner, r.node, r.value)
+                     == (spec.ref_cell, corner_name, spec.ref_node, spec.value)]
+        inside.append((result, reference[0]))
+    return plans, corners_of, results, checks, integ, inside
 
 
 def main(argv=None):
@@ -644,6 +797,9 @@ def main(argv=None):
     parser.add_argument("--kit-cell", action="append", default=[])
     parser.add_argument("--crosscheck", help="the cell whose first storage node is cross-checked at its first corner")
     parser.add_argument("--misses", help="cross-checks listed as known misses (tests/cases/seu/misses.tsv)")
+    parser.add_argument("--inside", action="append", default=[],
+                        help="CELL:NODE:VALUE=REF_CELL:REF_NODE, a node searched inside CELL at each library corner and "
+                             "compared with the same node of REF_CELL, a --cell")
     parser.add_argument("--netlists", required=True)
     parser.add_argument("--work", required=True)
     parser.add_argument("--csv", required=True)
@@ -658,7 +814,8 @@ def main(argv=None):
     runner = Runner(args.work)
     try:
         misses = read_misses(args.misses) if args.misses else {}
-        plans, corners_of, results, checks, integ = run_study(args, runner)
+        plans, corners_of, results, checks, integ, inside = run_study(args, runner)
+        charge, greatest = design_charge(results + [result for result, _ in inside])
     except (RunError, StrikeError, OSError, KeyError) as problem:
         print(f"strikes: {problem}", file=sys.stderr)
         return 1
@@ -672,6 +829,15 @@ def main(argv=None):
         worst = least([r for r in results if r.cell == plan.name])
         print(f"least critical charge of {plan.name}: {worst.qcrit_fc:.2f} fC at {worst.node} holding {worst.value}, {worst.corner}")
     problems = []
+    for result, reference in inside:
+        ratio, problem = judge_inside(result, reference)
+        print(f"inside {result.cell} {result.corner} {result.node} holding {result.value}: Qcrit {result.qcrit_fc:.2f} fC "
+              f"(flips at {result.flipped_fc:.2f}), C {result.cap_ff:.2f} fF; {reference.cell}'s {reference.node} "
+              f"{reference.qcrit_fc:.2f} fC; ratio {ratio:.3f}: {'fails' if problem else 'holds'}")
+        if problem:
+            problems.append(problem)
+    print(f"design charge {charge:g} fC: above the greatest critical charge, {greatest.qcrit_fc:.2f} fC (flips at "
+          f"{greatest.flipped_fc:.2f}) at {greatest.cell} {greatest.corner} {greatest.node} holding {greatest.value}")
     for key, check in sorted(checks.items()):
         holds, problem = judge_crosscheck(key, check, misses)
         cell, corner_name, node, value = key
@@ -691,12 +857,13 @@ def main(argv=None):
         return 1
     for path in outputs:
         path.parent.mkdir(parents=True, exist_ok=True)
-    Path(args.csv).write_text(csv_text(results))
+    Path(args.csv).write_text(csv_text(results + [result for result, _ in inside]))
     if args.picture:
         Path(args.picture).write_text(picture_svg(results, plans))
     if args.report:
         picture_name = Path(args.picture).name if args.picture else "qcrit.svg"
-        Path(args.report).write_text(report_text(results, plans, corners_of, checks, integ, picture_name, misses))
+        Path(args.report).write_text(report_text(results, plans, corners_of, checks, integ, picture_name, misses, inside,
+                                                 greatest))
     print(f"wrote {', '.join(str(p) for p in outputs)}")
     return 0
 

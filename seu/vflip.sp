@@ -1,7 +1,6 @@
 * Flip voltage of ${node} of ${cell} holding ${value}, ${corner}: ${node} starts at ${start} V with the rest of its loop at the stored state, ${clock} held at ${hold}
-.lib ${models} ${section}
+${setup}
 .include ${netlist}
-.temp ${temp}
 .option reltol=1e-4
 
 * SUPPLY AND INPUTS

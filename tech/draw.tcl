@@ -46,6 +46,10 @@ namespace eval orvet::draw {
         variable lef_port_layers {}
         variable width [expr {$sites * [orvet::row::get site_width]}]
         variable ports 0
+        # load reads a NAME.mag on Magic's search path, and the cell would then be drawn over its old contents
+        foreach dir [path search] {
+            if {[file exists [file join $dir $name.mag]]} { error "begin $name: [file join $dir $name.mag] is on Magic's search path" }
+        }
         load $name
         set H [orvet::row::get row_height]
         set w $width

@@ -26,7 +26,6 @@ namespace eval orvet::draw {
         }
         return [dict create width [expr {$w * $unit}] pins $pins]
     }
-    addpath [file join $::root build mag]
     set copy [subcell HVTMRDFF_COPY]
     set vote [subcell HVTMRDFF_VOTE]
     set copy_sites [expr {round([dict get $copy width] / $site)}]
@@ -46,6 +45,8 @@ namespace eval orvet::draw {
         [expr {$at(X3) + $copy_sites}]]
 
     begin HVTMRDFF $sites
+    # the subcells' folder, which also holds this cell's last build, joins the search path after begin
+    addpath [file join $::root build mag]
     foreach {name master} {X1 HVTMRDFF_COPY X2 HVTMRDFF_COPY X3 HVTMRDFF_COPY XV HVTMRDFF_VOTE} {
         box 0um 0um 0um 0um
         getcell $master child 0 0 parent [um [expr {$at($name) * $site}]] 0um

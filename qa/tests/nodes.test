@@ -13,16 +13,18 @@ close $f
 
 test nodes-table {the table has a header and a row for each of the 8 own and 16 kit cells} -body {
     list [lindex $rows 0] [llength [lrange $rows 1 end]]
-} -result [list "cell\tcount\tnodes\tloops" 24]
+} -result [list "cell\tcount\tnodes\tcopies\tloops" 24]
 
 foreach row [lrange $rows 1 end] {
-    lassign [split $row \t] cell count nodes
+    lassign [split $row \t] cell count nodes copies
     set expected [lsort [string tolower [expr {$nodes eq "-" ? "" : [split $nodes ,]}]]]
-    test nodes-$cell "storage nodes of $cell: $count" -body {
+    set expected_copies [lsort [lmap copy [expr {$copies eq "-" ? "" : [split $copies {;}]}] { lsort [string tolower [split $copy ,]] }]]
+    test nodes-$cell "storage nodes of $cell: $count, and its copies" -body {
         set structure [qa::structure::find [qa::netlist::parse [file join $root build extracted $cell.spice] $cell]]
         set found [lsort [string tolower [dict get $structure storage]]]
-        list [llength $found] $found
-    } -result [list $count $expected]
+        set found_copies [lsort [lmap copy [dict get $structure copies] { lsort [string tolower $copy] }]]
+        list [llength $found] $found $found_copies
+    } -result [list $count $expected $expected_copies]
 }
 
 cleanupTests

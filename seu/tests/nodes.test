@@ -93,4 +93,16 @@ test usage {one argument only: exit 2} -body {
     list $status [lindex [dict get $options -errorcode] end]
 } -result {1 2}
 
+# COPIES
+test copies {three copies and a voter: a copy line for each position, with the copy's nodes and the position's net} -body {
+    lassign [run [case qa tmr_flop]] code lines
+    list $code [lsearch -all -inline $lines copy*]
+} -result {0 {{copy m1 mb1 s1 sb1 output q1} {copy m2 mb2 s2 sb2 output q2} {copy m3 mb3 s3 sb3 output q3}}}
+
+test copies-one-twice {a voter with two positions on one copy: exit 2, naming QA.VOTER} -body {
+    set text [regsub -all -line {^(X[NP]B[12] \S+) q2 } [read_case qa tmr_flop] {\1 q1 }]
+    lassign [run [write b_on_q1.spice $text]] code lines
+    list $code [regexp {does not vote on three distinct copies} [join $lines]]
+} -result {2 1}
+
 cleanupTests

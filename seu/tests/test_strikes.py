@@ -158,10 +158,17 @@ def test_flip_voltage_needs_both_ends():
 
 # READING
 def test_parse_nodes():
-    clock, inputs, controls, loops = strikes.parse_nodes(
+    clock, inputs, controls, loops, copies = strikes.parse_nodes(
         "clock CLK\ninput CLK\ninput D\ncontrol RESET_B 1\nloop m mb hold 1 output s\nloop s sb hold 0 output Q\n", "C")
-    assert (clock, inputs, controls) == ("CLK", ["CLK", "D"], {"RESET_B": 1})
+    assert (clock, inputs, controls, copies) == ("CLK", ["CLK", "D"], {"RESET_B": 1}, [])
     assert [(loop.nodes, loop.hold, loop.output) for loop in loops] == [(["m", "mb"], 1, "s"), (["s", "sb"], 0, "Q")]
+
+
+def test_parse_nodes_copies():
+    *_, copies = strikes.parse_nodes(
+        "clock CLK\ninput CLK\nloop m1 mb1 hold 1 output s1\nloop m2 mb2 hold 1 output s2\n"
+        "copy m1 mb1 output q1\ncopy m2 mb2 output q2\n", "C")
+    assert [(copy.nodes, copy.output) for copy in copies] == [(["m1", "mb1"], "q1"), (["m2", "mb2"], "q2")]
 
 
 @pytest.mark.parametrize("text", [
@@ -170,6 +177,8 @@ def test_parse_nodes():
     "clock CLK\ninput CLK\n",
     "input CLK\nloop m mb hold 1 output s\n",
     "clock CLK\ninput D\nloop m mb hold 1 output s\n",
+    "clock CLK\ninput CLK\nloop m mb hold 1 output s\ncopy m x output q\n",
+    "clock CLK\ninput CLK\nloop m mb hold 1 output s\ncopy m mb q\n",
     "",
 ])
 def test_parse_nodes_garbled(text):

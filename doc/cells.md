@@ -357,7 +357,10 @@ included, disturbs that copy alone. With one pair of clock buffers for all three
 would clock the three copies at once, and with D unlike Q all three would take D and Q would change
 though no storage node was struck (DR-26). QA reads the extracted netlist as six separate clock nets
 (`x1_cn` to `x3_cp`) and twelve storage nodes, four a copy (`make qa`, `build/qa/HVTMRDFF.txt`;
-`tests/cases/qa/nodes.tsv`). Each voter input is a different copy's Q.
+`tests/cases/qa/nodes.tsv`). Each voter input is a different copy's Q: QA.VOTER traces each of the
+voter's three positions back to its copy (`q1` to `x1_s`, `q2` to `x2_s`, `q3` to `x3_s`) and would
+flag two on one copy, and the `tmr_strike` bench shows that a strike flipping any one copy leaves Q
+(`doc/studies.md`).
 
 The vote does not cover a transient on the pins themselves. A glitch on RESET_B from the cell that
 drives it clears all three copies, and a glitch on CLK while D differs from Q loads D into all three.

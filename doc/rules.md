@@ -3,9 +3,9 @@
 The QA rules judge how a sequential cell is built, from the netlist that `signoff extract` writes
 for it. The kit's DRC and LVS say that a cell is clean and matches its schematic. These rules say
 whether its latches are staticised, clocked the right way round, kept off its pins and written
-against a weak enough feedback. QA.STACK, QA.STATIC, QA.ISOLATE and QA.RATIO are built, with the
-write sweep that sets QA.RATIO's limit; QA.VOTER and the DRC additions are not yet
-(`signoff/pending`).
+against a weak enough feedback, and whether a triplicated cell's vote reads three distinct copies.
+QA.STACK, QA.STATIC, QA.ISOLATE, QA.RATIO and QA.VOTER are built, with the write sweep that sets
+QA.RATIO's limit; the DRC additions are not yet (`signoff/pending`).
 
 | command | does |
 |---|---|
@@ -56,8 +56,14 @@ HVTAP have none).
    paths start with an NMOS and a PMOS on complementary clocks), clocked INV, NAND2 or NOR2 (by
    its data roots, and by a series device that an inactive control shorted), or C2MOS forward
    stage (a clocked INV whose input is not on its output's loop). Unclocked stages are inverters,
-   majority stages (three inputs, two on every path) or static gates. Paths that end on another
-   gate net or pin are passes.
+   majority stages or static gates. Paths that end on another gate net or pin are passes.
+   A majority stage is recognised by its devices, whatever nets drive them (DR-30): on each side
+   (NMOS paths to VSS, PMOS paths to VDD) the devices fall into three positions, the devices of a
+   position on one gate net, such that the side conducts exactly when two or more positions are
+   on; both sides give each position the same net. HVMAJ3's mirror circuit (a series pair, and a
+   third device in series with a parallel pair) and three series pairs are both found. Parallel
+   devices are not merged as fingers, since two positions on one net are parallel devices on one
+   gate too; a finger falls into the position of its twin. At most 8 devices a side are tried.
 6. **Storage loops.** A loop is a cycle of nets in which each net is a data input of a stage whose
    output is the next net, or drives the next net through a pass. Loops are found in each clock
    phase apart, from the paths and passes whose clock devices conduct in that phase, so that a
@@ -68,6 +74,12 @@ HVTAP have none).
 7. **Dynamic nets.** In each clock phase, and for every value of the data roots, the conducting
    devices join nets. A gate net whose group holds no rail and no input pin is dynamic in that
    phase.
+8. **Copies.** A copy is the set of storage loops joined by a clocked stage (transmission gate,
+   clocked INV, NAND2, NOR2) whose output is on one loop and whose input, traced back through
+   inverters, is on another, or by a pass with a clock-gated device whose two ends, traced back the
+   same way, are on two loops: a master and the slave it writes are one copy (DR-27). The report
+   prints the copies, and for each majority stage the route of each position back to a storage
+   node and the copy it reaches.
 
 The finder stops with exit 2, rather than judge, where a channel path is longer than 8 devices, a
 net has more than 5,000 paths, a cell has more than 16 independent data roots, or an inactive
@@ -84,9 +96,10 @@ of two NAND2, is judged as before. Clock nets are still traced through inverters
 clocked through a NAND2 clock gate in a cell that has a `CLK` pin is judged with data-gated stages
 and QA.STACK cannot see a swapped stack in it: a listed miss (`gated_clock_swapped.spice`).
 
-The node count of every own cell and every kit cell that QA reads is stated in
-`tests/cases/qa/nodes.tsv`, read from the cells' schematics, and `qa/tests/nodes.test` compares it
-with the finder on the clean build. The count is never QA's exit code, because a patched cell
+The node count and the copies of every own cell and every kit cell that QA reads are stated in
+`tests/cases/qa/nodes.tsv`, read from the cells' schematics, and `qa/tests/nodes.test` compares
+them with the finder on the clean build. Every flip-flop and latch there is one copy; HVTMRDFF is
+three, `x1_m x1_mb x1_s x1_sb`, and the same for `x2_` and `x3_`. The count is never QA's exit code, because a patched cell
 can gain or lose a loop and must still get its findings (DR-19).
 
 ## QA.STACK
@@ -184,6 +197,37 @@ and the kit report has no finding (`reports/qa-sg13g2-stdcell.md`, `make qa-kit`
 The printed writes of 1 run from 0.80 (`sg13g2_dlhq_1`) to 1.87 (`sg13g2_sdfbbp_1`), over the lv
 limit of 0.774: the kit sizes its feedbacks close to its forward paths and relies on their being
 off during the write.
+
+## QA.VOTER
+
+Flags, at a majority stage's output:
+- a position that, traced back through inverters (a buffer is two), reaches no storage node: it
+  ends on a pin, a static gate's output or a net driven by no stage;
+- two or more positions that reach one copy, each position traced on its own, so that two
+  positions on one net count as that copy twice.
+
+It also flags, with node `-`, a cell of two or more copies and no majority stage, which is where a
+position tied to a rail ends: the devices of that position are reduced away as constants and the
+stage is no longer a majority stage. In a cell with no storage loop (HVMAJ3) the majority stage is
+found, printed and not judged.
+
+Why: the triplicated flip-flop's claim is that an upset of one copy is outvoted. With two
+positions on one copy, MAJ(a, a, c) = a, so an upset of that copy alone sets Q, and no functional
+simulation tells the cell from a correct one (DR-30). A copy is a master and its slave together,
+since a strike on the master of a transparent slave moves both (DR-27).
+
+Limits of the rule: it judges positions, not whether every copy is voted on, so a cell of four
+copies with a vote on three is clean (a listed miss, `tests/cases/qa/tmr_four_copies.spice`); and it follows inverters only, so a position taken through a
+clocked stage or a transmission gate from a loop reaches no storage node and is a finding.
+
+Tests (`qa/tests/voter.test`, on `tests/cases/qa/tmr_flop.spice`, three copies of a master-slave
+flip-flop and HVMAJ3's mirror circuit, with the voter's gates moved in the test): three distinct
+copies (clean); B on copy 1's Q, so two positions on one net, and A on copy 2's Q (the other
+order); two positions from copy 1's slave on two nets; Q and Q_N of copy 1; one position from copy
+1's master and one from its slave; a position on the pin D; a position on a NAND2 of two copies;
+a position through two inverters (clean, traced); a position tied to VDD; HVMAJ3 alone (no finding,
+not judged); a voter device split into two fingers; a voter of three series pairs; a NAND3 in place
+of the voter; a garbled and a missing netlist (exit 2).
 
 ## Write sweep
 
@@ -329,6 +373,13 @@ layout together (the kit's DRC, LVS and abutment pass on the patched cell) and i
 | `hvdlat_feedback_phases` | feedback on while GATE = 1, with the transmission gate | QA.STATIC x, while GATE = 0 |
 | `hvdffr_master_nand2_swapped` | data devices on m in the master's clocked NAND2 | QA.STACK m, NMOS and PMOS sides |
 | `hvdlat_feedback_unclocked` | the clock devices of the feedback gone, so an unclocked inverter of xb (0.42 / 0.84 um) holds x | QA.RATIO x, write of 0 at typ (0.944) and write of 1 at slow (1.167) |
+
+The user's voter fault, `tmr_voter_input`, moves HVTMRDFF's voter input B from copy X2's Q to copy
+X1's, in schematic and layout (`tests/cases/faults/tmr_voter_input.patch`). On the patched copy the
+kit's DRC and LVS of HVTMRDFF pass (`signoff run signoff/orvet.toml --only drc,lvs`, 2026-12-21,
+items HVTMRDFF and HVTMRDFF/port_order), and `make cell-check CELL=HVTMRDFF` gives one finding:
+`HVTMRDFF QA.VOTER xv_yb positions q1 (at x1_s) and q1 (at x1_s) reach one copy, copy 1 (x1_m x1_mb
+x1_s x1_sb)`.
 
 ## ORV.a
 

@@ -1,7 +1,8 @@
 # Studies
 
-The strike study (`make strikes`) is built. The spacing study is not built yet (`signoff/pending`:
-`plan:part:seu`). The write sweep is described with its rule in `doc/rules.md`.
+The strike study (`make strikes`) and the `tmr_strike` bench are built. The spacing study is not
+built yet (`signoff/pending`: `plan:part:seu`). The write sweep is described with its rule in
+`doc/rules.md`.
 
 ## Strike injection
 
@@ -12,8 +13,8 @@ VDD and temperature are read from the kit's Liberty file of that name). Every ru
 netlist that `signoff extract` writes (`build/extracted/CELL.spice`), one thread a run, one folder a
 run under `build/seu/work`.
 
-Results go to `build/seu/qcrit.csv` (cell, corner, node, stored value, critical charge in fC, total
-node capacitance in fF). `reports/qcrit.md` and its picture `reports/qcrit.svg` are generated from the
+Results go to `build/seu/qcrit.csv` (cell, corner, node, stored value, critical charge and least
+charge that flipped in fC, total node capacitance in fF). `reports/qcrit.md` and its picture `reports/qcrit.svg` are generated from the
 same run and compared with the rebuilt copies by `[[rebuilt]]` in `signoff/orvet.toml`.
 
 ### Nodes, phases and the judged output
@@ -132,15 +133,93 @@ fell to 0.58 V, which is why that ratio is also high. The listed miss is printed
 by `make strikes` and does not fail it. If it comes within 25%, `make strikes` fails until the line is
 removed.
 
+### One node inside HVTMRDFF
+
+HVTMRDFF's copies are HVDFFR's circuit, drawn as HVDFFR is, so their critical charges are HVDFFR's,
+and HVTMRDFF is not searched node by node (DR-13, DR-34). `make strikes` searches one node inside it
+at each library corner to show this (`--inside HVTMRDFF:x2_m:0=HVDFFR:m`): copy X2's `x2_m` holding
+0, the node of HVDFFR's least critical charge, in the copy whose bars carry the cell's pins. The
+upset is judged at the copy's own `x2_s`, before the vote, never at Q, where one copy's upset is
+outvoted (DR-23). The search is the study's: same pulse, bracket and 10 steps, after two runs
+without a strike that find the value of D giving `x2_m` 0. It must lie within 5% of HVDFFR's `m`
+holding 0 at the same corner, or `make strikes` fails. From `make strikes` of 2026-12-21:
+
+| corner | HVTMRDFF x2_m | C | HVDFFR m | C | ratio |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 78.98 fC | 5.67 fF | 78.98 fC | 5.60 fF | 1.000 |
+| slow_3p00V_125C | 53.69 fC | 5.72 fF | 53.29 fC | 5.66 fF | 1.007 |
+
+The slow figure is one bracket step (0.75%) above HVDFFR's; the node carries about 1% more
+capacitance inside HVTMRDFF, the Metal3 fan-out that passes over the copy. 15 runs a corner, 0.65
+and 0.67 CPU min.
+
+### Design charge
+
+The `tmr_strike` bench and the spacing study strike with one charge, 250 fC (`DESIGN_CHARGE_FC` in
+`seu/strikes.py`). It must lie above every critical charge that the study finds, so that a strike of
+it flips any storage node it lands on; `make strikes` fails where the least charge that flipped any
+node of any cell at any corner reaches it, and the bench fails where that holds of
+`build/seu/qcrit.csv`. The greatest of `make strikes` of 2026-12-21 is 198.3 fC, at
+`sg13g2_dfrbp_1`'s net4 holding 0 at typ_1p20V_25C, and HVDFFR's greatest 162.3 fC (sb holding 0,
+typ), so 250 fC is 1.26 and 1.54 times them. The figure is a margin over the study, not a particle's
+deposited charge: none of the project's references gives one for SG13G2.
+
+## TMR strike bench
+
+`seu/tmr_strike.py`, the `tmr_strike` `[[bench]]` of `signoff/orvet.toml` (`make tmr-strike`), runs
+at both corners on the netlist and corner header that signoff gives (`$SIGNOFF_NETLIST`,
+`$SIGNOFF_HEADER`), one thread a run, one folder a run under `$SIGNOFF_DIR/runs`.
+
+The copies and each copy's output before the vote come from `seu/nodes.tcl`: QA's finder gives the
+copies (loops joined by a clocked stage or transmission gate) and the voter's three positions traced
+back to them (`q1`, `q2`, `q3`). The bench stops where there are not three copies, where the copies
+do not hold every storage node, or where the voter does not read three distinct copies.
+
+For each clock level at which loops hold (CLK = 1 for the masters, 0 for the slaves) and each value of
+D, a run without a strike gives every node's level and checks that the three copies' outputs and Q
+hold one level from the strike time to the end. Then each node of each loop that holds at that
+level is struck with the design charge, by the study's deck and pulse, 1 ns after the edge that
+closes the loop: 12 nodes, both stored values, 24 strikes and 4 runs without a strike a corner,
+counted, not timed. A strike is judged:
+
+- the struck copy's output must end within 10% of VDD of the other level (else
+  `copies_not_flipped`);
+- every other copy's output must end within 10% of VDD of its level (else `others_flipped`, one
+  count a strike);
+- Q must stay within 10% of VDD of its level from the strike to 0.05 ns before the end (else
+  `voted_flips`);
+- the injected charge by `.meas integ` within 1% of Q, as in the study.
+
+From `signoff sim signoff/orvet.toml tmr_strike` of 2026-12-21: at both corners every strike flipped
+its copy's output and no other copy's, and `voted_flips`, `copies_not_flipped` and `others_flipped`
+are 0 (the spec rows `tmr_voted_flips`, `tmr_strikes_landed`, `tmr_others_held`). Q moved at most
+6 mV at typ and 9 mV at slow. The injected charge was within 0.16% of 250 fC. CPU: 1.66 and 1.60 min
+for the two corners, 28 runs each (`build/cpu.tsv`, `tmr-strike`), about 26 s wall each on 8 workers.
+
+What the bench does not strike: the voter's own nodes (`xv_yb`, Q), which hold no state, and the
+pins' drivers (C-12). It judges the other copies at the end of the run only (V-3).
+
 ### Fault and tests
 
 The `[[fault]]` `strike_cannot_flip` patches `seu/strikes.py` so that the clock leaves the struck latch
 transparent at the strike. `make strike-check` (HVDLAT at `typ_3p30V_25C`) must then fail with
-`> Qmax` (DR-2). signoff's faults check caught it in the CI run above.
+`> Qmax` (DR-2). signoff's faults check caught it in the CI run above. The same patch is the
+`[[fault]]` `tmr_strike_cannot_flip`, since the `tmr_strike` bench shares the deck: the row
+`tmr_strikes_landed` must fail. In `signoff run --only faults` of 2026-12-21 on a configuration
+holding that fault alone it was caught with 24 strikes that did not flip their copy at each corner
+(59 s wall).
 
 `seu/tests/test_strikes.py` (pytest) covers the bisection with a stand-in flip function, the least
 critical charge over nodes and corners in both orders, the 1% and 25% limits just inside and past, the
 flip-voltage search, the reading of `seu/nodes.tcl`'s lines and of the misses file, and runs that must
 fail: a missing netlist, a node not in the netlist, an ngspice failure, an input pin without a drive
 and a search whose output is not at its held level. `seu/tests/nodes.test` (tcltest) covers the loops,
-holding levels and judged outputs on small netlists.
+holding levels and judged outputs on small netlists, and the copy lines of a triplicated flip-flop
+(`tests/cases/qa/tmr_flop.spice`), which stop with exit 2 where two positions read one copy.
+`seu/tests/test_tmr_strike.py` (pytest) covers the bench's counts, the voted output's band just
+inside and past, a plan of two copies or with a node in no copy, a cell of two outputs, the design
+charge just under and at the greatest least-flipping charge and its greatest in both orders, the
+reading of `qcrit.csv` (missing, old header, garbled row), the inside search's 5% just inside and
+past in both senses and garbled `--inside` arguments, a missing netlist or header, and two ngspice
+strikes on HVTMRDFF's `x1_m` holding 0 at typ: the design charge flips copy 1 alone with Q held, and
+5 fC flips nothing and is counted in `copies_not_flipped`.

@@ -47,6 +47,8 @@ Findings over the 16 cells: 0.
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X22 (clkneg) X10 (net2) | X18 (clkpos) X23 (net2)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X31 (clkpos) X28 (net4) | X2 (clkneg) X30 (net4)
 # clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X27 (clkneg) X6 (D) | X27 (clkneg) X17 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X17 (D)
@@ -61,7 +63,7 @@ Findings over the 16 cells: 0.
 # stage net4: inverter (net6); output to rail: X12 (net6) | X32 (net6)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-# counts sg13g2_dfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -76,6 +78,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X25 (clkneg) X12 (net2) | X7 (clkpos) X24 (net2)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X33 (clkpos) X5 (net4) | X26 (clkneg) X31 (net4)
 # clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X30 (clkneg) X9 (D) | X30 (clkneg) X19 (D) | X28 (clkpos) X9 (D) | X28 (clkpos) X19 (D)
@@ -90,7 +94,7 @@ findings = 0
 # stage net4: inverter (net6); output to rail: X14 (net6) | X34 (net6)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-# counts sg13g2_dfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -105,6 +109,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X20 (clkneg) X9 (net2) | X17 (clkpos) X21 (net2)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X27 (clkpos) X25 (net4) | X2 (clkneg) X26 (net4)
 # clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X24 (clkneg) X6 (D) | X24 (clkneg) X16 (D) | X4 (clkpos) X6 (D) | X4 (clkpos) X16 (D)
@@ -118,7 +124,7 @@ findings = 0
 # stage net4: inverter (net6); output to rail: X11 (net6) | X29 (net6)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-# counts sg13g2_dfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -133,6 +139,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X24 (clkneg) X12 (net2) | X8 (clkpos) X23 (net2)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X30 (clkpos) X5 (net4) | X25 (clkneg) X29 (net4)
 # clocked stage net6: transmission gate (D, RESET_B), can be undriven while CLK=1; output to rail: X28 (clkneg) X10 (D) | X28 (clkneg) X18 (D) | X26 (clkpos) X10 (D) | X26 (clkpos) X18 (D)
@@ -146,7 +154,7 @@ findings = 0
 # stage net4: inverter (net6); output to rail: X15 (net6) | X31 (net6)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (D, RESET_B)
-# counts sg13g2_dfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -157,6 +165,8 @@ findings = 0
 # clock GATE: GATE = GATE, gate_b = !GATE, gate_bb = GATE
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
+# copies 1
+# copy 1: qint qint_b
 # clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X13 (gate_bb) X8 (qint_b) | X0 (gate_b) X14 (qint_b)
 # clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X2 (gate_bb) X4 (db) | X1 (gate_b) X3 (db)
 # stage Q: inverter (qint_b); output to rail: X15 (qint_b) | X16 (qint_b)
@@ -165,7 +175,7 @@ findings = 0
 # stage gate_bb: clock buffer (); output to rail: X9 (gate_b) | X17 (gate_b)
 # stage qint_b: inverter (qint); output to rail: X5 (qint) | X11 (qint)
 # ratio qint (loop qint qint_b): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
-# counts sg13g2_dlhq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dlhq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -179,6 +189,8 @@ findings = 0
 # shorted (on): X3
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
+# copies 1
+# copy 1: qint qint_b
 # clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X22 (gate_b) X10 (qint_b) | X9 (gate_bb) X5 (qint_b)
 # clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X13 (gate_b) X11 (db) | X0 (gate_bb) X12 (db)
 # stage Q: inverter (qint_b); output to rail: X4 (qint_b) | X20 (qint_b)
@@ -189,7 +201,7 @@ findings = 0
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X16 (qint) | X23 (qint)
 # stage qintn_b: inverter (qint_b); output to rail: X2 (qint_b) | X18 (qint_b)
 # ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
-# counts sg13g2_dlhr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dlhr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -203,6 +215,8 @@ findings = 0
 # shorted (on): X6
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
+# copies 1
+# copy 1: qint qint_b
 # clocked stage qint: C2MOS forward stage (db), can be undriven while GATE=0; output to rail: X17 (gate_bb) X19 (db) | X1 (gate_b) X14 (db)
 # clocked stage qint: clocked INV (qint_b), can be undriven while GATE=1; output to rail: X4 (gate_bb) X11 (qint_b) | X0 (gate_b) X15 (qint_b)
 # stage Q: inverter (qint_b); output to rail: X7 (qint_b) | X12 (qint_b)
@@ -211,7 +225,7 @@ findings = 0
 # stage gate_bb: clock buffer (); output to rail: X9 (gate_b) | X18 (gate_b)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X2 (qint) | X3 (qint)
 # ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE=0 and the forward path writes only while GATE=1; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
-# counts sg13g2_dlhrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dlhrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -225,6 +239,8 @@ findings = 0
 # shorted (on): X2
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
+# copies 1
+# copy 1: qint qint_b
 # clocked stage qint: clocked INV (qint_b), can be undriven while GATE_N=0; output to rail: X17 (gnbb) X21 (qint_b) | X8 (gnb) X9 (qint_b)
 # clocked stage qint: C2MOS forward stage (db), can be undriven while GATE_N=1; output to rail: X15 (gnbb) X18 (db) | X4 (gnb) X1 (db)
 # stage Q: inverter (qint_b); output to rail: X3 (qint_b) | X10 (qint_b)
@@ -235,7 +251,7 @@ findings = 0
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X5 (qint) | X22 (qint)
 # stage qintn_b: inverter (qint_b); output to rail: X12 (qint_b) | X16 (qint_b)
 # ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE_N=1 and the forward path writes only while GATE_N=0; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
-# counts sg13g2_dllr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dllr_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -249,6 +265,8 @@ findings = 0
 # shorted (on): X3
 # storage nodes 2: qint qint_b
 # loop: qint qint_b
+# copies 1
+# copy 1: qint qint_b
 # clocked stage qint: clocked INV (qint_b), can be undriven while GATE_N=0; output to rail: X14 (gnb) X18 (qint_b) | X9 (gnbb) X12 (qint_b)
 # clocked stage qint: C2MOS forward stage (db), can be undriven while GATE_N=1; output to rail: X4 (gnb) X6 (db) | X0 (gnbb) X5 (db)
 # stage Q: inverter (qint_b); output to rail: X7 (qint_b) | X11 (qint_b)
@@ -257,7 +275,7 @@ findings = 0
 # stage gnbb: clock buffer (); output to rail: X2 (gnb) | X19 (gnb)
 # stage qint_b: NAND2 (RESET_B, qint); output to rail: X1 (qint) | X8 (qint)
 # ratio qint (loop qint qint_b): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while GATE_N=1 and the forward path writes only while GATE_N=0; limit 0.774 (sg13_lv); feedback clocked INV (qint_b) against C2MOS forward stage (db)
-# counts sg13g2_dllrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_dllrq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -268,6 +286,8 @@ findings = 0
 # clock CLK: CLK = CLK, clkb = !CLK, clkbb = CLK
 # storage nodes 2: int_gate net1
 # loop: int_gate net1
+# copies 1
+# copy 1: int_gate net1
 # clocked stage net1: C2MOS forward stage (GATE), can be undriven while CLK=1; output to rail: X14 (clkb) X10 (GATE) | X11 (clkbb) X15 (GATE)
 # clocked stage net1: clocked INV (int_gate), can be undriven while CLK=0; output to rail: X12 (clkb) X6 (int_gate) | X4 (clkbb) X0 (int_gate)
 # stage GCLK: inverter (net3); output to rail: X3 (net3) | X7 (net3)
@@ -276,7 +296,7 @@ findings = 0
 # stage int_gate: inverter (net1); output to rail: X13 (net1) | X17 (net1)
 # stage net3: inverter (int_gate); output to rail: X19 (int_gate) | X9 (int_gate) X5 (CLK) | X18 (CLK)
 # ratio net1 (loop int_gate net1): write of 0 0.346 at typ_1p20V_25C, 0.367 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (int_gate) against C2MOS forward stage (GATE)
-# counts sg13g2_lgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_lgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -292,6 +312,8 @@ findings = 0
 # storage nodes 4: dbblatch2 dbbtg dblatchm pre_q
 # loop: dbblatch2 pre_q
 # loop: dbbtg dblatchm
+# copies 1
+# copy 1: dbblatch2 dbbtg dblatchm pre_q
 # clocked stage dbblatch2: C2MOS forward stage (dblatchm), can be undriven while CLK=0; output to rail: X46 (clkbb) X15 (dblatchm) | X32 (clkb) X45 (dblatchm)
 # clocked stage dbblatch2: clocked INV (pre_q), can be undriven while CLK=1; output to rail: X4 (clkbb) X26 (pre_q) | X2 (clkb) X8 (pre_q)
 # clocked stage dbbtg: clocked INV (dblatchm), can be undriven while CLK=0; output to rail: X41 (clkbb) X38 (dblatchm) | X11 (clkb) X18 (dblatchm)
@@ -306,7 +328,7 @@ findings = 0
 # stage sceb: inverter (SCE); output to rail: X3 (SCE) | X21 (SCE)
 # ratio dbblatch2 (loop dbblatch2 pre_q): write of 0 0.403 at typ_1p20V_25C, 0.427 at slow_1p08V_125C, not judged; write of 1 0.948 at typ_1p20V_25C, 0.894 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (pre_q) against C2MOS forward stage (dblatchm)
 # ratio dbbtg (loop dbbtg dblatchm): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.865 at typ_1p20V_25C, 1.759 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (dblatchm) against transmission gate (D, SCD, SCE, sceb)
-# counts sg13g2_sdfbbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_sdfbbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -321,6 +343,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X41 (clkpos) X12 (net2) | X18 (clkneg) X2 (net2)
 # clocked stage net6: transmission gate (RESET_B, net13), can be undriven while CLK=1; output to rail: X45 (clkneg) X3 (net13) | X45 (clkneg) X13 (net13) | X26 (clkpos) X3 (net13) | X26 (clkpos) X13 (net13)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X22 (clkneg) X42 (net4) | X1 (clkpos) X10 (net4)
@@ -330,7 +354,7 @@ findings = 0
 # stage Q_N: inverter (net5); output to rail: X16 (net5) | X27 (net5)
 # stage clkneg: clock buffer (); output to rail: X23 (CLK) | X29 (CLK)
 # stage clkpos: clock buffer (); output to rail: X4 (clkneg) | X33 (clkneg)
-# stage db: majority stage (D, SCD, SCE, sceb); output to rail: X43 (D) X34 (sceb) | X36 (SCD) X28 (SCE) | X14 (SCD) X37 (sceb) | X0 (D) X30 (SCE)
+# stage db: static gate (D, SCD, SCE, sceb); output to rail: X43 (D) X34 (sceb) | X36 (SCD) X28 (SCE) | X14 (SCD) X37 (sceb) | X0 (D) X30 (SCE)
 # stage net1: inverter (net5); output to rail: X20 (net5) | X31 (net5)
 # stage net13: inverter (db); output to rail: X21 (db) | X25 (db)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X32 (net5) | X39 (net5)
@@ -338,7 +362,7 @@ findings = 0
 # stage sceb: inverter (SCE); output to rail: X17 (SCE) | X19 (SCE)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, net13)
-# counts sg13g2_sdfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_sdfrbp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -353,6 +377,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X44 (clkpos) X14 (net2) | X21 (clkneg) X2 (net2)
 # clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X48 (clkneg) X3 (dbb) | X48 (clkneg) X16 (dbb) | X29 (clkpos) X3 (dbb) | X29 (clkpos) X16 (dbb)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X25 (clkneg) X45 (net4) | X1 (clkpos) X12 (net4)
@@ -362,7 +388,7 @@ findings = 0
 # stage Q_N: inverter (net5); output to rail: X5 (net5) | X30 (net5) | X33 (net5) | X49 (net5)
 # stage clkneg: clock buffer (); output to rail: X26 (CLK) | X32 (CLK)
 # stage clkpos: clock buffer (); output to rail: X4 (clkneg) | X37 (clkneg)
-# stage db: majority stage (D, SCD, SCE, sceb); output to rail: X46 (D) X38 (sceb) | X40 (SCD) X31 (SCE) | X19 (SCD) X41 (sceb) | X0 (D) X34 (SCE)
+# stage db: static gate (D, SCD, SCE, sceb); output to rail: X46 (D) X38 (sceb) | X40 (SCD) X31 (SCE) | X19 (SCD) X41 (sceb) | X0 (D) X34 (SCE)
 # stage dbb: inverter (db); output to rail: X24 (db) | X28 (db)
 # stage net1: inverter (net5); output to rail: X10 (net5) | X35 (net5)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X36 (net5) | X43 (net5)
@@ -370,7 +396,7 @@ findings = 0
 # stage sceb: inverter (SCE); output to rail: X20 (SCE) | X22 (SCE)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-# counts sg13g2_sdfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_sdfrbp_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -385,6 +411,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X37 (clkpos) X12 (net2) | X17 (clkneg) X2 (net2)
 # clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X41 (clkneg) X3 (dbb) | X41 (clkneg) X13 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X13 (dbb)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X20 (clkneg) X38 (net4) | X1 (clkpos) X10 (net4)
@@ -393,14 +421,14 @@ findings = 0
 # stage Q: inverter (net2); output to rail: X14 (net2) | X30 (net2)
 # stage clkneg: clock buffer (); output to rail: X21 (CLK) | X26 (CLK)
 # stage clkpos: clock buffer (); output to rail: X4 (clkneg) | X29 (clkneg)
-# stage db: majority stage (D, SCD, SCE, sceb); output to rail: X39 (D) X31 (sceb) | X33 (SCD) X25 (SCE) | X15 (SCD) X34 (sceb) | X0 (D) X27 (SCE)
+# stage db: static gate (D, SCD, SCE, sceb); output to rail: X39 (D) X31 (sceb) | X33 (SCD) X25 (SCE) | X15 (SCD) X34 (sceb) | X0 (D) X27 (SCE)
 # stage dbb: inverter (db); output to rail: X19 (db) | X23 (db)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X28 (net5) | X36 (net5)
 # stage net4: inverter (net6); output to rail: X5 (net6) | X8 (net6)
 # stage sceb: inverter (SCE); output to rail: X16 (SCE) | X18 (SCE)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-# counts sg13g2_sdfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_sdfrbpq_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -415,6 +443,8 @@ findings = 0
 # storage nodes 4: net2 net4 net5 net6
 # loop: net2 net5
 # loop: net4 net6
+# copies 1
+# copy 1: net2 net4 net5 net6
 # clocked stage net5: clocked INV (net2), can be undriven while CLK=1; output to rail: X38 (clkpos) X13 (net2) | X17 (clkneg) X2 (net2)
 # clocked stage net6: transmission gate (RESET_B, dbb), can be undriven while CLK=1; output to rail: X42 (clkneg) X3 (dbb) | X42 (clkneg) X14 (dbb) | X24 (clkpos) X3 (dbb) | X24 (clkpos) X14 (dbb)
 # clocked stage net6: clocked NAND2 (RESET_B, net4), can be undriven while CLK=0; output to rail: X20 (clkneg) X39 (net4) | X1 (clkpos) X11 (net4)
@@ -423,14 +453,14 @@ findings = 0
 # stage Q: inverter (net2); output to rail: X5 (net2) | X30 (net2) | X34 (net2) | X43 (net2)
 # stage clkneg: clock buffer (); output to rail: X21 (CLK) | X26 (CLK)
 # stage clkpos: clock buffer (); output to rail: X4 (clkneg) | X29 (clkneg)
-# stage db: majority stage (D, SCD, SCE, sceb); output to rail: X40 (D) X31 (sceb) | X33 (SCD) X25 (SCE) | X15 (SCD) X35 (sceb) | X0 (D) X27 (SCE)
+# stage db: static gate (D, SCD, SCE, sceb); output to rail: X40 (D) X31 (sceb) | X33 (SCD) X25 (SCE) | X15 (SCD) X35 (sceb) | X0 (D) X27 (SCE)
 # stage dbb: inverter (db); output to rail: X19 (db) | X23 (db)
 # stage net2: NAND2 (RESET_B, net5); output to rail: X28 (net5) | X37 (net5)
 # stage net4: inverter (net6); output to rail: X6 (net6) | X9 (net6)
 # stage sceb: inverter (SCE); output to rail: X16 (SCE) | X18 (SCE)
 # ratio net5 (loop net2 net5): write of 0 0.300 at typ_1p20V_25C, 0.318 at slow_1p08V_125C, not judged; write of 1 0.796 at typ_1p20V_25C, 0.751 at slow_1p08V_125C, not judged; the feedback holds only while CLK=0 and the forward path writes only while CLK=1; limit 0.774 (sg13_lv); feedback clocked INV (net2) against inverter through a pass from net4 (net6)
 # ratio net6 (loop net4 net6): write of 0 0.792 at typ_1p20V_25C, 0.839 at slow_1p08V_125C, not judged; write of 1 1.263 at typ_1p20V_25C, 1.192 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked NAND2 (RESET_B, net4) against transmission gate (RESET_B, dbb)
-# counts sg13g2_sdfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_sdfrbpq_2: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 
@@ -441,6 +471,8 @@ findings = 0
 # clock CLK: CLK = CLK, clkb = !CLK, clkbb = CLK
 # storage nodes 2: int_gate net6
 # loop: int_gate net6
+# copies 1
+# copy 1: int_gate net6
 # clocked stage net6: clocked INV (int_gate), can be undriven while CLK=0; output to rail: X17 (clkbb) X19 (int_gate) | X2 (clkb) X5 (int_gate)
 # clocked stage net6: transmission gate (GATE, SCE), can be undriven while CLK=1; output to rail: X16 (clkb) X8 (SCE) | X16 (clkb) X11 (GATE) | X16 (clkb) X0 (GATE) X21 (SCE) | X4 (clkbb) X8 (SCE) | X4 (clkbb) X11 (GATE) | X4 (clkbb) X0 (GATE) X21 (SCE)
 # stage GCLK: inverter (net5); output to rail: X9 (net5) | X15 (net5)
@@ -449,7 +481,7 @@ findings = 0
 # stage int_gate: inverter (net6); output to rail: X1 (net6) | X20 (net6)
 # stage net5: inverter (int_gate); output to rail: X12 (int_gate) | X3 (int_gate) X18 (CLK) | X10 (CLK)
 # ratio net6 (loop int_gate net6): write of 0 0.403 at typ_1p20V_25C, 0.427 at slow_1p08V_125C, not judged; write of 1 1.421 at typ_1p20V_25C, 1.340 at slow_1p08V_125C, not judged; the feedback holds only while CLK=1 and the forward path writes only while CLK=0; limit 0.774 (sg13_lv); feedback clocked INV (int_gate) against transmission gate (GATE, SCE)
-# counts sg13g2_slgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0
+# counts sg13g2_slgcp_1: QA.ISOLATE 0, QA.RATIO 0, QA.STACK 0, QA.STATIC 0, QA.VOTER 0
 findings = 0
 ```
 

@@ -76,6 +76,19 @@ Least: 20.3 fC at net6 holding 1, slow_1p08V_125C.
 
 ![critical charge per node](qcrit.svg)
 
+## One node inside a copy
+
+A copy's node searched inside the cell that holds the copy, its upset judged at the copy's own output before the vote, against the same node of the cell alone (within 5%; DR-23, DR-34).
+
+| cell | node | stored | corner | Qcrit (fC) | C (fF) | alone | node | Qcrit alone (fC) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| HVTMRDFF | x2_m | 0 | typ_3p30V_25C | 79.0 | 5.67 | HVDFFR | m | 79.0 | 1.000 |
+| HVTMRDFF | x2_m | 0 | slow_3p00V_125C | 53.7 | 5.72 | HVDFFR | m | 53.3 | 1.007 |
+
+## Design charge
+
+The charge of the `tmr_strike` bench and of the spacing study: 250 fC, above the greatest critical charge found here, 198.3 fC at sg13g2_dfrbp_1's net4 holding 0, typ_1p20V_25C (ratio 1.26).
+
 ## Cross-checks
 
 Injected charge by `.meas integ` against Q, every strike run: largest error typ_3p30V_25C -0.209%, slow_3p00V_125C -0.208%, typ_1p20V_25C -0.292%, slow_1p08V_125C -0.293% (tolerance 1%).
