@@ -617,11 +617,10 @@ proc qa::structure::clocked_gate {paths by_name clocks} {
 # The positions of a majority stage, recognised by its devices whatever nets drive them (DR-30): on
 # each side (NMOS paths to VSS, PMOS paths to VDD) the devices fall into three positions, the devices
 # of a position on one gate net, so that the side conducts exactly when two or more positions are on:
-# the mirror circuit, or three series pairs. Fingers are not merged: two positions on one net are
-# parallel devices on one gate too, and a finger joins the position of its twin. Both sides give each
-# position the same gate net. Returns three
-# {net devices} entries, sorted, or {} where the stage is no majority stage. Two or three positions may
-# be on one net.
+# the mirror circuit, or three series pairs. Fingers are not merged, because two positions on one net
+# are parallel devices on one gate too; a finger falls into the position of its twin. Both sides give
+# each position the same gate net. Returns three {net devices} entries, sorted, or {} where the stage
+# is no majority stage. Two or three positions may be on one net.
 proc qa::structure::majority_positions {paths by_name} {
     variable max_majority
     set sides {n {} p {}}
@@ -639,7 +638,7 @@ proc qa::structure::majority_positions {paths by_name} {
         if {![llength $assignment]} { return {} }
         dict set found $type $assignment
     }
-    # the positions of the two sides paired by gate net; a finger's twins join its position
+    # the positions of the two sides, paired by gate net
     set pull [dict get $found p]
     if {[lsort [lmap entry [dict get $found n] { lindex $entry 0 }]] ne [lsort [lmap entry $pull { lindex $entry 0 }]]} { return {} }
     set positions {}
@@ -831,6 +830,16 @@ proc qa::structure::voters_of {stages inverters storage copies} {
     return $voters
 }
 
+# What NET is, for a report: a pin, a rail, or the output of a stage of some kind.
+proc qa::structure::what_net {structure net} {
+    if {$net in {VDD VSS}} { return "the rail $net" }
+    if {$net in [dict get $structure pins]} { return "the pin $net" }
+    foreach stage [dict get $structure stages] {
+        if {[dict get $stage output] eq $net} { return "the output of a [dict get $stage kind]" }
+    }
+    return "driven by no stage"
+}
+
 # DYNAMIC NETS
 # For each clock phase and each value of the data roots, the devices that conduct join nets; a gate
 # net whose class holds no rail and no input pin is dynamic there. Returns {net {phase example ...}}.
@@ -872,12 +881,3 @@ proc qa::structure::dynamic_nets {devices data_nets literal roots clocks clock i
     return $dynamic
 }
 
-# What NET is, for a report: a pin, a rail, or the output of a stage of some kind.
-proc qa::structure::what_net {structure net} {
-    if {$net in {VDD VSS}} { return "the rail $net" }
-    if {$net in [dict get $structure pins]} { return "the pin $net" }
-    foreach stage [dict get $structure stages] {
-        if {[dict get $stage output] eq $net} { return "the output of a [dict get $stage kind]" }
-    }
-    return "driven by no stage"
-}

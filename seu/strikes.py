@@ -2,7 +2,8 @@
 """Strike injection: the critical charge of every storage node of a cell, at each corner.
 
     strikes.py --limits signoff/orvet.limits.toml --corner typ_3p30V_25C --corner slow_3p00V_125C --cell HVDLAT \\
-        [--kit-corner typ_1p20V_25C --kit-cell sg13g2_dlhq_1] [--crosscheck HVDLAT] --netlists build/extracted \\
+        [--kit-corner typ_1p20V_25C --kit-cell sg13g2_dlhq_1] [--crosscheck HVDLAT] \\
+        [--inside HVTMRDFF:x2_m:0=HVDFFR:m] --netlists build/extracted \\
         --work build/seu/work --csv build/seu/qcrit.csv [--report build/seu/qcrit.md --picture build/seu/qcrit.svg] [--jobs N]
 
 The storage loops, the clock level at which each holds and the net at which its stored value is
@@ -12,7 +13,10 @@ a double-exponential current (seu/strike.sp) STRIKE_AFTER_NS after the edge that
 and the critical charge is found by bisection between QMIN_FC and QMAX_FC over STEPS steps, after
 both bracket ends are simulated. Each node's capacitance at the held state comes from an AC run
 (seu/cap.sp). The cross-check node's short-strike critical charge is compared with C times the
-distance from its stored level to its flip voltage (seu/vflip.sp).
+distance from its stored level to its flip voltage (seu/vflip.sp). An --inside node is searched in a
+cell that holds copies of a --cell, at each library corner, and must lie within INSIDE_TOLERANCE of
+the same node of that cell. The design charge, DESIGN_CHARGE_FC, must lie above the least charge
+that flipped any node searched.
 """
 
 import argparse
@@ -714,7 +718,8 @@ def judge_inside(result, reference):
 
 
 def run_study(args, runner):
-    """(plans, corners_of, results, checks, integ): every search, capacitance and cross-check."""
+    """(plans, corners_of, results, checks, integ, inside): every search, capacitance and cross-check,
+    and each --inside result with the result of its reference node."""
     if not args.cell and not args.kit_cell:
         raise StrikeError("no cell to strike")
     corners = corners_from(args.limits, args.corner) if args.cell else []
