@@ -299,7 +299,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
        12.4 and 11.7 runs a search point. CI on clean clones of da1228f and ce8d66c: HVTMRDFF 77.4
        and 63.0 CPU min, characterisation 123.5 and 99.7, wall 2397 s and 1750 s.
        HVTMRDFF's critical charge: one node a corner (DR-23), 0.65 and 0.67 CPU min in ``make
-       strikes``; the ``tmr_strike`` bench 1.66 and 1.60 CPU min. CI prints both (``.ci/run``).
+       strikes``; the ``tmr_strike`` bench 1.66 and 1.60 CPU min. CI prints both (``.ci/run``): on a
+       clean clone of 8647e60 the bench 3.38 CPU min, the studies 13.99 of their 30, wall 1715 s.
        CI's printed table (``.ci/run``); ``make lib`` of 2026-12-21 on 8 cores, alone: 48.35 CPU min,
        12.2 to 13.0 runs a search point with the reference runs, against 14.2 before
        (``doc/characterisation.md``, CPU time). CI on a clean clone of 07b3516: 50.34 CPU min, past

@@ -195,6 +195,9 @@ its copy's output and no other copy's, and `voted_flips`, `copies_not_flipped` a
 are 0 (the spec rows `tmr_voted_flips`, `tmr_strikes_landed`, `tmr_others_held`). Q moved at most
 6 mV at typ and 9 mV at slow. The injected charge was within 0.16% of 250 fC. CPU: 1.66 and 1.60 min
 for the two corners, 28 runs each (`build/cpu.tsv`, `tmr-strike`), about 26 s wall each on 8 workers.
+In CI on a clean clone of 8647e60 the bench took 3.38 CPU min at both corners inside `signoff run
+signoff/orvet.toml`, where all three rows passed, and the studies (write sweep 3.02, strike study
+7.59, bench 3.38) 13.99 CPU min against the ceiling of 30; CI's wall time was 1715 s against 2700.
 
 What the bench does not strike: the voter's own nodes (`xv_yb`, Q), which hold no state, and the
 pins' drivers (C-12). It judges the other copies at the end of the run only (V-3).
