@@ -100,7 +100,7 @@ build/limits/qa_limits.tcl build/limits/write_sweep.svg build/limits/write_sweep
 STRIKE_CELLS := HVDLAT HVDFFR
 KIT_STRIKE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
 INSIDE := HVTMRDFF:x2_m:0=HVDFFR:m
-SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl \
+SEU_SRC := seu/strikes.py seu/strike.sp seu/cap.sp seu/vflip.sp seu/nodes.tcl qa/netlist.tcl qa/structure.tcl qa/rules/QA.VOTER.tcl \
            char/spice.py char/common.py char/liberty_file.py tests/cases/seu/misses.tsv signoff/orvet.limits.toml build/venv/done
 strikes: build/seu/qcrit.csv
 build/seu/qcrit.csv build/seu/qcrit.md build/seu/qcrit.svg &: $(SEU_SRC) $(STRIKE_CELLS:%=build/extracted/%.spice) \

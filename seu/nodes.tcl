@@ -6,11 +6,13 @@
 # at which its stored value is judged. A cell with a majority stage adds, for each of its positions,
 # "copy NODE ... output NET": the storage nodes of the copy that the position reaches and the
 # position's net, the copy's output before the vote. Exit 2 where the cell cannot be read, a loop not
-# decided, or the majority stage does not vote on three distinct copies.
+# decided, or QA.VOTER has a finding.
 set seu_dir [file dirname [file normalize [info script]]]
 set qa_dir [file join [file dirname $seu_dir] qa]
 source [file join $qa_dir netlist.tcl]
 source [file join $qa_dir structure.tcl]
+namespace eval qa::rules {}
+source [file join $qa_dir rules QA.VOTER.tcl]
 
 namespace eval seu {}
 
@@ -81,20 +83,17 @@ proc seu::loops {file cell} {
     set clock [dict get $structure clock]
     if {$clock eq ""} { undecided $cell "no clock pin traced, so no phase in which a latch holds" }
     if {![llength [dict get $structure loops]]} { undecided $cell "no storage loop" }
-    # the copies that a majority stage votes on, each with the net of its position
+    # the copies that a majority stage votes on, each with the net of its position; a vote that
+    # QA.VOTER flags is not three distinct copies
+    set findings [qa::rules::QA.VOTER $structure]
+    if {[llength $findings]} { undecided $cell "QA.VOTER: [join [lmap finding $findings { join $finding { } }] {; }]" }
     set copy_lines {}
     set copies [dict get $structure copies]
     set voters [dict get $structure voters]
     if {[llength $voters] > 1} { undecided $cell "[llength $voters] majority stages, not one" }
     foreach voter $voters {
-        set seen {}
         foreach position [dict get $voter positions] {
-            set copy [dict get $position copy]
-            if {$copy == 0 || $copy in $seen} {
-                undecided $cell "the majority stage [dict get $voter output] does not vote on three distinct copies (QA.VOTER)"
-            }
-            lappend seen $copy
-            lappend copy_lines "copy [join [lindex $copies [expr {$copy - 1}]] { }] output [dict get $position net]"
+            lappend copy_lines "copy [join [lindex $copies [expr {[dict get $position copy] - 1}]] { }] output [dict get $position net]"
         }
     }
     set lines [list "clock $clock"]

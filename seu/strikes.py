@@ -297,14 +297,26 @@ def level_of(volts, vdd, where):
     raise StrikeError(f"{where}: {volts:.3f} V is near neither rail")
 
 
+def strike_names(plan):
+    """The measures of every strike deck: the judged output at the strike and at the end, the injected
+    charge, and each storage node at the strike."""
+    return ["out_before", "out_end", "injected"] + [f"at_{n.lower()}" for n in plan.storage]
+
+
+def held_run(runner, plan, corner, loop, d, folder, where, extra=(), names=()):
+    """(values, {node: 0 or 1}) of a run without a strike in FOLDER: the measures of strike_names and
+    NAMES (the lines EXTRA), and the level of every storage node at the strike time."""
+    values = runner.run((plan.name, corner.name), folder,
+                        strike_deck(plan, corner, loop, d, None, 0, 0.0, STUDY, extra), strike_names(plan) + list(names))
+    return values, {n: level_of(values[f"at_{n.lower()}"], corner.vdd, f"{where}: {n}") for n in plan.storage}
+
+
 def held_state(runner, plan, corner, loop, d):
     """{node: 0 or 1} of every storage node at the strike time, and the output's level, from a run
     without a strike; the output must keep its level to the end."""
-    names = ["out_before", "out_end", "injected"] + [f"at_{n.lower()}" for n in plan.storage]
     where = f"{plan.name} {corner.name} loop {' '.join(loop.nodes)} D={d}"
-    values = runner.run((plan.name, corner.name), Path(plan.name) / corner.name / f"hold_{loop.nodes[0]}_d{d}",
-                        strike_deck(plan, corner, loop, d, None, 0, 0.0, STUDY), names)
-    state = {n: level_of(values[f"at_{n.lower()}"], corner.vdd, f"{where}: {n}") for n in plan.storage}
+    values, state = held_run(runner, plan, corner, loop, d, Path(plan.name) / corner.name / f"hold_{loop.nodes[0]}_d{d}",
+                             where)
     out = level_of(values["out_before"], corner.vdd, f"{where}: output {loop.output}")
     if level_of(values["out_end"], corner.vdd, f"{where}: output {loop.output} at the end") != out:
         raise StrikeError(f"{where}: the output {loop.output} changed without a strike")
@@ -351,7 +363,7 @@ def narrow(flips, held, flipped, steps, middle_of):
 def search(runner, plan, corner, loop, d, node, value, out_level, pulse, tag, errors):
     """(largest charge that held, least that flipped) at NODE holding VALUE."""
     where = f"{plan.name} {corner.name} {node} holding {value}"
-    names = ["out_before", "out_end", "injected"] + [f"at_{n.lower()}" for n in plan.storage]
+    names = strike_names(plan)
 
     def flips(charge):
         folder = Path(plan.name) / corner.name / f"{tag}_{node}_{value}" / f"q{charge:.5f}"

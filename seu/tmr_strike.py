@@ -6,7 +6,8 @@ triplicated flip-flop, in each stored value, on the netlist that signoff gives, 
         --temp 25 --qcrit build/seu/qcrit.csv --work FOLDER [--jobs N]
 
 The copies, their storage nodes and their outputs before the vote come from seu/nodes.tcl (QA's
-finder, the majority stage's positions traced as QA.VOTER traces them). For each clock level at
+finder, the majority stage's positions traced as QA.VOTER traces them; a vote that QA.VOTER flags
+stops it). For each clock level at
 which loops hold and each value of D, a run without a strike gives every node's stored value and
 every copy's output. Then each node of each loop that holds at that level is struck with the design
 charge (seu/strikes.py's DESIGN_CHARGE_FC, which must exceed every critical charge of --qcrit), by the
@@ -66,8 +67,8 @@ def measures(plan):
 
 
 def names(plan):
-    out = ["out_before", "out_end", "injected", "voted_before", "voted_max", "voted_min"]
-    out += [f"at_{n.lower()}" for n in plan.storage]
+    """The measures of measures(plan)."""
+    out = ["voted_before", "voted_max", "voted_min"]
     for k in range(len(plan.copies)):
         out += [f"{tag(k)}_before", f"{tag(k)}_end"]
     return out
@@ -94,12 +95,11 @@ def copy_of(plan, node):
 
 
 def held(runner, plan, corner, loop, d, extra):
-    """({node: level}, copy output level, voted level) without a strike: every copy's output and the
-    voted output keep one level from the strike time to the end, and all are equal."""
+    """({node: level}, level) from a run without a strike: every copy's output and the voted output
+    keep one level, the same for all, from the strike time to the end."""
     where = f"{plan.name} {corner.name} CLK held at {loop.hold}, D={d}"
-    values = runner.run((plan.name, corner.name), Path(plan.name) / corner.name / f"hold{loop.hold}_d{d}",
-                        strikes.strike_deck(plan, corner, loop, d, None, 0, 0.0, STUDY, extra), names(plan))
-    state = {n: level_of(values[f"at_{n.lower()}"], corner.vdd, f"{where}: {n}") for n in plan.storage}
+    values, state = strikes.held_run(runner, plan, corner, loop, d, Path(plan.name) / corner.name / f"hold{loop.hold}_d{d}",
+                                     where, extra, names(plan))
     levels = set()
     for k, copy in enumerate(plan.copies):
         for when in ("before", "end"):
@@ -116,8 +116,8 @@ def strike(runner, plan, corner, loop, d, node, value, level, charge, extra):
     """One strike of CHARGE at NODE holding VALUE, judged as the bench judges it."""
     where = f"{plan.name} {corner.name} {node} holding {value}"
     folder = Path(plan.name) / corner.name / f"strike_{node}_{value}"
-    values = runner.run((plan.name, corner.name), folder,
-                        strikes.strike_deck(plan, corner, loop, d, node, value, charge, STUDY, extra), names(plan))
+    values = runner.run((plan.name, corner.name), folder, strikes.strike_deck(plan, corner, loop, d, node, value, charge,
+                                                                              STUDY, extra), strikes.strike_names(plan) + names(plan))
     error = strikes.check_injected(values, charge, value, where)
     vdd = corner.vdd
     k = copy_of(plan, node)

@@ -99,10 +99,16 @@ test copies {three copies and a voter: a copy line for each position, with the c
     list $code [lsearch -all -inline $lines copy*]
 } -result {0 {{copy m1 mb1 s1 sb1 output q1} {copy m2 mb2 s2 sb2 output q2} {copy m3 mb3 s3 sb3 output q3}}}
 
-test copies-one-twice {a voter with two positions on one copy: exit 2, naming QA.VOTER} -body {
+test copies-one-twice {a voter with two positions on one copy: exit 2 with QA.VOTER's finding} -body {
     set text [regsub -all -line {^(X[NP]B[12] \S+) q2 } [read_case qa tmr_flop] {\1 q1 }]
     lassign [run [write b_on_q1.spice $text]] code lines
-    list $code [regexp {does not vote on three distinct copies} [join $lines]]
+    list $code [regexp {QA.VOTER: yb positions q1 \(at s1\) and q1 \(at s1\) reach one copy} [join $lines]]
+} -result {2 1}
+
+test copies-no-voter {three copies and no majority stage: exit 2 with QA.VOTER's finding} -body {
+    set text [regsub -all -line {^(X[NP]C1 \S+) q3 } [read_case qa tmr_flop] {\1 VDD }]
+    lassign [run [write c_tied.spice $text]] code lines
+    list $code [regexp {QA.VOTER: - 3 copies .* and no majority stage} [join $lines]]
 } -result {2 1}
 
 cleanupTests

@@ -173,7 +173,7 @@ at both corners on the netlist and corner header that signoff gives (`$SIGNOFF_N
 The copies and each copy's output before the vote come from `seu/nodes.tcl`: QA's finder gives the
 copies (loops joined by a clocked stage or transmission gate) and the voter's three positions traced
 back to them (`q1`, `q2`, `q3`). The bench stops where there are not three copies, where the copies
-do not hold every storage node, or where the voter does not read three distinct copies.
+do not hold every storage node, or where QA.VOTER has a finding (`seu/nodes.tcl` runs the rule).
 
 For each clock level at which loops hold (CLK = 1 for the masters, 0 for the slaves) and each value of
 D, a run without a strike gives every node's level and checks that the three copies' outputs and Q
