@@ -624,8 +624,9 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - high
      - ``begin`` (``tech/draw.tcl``) stops where the cell's ``.mag`` is on the search path;
        HVTMRDFF adds ``build/mag`` after ``begin``.
-     - ``make cell-check CELL=HVTMRDFF`` in a copy of 2026-12-21, with the fault patch applied and
-       taken out again: extraction passes each time, and every LEF of the build equals ``lef/``.
+     - ``make cell-check CELL=HVTMRDFF`` in a copy of 2026-12-21, without the fault patch after a
+       build with it, then with it again: extraction passes each time. After the change every LEF
+       of the working tree's rebuild equals ``lef/``.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached
