@@ -23,7 +23,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike driven-hold qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -127,6 +127,15 @@ tmr-strike: build/venv/done
 	@$(TIMED) $(PYTHON) seu/tmr_strike.py --cell HVTMRDFF --netlist $(SIGNOFF_NETLIST) --header $(SIGNOFF_HEADER) \
 		--corner $(SIGNOFF_CORNER) --process $(SIGNOFF_PROCESS) --vdd $(SIGNOFF_VDD) --temp $(SIGNOFF_TEMP) \
 		--qcrit build/seu/qcrit.csv --work $(SIGNOFF_DIR)/runs --jobs $(JOBS)
+
+# The tmr_driven_hold bench of signoff/orvet.toml at one corner: HVTMRDFF's hold of D falling with CLK and D each
+# driven by HVINV_X1 (build/extracted/HVINV_X1.spice), on the netlist and corner that signoff gives, against the
+# committed Liberty of that corner at the pin slews.
+driven-hold: build/venv/done
+	@[ -n "$(SIGNOFF_NETLIST)" ] && [ -n "$(SIGNOFF_HEADER)" ] && [ -n "$(SIGNOFF_DIR)" ] || { echo "driven-hold: run by signoff's tmr_driven_hold bench"; exit 2; }
+	@$(TIMED) $(PYTHON) benches/driven_hold.py --cell HVTMRDFF --netlist $(SIGNOFF_NETLIST) --driver HVINV_X1 \
+		--driver-netlist build/extracted/HVINV_X1.spice --header $(SIGNOFF_HEADER) --corner $(SIGNOFF_CORNER) \
+		--vdd $(SIGNOFF_VDD) --lib lib/orvet_hv_$(SIGNOFF_CORNER).lib --work $(SIGNOFF_DIR)/runs
 
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.
