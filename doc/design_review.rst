@@ -203,8 +203,8 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - An upset is judged at the struck latch's own output.
      - ``seu/nodes.tcl`` judges HVDFFR's master at ``s``, where it writes the slave, and the
        slave at Q (``seu/tests/nodes.test``, flop). ``make strikes`` of 2026-12-21 searches
-       HVTMRDFF's ``x2_m`` holding 0, judged at ``x2_s``: 78.98 fC at typ and 53.69 fC at slow against
-       HVDFFR's ``m``, 78.98 and 53.29 fC (ratios 1.000 and 1.007, within the 5% of
+       HVTMRDFF's ``x2_m`` holding 0, judged at ``x2_s``: 78.98 fC at typ and 54.09 fC at slow against
+       HVDFFR's ``m``, 78.98 and 53.29 fC (ratios 1.000 and 1.015, within the 5% of
        ``seu/strikes.py``; ``reports/qcrit.md``); ``seu/tests/test_tmr_strike.py`` (inside just
        inside and past the tolerance).
    * - DR-24
@@ -627,6 +627,12 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - ``make cell-check CELL=HVTMRDFF`` in a copy of 2026-12-21, without the fault patch after a
        build with it, then with it again: extraction passes each time. After the change every LEF
        of the working tree's rebuild equals ``lef/``.
+   * - C-15
+     - HVTMRDFF's CLK and D shared adjacent Metal3 tracks (9.7 fF): under HVINV_X1 a D edge pulled
+       CLK, and the hold exceeded its Liberty.
+     - high
+     - CLK alone on the lowest track.
+     - ``tmr_driven_hold`` bench (pending row).
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached
@@ -737,5 +743,5 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - low
      - The spec row counts strikes that flipped another copy; the voted Q, which the user reads, is
        judged over the whole run from the strike, and the bench prints its greatest excursion
-       (at most 6 mV at typ and 9 mV at slow).
+       (at most 10 mV at typ and 12 mV at slow).
      - ``signoff sim signoff/orvet.toml tmr_strike`` of 2026-12-21 (its command logs).

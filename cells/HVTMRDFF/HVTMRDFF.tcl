@@ -87,14 +87,16 @@ namespace eval orvet::draw {
     set m2 [orvet::row::get m2_offset]
     set pitch [orvet::row::get m2_pitch]
     set m3 [orvet::row::get m1_pitch]
-    # net: Metal3 track (Metal1 pitch), then its bars
+    # net: Metal3 track (Metal1 pitch), then its bars. CLK runs alone on the lowest track, with RESET_B,
+    # which is still at the clock edges, four tracks above it and D eight: a D edge beside CLK pulls the
+    # clock through its driver and moves the hold.
     set nets [dict create \
-        CLK     [list 2 {X1 CLK X2 CLK X3 CLK}] \
-        D       [list 3 {X1 D X2 D X3 D}] \
-        q3      [list 8 {XV C X3 Q}] \
-        RESET_B [list 9 {X1 RESET_B X2 RESET_B X3 RESET_B}] \
-        q1      [list 10 {X1 Q XV A}] \
-        q2      [list 10 {XV B X2 Q}] \
+        CLK     [list 1 {X1 CLK X2 CLK X3 CLK}] \
+        RESET_B [list 5 {X1 RESET_B X2 RESET_B X3 RESET_B}] \
+        D       [list 9 {X1 D X2 D X3 D}] \
+        q3      [list 11 {XV C X3 Q}] \
+        q1      [list 13 {X1 Q XV A}] \
+        q2      [list 13 {XV B X2 Q}] \
     ]
     dict for {net route} $nets {
         lassign $route k ends

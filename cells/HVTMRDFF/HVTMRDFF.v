@@ -55,14 +55,14 @@ module HVTMRDFF (Q, CLK, D, RESET_B);
 	// recovery, removal = rise_constraint at related_pin_transition 0.5 ns, constrained_pin_transition 0.5 ns
 	// width = rise_constraint (posedge), fall_constraint (negedge) at constrained_pin_transition 0.5 ns
 	specify
-		(posedge CLK => (Q +: D)) = (0.460, 0.429);
-		(negedge RESET_B => (Q +: 1'b0)) = 0.641;
-		$setuphold(posedge CLK, posedge D, 0.126708, -0.110744, notifier,,, delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, 0.127521, -0.0014428, notifier,,, delayed_CLK, delayed_D);
-		$recrem(posedge RESET_B, posedge CLK, 0.107424, -0.0986, notifier,,, delayed_RESET_B, delayed_CLK);
-		$width(posedge CLK, 0.244506, 0, notifier);
-		$width(negedge CLK, 0.298215, 0, notifier);
-		$width(negedge RESET_B, 0.459658, 0, notifier);
+		(posedge CLK => (Q +: D)) = (0.434, 0.401);
+		(negedge RESET_B => (Q +: 1'b0)) = 0.614;
+		$setuphold(posedge CLK, posedge D, 0.127872, -0.1113, notifier,,, delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.132039, -0.00159502, notifier,,, delayed_CLK, delayed_D);
+		$recrem(posedge RESET_B, posedge CLK, 0.107906, -0.0987, notifier,,, delayed_RESET_B, delayed_CLK);
+		$width(posedge CLK, 0.242769, 0, notifier);
+		$width(negedge CLK, 0.298606, 0, notifier);
+		$width(negedge RESET_B, 0.419558, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

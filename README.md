@@ -21,7 +21,7 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVDLAT | 17 | 51.41 | latch, `Q = D` while `GATE = 1` | GATE to Q: 322.3 / 267.3 ps; D to Q: 196.4 / 200.5 ps |
 | HVMAJ3 | 12 | 36.29 | `Y = AB + BC + CA` | slowest input to Y: 188.0 / 209.9 ps |
 | HVDFFR | 35 | 105.84 | flip-flop, `Q = D` at CLK rising, `Q = 0` while `RESET_B = 0` | CLK to Q: 306.1 / 263.6 ps; CLK to Q_N: 387.3 / 420.2 ps |
-| HVTMRDFF | 143 | 432.43 | triplicated flip-flop: three copies of HVDFFR's circuit, `Q` their majority; `Q = 0` while `RESET_B = 0` | CLK to Q: 460.0 / 429.0 ps |
+| HVTMRDFF | 143 | 432.43 | triplicated flip-flop: three copies of HVDFFR's circuit, `Q` their majority; `Q = 0` while `RESET_B = 0` | CLK to Q: 434.3 / 401.2 ps |
 | HVTIE | 5 | 15.12 | `L_HI = 1`, `L_LO = 0` | |
 | HVTAP | 4 | 12.10 | NWell and substrate ties | |
 | HVFILL | 1 | 3.02 | row slice, no device | |
@@ -35,11 +35,11 @@ least CLK high and low pulses 0.24 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. 
 value is kept and the output's delay is at most 10% over that of a run with the edges far apart;
 where no output moves (a latch's hold, a flip-flop's removal), where the value is kept.
 
-HVTMRDFF at typ, each pin at 0.15 ns: setup of D 106.1 ps (D rising) and 108.1 ps (D falling), hold
--84.4 and 7.2 ps, recovery 105.7 ps, removal -90.5 ps. Against three HVDFFR and one HVMAJ3 placed
-apart it takes 1.22 times the area (ties and copy gaps) and 1.05 times the internal energy of a CLK
-cycle that switches Q; against one HVDFFR, 4.09 times the area and 3.64 times that energy, and
-154 / 165 ps more CLK to Q (the vote). Its layout and why no node is shared between its copies are in
+HVTMRDFF at typ, each pin at 0.15 ns: setup of D 107.9 ps (D rising) and 112.8 ps (D falling), hold
+-84.8 and 6.9 ps, recovery 107.1 ps, removal -90.9 ps. Against three HVDFFR and one HVMAJ3 placed
+apart it takes 1.22 times the area (ties and copy gaps) and 1.02 times the internal energy of a CLK
+cycle that switches Q; against one HVDFFR, 4.09 times the area and 3.52 times that energy, and
+128 / 138 ps more CLK to Q (the vote). Its layout and why no node is shared between its copies are in
 `doc/cells.md` (HVTMRDFF).
 
 Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21 for 07b3516; HVTMRDFF's from
@@ -111,11 +111,11 @@ Every node's figure and capacitance is in `reports/qcrit.md`. The method and its
 `signoff/pending`.
 
 HVTMRDFF's copies are HVDFFR's circuit, so one node is searched inside it at each corner: copy X2's
-`x2_m` holding 0, judged at the copy's own `x2_s`, gave 79.0 fC at typ and 53.7 fC at slow against
+`x2_m` holding 0, judged at the copy's own `x2_s`, gave 79.0 fC at typ and 54.1 fC at slow against
 HVDFFR's `m`, 79.0 and 53.3 fC (`make strikes` of 2026-12-21). The `tmr_strike` bench of
 `signoff/orvet.toml` strikes every storage node of each copy, in each stored value, with the design
 charge of 250 fC (above every critical charge of the study, the greatest 198.3 fC): 24 strikes a
-corner, each of which flipped its own copy and neither of the others, and Q moved at most 9 mV
+corner, each of which flipped its own copy and neither of the others, and Q moved at most 12 mV
 (`signoff sim signoff/orvet.toml tmr_strike` of 2026-12-21, 3.3 CPU min for both corners).
 
 ## Set-up

@@ -419,11 +419,19 @@ stays free.
 
 | net | Metal3 y (um) | joins |
 |---|---|---|
-| CLK | 0.84 | CLK of X1, X2, X3 |
-| D | 1.26 | D of X1, X2, X3 |
-| `q3` | 3.36 | Q of X3, C of XV |
-| RESET_B | 3.78 | RESET_B of X1, X2, X3 |
-| `q1`, `q2` | 4.20 | Q of X1 and A of XV; B of XV and Q of X2 (no overlap) |
+| CLK | 0.42 | CLK of X1, X2, X3 |
+| RESET_B | 2.10 | RESET_B of X1, X2, X3 |
+| D | 3.78 | D of X1, X2, X3 |
+| `q3` | 4.62 | Q of X3, C of XV |
+| `q1`, `q2` | 5.46 | Q of X1 and A of XV; B of XV and Q of X2 (no overlap) |
+
+CLK runs alone on the lowest track, with no other track within 1.68 um. A net that moves near the
+clock edge beside CLK pulls the clock through its driver, which an ideal source in characterisation
+does not show, so D lies 3.36 um away and RESET_B, which is still at the clock edges, between them.
+`signoff extract` holds 0.17 fF between CLK and D, 1.13 fF between CLK and RESET_B (mostly where the
+RESET_B track crosses the CLK bars of X2 and X3) and at most 0.03 fF between CLK and any of `q1` to
+`q3`. The `tmr_driven_hold` bench of `signoff/orvet.toml` measures the hold of D falling with CLK
+and D each driven by HVINV_X1 (`doc/characterisation.md`, Holds under a driving cell).
 
 Pins are labelled on copy X2's bars and on the voter's Y bar:
 
@@ -441,7 +449,7 @@ Magic writes the LEF without `-toplayer`, which would leave the Metal3 track alo
 With Metal2 or Metal3 in these PORTs, OpenROAD's pin access did not end in block/full
 (`doc/block.md`, HVTMRDFF's pin access).
 
-Extracted wiring capacitance (`signoff extract`): 103.2 fF in all, against 71.6 fF for three HVDFFR
-and one HVMAJ3 alone (3 x 21.7 + 6.5); the difference is mostly the three 48 um tracks of CLK, D and
-RESET_B. `signoff run signoff/orvet.toml --only drawn` of 2026-12-21 passed HVTMRDFF's drc (between
+Extracted wiring capacitance (`signoff extract`): 87.4 fF in all, against 71.6 fF for three HVDFFR
+and one HVMAJ3 alone (3 x 21.7 + 6.5). The difference lies on the fan-out's nets: 4 to 5 fF each on
+CLK, D and RESET_B, and 1 to 4.5 fF each on `q1` to `q3`. `signoff run signoff/orvet.toml --only drawn` of 2026-12-21 passed HVTMRDFF's drc (between
 taps), abutment, lvs, pex, lef and original items.

@@ -181,6 +181,54 @@ end of one edge to the start of the other, or a pulse whose top lasts 2 ns.
   moved the answer by at most 0.3 ps against the latch's 10 ps, in half the time; at 4 ns slews it
   moved the hold of D falling by 4 ps.
 
+### Holds under a driving cell
+
+Characterisation drives every pin from an ideal source, which no neighbouring net can move and whose
+edge is a straight ramp. In a block every input is driven by a cell (`block/block.sdc` sets HVINV_X1
+as the driving cell). The `tmr_driven_hold` bench of `signoff/orvet.toml` (`benches/driven_hold.py`,
+`make driven-hold`) measures HVTMRDFF's hold of D falling that way at both corners, on the netlist
+that signoff gives:
+
+- CLK and D are each driven by HVINV_X1 (`build/extracted/HVINV_X1.spice`), whose input is a
+  0.04 ns ramp. RESET_B is at VDD and Q carries 2 fF.
+- The hold is the one defined above, with times between the pins' 50% points. The search of
+  `char/constraints.py` moves the D driver's input edge to a 0.1 ps bracket.
+- The pin slews (10% to 90%) are those of the reference run, with D falling 2 ns after CLK.
+- The Liberty's `hold_rising` `fall_constraint` of D is read at those slews by bilinear
+  interpolation, as a timer reads it. The row `tmr_driven_hold_fall` needs the Liberty's hold plus
+  the larger of 5% and 2 ps to reach the simulated hold (`cover_ps` at least 0).
+- The time step is capped at 5 ps. At the 50 ps of the constraint runs the driven edges' tails
+  moved the hold by 1.1 ps at typ.
+
+From `signoff sim signoff/orvet.toml tmr_driven_hold` of 2026-12-21, with the Liberty of
+`make lib-cells CELLS=HVTMRDFF` of the same day:
+
+| corner | CLK slew (ns) | D slew (ns) | hold (ps) | Liberty (ps) | cover (ps) |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 0.183 | 0.165 | 13.73 | 9.44 | -2.29 |
+| slow_3p00V_125C | 0.285 | 0.237 | 22.77 | 18.52 | -2.25 |
+
+The row fails at both corners and stands in `signoff/pending`. The fan-out holds 0.17 fF between
+CLK and D (`doc/cells.md`, HVTMRDFF), so the rest comes from the shape of the driven clock edge.
+HVINV_X1's edge into CLK rises from 10% to 50% in about a third of its 10% to 90% slew, and the
+copies' clock buffers switch while the slower top half is still rising. Runs of 2026-12-21 on
+copies of the bench show it:
+
+| run | typ hold / Liberty (ps) | slow hold / Liberty (ps) |
+|---|---|---|
+| the bench | 13.73 / 9.44 | 22.77 / 18.52 |
+| CLK on a straight ramp of the measured slew, D driven | 9.78 / 9.43 | 17.16 / 18.51 |
+| CLK's wiring cut to that of three HVDFFR (2.0 fF), both driven | 6.48 / 2.50 | 9.90 / 3.97 |
+| HVDFFR alone, both driven (`benches/driven_hold.py --cell HVDFFR`) | 14.35 / 12.56 | 15.44 / 13.07 |
+
+With CLK on a ramp the Liberty is at most 0.35 ps under the hold. No fan-out brings the driven hold within 2 ps
+of the Liberty, and HVDFFR, one copy's load on the driver, is 1.8 and 2.4 ps over. A Liberty that a
+driven clock reads within 2 ps needs characterisation with the driver's waveform.
+
+`benches/tests/test_driven_hold.py` replaces both drivers with 0.15 ns ramps: the bench's search
+finds HVDFFR's hold of D falling at typ 7.10 ps, and the characteriser's search at that point
+7.12 ps (both at the 50 ps step cap).
+
 ### Run counts
 
 | runs per corner | HVDFFR | HVTMRDFF |
@@ -461,17 +509,17 @@ is 76 CPU minutes. Either figure is past 45, and with the other cells' 41.7 past
 No cut that we found brings it under 45 (below), so HVTMRDFF was characterised as it is and the
 excess stands in `signoff/pending` (`plan:budget:characterisation`).
 
-The full run, `make lib-cells CELLS=HVTMRDFF JOBS=6` on 2026-12-21 (8 cores, an ORFS run of two
-cores beside it), took 76.7 CPU minutes (4533 s user, 70 s system) in 13.1 minutes wall, and the
-other cells of both Liberty files came out byte for byte as committed:
+The full run, `make lib-cells CELLS=HVTMRDFF JOBS=6` on 2026-12-21 (8 cores, other ngspice
+runs and a signoff run beside it), took 78.0 CPU minutes (4613 s user, 68 s system) in 13.4 minutes wall,
+and the other cells of both Liberty files came out byte for byte as committed:
 
 | corner | cell | runs | CPU min | search points | search runs | a point |
 |---|---|---|---|---|---|---|
-| typ_3p30V_25C | HVTMRDFF | 1012 | 38.97 | 72 | 895 | 12.4 |
-| slow_3p00V_125C | HVTMRDFF | 961 | 37.59 | 72 | 844 | 11.7 |
+| typ_3p30V_25C | HVTMRDFF | 993 | 38.93 | 72 | 876 | 12.2 |
+| slow_3p00V_125C | HVTMRDFF | 991 | 38.93 | 72 | 874 | 12.1 |
 
-That is 2.75 times HVDFFR's 27.84 CPU minutes of `make lib` alone, and with the other cells the
-library comes to about 118 CPU minutes. `.ci/run` on clean clones printed:
+That is 2.80 times HVDFFR's 27.84 CPU minutes of `make lib` alone, and with the other cells the
+library comes to about 120 CPU minutes. `.ci/run` on clean clones printed:
 
 | CI on | HVTMRDFF typ | HVTMRDFF slow | HVDFFR, both corners | characterisation in all | CI wall |
 |---|---|---|---|---|---|

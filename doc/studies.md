@@ -147,11 +147,11 @@ holding 0 at the same corner, or `make strikes` fails. From `make strikes` of 20
 | corner | HVTMRDFF x2_m | C | HVDFFR m | C | ratio |
 |---|---|---|---|---|---|
 | typ_3p30V_25C | 78.98 fC | 5.67 fF | 78.98 fC | 5.60 fF | 1.000 |
-| slow_3p00V_125C | 53.69 fC | 5.72 fF | 53.29 fC | 5.66 fF | 1.007 |
+| slow_3p00V_125C | 54.09 fC | 5.72 fF | 53.29 fC | 5.66 fF | 1.015 |
 
-The slow figure is one bracket step (0.75%) above HVDFFR's; the node carries about 1% more
-capacitance inside HVTMRDFF, the Metal3 fan-out that passes over the copy. 15 runs a corner, 0.65
-and 0.67 CPU min.
+The slow figure is two bracket steps (1.5%) above HVDFFR's; the node carries about 1% more
+capacitance inside HVTMRDFF, the Metal3 fan-out that passes over the copy. 15 runs a corner, 0.72
+and 0.80 CPU min.
 
 ### Design charge
 
@@ -193,7 +193,7 @@ counted, not timed. A strike is judged:
 From `signoff sim signoff/orvet.toml tmr_strike` of 2026-12-21: at both corners every strike flipped
 its copy's output and no other copy's, and `voted_flips`, `copies_not_flipped` and `others_flipped`
 are 0 (the spec rows `tmr_voted_flips`, `tmr_strikes_landed`, `tmr_others_held`). Q moved at most
-6 mV at typ and 9 mV at slow. The injected charge was within 0.16% of 250 fC. CPU: 1.66 and 1.60 min
+10 mV at typ and 12 mV at slow. The injected charge was within 0.21% of 250 fC. CPU: 1.66 and 1.62 min
 for the two corners, 28 runs each (`build/cpu.tsv`, `tmr-strike`), about 26 s wall each on 8 workers.
 In CI on a clean clone of 8647e60 the bench took 3.38 CPU min at both corners inside `signoff run
 signoff/orvet.toml`, where all three rows passed, and the studies (write sweep 3.02, strike study

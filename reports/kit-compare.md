@@ -24,16 +24,16 @@ HVTMRDFF is three copies of HVDFFR's circuit and one HVMAJ3 stage in one cell. I
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | HVDFFR | 3.3 | 105.84 | 306.1 / 263.6 | 113.8 / 139.4 | -83.6 / 7.7 | 113.9 / -89.9 | 289.55 | 467.79 | 302.70 | 4.95 / 6.7 |
-| HVTMRDFF | 3.3 | 432.43 | 460.0 / 429.0 | 106.1 / 108.1 | -84.4 / 7.2 | 105.7 / -90.5 | 1164.23 | 1702.75 | 917.28 | 16 / 21.3 |
+| HVTMRDFF | 3.3 | 432.43 | 434.3 / 401.2 | 107.9 / 112.8 | -84.8 / 6.9 | 107.1 / -90.9 | 1105.88 | 1646.00 | 918.85 | 16.1 / 21.3 |
 | sg13g2_dfrbp_1 | 1.2 | 52.62 | 251.5 / 231.4 | 128.4 / 124.9 | -71.3 / -42.6 | 134.9 / -118.6 | 70.69 | 86.08 | 25.95 | 567 / 652 |
 
 | HVTMRDFF against | area (um2) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) |
 |---|---|---|---|
-| HVTMRDFF | 432.43 | 1702.75 | 917.28 |
+| HVTMRDFF | 432.43 | 1646.00 | 918.85 |
 | 3 x HVDFFR + HVMAJ3 | 353.81 | 1619.03 | 908.11 |
 | HVDFFR | 105.84 | 467.79 | 302.70 |
-| HVTMRDFF / (3 x HVDFFR + HVMAJ3) | 1.22 | 1.05 | 1.01 |
-| HVTMRDFF / HVDFFR | 4.09 | 3.64 | 3.03 |
+| HVTMRDFF / (3 x HVDFFR + HVMAJ3) | 1.22 | 1.02 | 1.01 |
+| HVTMRDFF / HVDFFR | 4.09 | 3.52 | 3.04 |
 
 ## slow_3p00V_125C beside the kit's slow_1p08V_125C
 
@@ -51,13 +51,13 @@ HVTMRDFF is three copies of HVDFFR's circuit and one HVMAJ3 stage in one cell. I
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | HVDFFR | 3 | 105.84 | 448.4 / 384.9 | 183.3 / 208.3 | -134.1 / 9.1 | 185.4 / -146.7 | 230.88 | 373.00 | 241.78 | 592 / 857 |
-| HVTMRDFF | 3 | 432.43 | 689.4 / 632.8 | 170.4 / 168.7 | -135.9 / 8.3 | 173.0 / -147.7 | 931.75 | 1361.38 | 733.12 | 1.9e+03 / 2.72e+03 |
+| HVTMRDFF | 3 | 432.43 | 648.2 / 590.9 | 173.0 / 174.9 | -136.7 / 7.6 | 175.3 / -148.2 | 883.14 | 1314.25 | 734.73 | 1.9e+03 / 2.72e+03 |
 | sg13g2_dfrbp_1 | 1.08 | 52.62 | 373.1 / 347.2 | 208.6 / 192.9 | -112.3 / -57.1 | 219.6 / -190.6 | 56.29 | 69.14 | 21.31 | 2.63e+03 / 3.18e+03 |
 
 | HVTMRDFF against | area (um2) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) |
 |---|---|---|---|
-| HVTMRDFF | 432.43 | 1361.38 | 733.12 |
+| HVTMRDFF | 432.43 | 1314.25 | 734.73 |
 | 3 x HVDFFR + HVMAJ3 | 353.81 | 1290.53 | 725.34 |
 | HVDFFR | 105.84 | 373.00 | 241.78 |
-| HVTMRDFF / (3 x HVDFFR + HVMAJ3) | 1.22 | 1.05 | 1.01 |
-| HVTMRDFF / HVDFFR | 4.09 | 3.65 | 3.03 |
+| HVTMRDFF / (3 x HVDFFR + HVMAJ3) | 1.22 | 1.02 | 1.01 |
+| HVTMRDFF / HVDFFR | 4.09 | 3.52 | 3.04 |

@@ -83,7 +83,7 @@ A copy's node searched inside the cell that holds the copy, its upset judged at 
 | cell | node | stored | corner | Qcrit (fC) | C (fF) | alone | node | Qcrit alone (fC) | ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | HVTMRDFF | x2_m | 0 | typ_3p30V_25C | 79.0 | 5.67 | HVDFFR | m | 79.0 | 1.000 |
-| HVTMRDFF | x2_m | 0 | slow_3p00V_125C | 53.7 | 5.72 | HVDFFR | m | 53.3 | 1.007 |
+| HVTMRDFF | x2_m | 0 | slow_3p00V_125C | 54.1 | 5.72 | HVDFFR | m | 53.3 | 1.015 |
 
 ## Design charge
 
