@@ -425,13 +425,13 @@ stays free.
 | `q3` | 4.62 | Q of X3, C of XV |
 | `q1`, `q2` | 5.46 | Q of X1 and A of XV; B of XV and Q of X2 (no overlap) |
 
-CLK runs alone on the lowest track, with no other track within 1.68 um. A net that moves near the
-clock edge beside CLK pulls the clock through its driver, which an ideal source in characterisation
-does not show, so D lies 3.36 um away and RESET_B, which is still at the clock edges, between them.
-`signoff extract` holds 0.17 fF between CLK and D, 1.13 fF between CLK and RESET_B (mostly where the
-RESET_B track crosses the CLK bars of X2 and X3) and at most 0.03 fF between CLK and any of `q1` to
-`q3`. The `tmr_driven_hold` bench of `signoff/orvet.toml` measures the hold of D falling with CLK
-and D each driven by HVINV_X1 (`doc/characterisation.md`, Holds under a driving cell).
+CLK runs alone on the lowest track, and the nearest track, RESET_B's, lies 1.68 um above it. A net
+that moves near the clock edge beside CLK pulls the clock through its driver, which an ideal source
+in characterisation does not show, so D lies 3.36 um away and RESET_B, which is still at the clock
+edges, between them. `signoff extract` holds 0.17 fF between CLK and D, 1.13 fF between CLK and
+RESET_B, whose track crosses the CLK bars of X2 and X3, and at most 0.03 fF between CLK and any of
+`q1` to `q3`. The `tmr_driven_hold` bench of `signoff/orvet.toml` measures the hold of D falling
+with CLK and D each driven by HVINV_X1 (`doc/characterisation.md`, Holds under a driving cell).
 
 Pins are labelled on copy X2's bars and on the voter's Y bar:
 
@@ -451,5 +451,6 @@ With Metal2 or Metal3 in these PORTs, OpenROAD's pin access did not end in block
 
 Extracted wiring capacitance (`signoff extract`): 87.4 fF in all, against 71.6 fF for three HVDFFR
 and one HVMAJ3 alone (3 x 21.7 + 6.5). The difference lies on the fan-out's nets: 4 to 5 fF each on
-CLK, D and RESET_B, and 1 to 4.5 fF each on `q1` to `q3`. `signoff run signoff/orvet.toml --only drawn` of 2026-12-21 passed HVTMRDFF's drc (between
-taps), abutment, lvs, pex, lef and original items.
+CLK, D and RESET_B, and 1 to 4.5 fF each on `q1` to `q3`. `signoff run signoff/orvet.toml --only
+drawn` of 2026-12-21 passed HVTMRDFF's drc (between taps), abutment, lvs, pex, lef and original
+items.

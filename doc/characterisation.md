@@ -211,19 +211,24 @@ From `signoff sim signoff/orvet.toml tmr_driven_hold` of 2026-12-21, with the Li
 The row fails at both corners and stands in `signoff/pending`. The fan-out holds 0.17 fF between
 CLK and D (`doc/cells.md`, HVTMRDFF), so the rest comes from the shape of the driven clock edge.
 HVINV_X1's edge into CLK rises from 10% to 50% in about a third of its 10% to 90% slew, and the
-copies' clock buffers switch while the slower top half is still rising. Runs of 2026-12-21 on
-copies of the bench show it:
+copies' clock buffers switch while the slower top half is still rising. Each buffer's output `cn`
+falls while CLK rises and pulls CLK back through the capacitance between them, which an ideal
+source does not feel.
+Runs of 2026-12-21 on copies of the bench or of the netlist show it:
 
 | run | typ hold / Liberty (ps) | slow hold / Liberty (ps) |
 |---|---|---|
 | the bench | 13.73 / 9.44 | 22.77 / 18.52 |
 | CLK on a straight ramp of the measured slew, D driven | 9.78 / 9.43 | 17.16 / 18.51 |
 | CLK's wiring cut to that of three HVDFFR (2.0 fF), both driven | 6.48 / 2.50 | 9.90 / 3.97 |
+| the wiring between CLK and the copies' `cn` (0.85 fF) taken out, both driven | 7.94 / 6.40 | 13.57 / 11.83 |
 | HVDFFR alone, both driven (`benches/driven_hold.py --cell HVDFFR`) | 14.35 / 12.56 | 15.44 / 13.07 |
 
-With CLK on a ramp the Liberty is at most 0.35 ps under the hold. No fan-out brings the driven hold within 2 ps
-of the Liberty, and HVDFFR, one copy's load on the driver, is 1.8 and 2.4 ps over. A Liberty that a
-driven clock reads within 2 ps needs characterisation with the driver's waveform.
+With CLK on a ramp the Liberty is at most 0.35 ps under the hold. No fan-out brings the driven hold
+within 2 ps of the Liberty, and HVDFFR, one copy's load on the driver, is 1.8 and 2.4 ps over.
+Without the wiring between CLK and `cn`, which lies inside HVDFFR's drawing (0.25 fF a copy), the
+bench is within its bound (1.5 and 1.7 ps over). So the row needs a copy drawn with less of that
+coupling, or characterisation with the driver's waveform.
 
 `benches/tests/test_driven_hold.py` replaces both drivers with 0.15 ns ramps: the bench's search
 finds HVDFFR's hold of D falling at typ 7.10 ps, and the characteriser's search at that point
