@@ -132,7 +132,8 @@ class Bench:
         data_pins = [(0, 0), (d_rise - half, 0), (d_rise + half, vdd), (clock_mid + value - half, vdd),
                      (clock_mid + value + half, 0)]
         inverse = lambda points: [(t, vdd - v) for t, v in points]
-        drivers = [f"Xclock {port_line(self.driver_ports, {self.driver_in: 'clock_in', self.driver_out: 'p_clock', 'VDD': 'vdd', 'VSS': 'vss'})} {self.args.driver}"]
+        nets = {self.driver_in: "clock_in", self.driver_out: "p_clock", "VDD": "vdd", "VSS": "vss"}
+        drivers = [f"Xclock {port_line(self.driver_ports, nets)} {self.args.driver}"]
         flops, stops, measures = [], [], []
         middle, band_low, band_high = number(vdd / 2), number((1 - BAND) * vdd), number((1 + BAND) * vdd)
         for k in range(1, self.args.flops + 1):
@@ -175,13 +176,13 @@ class Bench:
             out += [f"q_before{k}", f"q_low{k}", f"q_high{k}", f"q_top{k}", f"t_q{k}"]
         return out
 
-    def simulate(self, value, name):
+    def simulate(self, value, name, limits=None):
         folder = Path(self.args.work) / self.args.corner / name
         measures, spent = spice.run(self.deck(value), folder, self.names())
         self.runs += 1
         self.seconds += spent
         try:
-            return measures, judge(measures, self.times(value), self.vdd, self.args.flops)
+            return measures, judge(measures, self.times(value), self.vdd, self.args.flops, limits)
         except BenchError as problem:
             raise BenchError(f"{folder}: {problem}") from None
 
@@ -227,9 +228,7 @@ def run_bench(bench):
     found = {}
 
     def evaluate(value):
-        measures, flops = bench.simulate(value, f"step_{bench.runs:02d}")
-        flops = [(inside and delay is not None and delay <= limit, delay)
-                 for (inside, delay), limit in zip(flops, limits)]
+        measures, flops = bench.simulate(value, f"step_{bench.runs:02d}", limits)
         found[value] = measures
         return outcome(flops, limits, references)
 
