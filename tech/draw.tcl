@@ -44,6 +44,7 @@ namespace eval orvet::draw {
         variable cell $name
         variable lef_toplayer 1
         variable lef_port_layers {}
+        variable lef_obstructions {}
         variable width [expr {$sites * [orvet::row::get site_width]}]
         variable ports 0
         # load reads a NAME.mag on Magic's search path, and the cell would then be drawn over its old contents
@@ -218,6 +219,32 @@ namespace eval orvet::draw {
 
     # The LEF text with every LAYER of a PIN's PORT that is not in KEEP moved into OBS, so that a pin's
     # PORT holds only the layers a router reaches it on. A line that is not understood is an error.
+    # LEF text with RECTS, {LAYER x1 y1 x2 y2 ...} in um, added to the macro's OBS: obstructions of the
+    # LEF alone, since an obs type drawn in Magic goes into the GDS and screens what lies under it in
+    # the extraction.
+    proc add_obstructions {text rects} {
+        set lines {}
+        foreach {layer x1 y1 x2 y2} $rects {
+            lappend lines "      LAYER $layer ;" [format "        RECT %.3f %.3f %.3f %.3f ;" $x1 $y1 $x2 $y2]
+        }
+        set out {}
+        set added 0
+        foreach line [split $text \n] {
+            if {!$added && [regexp {^\s*OBS\s*$} $line]} {
+                lappend out $line {*}$lines
+                set added 1
+                continue
+            }
+            if {!$added && [regexp {^END\s+(\S+)\s*$} $line - name] && $name ne "LIBRARY"} {
+                lappend out "  OBS" {*}$lines "  END"
+                set added 1
+            }
+            lappend out $line
+        }
+        if {!$added} { error "the LEF has no macro to take the obstructions" }
+        return [join $out \n]
+    }
+
     proc port_layers {text keep} {
         set out {}
         set moved {}
@@ -305,6 +332,10 @@ namespace eval orvet::draw {
         lef write $path {*}[expr {$lef_toplayer ? "-toplayer" : ""}]
         if {[llength $lef_port_layers]} {
             rewrite $path port_layers $lef_port_layers
+        }
+        variable lef_obstructions
+        if {[llength $lef_obstructions]} {
+            rewrite $path add_obstructions $lef_obstructions
         }
         save [file join $mag $cell]
         rewrite [file join $mag $cell.mag] with_hints $hints

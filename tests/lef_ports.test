@@ -1,5 +1,6 @@
 # Tests of orvet::draw::port_layers (tech/draw.tcl): the LAYERs of a PIN's PORT that are not kept move
-# into OBS, shapes are neither lost nor added, and a LEF that it cannot read is an error.
+# into OBS, shapes are neither lost nor added, and a LEF that it cannot read is an error. Then
+# orvet::draw::add_obstructions, and HVTMRDFF's LEF.
 package require tcltest
 namespace import tcltest::*
 
@@ -86,5 +87,30 @@ test ports-hvtmrdff {lef/HVTMRDFF.lef: every PORT shape is on GatPoly or Metal1}
     }
     lsort -unique $layers
 } -result {{LAYER GatPoly} {LAYER Metal1}}
+
+test obstructions-into-obs {obstructions join the macro's OBS} -body {
+    orvet::draw::add_obstructions [macro $obs] {Metal3 0 0 68.64 1.37}
+} -result [macro {  OBS
+      LAYER Metal3 ;
+        RECT 0.000 0.000 68.640 1.370 ;
+      LAYER Metal1 ;
+        RECT 7 7 8 8 ;
+  END}]
+
+test obstructions-new-obs {a macro without OBS gets one before its END} -body {
+    orvet::draw::add_obstructions [macro $pin] {Metal3 0 0 1 1 Metal2 2 2 3 3}
+} -result [macro "$pin\n  OBS\n      LAYER Metal3 ;\n        RECT 0.000 0.000 1.000 1.000 ;\n      LAYER Metal2 ;\n        RECT 2.000 2.000 3.000 3.000 ;\n  END"]
+
+test obstructions-no-macro {a LEF with no macro is an error} -body {
+    orvet::draw::add_obstructions "VERSION 5.7 ;\nEND LIBRARY\n" {Metal3 0 0 1 1}
+} -returnCodes error -result {the LEF has no macro to take the obstructions}
+
+test obstructions-hvtmrdff {lef/HVTMRDFF.lef: Metal3 is obstructed from the cell's foot to 1.37 um, under RESET_B's track} -body {
+    set f [open [file join $root lef HVTMRDFF.lef]]
+    set text [read $f]
+    close $f
+    regexp {\n  OBS\n      LAYER Metal3 ;\n        RECT ([^;]*);} $text - rect
+    string trim $rect
+} -result {0.000 0.000 68.640 1.370}
 
 cleanupTests

@@ -65,6 +65,8 @@ namespace eval orvet::draw {
     # FAN-OUT
     # Each net joins its pin bars on a Metal3 track. A bar takes Via1 on the right one of its two
     # Metal2 tracks, so the left one stays free for the router, and a Metal2 riser to the track.
+    # A LEF obstruction on Metal3 over the lowest four tracks keeps routed wires from running beside CLK.
+    set lef_obstructions [list Metal3 0 0 $width [expr {4 * [orvet::row::get m1_pitch] - [r Mn.a] / 2.0 - [r Mn.b]}]]
     set bx [expr {[r V1.a] / 2.0 + [r V1.c]}]
     # end caps of Metal2 and Metal3 over a via: Vn.c1, as the rule table has no Mn.c1 (0.05 in Magic's deck)
     set end [expr {[r Vn.a] / 2.0 + [r Vn.c1]}]

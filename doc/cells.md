@@ -449,6 +449,13 @@ Magic writes the LEF without `-toplayer`, which would leave the Metal3 track alo
 With Metal2 or Metal3 in these PORTs, OpenROAD's pin access did not end in block/full
 (`doc/block.md`, HVTMRDFF's pin access).
 
+The LEF also obstructs Metal3 over the whole cell from its foot to 1.37 um, the lowest four tracks,
+so that a routed wire cannot run beside CLK. Without it the router of block/full ran a signal on
+Metal3 at 0.84 um over the cell for 10.3 um, 0.22 um from the CLK track (CI on a clean clone of
+42a8e4f, its routed GDS read in KLayout). The obstruction is added to
+the LEF text alone (`add_obstructions` in `tech/draw.tcl`): drawn in Magic as `obsm3` it goes into
+the GDS, and the extraction takes it for metal that screens what lies under it.
+
 Extracted wiring capacitance (`signoff extract`): 87.4 fF in all, against 71.6 fF for three HVDFFR
 and one HVMAJ3 alone (3 x 21.7 + 6.5). The difference lies on the fan-out's nets: 4 to 5 fF each on
 CLK, D and RESET_B, and 1 to 4.5 fF each on `q1` to `q3`. `signoff run signoff/orvet.toml --only
