@@ -40,7 +40,10 @@ HVTMRDFF at typ, each pin at 0.15 ns: setup of D 107.9 ps (D rising) and 112.8 p
 apart it takes 1.22 times the area (ties and copy gaps) and 1.02 times the internal energy of a CLK
 cycle that switches Q; against one HVDFFR, 4.09 times the area and 3.52 times that energy, and
 128 / 138 ps more CLK to Q (the vote). Its layout and why no node is shared between its copies are in
-`doc/cells.md` (HVTMRDFF).
+`doc/cells.md` (HVTMRDFF). With CLK and D each driven by HVINV_X1, its hold of D falling is 13.73 ps
+at typ and 22.77 ps at slow, 4.3 ps over its Liberty at the pin slews where 2 ps is allowed: the
+`tmr_driven_hold` bench, which stands in `signoff/pending` (`doc/characterisation.md`, Holds under a
+driving cell).
 
 Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21 for 07b3516; HVTMRDFF's from
 `make lib-cells CELLS=HVTMRDFF`, run of 2026-12-21), interpolated by
