@@ -217,9 +217,7 @@ namespace eval orvet::draw {
         return $text
     }
 
-    # The LEF text with every LAYER of a PIN's PORT that is not in KEEP moved into OBS, so that a pin's
-    # PORT holds only the layers a router reaches it on. A line that is not understood is an error.
-    # LEF text with RECTS, {LAYER x1 y1 x2 y2 ...} in um, added to the macro's OBS: obstructions of the
+    # The LEF text with RECTS, {LAYER x1 y1 x2 y2 ...} in um, added to the macro's OBS: obstructions of the
     # LEF alone, since an obs type drawn in Magic goes into the GDS and screens what lies under it in
     # the extraction.
     proc add_obstructions {text rects} {
@@ -245,6 +243,8 @@ namespace eval orvet::draw {
         return [join $out \n]
     }
 
+    # The LEF text with every LAYER of a PIN's PORT that is not in KEEP moved into OBS, so that a pin's
+    # PORT holds only the layers a router reaches it on. A line that is not understood is an error.
     proc port_layers {text keep} {
         set out {}
         set moved {}
