@@ -68,10 +68,12 @@ def liberty_hold(path, cell, clock, data, clock_slew, data_slew):
         pin = only(group.get_groups("pin", data), f"pins {data} of {cell}")
         timing = only([t for t in pin.get_groups("timing") if text_of(t.get("related_pin")) == clock
                        and text_of(t.get("timing_type")) == "hold_rising"], f"hold_rising groups of {cell} {data}")
-        table = timing.get_group("fall_constraint")
-        if table is None:
-            raise BenchError(f"{path}: {cell} {data} hold_rising has no fall_constraint")
-        return constraint_value(library, table, clock_slew, data_slew) * 1e3
+        tables = timing.get_groups("fall_constraint")
+        if len(tables) != 1:
+            raise BenchError(f"{path}: {cell} {data} hold_rising has {len(tables)} fall_constraint tables, not one")
+        return constraint_value(library, tables[0], clock_slew, data_slew) * 1e3
+    except BenchError:
+        raise
     except (CompareError, LibertyError) as problem:
         raise BenchError(f"{path}: {problem}") from None
     except Exception as problem:
@@ -121,16 +123,22 @@ class Bench:
         last = max(clock_mid, clock_mid + value) + self.ramp / 2
         return t_before, clock_mid, last + self.settle, last + 2 * self.settle
 
+    def pin_waves(self, value, ramp):
+        """(clock, data) points at the pins, each edge a straight ramp of RAMP ns (0 to 100%) centred on
+        its time: the clock pulses high to store Q = 0, D rises, the clock rises, D falls value ns later."""
+        vdd, half = self.vdd, ramp / 2
+        _, clock_mid, _, _ = self.times(value)
+        store, d_rise = LEAD_NS, LEAD_NS + 2 * self.gap
+        clock = [(0, 0), (store - half, 0), (store + half, vdd), (store + self.gap - half, vdd),
+                 (store + self.gap + half, 0), (clock_mid - half, 0), (clock_mid + half, vdd)]
+        data = [(0, 0), (d_rise - half, 0), (d_rise + half, vdd), (clock_mid + value - half, vdd),
+                (clock_mid + value + half, 0)]
+        return clock, data
+
     def deck(self, value):
-        vdd, half = self.vdd, self.ramp / 2
+        vdd = self.vdd
         t_before, clock_mid, t_from, t_stop = self.times(value)
-        store = LEAD_NS
-        # at the pins: the clock pulses high to store Q = 0, D rises, the clock rises, D falls value ns later
-        clock_pins = [(0, 0), (store - half, 0), (store + half, vdd), (store + self.gap - half, vdd),
-                      (store + self.gap + half, 0), (clock_mid - half, 0), (clock_mid + half, vdd)]
-        d_rise = store + 2 * self.gap
-        data_pins = [(0, 0), (d_rise - half, 0), (d_rise + half, vdd), (clock_mid + value - half, vdd),
-                     (clock_mid + value + half, 0)]
+        clock_pins, data_pins = self.pin_waves(value, self.ramp)
         inverse = lambda points: [(t, vdd - v) for t, v in points]
         nets = {self.driver_in: "clock_in", self.driver_out: "p_clock", "VDD": "vdd", "VSS": "vss"}
         drivers = [f"Xclock {port_line(self.driver_ports, nets)} {self.args.driver}"]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "char")]
 
 import driven_hold  # noqa: E402
-from common import cells_from, constraint_from, corners_from, wave  # noqa: E402
+from common import SLEW_HIGH, SLEW_LOW, cells_from, constraint_from, corners_from, wave  # noqa: E402
 from constraints import Search  # noqa: E402
 from driven_hold import Bench, BenchError, cover, judge, liberty_hold, outcome  # noqa: E402
 
@@ -119,6 +119,17 @@ def test_liberty_cell_without_hold():
         liberty_hold(TYP_LIB, "HVINV_X1", "CLK", "A", 0.1, 0.1)
 
 
+def test_liberty_hold_without_fall_constraint(tmp_path):
+    text = TYP_LIB.read_text()
+    cell = text.index("cell (HVTMRDFF)")
+    hold = text.index("timing_type : hold_rising;", cell)
+    table = text.index("fall_constraint (constraint_3x3)", hold)
+    path = tmp_path / "no_fall.lib"
+    path.write_text(text[:table] + "fall_transition (constraint_3x3)" + text[table + len("fall_constraint (constraint_3x3)"):])
+    with pytest.raises(BenchError, match="hold_rising has 0 fall_constraint tables"):
+        liberty_hold(path, "HVTMRDFF", "CLK", "D", 0.1, 0.1)
+
+
 def test_liberty_missing(tmp_path):
     with pytest.raises(BenchError, match="no Liberty"):
         liberty_hold(tmp_path / "none.lib", "HVTMRDFF", "CLK", "D", 0.1, 0.1)
@@ -171,14 +182,7 @@ class RampBench(Bench):
         lines = text.splitlines()
         drivers = [line for line in lines if line.startswith(("Xclock ", "Xdata"))]
         assert len(drivers) == 2
-        half = self.RAMP_NS / 0.8 / 2
-        t_before, clock_mid, _, _ = self.times(value)
-        store, gap, vdd = driven_hold.LEAD_NS, self.gap, self.vdd
-        clock = [(0, 0), (store - half, 0), (store + half, vdd), (store + gap - half, vdd), (store + gap + half, 0),
-                 (clock_mid - half, 0), (clock_mid + half, vdd)]
-        d_rise = store + 2 * gap
-        data = [(0, 0), (d_rise - half, 0), (d_rise + half, vdd), (clock_mid + value - half, vdd),
-                (clock_mid + value + half, 0)]
+        clock, data = self.pin_waves(value, self.RAMP_NS / (SLEW_HIGH - SLEW_LOW))
         text = text.replace(drivers[0], f"Vclock_pin p_clock 0 pwl({wave(clock)})")
         return text.replace(drivers[1], f"Vdata_pin p_data1 0 pwl({wave(data)})")
 
