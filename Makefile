@@ -23,7 +23,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike driven-hold qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike driven-hold between-points qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -136,6 +136,17 @@ driven-hold: build/venv/done
 	@$(TIMED) $(PYTHON) benches/driven_hold.py --cell HVTMRDFF --netlist $(SIGNOFF_NETLIST) --driver HVINV_X1 \
 		--driver-netlist build/extracted/HVINV_X1.spice --header $(SIGNOFF_HEADER) --corner $(SIGNOFF_CORNER) \
 		--vdd $(SIGNOFF_VDD) --lib lib/orvet_hv_$(SIGNOFF_CORNER).lib --work $(SIGNOFF_DIR)/runs
+
+# The between-points benches of signoff/orvet.toml at one corner: CELL's CHECK of its constrained pin's DIRECTION
+# edge (rise, fall) searched by the characteriser's decks at AT, related,constrained transitions in ns ("R,C R,C"
+# for more than one), on the netlist and corner that signoff gives, against the committed Liberty of that corner.
+between-points: build/venv/done
+	@[ -n "$(SIGNOFF_NETLIST)" ] && [ -n "$(SIGNOFF_HEADER)" ] && [ -n "$(SIGNOFF_DIR)" ] || { echo "between-points: run by signoff's between-points benches"; exit 2; }
+	@[ -n "$(CELL)" ] && [ -n "$(CHECK)" ] && [ -n "$(DIRECTION)" ] && [ -n "$(AT)" ] || { echo "between-points: give CELL, CHECK, DIRECTION and AT"; exit 2; }
+	@$(TIMED) $(PYTHON) benches/between_points.py --cell $(CELL) --netlist $(SIGNOFF_NETLIST) --header $(SIGNOFF_HEADER) \
+		--corner $(SIGNOFF_CORNER) --process $(SIGNOFF_PROCESS) --vdd $(SIGNOFF_VDD) --temp $(SIGNOFF_TEMP) \
+		--lib lib/orvet_hv_$(SIGNOFF_CORNER).lib --work $(SIGNOFF_DIR)/runs --check $(CHECK) --direction $(DIRECTION) \
+		$(AT:%=--at %)
 
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.

@@ -15,8 +15,8 @@ the least passing run. The pin slews are those of the reference run, in which no
 clock edge. The Liberty's hold_rising fall_constraint of D is read at those slews as a timer reads it.
 
 Prints hold_ps, liberty_ps, clock_slew_ns, data_slew_ns, and cover_ps: the Liberty's hold, plus the
-larger of TOLERANCE and TOLERANCE_PS, less the simulated hold, which is under 0 where the Liberty is
-further under the cell's hold. Exit 1 where a run fails, the reference run does not capture, the search
+larger of 5% of the simulated hold and 2 ps, less the simulated hold, which is under 0 where the Liberty is
+further under the cell's hold (benches/liberty_constraint.py). Exit 1 where a run fails, the reference run does not capture, the search
 brackets no answer, or the Liberty lacks the table or the slews lie outside it.
 """
 
@@ -25,8 +25,6 @@ import string
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "char"))
@@ -34,50 +32,15 @@ sys.path.insert(0, str(ROOT / "char"))
 import spice  # noqa: E402
 from common import BAND, SLEW_HIGH, SLEW_LOW, cells_from, constraint_from, edge_time, roles, state_pin, wave  # noqa: E402
 from constraints import PUSHOUT, margin_of, search  # noqa: E402
-from kit_compare import CompareError, constraint_value, only  # noqa: E402
-from liberty_file import LibertyError, cell_of, number, text_of  # noqa: E402
+from liberty_constraint import BenchError, constraint_at, cover  # noqa: E402
+from liberty_file import number  # noqa: E402
 from spice import RunError  # noqa: E402
 
 DECK = HERE / "driven_hold.sp"
 CELLS = ROOT / "char/cells.toml"
 INPUT_SLEW_NS = 0.04
-TOLERANCE = 0.05          # the Liberty may lie under the simulated hold by this share of it
-TOLERANCE_PS = 2.0        # or by this much, whichever is larger
 LEAD_NS = 0.5             # the store pulse's clock edge
 TMAX_NS = 0.005           # time step cap: the driven edges' tails move the hold by 1 ps at 0.05 ns
-
-
-class BenchError(Exception):
-    pass
-
-
-def cover(hold_ps, liberty_ps):
-    """The Liberty's hold plus what it may lie under the simulated one, less the simulated hold, in ps."""
-    return liberty_ps + max(TOLERANCE * abs(hold_ps), TOLERANCE_PS) - hold_ps
-
-
-def liberty_hold(path, cell, clock, data, clock_slew, data_slew):
-    """The hold_rising fall_constraint of DATA against CLOCK in the Liberty at PATH, at the transitions
-    given (ns), by bilinear interpolation; in ps."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"there is no Liberty {path}")
-    try:
-        library = parse_liberty(path.read_text())
-        group = cell_of(library, cell)
-        pin = only(group.get_groups("pin", data), f"pins {data} of {cell}")
-        timing = only([t for t in pin.get_groups("timing") if text_of(t.get("related_pin")) == clock
-                       and text_of(t.get("timing_type")) == "hold_rising"], f"hold_rising groups of {cell} {data}")
-        tables = timing.get_groups("fall_constraint")
-        if len(tables) != 1:
-            raise BenchError(f"{path}: {cell} {data} hold_rising has {len(tables)} fall_constraint tables, not one")
-        return constraint_value(library, tables[0], clock_slew, data_slew) * 1e3
-    except BenchError:
-        raise
-    except (CompareError, LibertyError) as problem:
-        raise BenchError(f"{path}: {problem}") from None
-    except Exception as problem:
-        raise BenchError(f"{path}: the Liberty cannot be read: {problem}") from None
 
 
 def port_line(ports, nets):
@@ -274,7 +237,7 @@ def main(argv=None):
         clock_slew, data_slew = reference["clock_slew"] * 1e9, reference["data_slew"] * 1e9
         hold = (best["t_data"] - best["t_clock"]) * 1e12
         missed = (failing["t_data"] - failing["t_clock"]) * 1e12
-        liberty = liberty_hold(args.lib, args.cell, bench.clock, bench.data, clock_slew, data_slew)
+        liberty = constraint_at(args.lib, args.cell, bench.data, bench.clock, "hold_rising", "fall", clock_slew, data_slew)
     except (BenchError, RunError, OSError) as problem:
         print(f"driven_hold: {problem}", file=sys.stderr)
         return 1

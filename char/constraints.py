@@ -313,6 +313,10 @@ class Search:
         return make(self.cell, self.corner, self.netlist, self.settings, self.check, self.new, *self.slews(point),
                     value)
 
+    def deck(self, step):
+        """The deck's text for one step."""
+        return spice.fill("flop_constraint.sp" if self.cell.flop else "constraint.sp", step.values)
+
     def simulate(self, point, value, name):
         """(step, passes, delay) of the run at value in the point's folder name, judged on the limit of the
         point (none for the reference run)."""
@@ -320,9 +324,8 @@ class Search:
         limit = self.limits.get(point)
         if limit is not None:
             step.values.update(deadline_values(step, limit, self.corner.vdd))
-        template = "flop_constraint.sp" if self.cell.flop else "constraint.sp"
         folder = self.folder / f"{point[0]}_{point[1]}" / name
-        measures, spent = spice.run(spice.fill(template, step.values), folder, measures_of(step), OPTIONAL_MEASURES)
+        measures, spent = spice.run(self.deck(step), folder, measures_of(step), OPTIONAL_MEASURES)
         self.simulations += 1
         self.seconds += spent
         self.runs[point] = self.runs.get(point, 0) + 1

@@ -12,31 +12,12 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "char")]
 import driven_hold  # noqa: E402
 from common import SLEW_HIGH, SLEW_LOW, cells_from, constraint_from, corners_from, wave  # noqa: E402
 from constraints import Search  # noqa: E402
-from driven_hold import Bench, BenchError, cover, judge, liberty_hold, outcome  # noqa: E402
+from driven_hold import Bench, judge, outcome  # noqa: E402
+from liberty_constraint import BenchError  # noqa: E402
 
 TYP_LIB = ROOT / "lib/orvet_hv_typ_3p30V_25C.lib"
 NETLISTS = ROOT / "build/extracted"
 TYP = ROOT / "tests/cases/char/typ_header.spice"
-
-
-# COVER
-def test_cover_five_percent_either_side():
-    assert cover(100.0, 95.01) > 0
-    assert cover(100.0, 94.99) < 0
-
-
-def test_cover_two_ps_either_side():
-    assert cover(20.0, 18.01) > 0
-    assert cover(20.0, 17.99) < 0
-
-
-def test_cover_negative_hold():
-    assert cover(-100.0, -104.99) > 0
-    assert cover(-100.0, -105.01) < 0
-
-
-def test_cover_liberty_over_the_hold():
-    assert cover(20.0, 30.0) == pytest.approx(12.0)
 
 
 # JUDGE AND OUTCOME
@@ -97,51 +78,6 @@ def test_outcome_no_margin_where_a_flop_has_none():
 
 
 # LIBERTY
-def test_liberty_at_grid_points_in_index_order():
-    # hold_rising fall_constraint of HVTMRDFF's D: related (CLK) transition first
-    first = liberty_hold(TYP_LIB, "HVTMRDFF", "CLK", "D", 0.5, 0.04)
-    second = liberty_hold(TYP_LIB, "HVTMRDFF", "CLK", "D", 0.04, 0.5)
-    assert first > 50 > 0 > second
-
-
-def test_liberty_midway_is_the_mean():
-    corners = [liberty_hold(TYP_LIB, "HVTMRDFF", "CLK", "D", slew, 0.04) for slew in (0.04, 0.5)]
-    assert liberty_hold(TYP_LIB, "HVTMRDFF", "CLK", "D", 0.27, 0.04) == pytest.approx(sum(corners) / 2)
-
-
-def test_liberty_outside_the_table():
-    with pytest.raises(BenchError, match="outside"):
-        liberty_hold(TYP_LIB, "HVTMRDFF", "CLK", "D", 5.0, 0.04)
-
-
-def test_liberty_cell_without_hold():
-    with pytest.raises(BenchError, match="hold_rising"):
-        liberty_hold(TYP_LIB, "HVINV_X1", "CLK", "A", 0.1, 0.1)
-
-
-def test_liberty_hold_without_fall_constraint(tmp_path):
-    text = TYP_LIB.read_text()
-    cell = text.index("cell (HVTMRDFF)")
-    hold = text.index("timing_type : hold_rising;", cell)
-    table = text.index("fall_constraint (constraint_3x3)", hold)
-    path = tmp_path / "no_fall.lib"
-    path.write_text(text[:table] + "fall_transition (constraint_3x3)" + text[table + len("fall_constraint (constraint_3x3)"):])
-    with pytest.raises(BenchError, match="hold_rising has 0 fall_constraint tables"):
-        liberty_hold(path, "HVTMRDFF", "CLK", "D", 0.1, 0.1)
-
-
-def test_liberty_missing(tmp_path):
-    with pytest.raises(BenchError, match="no Liberty"):
-        liberty_hold(tmp_path / "none.lib", "HVTMRDFF", "CLK", "D", 0.1, 0.1)
-
-
-def test_liberty_garbled(tmp_path):
-    path = tmp_path / "garbled.lib"
-    path.write_text(TYP_LIB.read_text()[:5000])
-    with pytest.raises(BenchError):
-        liberty_hold(path, "HVTMRDFF", "CLK", "D", 0.1, 0.1)
-
-
 # MAIN
 def arguments(tmp_path, **changes):
     values = {"cell": "HVDFFR", "netlist": str(NETLISTS / "HVDFFR.spice"), "driver": "HVINV_X1",

@@ -1,0 +1,50 @@
+"""A constraint of a Liberty file read at any related and constrained pin transitions, as a timer reads it
+(bilinear interpolation in its table), and how far a simulated constraint may lie over it."""
+
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+
+from kit_compare import CompareError, constraint_value, only  # noqa: E402
+from liberty_file import LibertyError, cell_of, text_of  # noqa: E402
+
+TOLERANCE = 0.05          # the Liberty may lie under the simulated constraint by this share of it
+TOLERANCE_PS = 2.0        # or by this much, whichever is larger
+
+
+class BenchError(Exception):
+    pass
+
+
+def cover(simulated_ps, liberty_ps):
+    """The Liberty's constraint plus what it may lie under the simulated one, less the simulated one, in ps:
+    under 0 where the Liberty is further under."""
+    return liberty_ps + max(TOLERANCE * abs(simulated_ps), TOLERANCE_PS) - simulated_ps
+
+
+def constraint_at(path, cell, pin, related, kind, edge, related_slew, constrained_slew):
+    """The EDGE_constraint table (rise or fall: the edge of PIN) of PIN's timing group of timing_type KIND
+    against RELATED in the Liberty at PATH, at the transitions given (ns), in ps."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"there is no Liberty {path}")
+    try:
+        library = parse_liberty(path.read_text())
+        group = cell_of(library, cell)
+        pins = only(group.get_groups("pin", pin), f"pins {pin} of {cell}")
+        timing = only([t for t in pins.get_groups("timing") if text_of(t.get("related_pin")) == related
+                       and text_of(t.get("timing_type")) == kind], f"{kind} groups of {cell} {pin}")
+        tables = timing.get_groups(f"{edge}_constraint")
+        if len(tables) != 1:
+            raise BenchError(f"{path}: {cell} {pin} {kind} has {len(tables)} {edge}_constraint tables, not one")
+        return constraint_value(library, tables[0], related_slew, constrained_slew) * 1e3
+    except BenchError:
+        raise
+    except (CompareError, LibertyError) as problem:
+        raise BenchError(f"{path}: {problem}") from None
+    except Exception as problem:
+        raise BenchError(f"{path}: the Liberty cannot be read: {problem}") from None
