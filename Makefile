@@ -23,7 +23,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/orvet_hv_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike driven-hold between-points qa qa-own qa-kit qa-misses cell-check test unit \
+.PHONY: all views venv extracted lib lib-cells core-lib verilog report platform block png cases limits strikes strike-check tmr-strike driven-hold between-points between-report qa qa-own qa-kit qa-misses cell-check test unit \
         check-constraints signoff-core signoff-full cpu clean
 .DELETE_ON_ERROR:
 
@@ -147,6 +147,18 @@ between-points: build/venv/done
 		--corner $(SIGNOFF_CORNER) --process $(SIGNOFF_PROCESS) --vdd $(SIGNOFF_VDD) --temp $(SIGNOFF_TEMP) \
 		--lib lib/orvet_hv_$(SIGNOFF_CORNER).lib --work $(SIGNOFF_DIR)/runs --check $(CHECK) --direction $(DIRECTION) \
 		$(AT:%=--at %)
+
+# build/extracted and lib/ (committed) ─ benches/between_report.py (ngspice) ─▶ build/reports/between-points.md,
+# committed in reports/: every latch's and flip-flop's holds searched midway between the points of their tables at
+# the library's corners, against the Liberty there. CI does not run it.
+between-report: $(EXTRACTED) build/venv/done
+	@mkdir -p build/reports build/log
+	rm -rf build/between
+	$(TIMED) $(PYTHON) benches/between_report.py --limits signoff/orvet_core.limits.toml $(CORNERS:%=--corner %) \
+		--netlists build/extracted --lib-dir lib --work build/between/work --jobs $(JOBS) \
+		> build/reports/between-points.md.tmp 2> build/log/between_report.log || { cat build/log/between_report.log; exit 1; }
+	mv build/reports/between-points.md.tmp build/reports/between-points.md
+	@sed -n '/^## Least/,/^## Every/p' build/reports/between-points.md
 
 # build/extracted ─ qa/qa.tcl ─▶ build/qa/CELL.txt: structure, findings and counts of each own cell.
 # A report with findings is kept (exit 1); only a QA that could not run (exit 2) fails the recipe.

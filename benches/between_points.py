@@ -7,8 +7,10 @@ the points of its Liberty table, against the Liberty read there as a timer reads
 
 --at gives the related and the constrained pin's transitions in ns (10-90%). Each point is searched by the
 characteriser's own decks and search (char/constraints.py, [constraint] of char/cells.toml), so the
-constraint is that of doc/characterisation.md, with straight ramps from ideal sources; the decks take their
-models and temperature from HEADER in place of the characteriser's model line. --direction is the
+constraint is that of doc/characterisation.md, with straight ramps from ideal sources; the search's first
+bracket is centred on the Liberty's value there, with the half-width of a predicted point, and is moved
+and widened where it misses. The decks take their models and temperature from HEADER in place of the
+characteriser's model line. --direction is the
 constrained pin's edge (rise or fall), as in the Liberty table's name.
 
 Prints, for each point, the simulated constraint, the Liberty's and their cover, and cover_ps: the least
@@ -38,14 +40,17 @@ TABLE_CHECKS = ("setup", "hold", "recovery", "removal")
 
 
 class HeaderSearch(Search):
-    """The characteriser's search, its decks on the models and temperature of a header file."""
+    """The characteriser's search, its decks on the models and temperature of a header file (None: on the
+    characteriser's own model line, as characterisation runs them)."""
 
     def __init__(self, *args, header, **keywords):
         super().__init__(*args, **keywords)
-        self.header = Path(header).resolve()
+        self.header = Path(header).resolve() if header is not None else None
 
     def deck(self, step):
         text = super().deck(step)
+        if self.header is None:
+            return text
         models = f".lib cornerMOShv.lib {self.corner.section}\n"
         temp = f".temp {step.values['temp']}\n"
         if text.count(models) != 1 or text.count(temp) != 1:
@@ -86,14 +91,21 @@ def least(rows):
     return min(rows, key=lambda entry: entry[3])
 
 
-def search_at(cell, corner, netlist, header, settings, check, direction, point, work):
+def search_at(cell, corner, netlist, header, settings, check, direction, point, work, centre=None):
     """The constraint at one (related, constrained) point in ns, by the characteriser's search: a table of
-    one point whose first related transition stays the grid's first, as the flip-flop's store pulse takes it."""
+    one point, (1, 2) of the list [first slew_ns, related, constrained] that stands for both the related
+    and the constrained transitions of every check; its first stays the grid's, as a flip-flop's store
+    pulse takes it. With centre (ns), the first bracket is centred there with the half-width of a
+    predicted point, as the characteriser centres a point that its neighbours predict; a bracket that
+    misses the answer is moved and widened as there."""
     directions = FLOP_CHECKS[check] if cell.flop else LATCH_CHECKS[check]
     if direction not in directions:
         raise BenchError(f"{cell.name} {check}: no direction {direction}, only {', '.join(directions)}")
     related, constrained = point
-    one = dataclasses.replace(settings, slew_ns=[settings.slew_ns[0], related, constrained])
+    one = dataclasses.replace(settings, slew_ns=[settings.slew_ns[0], related, constrained], hold_slew_ns=[])
+    if centre is not None:
+        one = dataclasses.replace(one, start_ns=centre, half_width_ns=settings.predicted_half_width_ns,
+                                  predicted_half_width_ns=0.0)
     search = HeaderSearch((check, corner.name, cell.name, direction), cell, corner, Path(netlist), one, check,
                           CASES[direction], [(1, 2)], Path(work), header=header)
     found, seconds = search.run()
@@ -129,7 +141,8 @@ def main(argv=None):
         for number, point in enumerate(points):
             liberty = constraint_at(args.lib, args.cell, pin, related, kind, args.direction, *point)
             value, count, spent = search_at(cell, corner, args.netlist, args.header, settings, args.check,
-                                            args.direction, point, Path(args.work) / f"point_{number}")
+                                            args.direction, point, Path(args.work) / f"point_{number}",
+                                            centre=liberty / 1e3)
             simulated = value * 1e3
             rows.append((point, simulated, liberty, cover(simulated, liberty)))
             runs, seconds = runs + count, seconds + spent

@@ -1,6 +1,7 @@
 """A constraint of a Liberty file read at any related and constrained pin transitions, as a timer reads it
 (bilinear interpolation in its table), and how far a simulated constraint may lie over it."""
 
+import functools
 import sys
 from pathlib import Path
 
@@ -26,6 +27,12 @@ def cover(simulated_ps, liberty_ps):
     return liberty_ps + max(TOLERANCE * abs(simulated_ps), TOLERANCE_PS) - simulated_ps
 
 
+@functools.lru_cache(maxsize=8)
+def parsed(path, stamp):
+    """The parsed Liberty at path, once for each modification time stamp."""
+    return parse_liberty(Path(path).read_text())
+
+
 def constraint_at(path, cell, pin, related, kind, edge, related_slew, constrained_slew):
     """The EDGE_constraint table (rise or fall: the edge of PIN) of PIN's timing group of timing_type KIND
     against RELATED in the Liberty at PATH, at the transitions given (ns), in ps."""
@@ -33,7 +40,7 @@ def constraint_at(path, cell, pin, related, kind, edge, related_slew, constraine
     if not path.is_file():
         raise BenchError(f"there is no Liberty {path}")
     try:
-        library = parse_liberty(path.read_text())
+        library = parsed(str(path.resolve()), path.stat().st_mtime_ns)
         group = cell_of(library, cell)
         pins = only(group.get_groups("pin", pin), f"pins {pin} of {cell}")
         timing = only([t for t in pins.get_groups("timing") if text_of(t.get("related_pin")) == related

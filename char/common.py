@@ -64,6 +64,10 @@ class Cell:
     flop: dict = field(default_factory=dict)      # clocked_on, next_state and clear of a flip-flop
 
 
+# checks whose related-pin transitions are hold_slew_ns of [constraint], where given
+HOLDS = ("hold", "removal")
+
+
 @dataclass
 class Constraint:
     """The [constraint] table: grid and search of setup, hold and pulse width."""
@@ -76,6 +80,12 @@ class Constraint:
     settle_ns: float
     specify_point: list
     predicted_half_width_ns: float = 0.0    # 0: each point's bracket is centred on the point before
+    hold_slew_ns: list = field(default_factory=list)    # empty: the holds' related transitions are slew_ns
+
+    def related_slews(self, check):
+        """The related-pin transitions of check's table: hold_slew_ns for hold and removal where it is given,
+        else slew_ns, which are also every table's constrained-pin transitions."""
+        return self.hold_slew_ns if check in HOLDS and self.hold_slew_ns else self.slew_ns
 
     @property
     def step_ns(self):
@@ -183,6 +193,15 @@ def constraint_from(path):
         settings = Constraint(**entry)
     except TypeError as problem:
         raise RunError(f"{path}: [constraint]: {problem}") from None
+    if not settings.slew_ns:
+        raise RunError(f"{path}: [constraint] slew_ns is empty")
+    for name in ("slew_ns", "hold_slew_ns"):
+        values = getattr(settings, name)
+        if sorted(set(values)) != values or any(value <= 0 for value in values):
+            raise RunError(f"{path}: [constraint] {name} must rise from its first value, every one over 0")
+    if settings.hold_slew_ns and not set(settings.slew_ns) <= set(settings.hold_slew_ns):
+        raise RunError(f"{path}: [constraint] hold_slew_ns must hold every point of slew_ns, where setup and "
+                       f"hold are read together")
     if settings.steps < 1 or settings.widenings < 0 or settings.half_width_ns <= 0:
         raise RunError(f"{path}: [constraint] needs steps >= 1, widenings >= 0 and half_width_ns > 0")
     if not 0 <= settings.predicted_half_width_ns <= settings.half_width_ns:

@@ -210,6 +210,7 @@ def measures_of(step):
 
 
 OPTIONAL_MEASURES = ("q_low", "q_high", "late")    # a run stopped at its deadline has no level measures
+EDGE = 1e-6                        # Q this share of VDD from the band's edge is on it
 
 
 def judge(step, measures, vdd, limit=None):
@@ -229,9 +230,12 @@ def judge(step, measures, vdd, limit=None):
     missing = [name for name in ("q_low", "q_high") if name not in measures]
     if missing:
         raise RunError(f"no value for measure {', '.join(missing)}")
-    inside = (step.level - BAND) * vdd <= measures["q_low"] and measures["q_high"] <= (step.level + BAND) * vdd
+    low, high = (step.level - BAND) * vdd, (step.level + BAND) * vdd
+    inside = low <= measures["q_low"] and measures["q_high"] <= high
     ended = measures["t_last"] >= (step.t_stop - 1e-3) * 1e-9
-    if inside and not ended:
+    # a stop that fires on the band's edge leaves Q on it, not past it
+    stopped_on_edge = min(abs(measures["q_low"] - low), abs(measures["q_high"] - high)) <= EDGE * vdd
+    if inside and not ended and not stopped_on_edge:
         raise RunError(f"the run ended at {measures['t_last'] * 1e9:.4g} ns, before {step.t_stop:.4g} ns, "
                        f"with Q still within its band")
     passes = inside and ended
@@ -305,7 +309,7 @@ class Search:
 
     def slews(self, point):
         i, j = point
-        related = self.settings.slew_ns[i]
+        related = self.settings.related_slews(self.check)[i]
         return related, self.settings.slew_ns[j] if self.check not in WIDTHS else self.settings.slew_ns[0]
 
     def trial(self, point, value):
@@ -366,12 +370,19 @@ class Search:
         return found, self.seconds
 
 
+def table_points(settings, check):
+    """The points (related, constrained slew index) of check's table, in search order; a pulse width's
+    (slew index, 0)."""
+    if check in WIDTHS:
+        return [(i, 0) for i in range(len(settings.slew_ns))]
+    return snake(len(settings.related_slews(check)), len(settings.slew_ns))
+
+
 def constraint_searches(cell, corner, settings, netlist, work):
-    count = len(settings.slew_ns)
     out = []
     for check in ("setup", "hold", "width"):
         for new, direction in ((1, "rise"), (0, "fall")):
-            points = snake(count, count) if check != "width" else [(i, 0) for i in range(count)]
+            points = table_points(settings, check)
             key = (check, corner.name, cell.name, direction)
             folder = work / corner.name / cell.name / f"{check}_{direction}"
             out.append(Search(key, cell, corner, Path(netlist), settings, check, new, points, folder))
@@ -385,9 +396,10 @@ def constraints_of(cell, corner, settings, results):
     out = {}
     for check in ("setup", "hold"):
         out[check] = {}
+        rows = len(settings.related_slews(check))
         for direction in ("rise", "fall"):
             found = results[(check, corner.name, cell.name, direction)]
-            out[check][direction] = [[found[(i, j)][0] for j in range(count)] for i in range(count)]
+            out[check][direction] = [[found[(i, j)][0] for j in range(count)] for i in range(rows)]
     rise, fall = (results[("width", corner.name, cell.name, direction)] for direction in ("rise", "fall"))
     out["width"] = [worst([rise[(i, 0)][0], fall[(i, 0)][0]]) for i in range(count)]
     return out
@@ -527,10 +539,9 @@ def flop_trial(cell, corner, netlist, settings, check, case, related_slew, const
 
 
 def flop_searches(cell, corner, settings, netlist, work):
-    count = len(settings.slew_ns)
     out = []
     for check, directions in FLOP_CHECKS.items():
-        points = [(i, 0) for i in range(count)] if check in FLOP_WIDTHS else snake(count, count)
+        points = table_points(settings, check)
         for direction in directions:
             key = (check, corner.name, cell.name, direction)
             folder = work / corner.name / cell.name / f"{check}_{direction}"
@@ -548,6 +559,7 @@ def flop_constraints_of(cell, corner, settings, results):
         if check in FLOP_WIDTHS:
             out[check] = [worst([found[direction][(i, 0)][0] for direction in directions]) for i in range(count)]
         else:
-            out[check] = {direction: [[found[direction][(i, j)][0] for j in range(count)] for i in range(count)]
+            rows = len(settings.related_slews(check))
+            out[check] = {direction: [[found[direction][(i, j)][0] for j in range(count)] for i in range(rows)]
                           for direction in directions}
     return out

@@ -2,7 +2,8 @@ from liberty.types import Attribute, EscapedString, Group
 
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
-CONSTRAINT_TEMPLATE = "constraint_3x3"
+CONSTRAINT_TEMPLATE = "constraint_3x3"     # setup and recovery; hold and removal where [constraint] has no hold_slew_ns
+HOLD_TEMPLATE = "hold_{rows}x{columns}"    # hold and removal on hold_slew_ns
 WIDTH_TEMPLATE = "width_3"
 PIN_ENERGY_TEMPLATE = "energy_5"
 
@@ -46,17 +47,25 @@ def table(name, template, grid, values):
     return group(name, [template], [*indices(grid), ("values", [row(line) for line in values])])
 
 
-def constraint_indices(settings):
-    return [("index_1", [row(settings.slew_ns)]), ("index_2", [row(settings.slew_ns)])]
+def constraint_indices(settings, check):
+    return [("index_1", [row(settings.related_slews(check))]), ("index_2", [row(settings.slew_ns)])]
+
+
+def constraint_template(settings, check):
+    """The template of check's table (setup, hold, recovery, removal)."""
+    if list(settings.related_slews(check)) == list(settings.slew_ns):
+        return CONSTRAINT_TEMPLATE
+    return HOLD_TEMPLATE.format(rows=len(settings.hold_slew_ns), columns=len(settings.slew_ns))
 
 
 def constraint_templates(settings):
+    templates = {constraint_template(settings, check): check for check in ("setup", "hold")}
     return [
-        group("lu_table_template", [CONSTRAINT_TEMPLATE], [
+        *(group("lu_table_template", [name], [
             ("variable_1", "related_pin_transition"),
             ("variable_2", "constrained_pin_transition"),
-            *constraint_indices(settings),
-        ]),
+            *constraint_indices(settings, check),
+        ]) for name, check in templates.items()),
         group("lu_table_template", [WIDTH_TEMPLATE], [
             ("variable_1", "constrained_pin_transition"),
             ("index_1", [row(settings.slew_ns)]),
@@ -76,11 +85,12 @@ def width_group(entry, settings):
 
 
 def checks_group(related, kind, tables, settings):
-    """A timing group of constraints (setup, hold, recovery, removal) on a constraint_3x3 table each:
+    """A timing group of constraints (kind setup_*, hold_*, recovery_*, removal_*) on its check's template:
     tables {"rise": values, "fall": values}, either or both."""
+    check = kind.split("_")[0]
     return group("timing", [], [("related_pin", EscapedString(related)), ("timing_type", kind)], [
-        group(f"{direction}_constraint", [CONSTRAINT_TEMPLATE],
-              [*constraint_indices(settings), ("values", [row(line) for line in tables[direction]])])
+        group(f"{direction}_constraint", [constraint_template(settings, check)],
+              [*constraint_indices(settings, check), ("values", [row(line) for line in tables[direction]])])
         for direction in ("rise", "fall") if direction in tables
     ])
 

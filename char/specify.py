@@ -6,8 +6,8 @@
 The model is copied as it is, less any specify block it had; the new block goes before endmodule.
 Each delay is one table entry, at the slew and load indices of specify_point in char/cells.toml,
 and the block says which; a clear or preset path has the one table it has. Setup, hold, recovery,
-removal and pulse width are entries at the related and constrained slew indices of specify_point in
-[constraint]. Each $setuphold and $recrem also names the delayed reference and data signals
+removal and pulse width are entries at the related and constrained transitions that the indices of
+specify_point in [constraint] pick from its slew_ns, found by value in each table, whose points may differ. Each $setuphold and $recrem also names the delayed reference and data signals
 (delayed_CLK, delayed_D), the wires the model must store from, because a simulator honours a negative
 limit only through them. A cell without timing arcs gets no block.
 """
@@ -50,9 +50,9 @@ def table_entry(timing, name, slew_index, load_index):
     return float(values[slew_index][load_index]), float(slews[slew_index]), float(loads[load_index])
 
 
-def constraint_entry(timing, name, point):
-    """Entry at point (related, constrained index) of a constraint table, or at its related index alone
-    in a one-index table, with the index values."""
+def constraint_entry(timing, name, at):
+    """Entry of a constraint table at transitions at (related, constrained, in ns), or at the related one
+    alone in a one-index table, with the index values; each must be a point of the table's index."""
     groups = timing.get_groups(name)
     if len(groups) != 1:
         raise SpecifyError(f"a {text_of(timing['timing_type'])} group has {len(groups)} {name} tables")
@@ -63,14 +63,18 @@ def constraint_entry(timing, name, point):
         indices.append(table.get_array("index_2")[0])
     else:
         values = values[0]
-        point = point[:1]
+        at = at[:1]
     if values.shape != tuple(len(index) for index in indices):
         raise SpecifyError(f"{name} of {text_of(timing['timing_type'])}: values are {values.shape}, "
                            f"indices {' x '.join(str(len(index)) for index in indices)}")
-    if any(at >= len(index) for at, index in zip(point, indices)):
-        raise SpecifyError(f"{name}: no entry {', '.join(map(str, point))} in a "
-                           f"{' x '.join(str(len(index)) for index in indices)} table")
-    return float(values[tuple(point)]), [float(index[at]) for at, index in zip(point, indices)]
+    point = []
+    for value, index in zip(at, indices):
+        found = [k for k, entry in enumerate(index) if abs(entry - value) <= 1e-9 * max(1.0, abs(value))]
+        if len(found) != 1:
+            raise SpecifyError(f"{name} of {text_of(timing['timing_type'])}: no point {value:g} ns in its index "
+                               f"{', '.join(f'{entry:g}' for entry in index)}")
+        point.append(found[0])
+    return float(values[tuple(point)]), [float(index[k]) for k, index in zip(point, indices)]
 
 
 def storage_data(cell):
@@ -99,7 +103,9 @@ def one_edge(timing, slew_index, load_index):
     return table_entry(timing, names[0], slew_index, load_index)
 
 
-def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", constraint_point=None):
+def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", constraint_at=None):
+    """The specify block of a cell: delays at the slew and load indices, constraints at constraint_at
+    (related, constrained transition in ns)."""
     cell = cell_of(library, cell_name)
     lines, checks, recoveries, widths = [], {}, {}, []
     point = None
@@ -122,21 +128,21 @@ def block(library, cell_name, lib_name, slew_index, load_index, indent="\t", con
                 delay, slew, load = one_edge(timing, slew_index, load_index)
                 point = (slew, load)
                 lines.append(f"{indent}{indent}(negedge {related} => ({name} {polarity(pin)} 1'b0)) = {delay:.3f};")
-            elif kind in SETUP_HOLD + RECOVERY_REMOVAL + ("min_pulse_width",) and constraint_point is None:
+            elif kind in SETUP_HOLD + RECOVERY_REMOVAL + ("min_pulse_width",) and constraint_at is None:
                 raise SpecifyError(f"{cell_name}: {kind} needs the specify_point of [constraint]")
             elif kind in SETUP_HOLD:
                 for direction in ("rise", "fall"):
-                    value, slews["check"] = constraint_entry(timing, f"{direction}_constraint", constraint_point)
+                    value, slews["check"] = constraint_entry(timing, f"{direction}_constraint", constraint_at)
                     edge = "posedge" if kind.endswith("_rising") else "negedge"
                     checks.setdefault((edge, related, name, direction), {})[kind.split("_")[0]] = value
             elif kind in RECOVERY_REMOVAL:
-                value, slews["recovery"] = constraint_entry(timing, "rise_constraint", constraint_point)
+                value, slews["recovery"] = constraint_entry(timing, "rise_constraint", constraint_at)
                 recoveries.setdefault((related, name), {})[kind.split("_")[0]] = value
             elif kind == "min_pulse_width":
                 for direction, edge in (("rise", "posedge"), ("fall", "negedge")):
                     if not timing.get_groups(f"{direction}_constraint"):
                         continue
-                    value, slews["width"] = constraint_entry(timing, f"{direction}_constraint", constraint_point)
+                    value, slews["width"] = constraint_entry(timing, f"{direction}_constraint", constraint_at)
                     widths.append(f"{indent}{indent}$width({edge} {related}, {number(value)}, 0, notifier);")
             else:
                 raise SpecifyError(f"{cell_name}: timing_type {kind} has no specify form here yet")
@@ -199,11 +205,15 @@ def main(argv=None):
     try:
         table = tomllib.loads(Path(args.cells_file).read_text())
         slew_index, load_index = table["grid"]["specify_point"]
-        constraint_point = table.get("constraint", {}).get("specify_point")
+        constraint = table.get("constraint", {})
+        constraint_at = None
+        if "specify_point" in constraint:
+            constraint_at = [constraint["slew_ns"][index] for index in constraint["specify_point"]]
         library = parse_liberty(Path(args.lib).read_text())
-        specify = block(library, args.cell, args.lib, slew_index, load_index, constraint_point=constraint_point)
+        specify = block(library, args.cell, args.lib, slew_index, load_index, constraint_at=constraint_at)
         sys.stdout.write(model_with_block(Path(args.model).read_text(), specify))
-    except (SpecifyError, LibertyError, ExceptionWithLineNum, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as problem:
+    except (SpecifyError, LibertyError, ExceptionWithLineNum, OSError, KeyError, IndexError, ValueError,
+            tomllib.TOMLDecodeError) as problem:
         print(f"specify: {problem}", file=sys.stderr)
         return 1
     return 0

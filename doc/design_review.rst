@@ -633,6 +633,12 @@ is covered by its ``signoff/pending`` row, named in the last column.
      - high
      - CLK alone on the lowest track.
      - ``tmr_driven_hold`` bench (pending row).
+   * - C-16
+     - Hold and removal tables had clock points 0.04, 0.5, 4.0 ns; a timer read up to 43 ps under the
+       hold between them.
+     - high
+     - Nine clock points, 0.04 to 4.0 ns.
+     - Between-points benches; ``reports/between-points.md``.
    * - W-1
      - A slave transmission gate that joins a master's node straight to the slave's node (as in
        ``sg13g2_dfrbp_1``, net4 to net5) made QA.RATIO take the slave's clocked feedback, reached

@@ -131,7 +131,8 @@ def test_search_matches_the_characteriser_with_ramps(tmp_path):
     hold = (best["t_data"] - best["t_clock"]) * 1e12
 
     _, cells = cells_from(ROOT / "char/cells.toml", ["HVDFFR"])
-    settings = dataclasses.replace(constraint_from(ROOT / "char/cells.toml"), slew_ns=[RampBench.RAMP_NS])
+    settings = dataclasses.replace(constraint_from(ROOT / "char/cells.toml"), slew_ns=[RampBench.RAMP_NS],
+                                   hold_slew_ns=[])
     corner = corners_from(ROOT / "signoff/orvet_core.limits.toml", ["typ_3p30V_25C"])[0]
     search = Search(("hold", corner.name, "HVDFFR", "fall"), cells[0], corner, NETLISTS / "HVDFFR.spice", settings,
                     "hold", 0, [(0, 0)], tmp_path / "char")

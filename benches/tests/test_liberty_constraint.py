@@ -17,10 +17,11 @@ def hold(path, related_slew, constrained_slew, cell="HVTMRDFF"):
 
 
 def related_index(path):
-    """index_1 (related_pin_transition) of the Liberty's constraint template."""
+    """index_1 (related_pin_transition) of HVTMRDFF's hold_rising fall_constraint table."""
     text = Path(path).read_text()
-    template = re.search(r"lu_table_template \((constraint_\w+)\) \{(.*?)\}", text, re.S)
-    return [float(word) for word in re.search(r'index_1 \(\s*\\?\s*"([^"]*)"', template.group(2)).group(1).split(",")]
+    kind = text.index("timing_type : hold_rising;", text.index("cell (HVTMRDFF)"))
+    table = text.index("fall_constraint (", kind)
+    return [float(word) for word in re.compile(r'index_1 \(\s*\\?\s*"([^"]*)"').search(text, table).group(1).split(",")]
 
 
 # COVER
@@ -75,7 +76,7 @@ def test_liberty_check_without_its_table(tmp_path):
     text = TYP_LIB.read_text()
     cell = text.index("cell (HVTMRDFF)")
     kind = text.index("timing_type : hold_rising;", cell)
-    table = re.compile(r"fall_constraint \((constraint_\w+)\)").search(text, kind)
+    table = re.compile(r"fall_constraint \((\w+)\)").search(text, kind)
     path = tmp_path / "no_fall.lib"
     path.write_text(text[:table.start()] + f"fall_transition ({table.group(1)})" + text[table.end():])
     with pytest.raises(BenchError, match="hold_rising has 0 fall_constraint tables"):

@@ -57,8 +57,8 @@ module HVTMRDFF (Q, CLK, D, RESET_B);
 	specify
 		(posedge CLK => (Q +: D)) = (0.434, 0.401);
 		(negedge RESET_B => (Q +: 1'b0)) = 0.614;
-		$setuphold(posedge CLK, posedge D, 0.127872, -0.1113, notifier,,, delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, 0.132039, -0.00159502, notifier,,, delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, posedge D, 0.127872, -0.111299, notifier,,, delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.132039, -0.00166995, notifier,,, delayed_CLK, delayed_D);
 		$recrem(posedge RESET_B, posedge CLK, 0.107906, -0.0987, notifier,,, delayed_RESET_B, delayed_CLK);
 		$width(posedge CLK, 0.242769, 0, notifier);
 		$width(negedge CLK, 0.298606, 0, notifier);

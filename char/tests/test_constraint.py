@@ -164,14 +164,57 @@ def test_predicted_points_start_narrow():
     assert len(tried) < 2 + STEPS
 
 
+def constraint_with(tmp_path, **changes):
+    """[constraint] of SETTINGS with changes, read back by constraint_from()."""
+    cells = tmp_path / "cells.toml"
+    entries = {**SETTINGS.__dict__, **changes}
+    cells.write_text("[constraint]\n" + "\n".join(f"{key} = {value}" for key, value in entries.items()) + "\n")
+    return common.constraint_from(cells)
+
+
 @pytest.mark.parametrize("half_width, message", [(0.3, "from 0 to half_width_ns"),
                                                  (0.00001, "under the final bracket")])
 def test_predicted_half_width_checked(tmp_path, half_width, message):
-    cells = tmp_path / "cells.toml"
-    entries = {**SETTINGS.__dict__, "predicted_half_width_ns": half_width}
-    cells.write_text("[constraint]\n" + "\n".join(f"{key} = {value}" for key, value in entries.items()) + "\n")
     with pytest.raises(RunError, match=message):
-        common.constraint_from(cells)
+        constraint_with(tmp_path, predicted_half_width_ns=half_width)
+
+
+@pytest.mark.parametrize("hold, message", [([0.04, 0.5, 0.15, 4.0], "hold_slew_ns must rise"),
+                                           ([0.04, 0.15, 4.0], "every point of slew_ns"),
+                                           ([0, 0.04, 0.5, 4.0], "over 0")])
+def test_hold_grid_checked(tmp_path, hold, message):
+    with pytest.raises(RunError, match=message):
+        constraint_with(tmp_path, hold_slew_ns=hold)
+
+
+def test_hold_grid_read_back(tmp_path):
+    assert constraint_with(tmp_path, hold_slew_ns=[0.04, 0.25, 0.5, 4.0]).related_slews("removal") == [0.04, 0.25, 0.5, 4.0]
+
+
+HOLD_SLEWS = [0.04, 0.15, 0.5, 1.5, 4.0]
+
+
+def test_holds_search_their_own_related_points():
+    settings = Constraint(**{**SETTINGS.__dict__, "hold_slew_ns": HOLD_SLEWS})
+    for check, rows in (("setup", 3), ("hold", 5), ("recovery", 3), ("removal", 5)):
+        assert sorted(constraints.table_points(settings, check)) == [(i, j) for i in range(rows) for j in range(3)]
+    assert constraints.table_points(settings, "clock_high") == [(0, 0), (1, 0), (2, 0)]
+    search = Search(("hold",), LATCH, CORNER, "x.spice", settings, "hold", 1, [], "work")
+    assert search.slews((3, 1)) == (1.5, 0.5)
+    search = Search(("setup",), LATCH, CORNER, "x.spice", settings, "setup", 1, [], "work")
+    assert search.slews((2, 1)) == (4.0, 0.5)
+
+
+def test_holds_have_a_row_for_each_related_point():
+    settings = Constraint(**{**SETTINGS.__dict__, "hold_slew_ns": HOLD_SLEWS})
+    results = {}
+    for check in ("setup", "hold", "width"):
+        for direction in ("rise", "fall"):
+            results[(check, CORNER.name, "HVDLAT", direction)] = {
+                point: (0.01 * point[0] + 0.001 * point[1], 0.0) for point in constraints.table_points(settings, check)}
+    tables = constraints.constraints_of(LATCH, CORNER, settings, results)
+    assert len(tables["setup"]["rise"]) == 3 and len(tables["hold"]["fall"]) == 5
+    assert tables["hold"]["rise"][3] == [0.03, 0.031, 0.032]
 
 
 def test_snake_walks_to_neighbours():
@@ -283,6 +326,17 @@ def test_event_lines(event, words):
 def test_run_ended_inside_the_band_is_an_error():
     with pytest.raises(RunError, match="ended at 4.5 ns"):
         constraints.judge(setup_step(), measures(t_last=4.5e-9), 3.3)
+
+
+@pytest.mark.parametrize("q_low, found", [(2.97, False), (2.97 + 1e-5, "error")])
+def test_run_stopped_on_the_band_edge_fails(q_low, found):
+    """A stop that fires as Q crosses the band's edge (0.9 x 3.3 V) leaves Q on the edge: the run lost
+    its level. One that ends 10 uV inside the band is still an error."""
+    if found == "error":
+        with pytest.raises(RunError, match="ended at 3.6 ns"):
+            constraints.judge(setup_step(), measures(q_low=q_low, t_last=3.6e-9), 3.3)
+    else:
+        assert constraints.judge(setup_step(), measures(q_low=q_low, t_last=3.6e-9), 3.3) == (False, None)
 
 
 def test_stored_value_missing_is_an_error():

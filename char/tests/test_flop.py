@@ -369,6 +369,19 @@ def test_clear_pulse_is_the_greater_of_clock_low_and_high(low, high):
     assert found["recovery"] == {"rise": [[0.05]]}
 
 
+def test_hold_and_removal_have_a_row_for_each_hold_point():
+    settings = Constraint(**{**SETTINGS.__dict__, "slew_ns": [0.04, 0.5], "hold_slew_ns": [0.04, 0.2, 0.5]})
+    results = {}
+    for check, directions in constraints.FLOP_CHECKS.items():
+        for direction in directions:
+            results[(check, CORNER.name, "HVDFFR", direction)] = {
+                point: (10 * point[0] + point[1], 0.0) for point in constraints.table_points(settings, check)}
+    found = constraints.flop_constraints_of(FLOP, CORNER, settings, results)
+    assert found["setup"]["rise"] == found["recovery"]["rise"] == [[0, 1], [10, 11]]
+    assert found["hold"]["fall"] == found["removal"]["rise"] == [[0, 1], [10, 11], [20, 21]]
+    assert found["clock_high"] == [0, 10]
+
+
 # A FLIP-FLOP WITH Q ALONE
 
 TRIPLED = Cell("HVTMRDFF", ["CLK", "D", "RESET_B"], {"Q": "IQ"}, flop=FLOP.flop)
@@ -437,7 +450,9 @@ def test_leakage_of_a_flop_with_q_alone_checks_q(level, message):
 
 def test_plan_of_a_flop_with_q_alone(root, extracted, tmp_path):
     """The runs of HVTMRDFF at one corner on the grid of char/cells.toml: 12 leakage states, the clock arc
-    (25) and the clear arc with its two side states (50) of Q, and 30 quiet edges; 72 search points."""
+    (25) and the clear arc with its two side states (50) of Q, and 30 quiet edges; 126 search points: setup of
+    D rising and falling and recovery on 3 x 3 points, hold of D rising and falling and removal on 9 x 3, and
+    six pulse widths on 3."""
     grid, (cell,) = common.cells_from(root / "char" / "cells.toml", ["HVTMRDFF"])
     netlist = extracted("HVTMRDFF")
     runs = (power.leakage_runs(cell, CORNER, netlist, tmp_path) + arcs.flop_runs(cell, CORNER, grid, netlist, tmp_path)
@@ -446,7 +461,7 @@ def test_plan_of_a_flop_with_q_alone(root, extracted, tmp_path):
     assert {run.values["ports"] for run in runs} == {"p_clk p_d p_reset_b p_q vdd vss"}
     settings = common.constraint_from(root / "char" / "cells.toml")
     searches = constraints.flop_searches(cell, CORNER, settings, netlist, tmp_path)
-    assert sum(len(search.points) for search in searches) == 72
+    assert sum(len(search.points) for search in searches) == 126
 
 
 # LIBERTY

@@ -128,7 +128,7 @@ def test_latch_liberty_reads_back():
 
 
 def test_latch_block_names_its_entries():
-    block = specify.block(latch_library(), "LAT", "test.lib", 1, 0, constraint_point=[1, 2])
+    block = specify.block(latch_library(), "LAT", "test.lib", 1, 0, constraint_at=[0.5, 4.0])
     lines = [line.strip() for line in block.splitlines()]
     assert lines[2] == ("// setup, hold = rise_constraint (posedge), fall_constraint (negedge) at "
                         "related_pin_transition 0.5 ns, constrained_pin_transition 4 ns")
@@ -150,19 +150,22 @@ def test_latch_block_without_constraint_point_fails():
 
 # FLIP-FLOP
 
-def flop_library():
+def flop_library(hold_slew_ns=()):
     """A flip-flop library written by liberty_file: delays 1 + i + j / 10 (Q_N: 1 more), constraints
-    0.1 (i - j) plus 0.01 for each check in turn, widths by slew."""
+    0.1 (i - j) plus 0.01 for each check in turn, where i is the index of the related transition in
+    slew_ns (hold and removal: in hold_slew_ns, where given), widths by slew."""
     grid = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02]}
     settings = Constraint(slew_ns=[0.04, 0.5, 4.0], load_pf=0.002, start_ns=0.1, half_width_ns=0.2048, steps=12,
-                          widenings=6, settle_ns=2.0, specify_point=[1, 2])
+                          widenings=6, settle_ns=2.0, specify_point=[1, 2], hold_slew_ns=list(hold_slew_ns))
     delays = [[1 + i + j / 10 for j in range(2)] for i in range(2)]
     later = [[value + 1 for value in line] for line in delays]
     tables = {direction: {"delay": delays, "slew": delays, "energy": delays} for direction in ("rise", "fall")}
     inverse = {direction: {"delay": later, "slew": later, "energy": later} for direction in ("rise", "fall")}
 
-    def checks(offset):
-        return [[0.1 * (i - j) + offset for j in range(3)] for i in range(3)]
+    def checks(offset, rows=3):
+        return [[0.1 * (i - j) + offset for j in range(3)] for i in range(rows)]
+
+    rows = len(hold_slew_ns) or 3
 
     entry = {
         "name": "FF", "area": 10.0, "physical": "", "inputs": ["CLK", "D", "RESET_B"],
@@ -176,8 +179,8 @@ def flop_library():
                   "tables": {"rise": inverse["rise"]}}],
         "flop": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
         "constraints": {"setup": {"rise": checks(0.01), "fall": checks(0.02)},
-                        "hold": {"rise": checks(0.03), "fall": checks(0.04)},
-                        "recovery": {"rise": checks(0.05)}, "removal": {"rise": checks(0.06)},
+                        "hold": {"rise": checks(0.03, rows), "fall": checks(0.04, rows)},
+                        "recovery": {"rise": checks(0.05)}, "removal": {"rise": checks(0.06, rows)},
                         "clock_high": [0.2, 0.3, 0.4], "clock_low": [0.25, 0.35, 0.45], "clear_low": [0.5, 0.6, 0.7]},
         "pin_power": {"D": {"": {"rise": [0.01, 0.02], "fall": [0.03, 0.04]}}, "RESET_B": {"": {"rise": [0.05, 0.06]}}},
     }
@@ -186,7 +189,7 @@ def flop_library():
 
 
 def test_flop_block_in_the_kits_forms():
-    block = specify.block(parse_liberty(flop_library()), "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+    block = specify.block(parse_liberty(flop_library()), "FF", "test.lib", 1, 0, constraint_at=[0.5, 4.0])
     lines = [line.strip() for line in block.splitlines()]
     assert lines[2] == "// clear and preset: their one table, cell_fall or cell_rise, at the same point"
     assert lines[4] == ("// recovery, removal = rise_constraint at related_pin_transition 0.5 ns, "
@@ -208,6 +211,22 @@ def test_flop_block_in_the_kits_forms():
     ]
 
 
+def test_flop_holds_on_their_own_points():
+    """Hold and removal on five related transitions, setup and recovery on three: each entry is read at
+    0.5 ns in its own table (index 2 of hold_slew_ns, 1 of slew_ns)."""
+    library = parse_liberty(flop_library(hold_slew_ns=[0.04, 0.15, 0.5, 1.5, 4.0]))
+    block = specify.block(library, "FF", "test.lib", 1, 0, constraint_at=[0.5, 4.0])
+    assert "$setuphold(posedge CLK, posedge D, -0.09, 0.03, notifier,,, delayed_CLK, delayed_D);" in block
+    assert "$recrem(posedge RESET_B, posedge CLK, -0.05, 0.06, notifier,,, delayed_RESET_B, delayed_CLK);" in block
+    templates = [text_of(group.args[0]) for group in library.get_groups("lu_table_template")]
+    assert "constraint_3x3" in templates and "hold_5x3" in templates
+
+
+def test_constraint_at_no_point_of_a_table_fails():
+    with pytest.raises(SpecifyError, match="no point 1 ns in its index 0.04, 0.5, 4"):
+        specify.block(parse_liberty(flop_library()), "FF", "test.lib", 1, 0, constraint_at=[1.0, 4.0])
+
+
 def test_clear_with_both_tables_fails():
     text = flop_library().replace("timing_type : clear;", "timing_type : clear;\n" + """        cell_rise (delay_5x5) {
           index_1 ("0.1, 0.2");
@@ -215,7 +234,7 @@ def test_clear_with_both_tables_fails():
           values ("1, 2", "3, 4");
         }""")
     with pytest.raises(SpecifyError, match="clear arc of RESET_B has cell_rise and cell_fall, not one"):
-        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_at=[0.5, 4.0])
 
 
 def test_recovery_without_removal_fails():
@@ -224,10 +243,10 @@ def test_recovery_without_removal_fails():
     pin.groups = [group for group in pin.groups
                   if group.group_name != "timing" or text_of(group["timing_type"]) != "removal_rising"]
     with pytest.raises(SpecifyError, match="RESET_B against CLK has recovery only"):
-        specify.block(library, "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+        specify.block(library, "FF", "test.lib", 1, 0, constraint_at=[0.5, 4.0])
 
 
 def test_flop_output_of_another_function_fails():
     text = flop_library().replace('function : "IQN";', 'function : "!IQ";')
     with pytest.raises(SpecifyError, match="function '!IQ', not IQ or IQN"):
-        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_point=[1, 2])
+        specify.block(parse_liberty(text), "FF", "test.lib", 1, 0, constraint_at=[0.5, 4.0])

@@ -21,7 +21,8 @@ def setups(root):
     """setups(cell, D edge): setup in ns, from the committed typical Liberty at the point of the specify block;
     a cell that the Liberty lacks fails the test."""
     library = parse_liberty((root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text())
-    point = tomllib.loads((root / "char" / "cells.toml").read_text())["constraint"]["specify_point"]
+    constraint = tomllib.loads((root / "char" / "cells.toml").read_text())["constraint"]
+    point = [constraint["slew_ns"][index] for index in constraint["specify_point"]]
 
     def setup(cell, edge):
         try:

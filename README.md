@@ -27,26 +27,31 @@ Built so far, with Liberty at `typ_3p30V_25C` and `slow_3p00V_125C` in `lib/`:
 | HVFILL | 1 | 3.02 | row slice, no device | |
 
 HVDLAT at typ, D and GATE both at 0.15 ns: setup of D against GATE falling -14.2 ps (D rising) and
-77.5 ps (D falling), hold 44.2 and 12.7 ps; least GATE high pulse 0.25 ns at 0.5 ns GATE
+77.5 ps (D falling), hold 47.2 and 16.2 ps; least GATE high pulse 0.25 ns at 0.5 ns GATE
 transition. HVDFFR at typ, each pin at 0.15 ns: setup of D against CLK rising 113.8 ps (D rising)
-and 139.4 ps (D falling), hold -83.6 and 7.7 ps, recovery of RESET_B 113.9 ps, removal -89.9 ps;
+and 139.4 ps (D falling), hold -80.2 and 11.2 ps, recovery of RESET_B 113.9 ps, removal -86.9 ps;
 least CLK high and low pulses 0.24 and 0.30 ns, RESET_B low 0.40 ns, at 0.5 ns. Definitions are in
 `doc/cells.md` (HVDLAT) and `doc/characterisation.md` (flip-flops): a constraint holds where the
 value is kept and the output's delay is at most 10% over that of a run with the edges far apart;
 where no output moves (a latch's hold, a flip-flop's removal), where the value is kept.
 
 HVTMRDFF at typ, each pin at 0.15 ns: setup of D 107.9 ps (D rising) and 112.8 ps (D falling), hold
--84.8 and 6.9 ps, recovery 107.1 ps, removal -90.9 ps. Against three HVDFFR and one HVMAJ3 placed
+-81.7 and 10.4 ps, recovery 107.1 ps, removal -87.9 ps. Against three HVDFFR and one HVMAJ3 placed
 apart it takes 1.22 times the area (ties and copy gaps) and 1.02 times the internal energy of a CLK
 cycle that switches Q; against one HVDFFR, 4.09 times the area and 3.52 times that energy, and
 128 / 138 ps more CLK to Q (the vote). Its layout and why no node is shared between its copies are in
 `doc/cells.md` (HVTMRDFF). With CLK and D each driven by HVINV_X1, its hold of D falling is 13.73 ps
-at typ and 22.77 ps at slow, 4.3 ps over its Liberty at the pin slews where 2 ps is allowed: the
-`tmr_driven_hold` bench, which stands in `signoff/pending` (`doc/characterisation.md`, Holds under a
-driving cell).
+at typ and 22.77 ps at slow, against 13.95 and 20.90 ps in its Liberty at the pin slews, where 2 ps
+under is allowed: the `tmr_driven_hold` bench (`doc/characterisation.md`, Holds under a driving cell).
 
-Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21 for 07b3516; HVTMRDFF's from
-`make lib-cells CELLS=HVTMRDFF`, run of 2026-12-21), interpolated by
+Hold and removal tables have nine clock transitions from 0.04 to 4.0 ns, so that a timer reading
+between them stays within 5% or 2 ps of the cell's hold at the midpoints; setup and recovery keep
+0.04, 0.5 and 4.0 ns, where their straight lines lie on the safe side. The `hvdffr_hold_between` and
+`hvdlat_hold_between` benches hold HVDFFR's and HVDLAT's holds at a clock transition of 1.5 ns to
+this, and `reports/between-points.md` gives every hold table between its points
+(`doc/characterisation.md`, Tables between their points).
+
+Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21), interpolated by
 `char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in
 `reports/kit-compare.md`. Every other cell, check, study and fault of the plan stands in
 `signoff/pending`.
@@ -154,9 +159,9 @@ of the committed Liberty in `build/lib/`, every other cell as committed.
 | `char/` | characterisation: `characterise.py` (the command line, Liberty), `arcs.py` (delay, slew, energy and capacitance of every arc), `constraints.py` (the constraint searches), `power.py` (leakage and the power of edges that move no output), `common.py` (corners, cells, states, waveforms, the run pool), `templates/` (decks), `cells.toml` (what each cell is simulated for), `specify.py` (Verilog `specify` blocks), `kit_compare.py`; pytest in `char/tests/` |
 | `lib/` | Liberty of `char/characterise.py`, committed and compared by `[[rebuilt]]` |
 | `qa/` | Orvet QA: `netlist.tcl` (reader), `structure.tcl` (structure finder), `strength.tcl` (QA.RATIO's strength of a loop's stages), `rules/` (one file a rule), `limits.tcl` (QA.RATIO's limit), `qa.tcl` (one cell), `own.tcl` (the `qa_own` bench), `kit_report.tcl`; tcltest in `qa/tests/` |
-| `benches/` | `dffr_clear.sp` (a signoff bench); `driven_hold.py` and `driven_hold.sp`, the `tmr_driven_hold` bench (a flip-flop's hold with CLK and D driven by a cell); the write sweep: `write_sweep.py` (driver), `write_sweep.sp` and `mos_strength.sp` (decks); pytest in `benches/tests/` |
+| `benches/` | `dffr_clear.sp` (a signoff bench); `driven_hold.py` and `driven_hold.sp`, the `tmr_driven_hold` bench (a flip-flop's hold with CLK and D driven by a cell); `between_points.py`, the between-points benches (a constraint between the Liberty's table points), and `between_report.py` (`reports/between-points.md`); `liberty_constraint.py` (a Liberty constraint read as a timer reads it); the write sweep: `write_sweep.py` (driver), `write_sweep.sp` and `mos_strength.sp` (decks); pytest in `benches/tests/` |
 | `seu/` | the strike study: `strikes.py` (driver, and the design charge), `tmr_strike.py` (the `tmr_strike` bench), `nodes.tcl` (loops, holding levels, judged outputs and voted copies from QA's structure finder), `strike.sp`, `cap.sp` and `vflip.sp` (decks); pytest and tcltest in `seu/tests/` |
-| `reports/` | `kit-compare.md`, generated by `char/kit_compare.py` from `lib/` and the kit's Liberty; `qa-sg13g2-stdcell.md`, generated by `qa/kit_report.tcl`; `qcrit.md` and `qcrit.svg`, generated by `seu/strikes.py` |
+| `reports/` | `kit-compare.md`, generated by `char/kit_compare.py` from `lib/` and the kit's Liberty; `qa-sg13g2-stdcell.md`, generated by `qa/kit_report.tcl`; `qcrit.md` and `qcrit.svg`, generated by `seu/strikes.py`; `between-points.md`, generated by `benches/between_report.py` (`make between-report`, not run in CI) |
 | `signoff/` | `orvet_core.toml`, `orvet.toml`, their locked limits files, `pending` |
 | `tests/` | tcltest files; `tests/cases/`: inputs written here, fault patches (`faults/`), test circuits behind figures in `doc/` (`row/`, `review2/`), the characteriser's test netlists and decks (`char/`), QA's test netlists and the storage nodes of every cell QA reads (`qa/`), the write sweep's jamb latches (`write_sweep/`), the strike study's test netlists and listed misses (`seu/`) |
 | `doc/` | notes on the row (`row.md`), the cells, characterisation, the block, the rules and studies as planned; `design_review.rst`, the review table |

@@ -172,8 +172,8 @@ a negative setup D's edge may end after GATE's, and a 4 ns GATE ramp ends 2.5 ns
 point. A GATE pulse shorter than its ramp is a triangle that may not reach the rail (at 4 ns slew
 the least pulse, about 0.26 ns, peaks near 53% of VDD); the definition counts it by its 50% width.
 
-Each table is 3 x 3 over GATE's and D's transitions (0.04, 0.5 and 4.0 ns); the pulse width is 1 x 3
-over GATE's. The searches, their step and their failure cases are in `doc/characterisation.md`.
+The setup tables are 3 x 3 over GATE's and D's transitions (0.04, 0.5 and 4.0 ns), the hold tables
+9 x 3 (GATE at 0.04, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 3.0 and 4.0 ns); the pulse width is 1 x 3 over GATE's. The searches, their step and their failure cases are in `doc/characterisation.md`.
 
 ## HVMAJ3
 

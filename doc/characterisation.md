@@ -35,6 +35,18 @@ committed before HVTMRDFF (1a0a4d4).
 | input slew, 10-90% (`input_net_transition`) | 0.04, 0.15, 0.5, 1.5, 4.0 ns |
 | load (`total_output_net_capacitance`) | 0.002, 0.008, 0.03, 0.08, 0.2 pF |
 
+Constraint tables (`[constraint]` in `char/cells.toml`):
+
+| table | related-pin transition | constrained-pin transition |
+|---|---|---|
+| setup, recovery (`constraint_3x3`) | 0.04, 0.5, 4.0 ns | 0.04, 0.5, 4.0 ns |
+| hold, removal (`hold_9x3`) | 0.04, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 3.0, 4.0 ns | 0.04, 0.5, 4.0 ns |
+| pulse width (`width_3`) | | 0.04, 0.5, 4.0 ns (the pulsed pin's) |
+
+Hold and removal have more related-pin points because a timer reads a table between its points on
+a straight line, and these checks bend against the clock's transition (below, Tables between their
+points).
+
 Thresholds are 50% for delay and 10% to 90% for slew. The input is a straight ramp from rail to
 rail, lasting the slew divided by 0.8, as signoff's arcs check drives it. Each arc run ramps the
 related input up, waits, and ramps it down, so one run gives both output edges. The wait is the ramp
@@ -63,9 +75,8 @@ group, and its output the function `IQ`:
   charge through off devices for microseconds, and 20 ns after a change they still draw about 1000
   times the leakage, so latch states are averaged from 0.4 to 0.8 ms.
 - `setup_falling` and `hold_falling` of the data input against the enable, with rise and fall
-  constraints, on 3 x 3 tables over the enable's and the data input's transition (0.04, 0.5 and
-  4.0 ns; `[constraint]` in `char/cells.toml`), and a `min_pulse_width` of the enable's high time
-  over its transition. The definitions are in `doc/cells.md` (HVDLAT). Setup and the pulse width
+  constraints, and a `min_pulse_width` of the enable's high time over its transition. The tables
+  are those of the constraint grid below. The definitions are in `doc/cells.md` (HVDLAT). Setup and the pulse width
   are judged on the output's delay (D to Q, and GATE to Q) as well as on the stored value.
 - Pin-level power of the edges that move no output, from `quiet_edges.sp` as for the flip-flop
   below (5 slews x 4 states): D rises and falls with GATE = 0 and either stored value (`when`
@@ -151,7 +162,7 @@ through a clock edge at 1 ns with RESET_B = 1, then takes CLK at 2 ns, D at 3 ns
 ### Constraints
 
 Each is a search as in the next section, on `char/templates/flop_constraint.sp`, at every point of
-the 3 x 3 table (related slew x constrained slew) or for each slew of the pulsed pin. Times are
+its table (related slew x constrained slew) or for each slew of the pulsed pin. Times are
 between 50% points. "Ends at" means Q within 10% of VDD of that level from 2 to 4 ns after the
 last edge (`settle_ns`). "In time" means that Q's first 50% crossing toward that level comes at most
 10% later after the edge named than in the point's reference run: the same run with 2 ns from the
@@ -167,8 +178,9 @@ end of one edge to the start of the other, or a pulse whose top lasts 2 ns.
 | CLK low pulse | CLK, `min_pulse_width`, `fall_constraint` | Q holds the old level with CLK high, D moves to the new one while the master is opaque, CLK is low for `value` ns and rises, and Q ends at the new level, in time after that rise |
 | RESET_B low pulse | RESET_B, `min_pulse_width`, `fall_constraint` | Q holds 1 with D = 1 and CLK at 0 or 1, RESET_B is low for `value` ns, and Q ends at 0, in time after RESET_B's fall |
 
-- Setup and hold are searched for D rising and D falling, each point of a 3 x 3 table over CLK's
-  and D's transition; recovery and removal over CLK's and RESET_B's transition.
+- Setup and hold are searched for D rising and D falling over CLK's and D's transitions, setup on
+  3 x 3 points and hold on 9 x 3; recovery (3 x 3) and removal (9 x 3) over CLK's and RESET_B's
+  transitions.
 - Each pulse width is searched for both cases, new level 1 and 0 (RESET_B: CLK = 0 and CLK = 1),
   and the table takes the greater.
 - Removal moves no output, so it is judged on Q's level alone.
@@ -200,21 +212,25 @@ that signoff gives:
 - The time step is capped at 5 ps. At the 50 ps of the constraint runs the driven edges' tails
   moved the hold by 1.1 ps at typ.
 
-From `signoff sim signoff/orvet.toml tmr_driven_hold` of 2026-12-21, with the Liberty of
-`make lib-cells CELLS=HVTMRDFF` of the same day:
+From `signoff sim signoff/orvet.toml tmr_driven_hold` of 2026-12-21, with the Liberty of `make lib`
+of the same day:
 
 | corner | CLK slew (ns) | D slew (ns) | hold (ps) | Liberty (ps) | cover (ps) |
 |---|---|---|---|---|---|
-| typ_3p30V_25C | 0.183 | 0.165 | 13.73 | 9.44 | -2.29 |
-| slow_3p00V_125C | 0.285 | 0.237 | 22.77 | 18.52 | -2.25 |
+| typ_3p30V_25C | 0.183 | 0.165 | 13.73 | 13.95 | 2.23 |
+| slow_3p00V_125C | 0.285 | 0.237 | 22.77 | 20.90 | 0.13 |
 
-The row fails at both corners and stands in `signoff/pending`. The fan-out holds 0.17 fF between
-CLK and D (`doc/cells.md`, HVTMRDFF), so the rest comes from the shape of the driven clock edge.
-HVINV_X1's edge into CLK rises from 10% to 50% in about a third of its 10% to 90% slew, and the
-copies' clock buffers switch while the slower top half is still rising. Each buffer's output `cn`
-falls while CLK rises and pulls CLK back through the capacitance between them, which an ideal
-source does not feel.
-Runs of 2026-12-21 on copies of the bench or of the netlist show it:
+The row passes at both corners, at slow by 0.13 ps. The Liberty meets the driven hold because the
+hold tables have a clock point at 0.25 ns (Tables between their points, below). On 3 x 3 tables it
+read 9.44 and 18.52 ps at these slews, and the row failed by 2.29 and 2.25 ps.
+
+The driven hold itself is 3.9 (typ) and 5.6 ps (slow) longer than with CLK on a straight ramp. The
+fan-out holds 0.17 fF between CLK and D (`doc/cells.md`, HVTMRDFF), so the rest comes from the shape
+of the driven clock edge. HVINV_X1's edge into CLK rises from 10% to 50% in about a third of its 10%
+to 90% slew, and the copies' clock buffers switch while the slower top half is still rising. Each
+buffer's output `cn` falls while CLK rises and pulls CLK back through the capacitance between them,
+which an ideal source does not feel. Runs of 2026-12-21 on copies of the bench or of the netlist
+show it, against the Liberty of 3 x 3 hold tables:
 
 | run | typ hold / Liberty (ps) | slow hold / Liberty (ps) |
 |---|---|---|
@@ -224,11 +240,9 @@ Runs of 2026-12-21 on copies of the bench or of the netlist show it:
 | the wiring between CLK and the copies' `cn` (0.85 fF) taken out, both driven | 7.94 / 6.40 | 13.57 / 11.83 |
 | HVDFFR alone, both driven (`benches/driven_hold.py --cell HVDFFR`) | 14.35 / 12.56 | 15.44 / 13.07 |
 
-With CLK on a ramp the Liberty is at most 0.35 ps under the hold. No fan-out brings the driven hold
-within 2 ps of the Liberty, and HVDFFR, one copy's load on the driver, is 1.8 and 2.4 ps over.
 Without the wiring between CLK and `cn`, which lies inside HVDFFR's drawing (0.25 fF a copy), the
-bench is within its bound (1.5 and 1.7 ps over). So the row needs a copy drawn with less of that
-coupling, or characterisation with the driver's waveform.
+driven hold falls by 5.8 and 9.2 ps. A copy drawn with less of that coupling, or characterisation
+with the driver's waveform, would widen the 0.13 ps left at slow.
 
 `benches/tests/test_driven_hold.py` replaces both drivers with 0.15 ns ramps: the bench's search
 finds HVDFFR's hold of D falling at typ 7.10 ps, and the characteriser's search at that point
@@ -244,10 +258,11 @@ finds HVDFFR's hold of D falling at typ 7.10 ps, and the characteriser's search 
 | clock runs that move no output | 4 states x 5 | same |
 | leakage | 12 | 12 |
 | runs besides the searches | 192 | 117 |
-| setup, hold | 2 checks x 2 edges x 9 points | same |
-| recovery, removal | 2 x 9 points | same |
+| setup | 2 edges x 9 points | same |
+| hold | 2 edges x 27 points | same |
+| recovery, removal | 9 and 27 points | same |
 | pulse widths | 3 pins' pulses x 2 cases x 3 slews | same |
-| search points | 72 | 72 |
+| search points | 126 | 126 |
 
 `test_plan_of_a_flop_with_q_alone` in `char/tests/test_flop.py` counts HVTMRDFF's from the
 characteriser's own plan.
@@ -267,7 +282,7 @@ delay. A reference run that does not reach its level stops the characterisation.
 - The first bracket is centred on the result of the neighbouring point (the first point of a table
   on 0.1 ns) with a half-width of 0.2048 ns, and the points of a table are taken in an order where
   each neighbours the one before. Where three points found lie around one corner of the point (four
-  of the nine of a 3 x 3 table), the bracket is centred instead on the value they predict as if the
+  of the nine of a 3 x 3 table, 16 of the 27 of a 9 x 3 table), the bracket is centred instead on the value they predict as if the
   two slews acted apart (a + b - c), with a half-width of 12.8 ps. Over the 80 such points of
   `make lib` of 2026-12-20, the prediction from the final values missed by a median of 9.6 ps and
   by under 36 ps at 90% of them, while neighbouring points differ by a median of 100 ps.
@@ -290,7 +305,8 @@ delay. A reference run that does not reach its level stops the characterisation.
   at most 0.1 ps above the failing end, well under the 30% margin at which signoff's arcs check
   expects the cell to be disturbed.
 - A deck stops (`stop when`) once Q leaves its band after the judging time, because that outcome is
-  final. A deck that ends early with Q still in its band is an error.
+  final. A deck that ends early with Q still in its band is an error, unless Q sits on the band's
+  edge (within 1 uV per volt of VDD), where ngspice stops as Q crosses it: that run has lost its level.
 - Where the check moves Q, a run also pauses at its deadline, the edge named plus the point's limit,
   when that comes before the judging time. If Q has not crossed 50% toward its level by then, the run
   has failed: it goes on only until Q crosses, so that its delay still gives the margin, and prints
@@ -337,6 +353,56 @@ build their decks with the characteriser's own code, so two checks use decks wri
 plants a search that answers with the failing end of its bracket, up to one step short, and must be
 caught by that target. The target took 3.55 CPU min, and with the fault planted all 14 of its tests
 failed (runs of 2026-12-21).
+
+## Tables between their points
+
+A timer reads a constraint table between its points on a straight line in both transitions. Hold
+and removal bend against the clock's transition: they rise steeply up to about 1 ns and flatten
+toward 4 ns, and the hold of D rising turns over between 1.5 and 2 ns. On the clock points 0.04,
+0.5 and 4.0 ns the line lay up to 43 ps under the cell's hold between 0.5 and 4.0 ns, so a timer
+passed holds that fail at the clock slews of an unbuffered clock net. Setup and recovery bend the
+other way, and the line between their three points lies above the cell's (the safe side), so they
+keep three points.
+
+The nine clock points of hold and removal come from searches with the characteriser's own decks at
+20 clock transitions from 0.04 to 4.0 ns, with D (RESET_B) at 0.04 ns, of every hold and removal
+table of HVDLAT, HVDFFR and HVTMRDFF at both corners (a scratch script in `build/`, not in the
+repository, 2026-12-21). The delay tables' 0.15 and 1.5 ns are not among them: a grid that holds
+them needed more points for the same margin.
+
+`benches/between_points.py` searches a constraint at any pair of transitions with the
+characteriser's decks and search, on the models of signoff's corner header, and reads the Liberty
+there by bilinear interpolation. Its cover is the Liberty plus the larger of 5% and 2 ps, less the
+simulated constraint; under 0, the Liberty lies further under the cell's. Two benches of
+`signoff/orvet.toml` hold the cover to at least 0 between the clock points 1.25 and 2.0 ns
+(`signoff sim`, 2026-12-21):
+
+| bench (row) | point | corner | simulated (ps) | Liberty (ps) | cover (ps) |
+|---|---|---|---|---|---|
+| `hvdffr_hold_between` (`hvdffr_hold_fall_between`) | D falling, CLK 1.5 ns, D 0.04 ns | typ | 149.09 | 147.35 | 5.71 |
+| | | slow | 216.09 | 213.86 | 8.57 |
+| `hvdlat_hold_between` (`hvdlat_hold_rise_between`) | D rising, GATE 1.5 ns, D 0.04 ns | typ | 265.11 | 263.40 | 11.54 |
+| | | slow | 300.05 | 297.97 | 12.92 |
+
+The `[[fault]]` `hvdffr_hold_table_coarse` puts the 1.0, 1.25 and 2.0 ns rows of HVDFFR's slow table
+on the line between the 0.75 and 3.0 ns rows. The bench then reads 196.2 ps against 216.1 ps (cover
+-9.1 ps), and the row fails.
+
+`make between-report` (`benches/between_report.py`, not run in CI) searches every hold and removal
+table at both corners midway between its clock points with the constrained pin at each of its points,
+midway between the constrained points (0.27 and 2.25 ns) with the clock at 0.5, 2.0 and 4.0 ns, and
+at the clock midpoints with the constrained pin at 0.11 ns, inside the table's cells. Its run of
+2026-12-21 (`reports/between-points.md`, 608 searches, 100.4 CPU minutes) found:
+
+- Every midpoint on a table line, along either transition, within the bound. The least covers are
+  0.01 ps (HVDLAT's hold of D falling at slow, GATE 0.375 ns, D 0.5 ns) and 0.19 and 0.21 ps
+  (HVDFFR's hold of D falling at CLK 0.375 ns, D 0.5 ns), where the hold is near 0 and 2 ps is
+  allowed.
+- Inside the cells, with the constrained pin at 0.11 ns, five tables read further under than
+  allowed, by up to 1.16 ps (HVTMRDFF's removal at slow, CLK 2.5 ns: -25.5 ps simulated, -28.6 ps in
+  the Liberty). The hold of D rising and the removal bend along the constrained transition too,
+  between 0.04 and 0.5 ns, and there the errors of both transitions add. This stands in
+  `signoff/pending` (`plan:case:hold_table_inside`).
 
 ## Energy, capacitance, leakage
 
@@ -432,24 +498,36 @@ leakage states differ by 2.3 times, so a swapped state fails the check.
 
 ## CPU time
 
-`make lib` on 8 cores with nothing else running, 2026-12-21, the code of this page (ngspice CPU
-minutes as `char/characterise.py` prints them; CI prints the same table):
+`make lib` on 8 cores, 2026-12-21, the code of this page, with only short unit tests beside it (ngspice
+CPU minutes as `char/characterise.py` prints them; CI prints the same table):
 
 | corner | cell | runs | CPU min | search points | search runs | a point |
 |---|---|---|---|---|---|---|
-| typ_3p30V_25C | HVINV_X1 | 27 | 0.14 |  |  |  |
-| typ_3p30V_25C | HVDLAT | 620 | 6.88 | 42 | 544 | 13.0 |
-| typ_3p30V_25C | HVMAJ3 | 158 | 3.33 |  |  |  |
-| typ_3p30V_25C | HVDFFR | 1074 | 14.31 | 72 | 882 | 12.2 |
+| typ_3p30V_25C | HVINV_X1 | 27 | 0.12 |  |  |  |
+| typ_3p30V_25C | HVDLAT | 1020 | 8.73 | 78 | 944 | 12.1 |
+| typ_3p30V_25C | HVMAJ3 | 158 | 2.67 |  |  |  |
+| typ_3p30V_25C | HVDFFR | 1657 | 18.17 | 126 | 1465 | 11.6 |
+| typ_3p30V_25C | HVTMRDFF | 1579 | 53.22 | 126 | 1462 | 11.6 |
 | typ_3p30V_25C | HVTIE | 1 | 0.00 |  |  |  |
-| slow_3p00V_125C | HVINV_X1 | 27 | 0.15 |  |  |  |
-| slow_3p00V_125C | HVDLAT | 615 | 6.42 | 42 | 539 | 12.8 |
-| slow_3p00V_125C | HVMAJ3 | 158 | 3.31 |  |  |  |
-| slow_3p00V_125C | HVDFFR | 1083 | 13.53 | 72 | 891 | 12.4 |
+| slow_3p00V_125C | HVINV_X1 | 27 | 0.11 |  |  |  |
+| slow_3p00V_125C | HVDLAT | 1013 | 8.28 | 78 | 937 | 12.0 |
+| slow_3p00V_125C | HVMAJ3 | 158 | 2.75 |  |  |  |
+| slow_3p00V_125C | HVDFFR | 1654 | 16.22 | 126 | 1462 | 11.6 |
+| slow_3p00V_125C | HVTMRDFF | 1531 | 44.49 | 126 | 1414 | 11.2 |
 | slow_3p00V_125C | HVTIE | 1 | 0.00 |  |  |  |
 
-`make lib` took 48.35 CPU minutes in all (user and system time, Python included). Search runs
-count the reference runs. Before the 10% bound, each search point took 14.2 runs (HVDFFR at typ:
+It took 155.2 CPU minutes in all (9109 s user, 205 s system, Python included) in 19.6 minutes wall.
+With hold and removal on 3 x 3 tables and without HVTMRDFF, the same command took 48.35 CPU minutes,
+with these runs for HVDLAT and HVDFFR:
+
+| corner | cell | runs | CPU min | search points | search runs | a point |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | HVDLAT | 620 | 6.88 | 42 | 544 | 13.0 |
+| typ_3p30V_25C | HVDFFR | 1074 | 14.31 | 72 | 882 | 12.2 |
+| slow_3p00V_125C | HVDLAT | 615 | 6.42 | 42 | 539 | 12.8 |
+| slow_3p00V_125C | HVDFFR | 1083 | 13.53 | 72 | 891 | 12.4 |
+
+Search runs count the reference runs. Before the 10% bound, each search point took 14.2 runs (HVDFFR at typ:
 1024 runs for its 72 points, CI on a clean clone of c7093b3). On the same machine and also alone,
 the first version of the 10% bound, with every bracket centred on the point before and every run
 to its end, took 52.3 CPU minutes and 13.5 to 14.2 runs a point; the split characteriser of
@@ -476,7 +554,8 @@ HVTMRDFF must stay within 45 CPU minutes at both corners together, and every cel
 the ceiling of 90 (the other cells took 41.7 in the last CI). We counted its runs from the
 characteriser's plan and measured the time of a run before its full characterisation.
 
-Runs per corner: 117 besides the searches (run counts above) and 72 search points. At HVDFFR's
+Runs per corner, on the 3 x 3 hold and removal tables of then: 117 besides the searches and 72
+search points. At HVDFFR's
 12.2 (typ) and 12.4 (slow) runs a point of `make lib` of 2026-12-21, the searches take 882 and
 891 runs, so 999 and 1008 runs in all.
 
@@ -574,3 +653,8 @@ that saving was not measured. A looser `reltol` (1e-3) ran HVTMRDFF's setup deck
 against 1.73 s, but Q at the deadline moved by 0.13 V, several ps of its edge, so it was not
 taken. Only the three changes together come near 45. None of them has been made: each changes the
 runs of every sequential cell and its committed Liberty.
+
+These estimates were made on 3 x 3 hold and removal tables. On 9 x 3 tables HVTMRDFF has 126 search
+points a corner and took 53.22 (typ) and 44.49 (slow) CPU minutes in `make lib` of 2026-12-21 (CPU
+time, above). Scaled in proportion (48 of 64.7), all three cuts together would bring that to about 72,
+still past 45.

@@ -18,13 +18,13 @@ HVTMRDFF is three copies of HVDFFR's circuit and one HVMAJ3 stage in one cell. I
 
 | latch | VDD (V) | area (um2) | D to Q rise / fall (ps) | GATE to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | energy per transition from D, from GATE, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|
-| HVDLAT | 3.3 | 51.41 | 196.4 / 200.5 | 322.3 / 267.3 | -14.2 / 77.5 | 44.2 / 12.7 | 142.59, 183.24 | 2.7 / 3.86 |
+| HVDLAT | 3.3 | 51.41 | 196.4 / 200.5 | 322.3 / 267.3 | -14.2 / 77.5 | 47.2 / 16.2 | 142.59, 183.24 | 2.7 / 3.86 |
 | sg13g2_dlhq_1 | 1.2 | 30.84 | 235.4 / 211.4 | 209.5 / 217.2 | 120.6 / 44.4 | -110.6 / -35.4 | 14.94, 12.99 | 369 / 417 |
 
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HVDFFR | 3.3 | 105.84 | 306.1 / 263.6 | 113.8 / 139.4 | -83.6 / 7.7 | 113.9 / -89.9 | 289.55 | 467.79 | 302.70 | 4.95 / 6.7 |
-| HVTMRDFF | 3.3 | 432.43 | 434.3 / 401.2 | 107.9 / 112.8 | -84.8 / 6.9 | 107.1 / -90.9 | 1105.88 | 1646.00 | 918.85 | 16.1 / 21.3 |
+| HVDFFR | 3.3 | 105.84 | 306.1 / 263.6 | 113.8 / 139.4 | -80.2 / 11.2 | 113.9 / -86.9 | 289.55 | 467.79 | 302.70 | 4.95 / 6.7 |
+| HVTMRDFF | 3.3 | 432.43 | 434.3 / 401.2 | 107.9 / 112.8 | -81.7 / 10.4 | 107.1 / -87.9 | 1105.88 | 1646.00 | 918.85 | 16.1 / 21.3 |
 | sg13g2_dfrbp_1 | 1.2 | 52.62 | 251.5 / 231.4 | 128.4 / 124.9 | -71.3 / -42.6 | 134.9 / -118.6 | 70.69 | 86.08 | 25.95 | 567 / 652 |
 
 | HVTMRDFF against | area (um2) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) |
@@ -45,13 +45,13 @@ HVTMRDFF is three copies of HVDFFR's circuit and one HVMAJ3 stage in one cell. I
 
 | latch | VDD (V) | area (um2) | D to Q rise / fall (ps) | GATE to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | energy per transition from D, from GATE, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|
-| HVDLAT | 3 | 51.41 | 285.1 / 293.1 | 477.2 / 390.6 | -16.4 / 119.1 | 62.2 / 3.2 | 111.97, 146.71 | 326 / 466 |
+| HVDLAT | 3 | 51.41 | 285.1 / 293.1 | 477.2 / 390.6 | -16.4 / 119.1 | 63.2 / 6.1 | 111.97, 146.71 | 326 / 466 |
 | sg13g2_dlhq_1 | 1.08 | 30.84 | 352.1 / 315.7 | 311.9 / 327.2 | 183.0 / 73.9 | -167.4 / -60.0 | 11.67, 9.82 | 1.7e+03 / 2.12e+03 |
 
 | flip-flop | VDD (V) | area (um2) | CLK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | recovery / removal (ps) | energy of a CLK rise that switches Q, internal (fJ) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) | leakage mean / worst state (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HVDFFR | 3 | 105.84 | 448.4 / 384.9 | 183.3 / 208.3 | -134.1 / 9.1 | 185.4 / -146.7 | 230.88 | 373.00 | 241.78 | 592 / 857 |
-| HVTMRDFF | 3 | 432.43 | 648.2 / 590.9 | 173.0 / 174.9 | -136.7 / 7.6 | 175.3 / -148.2 | 883.14 | 1314.25 | 734.73 | 1.9e+03 / 2.72e+03 |
+| HVDFFR | 3 | 105.84 | 448.4 / 384.9 | 183.3 / 208.3 | -131.0 / 10.7 | 185.4 / -143.9 | 230.88 | 373.00 | 241.78 | 592 / 857 |
+| HVTMRDFF | 3 | 432.43 | 648.2 / 590.9 | 173.0 / 174.9 | -133.9 / 9.2 | 175.3 / -145.5 | 883.14 | 1314.25 | 734.73 | 1.9e+03 / 2.72e+03 |
 | sg13g2_dfrbp_1 | 1.08 | 52.62 | 373.1 / 347.2 | 208.6 / 192.9 | -112.3 / -57.1 | 219.6 / -190.6 | 56.29 | 69.14 | 21.31 | 2.63e+03 / 3.18e+03 |
 
 | HVTMRDFF against | area (um2) | energy of a CLK cycle that switches Q, internal (fJ) | energy of a CLK cycle with Q unchanged, internal (fJ) |
