@@ -517,6 +517,8 @@ CPU minutes as `char/characterise.py` prints them; CI prints the same table):
 | slow_3p00V_125C | HVTIE | 1 | 0.00 |  |  |  |
 
 It took 155.2 CPU minutes in all (9109 s user, 205 s system, Python included) in 19.6 minutes wall.
+`.ci/run` on a clean clone of 473bd04 printed the same runs, with 155.12 CPU minutes in all (HVTMRDFF 53.50
+and 44.69), and ended in 2438 s.
 With hold and removal on 3 x 3 tables and without HVTMRDFF, the same command took 48.35 CPU minutes,
 with these runs for HVDLAT and HVDFFR:
 
