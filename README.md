@@ -45,11 +45,12 @@ at typ and 22.77 ps at slow, against 13.95 and 20.90 ps in its Liberty at the pi
 under is allowed: the `tmr_driven_hold` bench (`doc/characterisation.md`, Holds under a driving cell).
 
 Hold and removal tables have nine clock transitions from 0.04 to 4.0 ns, so that a timer reading
-between them stays within 5% or 2 ps of the cell's hold at the midpoints; setup and recovery keep
-0.04, 0.5 and 4.0 ns, where their straight lines lie on the safe side. The `hvdffr_hold_between` and
-`hvdlat_hold_between` benches hold HVDFFR's and HVDLAT's holds at a clock transition of 1.5 ns to
-this, and `reports/between-points.md` gives every hold table between its points
-(`doc/characterisation.md`, Tables between their points).
+them midway between neighbouring points stays within 5% or 2 ps of the cell's hold; inside a table's
+cells five tables read up to 1.16 ps further under, which stands in `signoff/pending`. Setup and
+recovery keep 0.04, 0.5 and 4.0 ns. The `hvdffr_hold_between` and `hvdlat_hold_between` benches
+hold HVDFFR's and HVDLAT's holds at a clock transition of 1.5 ns to this, and
+`reports/between-points.md` gives every hold table between its points (`doc/characterisation.md`,
+Tables between their points).
 
 Figures are from `lib/orvet_hv_typ_3p30V_25C.lib` (`make lib`, run of 2026-12-21), interpolated by
 `char/kit_compare.py`; the comparison with the kit's `sg13g2_inv_1`, `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` is in

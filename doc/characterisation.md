@@ -358,11 +358,12 @@ failed (runs of 2026-12-21).
 
 A timer reads a constraint table between its points on a straight line in both transitions. Hold
 and removal bend against the clock's transition: they rise steeply up to about 1 ns and flatten
-toward 4 ns, and the hold of D rising turns over between 1.5 and 2 ns. On the clock points 0.04,
-0.5 and 4.0 ns the line lay up to 43 ps under the cell's hold between 0.5 and 4.0 ns, so a timer
-passed holds that fail at the clock slews of an unbuffered clock net. Setup and recovery bend the
-other way, and the line between their three points lies above the cell's (the safe side), so they
-keep three points.
+toward 4 ns, and at typ the hold of D rising turns over between 1.5 and 2 ns. On the clock points
+0.04, 0.5 and 4.0 ns the line lay up to 43 ps under the cell's hold between 0.5 and 4.0 ns, so a
+timer passed holds that fail at the clock slews of an unbuffered clock net. HVDFFR's setup of D
+falling and recovery bend the other way, and the line between their three points lies above the
+cell's (the safe side), so setup and recovery keep three points. The setups of HVDLAT and HVTMRDFF
+and HVDFFR's setup of D rising were not searched between the points.
 
 The nine clock points of hold and removal come from searches with the characteriser's own decks at
 20 clock transitions from 0.04 to 4.0 ns, with D (RESET_B) at 0.04 ns, of every hold and removal
