@@ -10,8 +10,8 @@ characteriser's own decks and search (char/constraints.py, [constraint] of char/
 constraint is that of doc/characterisation.md, with straight ramps from ideal sources; the search's first
 bracket is centred on the Liberty's value there, with the half-width of a predicted point, and is moved
 and widened where it misses. The decks take their models and temperature from HEADER in place of the
-characteriser's model line. --direction is the
-constrained pin's edge (rise or fall), as in the Liberty table's name.
+characteriser's model line. --direction is the constrained pin's edge (rise or fall), as in the Liberty
+table's name.
 
 Prints, for each point, the simulated constraint, the Liberty's and their cover, and cover_ps: the least
 cover over the points, where a point's cover is the Liberty's constraint plus the larger of 5% of the

@@ -8,8 +8,8 @@ between the related-pin points of their tables, against the Liberty of each corn
 The holds are those whose tables take hold_slew_ns of [constraint] as their related-pin transitions: hold
 of data rising and falling, and a flip-flop's removal. Each is searched at the middle of each pair of
 neighbouring hold_slew_ns points with the constrained pin at each point of slew_ns; at the middle of each
-pair of neighbouring slew_ns points with the related pin at each of MIDWAY_ROWS_NS;
-and at the related middles with the constrained pin at INSIDE_NS, inside the table's cells. The searches
+pair of neighbouring slew_ns points with the related pin at each of MIDWAY_ROWS_NS; and at the related
+middles with the constrained pin at INSIDE_NS, inside the table's cells. The searches
 are the characteriser's own decks and search on the extracted netlists (benches/between_points.py, without
 a header: the characteriser's model line), each first bracket centred on the Liberty's value. Each search
 runs as one task of a pool of --jobs, one thread a run. The Liberty files are lib-dir/orvet_hv_CORNER.lib.

@@ -15,9 +15,10 @@ the least passing run. The pin slews are those of the reference run, in which no
 clock edge. The Liberty's hold_rising fall_constraint of D is read at those slews as a timer reads it.
 
 Prints hold_ps, liberty_ps, clock_slew_ns, data_slew_ns, and cover_ps: the Liberty's hold, plus the
-larger of 5% of the simulated hold and 2 ps, less the simulated hold, which is under 0 where the Liberty is
-further under the cell's hold (benches/liberty_constraint.py). Exit 1 where a run fails, the reference run does not capture, the search
-brackets no answer, or the Liberty lacks the table or the slews lie outside it.
+larger of 5% of the simulated hold and 2 ps, less the simulated hold, which is under 0 where the Liberty
+is further under the cell's hold (benches/liberty_constraint.py). Exit 1 where a run fails, the reference
+run does not capture, the search brackets no answer, or the Liberty lacks the table or the slews lie
+outside it.
 """
 
 import argparse

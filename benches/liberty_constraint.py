@@ -10,8 +10,8 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "char"))
 
-from kit_compare import CompareError, constraint_value, only  # noqa: E402
-from liberty_file import LibertyError, cell_of, text_of  # noqa: E402
+from kit_compare import CompareError, constraint_table, constraint_value  # noqa: E402
+from liberty_file import LibertyError, cell_of  # noqa: E402
 
 TOLERANCE = 0.05          # the Liberty may lie under the simulated constraint by this share of it
 TOLERANCE_PS = 2.0        # or by this much, whichever is larger
@@ -41,16 +41,8 @@ def constraint_at(path, cell, pin, related, kind, edge, related_slew, constraine
         raise BenchError(f"there is no Liberty {path}")
     try:
         library = parsed(str(path.resolve()), path.stat().st_mtime_ns)
-        group = cell_of(library, cell)
-        pins = only(group.get_groups("pin", pin), f"pins {pin} of {cell}")
-        timing = only([t for t in pins.get_groups("timing") if text_of(t.get("related_pin")) == related
-                       and text_of(t.get("timing_type")) == kind], f"{kind} groups of {cell} {pin}")
-        tables = timing.get_groups(f"{edge}_constraint")
-        if len(tables) != 1:
-            raise BenchError(f"{path}: {cell} {pin} {kind} has {len(tables)} {edge}_constraint tables, not one")
-        return constraint_value(library, tables[0], related_slew, constrained_slew) * 1e3
-    except BenchError:
-        raise
+        table = constraint_table(cell_of(library, cell), cell, pin, related, kind, edge)
+        return constraint_value(library, table, related_slew, constrained_slew) * 1e3
     except (CompareError, LibertyError) as problem:
         raise BenchError(f"{path}: {problem}") from None
     except Exception as problem:

@@ -171,17 +171,26 @@ def latch_figures(library, name, ramp_ns):
     return out
 
 
+def constraint_table(cell, name, pin, related, kind, edge):
+    """The EDGE_constraint table (rise or fall: PIN's edge) of PIN's one timing group of timing_type KIND
+    against RELATED in cell NAME."""
+    constrained = only(cell.get_groups("pin", pin), f"pins {pin} of {name}")
+    timing = only([t for t in constrained.get_groups("timing")
+                   if text_of(t.get("related_pin")) == related and text_of(t.get("timing_type")) == kind],
+                  f"{kind} groups of {name} {pin}")
+    tables = timing.get_groups(f"{edge}_constraint")
+    if len(tables) != 1:
+        raise CompareError(f"{name} {pin} {kind} has {len(tables)} {edge}_constraint tables, not one")
+    return tables[0]
+
+
 def constraint_figures(library, cell, name, related, checks, slew):
     """{CHECK_EDGE: ps} of checks (pin, timing_type, edges) against related, both pins at slew; CHECK is
     the timing_type's first word (setup, hold, recovery, removal)."""
     out = {}
     for pin, kind, edges in checks:
-        constrained = only(cell.get_groups("pin", pin), f"pins {pin} of {name}")
-        timing = only([t for t in constrained.get_groups("timing")
-                       if text_of(t["related_pin"]) == related and text_of(t.get("timing_type")) == kind],
-                      f"{kind} groups of {name}")
         for edge in edges:
-            table = timing.get_group(f"{edge}_constraint")
+            table = constraint_table(cell, name, pin, related, kind, edge)
             out[f"{kind.split('_')[0]}_{edge}"] = constraint_value(library, table, slew, slew) * 1e3
     return out
 

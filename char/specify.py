@@ -7,7 +7,8 @@ The model is copied as it is, less any specify block it had; the new block goes 
 Each delay is one table entry, at the slew and load indices of specify_point in char/cells.toml,
 and the block says which; a clear or preset path has the one table it has. Setup, hold, recovery,
 removal and pulse width are entries at the related and constrained transitions that the indices of
-specify_point in [constraint] pick from its slew_ns, found by value in each table, whose points may differ. Each $setuphold and $recrem also names the delayed reference and data signals
+specify_point in [constraint] pick from its slew_ns, found by value in each table, whose points may
+differ. Each $setuphold and $recrem also names the delayed reference and data signals
 (delayed_CLK, delayed_D), the wires the model must store from, because a simulator honours a negative
 limit only through them. A cell without timing arcs gets no block.
 """
@@ -75,6 +76,14 @@ def constraint_entry(timing, name, at):
                                f"{', '.join(f'{entry:g}' for entry in index)}")
         point.append(found[0])
     return float(values[tuple(point)]), [float(index[k]) for k, index in zip(point, indices)]
+
+
+def constraint_transitions(constraint):
+    """(related, constrained) transitions in ns of the constraint entries: specify_point's indices of slew_ns
+    in the [constraint] table of char/cells.toml; None without a specify_point."""
+    if "specify_point" not in constraint:
+        return None
+    return [constraint["slew_ns"][index] for index in constraint["specify_point"]]
 
 
 def storage_data(cell):
@@ -205,10 +214,7 @@ def main(argv=None):
     try:
         table = tomllib.loads(Path(args.cells_file).read_text())
         slew_index, load_index = table["grid"]["specify_point"]
-        constraint = table.get("constraint", {})
-        constraint_at = None
-        if "specify_point" in constraint:
-            constraint_at = [constraint["slew_ns"][index] for index in constraint["specify_point"]]
+        constraint_at = constraint_transitions(table.get("constraint", {}))
         library = parse_liberty(Path(args.lib).read_text())
         specify = block(library, args.cell, args.lib, slew_index, load_index, constraint_at=constraint_at)
         sys.stdout.write(model_with_block(Path(args.model).read_text(), specify))

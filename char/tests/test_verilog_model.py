@@ -21,8 +21,7 @@ def setups(root):
     """setups(cell, D edge): setup in ns, from the committed typical Liberty at the point of the specify block;
     a cell that the Liberty lacks fails the test."""
     library = parse_liberty((root / "lib" / "orvet_hv_typ_3p30V_25C.lib").read_text())
-    constraint = tomllib.loads((root / "char" / "cells.toml").read_text())["constraint"]
-    point = [constraint["slew_ns"][index] for index in constraint["specify_point"]]
+    point = specify.constraint_transitions(tomllib.loads((root / "char" / "cells.toml").read_text())["constraint"])
 
     def setup(cell, edge):
         try:

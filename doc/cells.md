@@ -173,7 +173,8 @@ point. A GATE pulse shorter than its ramp is a triangle that may not reach the r
 the least pulse, about 0.26 ns, peaks near 53% of VDD); the definition counts it by its 50% width.
 
 The setup tables are 3 x 3 over GATE's and D's transitions (0.04, 0.5 and 4.0 ns), the hold tables
-9 x 3 (GATE at 0.04, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 3.0 and 4.0 ns); the pulse width is 1 x 3 over GATE's. The searches, their step and their failure cases are in `doc/characterisation.md`.
+9 x 3 (GATE at 0.04, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 3.0 and 4.0 ns); the pulse width is 1 x 3 over
+GATE's. The searches, their step and their failure cases are in `doc/characterisation.md`.
 
 ## HVMAJ3
 
